@@ -1,0 +1,117 @@
+* =============================================================================
+* ota_range.sp             OTA transconductance and linear input range
+* =============================================================================
+.include ../../circuits/ota_gm0.sp
+.include ../../circuits/ota_gm1.sp
+.include ../../circuits/ota_gm3.sp
+.include ../../circuits/ota_gm4.sp
+
+* -----------------------------------------------------------------------------
+* Supply, reference and bias
+* -----------------------------------------------------------------------------
+Vdd   vdd   0     {vdd}
+Vcm   vcm   0     1.0
+Ib0   vdd   ib0   250n
+Ib1   vdd   ib1   250n
+Ib3   vdd   ib3   250n
+Ib4   vdd   ib4   250n
+
+* -----------------------------------------------------------------------------
+* OTA0: inp swept, att and out held at vcm
+* -----------------------------------------------------------------------------
+Vd0   sig0  vcm   0
+Rs0   sig0  inp0  1k
+Ra0   vcm   att0  1k
+Vm0   out0  hold0 0
+Vh0   hold0 0     1.0
+X0    vdd 0 inp0 att0 out0 ib0 ota_gm0
+Cl0   hold0 0     2p
+X01   vdd 0 vcm hold0 hold0 ib1 ota_gm1
+
+* -----------------------------------------------------------------------------
+* OTA1: inn and out driven together, inp at vcm
+* -----------------------------------------------------------------------------
+Vd1   vcm   sig1  0
+Rs1   sig1  drv1  100
+Vm1   out1  drv1  0
+Rp1   vcm   inp1  1k
+X1    vdd 0 inp1 out1 out1 ib1 ota_gm1
+Cl1   drv1  0     2p
+
+* -----------------------------------------------------------------------------
+* OTA3: int swept, att held at vcm
+* -----------------------------------------------------------------------------
+Vd3   sig3  vcm   0
+Rs3   sig3  int3  1k
+Rn3   vcm   inn3  1k
+Vm3   out3  hold3 0
+Vh3   hold3 0     1.0
+X3    vdd 0 int3 inn3 out3 ib3 ota_gm3
+Cl3   hold3 0     1p
+
+* -----------------------------------------------------------------------------
+* OTA4: inn and out (att) driven together, inp at vcm
+* -----------------------------------------------------------------------------
+Vd4   vcm   sig4  0
+Rs4   sig4  drv4  100
+Vm4   out4  drv4  0
+Rp4   vcm   inp4  1k
+X4    vdd 0 inp4 out4 out4 ib4 ota_gm4
+Cl4   drv4  0     1p
+
+* -----------------------------------------------------------------------------
+* Sweeps
+* -----------------------------------------------------------------------------
+* Each Vd source is the differential input inp - inn, and -i(Vm) is the current
+* into out. The large-signal Gm is the chord (I(vd) - I(0)) / vd. The range is
+* the last 1 mV step, counted out from zero, at which the chord is still within
+* 10% of the small-signal Gm. The smaller of the two sides is printed, and 500
+* means the whole sweep passed.
+.control
+set num_threads=1
+foreach k 0 1 3 4
+  dc Vd$k -0.5 0.5 0.001
+  if ($k = 1) | ($k = 4)
+    let vd = v(vcm) - v(sig$k)
+  else
+    let vd = v(sig$k) - v(vcm)
+  end
+  let iout = -i(Vm$k)
+  let n = length(vd)
+  let mid = (n - 1) / 2
+  let gm = (iout[mid + 1] - iout[mid - 1]) / (vd[mid + 1] - vd[mid - 1])
+  let chord = (iout - iout[mid]) / (vd + 1e-15)
+  let span = vector(2)
+  let side = 0
+  while side < 2
+    let step = 1 - 2 * side
+    let j = mid + step
+    let count = 0
+    let run = 1
+    while run > 0
+      if count > n
+        let run = 0
+      end
+      if abs(chord[j] / gm - 1) > 0.1
+        let run = 0
+      else
+        let count = count + 1
+        let j = j + step
+        if (j < 0) | (j > n - 1)
+          let run = 0
+        end
+      end
+    end
+    let span[side] = count
+    let side = side + 1
+  end
+  let gm_ns = gm * 1e9
+  let range_mv = span[0]
+  if span[1] < span[0]
+    let range_mv = span[1]
+  end
+  echo "gm$k""_ns = $&gm_ns"
+  echo "range$k""_mv = $&range_mv"
+end
+.endc
+.end

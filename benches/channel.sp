@@ -1,0 +1,22 @@
+* =============================================================================
+* channel.sp               Gain, corner, offset and current of one run
+* =============================================================================
+.include channel_cells.sp
+
+Vdd    vdd    0 {vdd}
+Vsig   source 0 dc 0 ac 1
+Xbench vdd 0 source inp vcm out channel_fixture code=16
+
+.control
+set num_threads=1
+op
+let vos_mv = (v(out) - v(vcm)) * 1e3
+let idd_ua = -i(vdd) * 1e6
+print vos_mv idd_ua
+ac dec 50 0.5 100k
+let gain = vdb(out)
+meas ac gain_db find gain at=1k
+let edge = gain_db - 3.0103
+meas ac fc_hz when gain=$&edge cross=1
+.endc
+.end

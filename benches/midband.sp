@@ -1,0 +1,18 @@
+* =============================================================================
+* midband.sp               Midband gain at 1 kHz and 1 mV peak
+* =============================================================================
+.include channel_cells.sp
+
+Vdd    vdd    0 {vdd}
+Vsig   source 0 dc 0 SIN(0 1m 1k)
+Xbench vdd 0 source inp vcm out channel_fixture code=16
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(source)
+tran 5u 30m 0 5u
+wrdata midband.dat v(out) v(source)
+.endc
+.end

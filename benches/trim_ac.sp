@@ -1,0 +1,26 @@
+* =============================================================================
+* trim_ac.sp               Channel .ac at one trim code
+* =============================================================================
+* The trim procedure supplies the title, models, cells, parents and .param code.
+
+Vdd    vdd    0 {vdd}
+Vsig   source 0 dc 0 ac 1
+Xbench vdd 0 source inp vcm out channel_fixture code={code}
+
+.control
+set num_threads=1
+op
+let vos_mv = (v(out) - v(vcm)) * 1e3
+print vos_mv
+ac dec 100 5 2k
+meas ac gain_1k find vm(out) at=1k
+meas ac gain_10 find vm(out) at=10
+meas ac gain_20 find vm(out) at=20
+let h1k = gain_1k
+let h10 = gain_10
+let h20 = gain_20
+print h1k
+print h10
+print h20
+echo trim_done = 1
+.endc

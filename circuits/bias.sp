@@ -1,0 +1,106 @@
+* =============================================================================
+* bias.sp                  Bias current mirrors and vcm generator
+* =============================================================================
+
+.subckt bias vdd vss pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt
+
+* -----------------------------------------------------------------------------
+* Block bias outputs, 250 nA each
+* -----------------------------------------------------------------------------
+XMo0   po0   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, matches the reference
+XMc0   ib0   pcas  po0   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, flat from 0.3 to 0.8 V
+XMo1   po1   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, matches the reference
+XMc1   ib1   pcas  po1   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, flat from 0.3 to 0.8 V
+XMo3   po3   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, matches the reference
+XMc3   ib3   pcas  po3   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, flat from 0.3 to 0.8 V
+XMo4   po4   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, matches the reference
+XMc4   ib4   pcas  po4   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, flat from 0.3 to 0.8 V
+XMog   pog   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, matches the reference
+XMcg   ibg   pcas  pog   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, flat from 0.3 to 0.8 V
+XMot   pot   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, matches the reference
+XMct   ibt   pcas  pot   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, flat from 0.3 to 0.8 V
+
+* -----------------------------------------------------------------------------
+* vcm generator
+* -----------------------------------------------------------------------------
+XMv0   pv0   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, four give 1 uA
+XMvc0  vcm   pcas  pv0   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, supply rejection
+XMv1   pv1   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, four give 1 uA
+XMvc1  vcm   pcas  pv1   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, supply rejection
+XMv2   pv2   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, four give 1 uA
+XMvc2  vcm   pcas  pv2   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, supply rejection
+XMv3   pv3   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, four give 1 uA
+XMvc3  vcm   pcas  pv3   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, supply rejection
+
+* The PTAT drop uses the reference's own resistor segment, so its process
+* spread cancels and only the temperature slope remains.
+XRv1   vcm   rv1   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment, twelve give the PTAT drop
+XRv2   rv1   rv2   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
+XRv3   rv2   rv3   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
+XRv4   rv3   rv4   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
+XRv5   rv4   rv5   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
+XRv6   rv5   rv6   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
+XRv7   rv6   rv7   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
+XRv8   rv7   rv8   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
+XRv9   rv8   rv9   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
+XRv10  rv9   rv10  vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
+XRv11  rv10  rv11  vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
+XRv12  rv11  vg    vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
+XMd    vg    vg    vss   vss  sky130_fd_pr__nfet_01v8 w=36   l=8   ad=10.44 as=10.44 pd=72.58 ps=72.58 $ weak-inversion diode, sets the CTAT part
+XCv    vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, holds vcm against gate kickback
+
+* -----------------------------------------------------------------------------
+* Quiet copy of vcm for the attenuator references
+* -----------------------------------------------------------------------------
+
+XMoq   poq   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58 $ mirror unit, matches the reference
+XMcq   ibq   pcas  poq   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit
+
+* Two 1/50 stages of ten parallel against five series units take the
+* 250 nA down to the 100 pA replica current.
+XMqd0  ibq   ibq   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 250 nA diode, one of ten units
+XMqd1  ibq   ibq   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMqd2  ibq   ibq   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMqd3  ibq   ibq   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMqd4  ibq   ibq   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMqd5  ibq   ibq   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMqd6  ibq   ibq   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMqd7  ibq   ibq   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMqd8  ibq   ibq   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMqd9  ibq   ibq   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+
+XMqs1  pq    ibq   qs1   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 5 nA sink, one of five series units
+XMqs2  qs1   ibq   qs2   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series sink unit
+XMqs3  qs2   ibq   qs3   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series sink unit
+XMqs4  qs3   ibq   qs4   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series sink unit
+XMqs5  qs4   ibq   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series sink unit
+
+XMpd0  pq    pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 5 nA diode, one of ten units
+XMpd1  pq    pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMpd2  pq    pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMpd3  pq    pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMpd4  pq    pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMpd5  pq    pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMpd6  pq    pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMpd7  pq    pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMpd8  pq    pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMpd9  pq    pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+
+XMps1  qp1   pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 100 pA source, one of five series units
+XMps2  qp2   pq    qp1   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XMps3  qp3   pq    qp2   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XMps4  qp4   pq    qp3   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XMps5  vgq   pq    qp4   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+
+* The replica diode has the pseudo-resistor's source voltage, so the
+* resistor holds about 20 GOhm at Vds = 0 across process and temperature.
+XMrd   vgq   vgq   vcm   vss  sky130_fd_pr__nfet_01v8 w=20   l=20  ad=5.8   as=5.8   pd=40.58 ps=40.58 $ replica diode, W/L = 1, 100 pA
+XMr1   vcm   vgq   rq1   vss  sky130_fd_pr__nfet_01v8 w=0.55 l=20  ad=0.1595 as=0.1595 pd=1.68  ps=1.68  $ pseudo-resistor half, W/L = 1/36
+XMr2   rq1   vgq   vcmq  vss  sky130_fd_pr__nfet_01v8 w=0.55 l=20  ad=0.1595 as=0.1595 pd=1.68  ps=1.68  $ pseudo-resistor half, the only drain on vcmq
+
+XCq1   vcmq  vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, four give 20 pF and a 0.4 Hz corner
+XCq2   vcmq  vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+XCq3   vcmq  vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+XCq4   vcmq  vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+
+.ends bias

@@ -1,0 +1,34 @@
+* =============================================================================
+* conserv.sp               CONSERV channel, hybrid-mode servo amplifier
+* =============================================================================
+.subckt conserv vdd vss inp vcm out trim4 trim3 trim2 trim1 trim0
+
+* -----------------------------------------------------------------------------
+* Reference and bias distribution
+* -----------------------------------------------------------------------------
+Xref  vdd vss pbias pcas iref
+Xbias vdd vss pbias pcas vcm ib0 ib1 ib3 ib4 ibg ibt bias
+
+* -----------------------------------------------------------------------------
+* Signal path: out - vcm = (gm0 / gm1) (inp - att)
+* -----------------------------------------------------------------------------
+Xgm0 vdd vss inp att out ib0 ota_gm0
+Xgm1 vdd vss vcm out out ib1 ota_gm1
+
+* -----------------------------------------------------------------------------
+* Servo: integrator on out, attenuator gm3 / gm4 back into att
+* -----------------------------------------------------------------------------
+Xint vdd vss out vcm int ibg ibt trim4 trim3 trim2 trim1 trim0 integrator
+Xgm3 vdd vss int vcm att ib3 ota_gm3
+Xgm4 vdd vss vcm att att ib4 ota_gm4
+
+* -----------------------------------------------------------------------------
+* Wire load estimates
+* -----------------------------------------------------------------------------
+Cwout  out vss 80f
+Cwatt  att vss 40f
+Cwint  int vss 40f
+Cwvcm  vcm vss 80f
+Cwinp  inp vss 30f
+Cwbias ib0 vss 20f
+.ends conserv

@@ -1,0 +1,37 @@
+* =============================================================================
+* ota_gm0.sp               Input OTA, degenerated folded cascode
+* =============================================================================
+.subckt ota_gm0 vdd vss inp inn out ib
+
+* -----------------------------------------------------------------------------
+* Bias from ib
+* -----------------------------------------------------------------------------
+XMB0  ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ ib diode, 250 nA, unit for the tail
+XMB1  vbp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 250 nA into the pfet diode
+XMPB  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=10   l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58  $ pfet source diode, wide for a true ratio
+XMB2  vbc  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=20  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ about 120 nA, sets vbc only
+XMPC  vbc  vbc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58   ps=1.58   $ narrow diode, leaves 0.25 V on the sources
+XMPB2 vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=5    l=20  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ about 150 nA, sets vbn only
+XMNC  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=20  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ narrow diode, 0.17 V on the mirror
+
+* -----------------------------------------------------------------------------
+* Input pair, split tail
+* -----------------------------------------------------------------------------
+XMT1  s1   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=80   l=20  ad=23.2  as=23.2  pd=160.58 ps=160.58 $ 2.5 uA half tail, long and low gm for flicker
+XMT2  s2   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=80   l=20  ad=23.2  as=23.2  pd=160.58 ps=160.58 $ 2.5 uA half tail, long and low gm for flicker
+XM1   f1   inp  s1   vss  sky130_fd_pr__nfet_01v8 w=600  l=1.2 ad=174   as=174   pd=1200.6 ps=1200.6 $ 4 nA per square, large gate against flicker
+XM2   f2   inn  s2   vss  sky130_fd_pr__nfet_01v8 w=600  l=1.2 ad=174   as=174   pd=1200.6 ps=1200.6 $ 4 nA per square, large gate against flicker
+XR1   s1   s2   vss       sky130_fd_pr__res_high_po w=0.69 l=157                                     $ about 74 kOhm, sets gm0 = 16 uS
+
+* -----------------------------------------------------------------------------
+* Folded cascode
+* -----------------------------------------------------------------------------
+XMP1  f1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=125  l=20  ad=36.25 as=36.25 pd=250.58 ps=250.58 $ 2.8 uA, long low-gm source for flicker
+XMP2  f2   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=125  l=20  ad=36.25 as=36.25 pd=250.58 ps=250.58 $ 2.8 uA, long low-gm source for flicker
+XMC1  d1   vbc  f1   vdd  sky130_fd_pr__pfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ weak inversion cascode, small vdsat
+XMC2  out  vbc  f2   vdd  sky130_fd_pr__pfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ weak inversion cascode, small vdsat
+XMN3  d1   vbn  m1   vss  sky130_fd_pr__nfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ weak inversion cascode, small vdsat
+XMN4  out  vbn  m2   vss  sky130_fd_pr__nfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ weak inversion cascode, small vdsat
+XMN1  m1   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=20  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ mirror at 0.3 uA, long for flicker
+XMN2  m2   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=20  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ mirror at 0.3 uA, long for flicker
+.ends ota_gm0

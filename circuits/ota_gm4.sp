@@ -1,0 +1,45 @@
+* =============================================================================
+* ota_gm4.sp               Attenuator load OTA, low-noise folded cascode
+* =============================================================================
+.subckt ota_gm4 vdd vss inp inn out ib
+
+* -----------------------------------------------------------------------------
+* Bias from ib
+* -----------------------------------------------------------------------------
+* Every nfet copy of ib carries the same source resistor as the ib diode, so
+* the ratios hold. The resistors cut the flicker noise of the half tails, which
+* otherwise dominates because gm4 is small against their gm.
+XMB0  ib   ib   nb0  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ ib diode, 250 nA, unit for the tail
+XRB0  nb0  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=849                                     $ 400 kOhm, 0.1 V, degenerates the unit
+XMB1  vbp  ib   nb1  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 250 nA into the pfet diode
+XRB1  nb1  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=849                                     $ matches XRB0
+XMPB  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=10   l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58  $ pfet source diode, wide for a true ratio
+XMB2  vbc  ib   nb2  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 250 nA, sets vbc only
+XRB2  nb2  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=849                                     $ matches XRB0
+XMPC  vbc  vbc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=20  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ narrow diode, leaves 0.3 V on the sources
+XMPB2 vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=5    l=20  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ about 150 nA, sets vbn only
+XMNC  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=20  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ narrow diode, 0.17 V on the mirror
+
+* -----------------------------------------------------------------------------
+* Input pair, split tail
+* -----------------------------------------------------------------------------
+XMT1  s1   ib   nt1  vss  sky130_fd_pr__nfet_01v8 w=58   l=20  ad=16.82 as=16.82 pd=116.58 ps=116.58 $ 1.8 uA half tail, long for flicker
+XRT1  nt1  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=117                                     $ XRB0 scaled by the 7.25 ratio
+XMT2  s2   ib   nt2  vss  sky130_fd_pr__nfet_01v8 w=58   l=20  ad=16.82 as=16.82 pd=116.58 ps=116.58 $ 1.8 uA half tail, long for flicker
+XRT2  nt2  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=117                                     $ XRB0 scaled by the 7.25 ratio
+XM1   f1   inp  s1   vss  sky130_fd_pr__nfet_01v8 w=400  l=1   ad=116   as=116   pd=800.58 ps=800.58 $ 4.5 nA per square, large gate against flicker
+XM2   f2   inn  s2   vss  sky130_fd_pr__nfet_01v8 w=400  l=1   ad=116   as=116   pd=800.58 ps=800.58 $ 4.5 nA per square, large gate against flicker
+XR1   s1   s2   vss       sky130_fd_pr__res_high_po w=0.69 l=500                                     $ about 235 kOhm, sets gm4 = 6 uS
+
+* -----------------------------------------------------------------------------
+* Folded cascode
+* -----------------------------------------------------------------------------
+XMP1  f1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=90   l=20  ad=26.1  as=26.1  pd=180.58 ps=180.58 $ 2.0 uA, long low-gm source for flicker
+XMP2  f2   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=90   l=20  ad=26.1  as=26.1  pd=180.58 ps=180.58 $ 2.0 uA, long low-gm source for flicker
+XMC1  d1   vbc  f1   vdd  sky130_fd_pr__pfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ weak inversion cascode, small vdsat
+XMC2  out  vbc  f2   vdd  sky130_fd_pr__pfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ weak inversion cascode, small vdsat
+XMN3  d1   vbn  m1   vss  sky130_fd_pr__nfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ weak inversion cascode, small vdsat
+XMN4  out  vbn  m2   vss  sky130_fd_pr__nfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ weak inversion cascode, small vdsat
+XMN1  m1   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ mirror at 0.2 uA, long for flicker
+XMN2  m2   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ mirror at 0.2 uA, long for flicker
+.ends ota_gm4

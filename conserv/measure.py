@@ -1,0 +1,211 @@
+# =============================================================================
+# measure.py               Bench post-processing of ngspice wrdata files
+# =============================================================================
+"""Figures that ngspice's own .meas cannot give: tone amplitude and THD over
+whole periods, Tian loop gain and phase margin, and servo step settling.
+
+Each bench writes its vectors with `set wr_singlescale` and `set wr_vecnames`,
+and `python3 -m conserv.measure KIND` prints `name = value` lines from them.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The data cannot give the figure."""
+
+
+# -----------------------------------------------------------------------------
+# wrdata files
+# -----------------------------------------------------------------------------
+def read_wrdata(path):
+    """{vector name: array} of a wrdata file; a complex vector's two columns become one complex array."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    names = lines[0].split() if lines else []
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not names or not rows:
+        raise MeasureError(f"{path} holds no data")
+    if any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path} has a row whose length is not {len(names)}: the file is cut off or garbled")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} holds a field that is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    vectors, column = {names[0]: table[:, 0]}, 1
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            vectors[name] = table[:, column] + 1j * table[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = table[:, column]
+            column += 1
+    return vectors
+
+
+def vector(vectors, name):
+    if name not in vectors:
+        raise MeasureError(f"no vector {name}; the file has {', '.join(vectors)}")
+    return vectors[name]
+
+
+# -----------------------------------------------------------------------------
+# Tones
+# -----------------------------------------------------------------------------
+def _window(time, signal, frequency, start, periods):
+    stop = start + periods / frequency
+    if periods < 1 or time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the run from {time[0]:g} to {time[-1]:g} s does not hold {periods} periods from {start:g} s")
+    grid = np.linspace(start, stop, 64 * periods * 16 + 1)
+    return grid, np.interp(grid, time, signal)
+
+
+def harmonic(time, signal, frequency, start, periods, order=1):
+    """Magnitude of one harmonic of a tone over whole periods, by projection on sine and cosine."""
+    grid, values = _window(time, signal, frequency, start, periods)
+    phase = 2 * np.pi * order * frequency * grid
+    span = grid[-1] - grid[0]
+    inphase = np.trapezoid(values * np.sin(phase), grid) * 2 / span
+    quadrature = np.trapezoid(values * np.cos(phase), grid) * 2 / span
+    return math.hypot(inphase, quadrature)
+
+
+def thd_db(time, signal, frequency, start, periods, harmonics=9):
+    """Total harmonic distortion, harmonics 2 to 9, against the fundamental."""
+    fundamental = harmonic(time, signal, frequency, start, periods)
+    if fundamental <= 0:
+        raise MeasureError("the fundamental is zero")
+    rest = math.sqrt(sum(harmonic(time, signal, frequency, start, periods, order) ** 2 for order in range(2, harmonics + 1)))
+    return 20 * math.log10(max(rest, 1e-300) / fundamental)
+
+
+# -----------------------------------------------------------------------------
+# Loops
+# -----------------------------------------------------------------------------
+def tian(driven_voltage, probe_current):
+    """Loop gain T from the two runs of a probe that breaks the loop.
+
+    The probe is a series source from the driving node to the driven node and
+    a shunt source into the driven node. Run 1 drives the series source with
+    1 V and gives the driven node's voltage; run 2 drives the shunt source with
+    1 A and gives the current through the series source. T combines the
+    voltage and current return ratios as (Tv Ti - 1) / (Tv + Ti + 2).
+    """
+    voltage_ratio = -(driven_voltage + 1) / driven_voltage
+    back = -probe_current
+    current_ratio = back / (1 - back)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def phase_margin(frequency, loop):
+    """Phase margin where |T| last falls through 1 (the upper crossing of a band-pass loop)."""
+    magnitude = np.abs(loop)
+    above = magnitude >= 1
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if not len(falls):
+        raise MeasureError("the loop gain never falls through 0 dB in the swept range")
+    k = falls[-1]
+    share = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+    phase = np.unwrap(np.angle(loop))
+    at = phase[k] + share * (phase[k + 1] - phase[k])
+    crossing = math.exp(math.log(frequency[k]) + share * (math.log(frequency[k + 1]) - math.log(frequency[k])))
+    # Margins beyond plus or minus 180 degrees are the same loop read one turn away.
+    margin = (180 + math.degrees(at) + 180) % 360 - 180
+    return margin, crossing
+
+
+# -----------------------------------------------------------------------------
+# Servo step
+# -----------------------------------------------------------------------------
+def step_response(time, signal, step_time, band=0.10):
+    """(settle time, undershoot share) of a high-pass response to an input step at step_time.
+
+    A high-pass returns to the level it held before the step, which is taken as
+    the final level. The jump is the largest excursion from it after the step.
+    The settle time runs from the step to the last time the output lies
+    outside band times the jump, and the undershoot is the largest excursion
+    past the final level on the side away from the jump.
+    """
+    if not time[0] < step_time < time[-1]:
+        raise MeasureError(f"the step at {step_time:g} s is outside the run")
+    final = signal[time < step_time][-1]
+    after = time >= step_time
+    t, v = time[after], signal[after] - final
+    peak = int(np.argmax(np.abs(v)))
+    jump = v[peak]
+    if jump == 0:
+        raise MeasureError("the output does not move after the step")
+    outside = np.nonzero(np.abs(v) > band * abs(jump))[0]
+    if outside[-1] + 1 >= len(t):
+        raise MeasureError(f"the output is still outside {band:.0%} of its jump at the end of the run")
+    settle = t[outside[-1] + 1] - step_time
+    past = -v[peak:] * math.copysign(1, jump)
+    return settle, max(0.0, float(past.max())) / abs(jump)
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return Path(folder)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("kind", choices=["tone", "loops", "step"])
+    parser.add_argument("--file", required=True, help="wrdata file, relative to $SIGNOFF_DIR")
+    parser.add_argument("--out", default="v(out)", help="output vector")
+    parser.add_argument("--ref", default="v(source)", help="tone input vector")
+    parser.add_argument("--frequency", type=float, default=1e3)
+    parser.add_argument("--start", type=float, help="tone window start, s")
+    parser.add_argument("--periods", type=int, default=10)
+    parser.add_argument("--prefix", default="", help="prefix of the printed names")
+    parser.add_argument("--step-time", type=float, help="input step time, s")
+    parser.add_argument("--loop", action="append", default=[], metavar="NAME:NODE:PROBE",
+                        help="one probe: printed name, driven-node vector of run 1, probe current of run 2")
+    args = parser.parse_args(argv)
+    try:
+        data = read_wrdata(_folder() / args.file)
+        if args.kind == "tone":
+            if args.start is None:
+                raise MeasureError("tone needs --start")
+            time = vector(data, "time")
+            out, ref = vector(data, args.out), vector(data, args.ref)
+            level = harmonic(time, out, args.frequency, args.start, args.periods)
+            drive = harmonic(time, ref, args.frequency, args.start, args.periods)
+            print(f"{args.prefix}out_mv = {level * 1e3:.6g}")
+            print(f"{args.prefix}gain_db = {20 * math.log10(level / drive):.6g}")
+            print(f"{args.prefix}thd_db = {thd_db(time, out, args.frequency, args.start, args.periods):.6g}")
+        elif args.kind == "loops":
+            frequency = np.real(vector(data, "frequency"))
+            for entry in args.loop:
+                name, node, probe = entry.split(":")
+                margin, crossing = phase_margin(frequency, tian(vector(data, node), vector(data, probe)))
+                print(f"{name}_pm_deg = {margin:.5g}")
+                print(f"{name}_crossing_hz = {crossing:.5g}")
+        else:
+            if args.step_time is None:
+                raise MeasureError("step needs --step-time")
+            settle, undershoot = step_response(vector(data, "time"), vector(data, args.out), args.step_time)
+            print(f"settle_ms = {settle * 1e3:.6g}")
+            print(f"undershoot_pct = {undershoot * 100:.6g}")
+    except (MeasureError, ValueError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
