@@ -13,12 +13,12 @@ Cadc   out 0 2p
 * The channel of conserv.sp, each self-loop opened at the inn gate by a probe
 * -----------------------------------------------------------------------------
 Xref  vdd 0 pbias pcas iref
-Xbias vdd 0 pbias pcas vcm ib0 ib1 ib3 ib4 ibg ibt bias
+Xbias vdd 0 pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt bias
 Xgm0  vdd 0 inp att out ib0 ota_gm0
 Xgm1  vdd 0 vcm load out ib1 ota_gm1
 Xint  vdd 0 out vcm int ibg ibt trim4 trim3 trim2 trim1 trim0 integrator
-Xgm3  vdd 0 int vcm att ib3 ota_gm3
-Xgm4  vdd 0 vcm atten att ib4 ota_gm4
+Xgm3  vdd 0 int vcmq att ib3 ota_gm3
+Xgm4  vdd 0 vcmq atten att ib4 ota_gm4
 Cwout out   0 80f
 Cwatt att   0 40f
 Cwint int   0 40f

@@ -1,5 +1,5 @@
 * =============================================================================
-* bias.sp                  Bias current mirrors and vcm generator
+* bias.sp                  Bias mirrors, vcm and its quiet copy vcmq
 * =============================================================================
 
 .subckt bias vdd vss pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt
@@ -52,12 +52,11 @@ XCv    vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, holds vcm agains
 * -----------------------------------------------------------------------------
 * Quiet copy of vcm for the attenuator references
 * -----------------------------------------------------------------------------
-
 XMoq   poq   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58 $ mirror unit, matches the reference
 XMcq   ibq   pcas  poq   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit
 
-* Two 1/50 stages of ten parallel against five series units take the
-* 250 nA down to the 100 pA replica current.
+* Two 1/50 stages of ten parallel against five series units, as in the
+* trim DAC, take the 250 nA down to 100 pA.
 XMqd0  ibq   ibq   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 250 nA diode, one of ten units
 XMqd1  ibq   ibq   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
 XMqd2  ibq   ibq   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
@@ -86,21 +85,50 @@ XMpd7  pq    pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0
 XMpd8  pq    pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
 XMpd9  pq    pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
 
-XMps1  qp1   pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 100 pA source, one of five series units
-XMps2  qp2   pq    qp1   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
-XMps3  qp3   pq    qp2   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
-XMps4  qp4   pq    qp3   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
-XMps5  vgq   pq    qp4   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XMqa1  qa1   pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 100 pA source, one of five series units
+XMqa2  qa2   pq    qa1   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XMqa3  qa3   pq    qa2   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XMqa4  qa4   pq    qa3   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XMqa5  nq    pq    qa4   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XMnd0  nq    nq    vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 100 pA diode, one of two units
+XMnd1  nq    nq    vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode unit
+XMns   vgq   nq    vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 50 pA replica sink, one unit for headroom at ss
 
-* The replica diode has the pseudo-resistor's source voltage, so the
-* resistor holds about 20 GOhm at Vds = 0 across process and temperature.
-XMrd   vgq   vgq   vcm   vss  sky130_fd_pr__nfet_01v8 w=20   l=20  ad=5.8   as=5.8   pd=40.58 ps=40.58 $ replica diode, W/L = 1, 100 pA
-XMr1   vcm   vgq   rq1   vss  sky130_fd_pr__nfet_01v8 w=0.55 l=20  ad=0.1595 as=0.1595 pd=1.68  ps=1.68  $ pseudo-resistor half, W/L = 1/36
-XMr2   rq1   vgq   vcmq  vss  sky130_fd_pr__nfet_01v8 w=0.55 l=20  ad=0.1595 as=0.1595 pd=1.68  ps=1.68  $ pseudo-resistor half, the only drain on vcmq
+* Every pfet on vcmq has its n-well on vcm, so its junctions on vcmq sit
+* at zero bias and neither leakage nor gmin offsets vcmq. The replica is
+* built from the resistor's own unit because the narrow pfet conducts far
+* more than a wide one of the same W/L.
+XMrd0  vgq   vgq   vcm   vcm  sky130_fd_pr__pfet_01v8 w=0.55 l=20  ad=0.16  as=0.16  pd=1.68  ps=1.68  $ replica diode, one of eight units
+XMrd1  vgq   vgq   vcm   vcm  sky130_fd_pr__pfet_01v8 w=0.55 l=20  ad=0.16  as=0.16  pd=1.68  ps=1.68  $ replica unit
+XMrd2  vgq   vgq   vcm   vcm  sky130_fd_pr__pfet_01v8 w=0.55 l=20  ad=0.16  as=0.16  pd=1.68  ps=1.68  $ replica unit
+XMrd3  vgq   vgq   vcm   vcm  sky130_fd_pr__pfet_01v8 w=0.55 l=20  ad=0.16  as=0.16  pd=1.68  ps=1.68  $ replica unit
+XMrd4  vgq   vgq   vcm   vcm  sky130_fd_pr__pfet_01v8 w=0.55 l=20  ad=0.16  as=0.16  pd=1.68  ps=1.68  $ replica unit
+XMrd5  vgq   vgq   vcm   vcm  sky130_fd_pr__pfet_01v8 w=0.55 l=20  ad=0.16  as=0.16  pd=1.68  ps=1.68  $ replica unit
+XMrd6  vgq   vgq   vcm   vcm  sky130_fd_pr__pfet_01v8 w=0.55 l=20  ad=0.16  as=0.16  pd=1.68  ps=1.68  $ replica unit
+XMrd7  vgq   vgq   vcm   vcm  sky130_fd_pr__pfet_01v8 w=0.55 l=20  ad=0.16  as=0.16  pd=1.68  ps=1.68  $ replica unit
 
-XCq1   vcmq  vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, four give 20 pF and a 0.4 Hz corner
+XMr1   rq1   vgq   vcm   vcm  sky130_fd_pr__pfet_01v8 w=0.55 l=20  ad=0.16  as=0.16  pd=1.68  ps=1.68  $ pseudo-resistor, one of eight series units, 15 GOhm in all
+XMr2   rq2   vgq   rq1   vcm  sky130_fd_pr__pfet_01v8 w=0.55 l=20  ad=0.16  as=0.16  pd=1.68  ps=1.68  $ pseudo-resistor unit
+XMr3   rq3   vgq   rq2   vcm  sky130_fd_pr__pfet_01v8 w=0.55 l=20  ad=0.16  as=0.16  pd=1.68  ps=1.68  $ pseudo-resistor unit
+XMr4   rq4   vgq   rq3   vcm  sky130_fd_pr__pfet_01v8 w=0.55 l=20  ad=0.16  as=0.16  pd=1.68  ps=1.68  $ pseudo-resistor unit
+XMr5   rq5   vgq   rq4   vcm  sky130_fd_pr__pfet_01v8 w=0.55 l=20  ad=0.16  as=0.16  pd=1.68  ps=1.68  $ pseudo-resistor unit
+XMr6   rq6   vgq   rq5   vcm  sky130_fd_pr__pfet_01v8 w=0.55 l=20  ad=0.16  as=0.16  pd=1.68  ps=1.68  $ pseudo-resistor unit
+XMr7   rq7   vgq   rq6   vcm  sky130_fd_pr__pfet_01v8 w=0.55 l=20  ad=0.16  as=0.16  pd=1.68  ps=1.68  $ pseudo-resistor unit
+XMr8   vcmq  vgq   rq7   vcm  sky130_fd_pr__pfet_01v8 w=0.55 l=20  ad=0.16  as=0.16  pd=1.68  ps=1.68  $ pseudo-resistor unit
+
+XCq1   vcmq  vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, four give 20 pF and a 0.5 Hz corner
 XCq2   vcmq  vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
 XCq3   vcmq  vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
 XCq4   vcmq  vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
+
+* The pseudo-resistor charges vcmq from below at only about 1 pA, so a
+* switch ties vcmq to vcm until the timer node has charged to vdd.
+XMqt1  qt1   pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 100 pA timer source, one of five series units
+XMqt2  qt2   pq    qt1   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XMqt3  qt3   pq    qt2   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XMqt4  qt4   pq    qt3   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XMqt5  tq    pq    qt4   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XCt    tq    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, tens of ms before the switch opens
+XMsw   vcmq  tq    vcm   vcm  sky130_fd_pr__pfet_01v8 w=4    l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58  $ start-up switch, off by 0.8 V once tq is at vdd
 
 .ends bias

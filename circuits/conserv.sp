@@ -7,7 +7,7 @@
 * Reference and bias distribution
 * -----------------------------------------------------------------------------
 Xref  vdd vss pbias pcas iref
-Xbias vdd vss pbias pcas vcm ib0 ib1 ib3 ib4 ibg ibt bias
+Xbias vdd vss pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt bias
 
 * -----------------------------------------------------------------------------
 * Signal path: out - vcm = (gm0 / gm1) (inp - att)
@@ -17,10 +17,11 @@ Xgm1 vdd vss vcm out out ib1 ota_gm1
 
 * -----------------------------------------------------------------------------
 * Servo: integrator on out, attenuator gm3 / gm4 back into att
+* The attenuator takes the filtered vcmq, because att reaches the input one to one.
 * -----------------------------------------------------------------------------
 Xint vdd vss out vcm int ibg ibt trim4 trim3 trim2 trim1 trim0 integrator
-Xgm3 vdd vss int vcm att ib3 ota_gm3
-Xgm4 vdd vss vcm att att ib4 ota_gm4
+Xgm3 vdd vss int vcmq att ib3 ota_gm3
+Xgm4 vdd vss vcmq att att ib4 ota_gm4
 
 * -----------------------------------------------------------------------------
 * Wire load estimates
@@ -29,6 +30,12 @@ Cwout  out vss 80f
 Cwatt  att vss 40f
 Cwint  int vss 40f
 Cwvcm  vcm vss 80f
+Cwvcmq vcmq vss 40f
 Cwinp  inp vss 30f
-Cwbias ib0 vss 20f
+Cwib0  ib0 vss 20f
+Cwib1  ib1 vss 20f
+Cwib3  ib3 vss 20f
+Cwib4  ib4 vss 20f
+Cwibg  ibg vss 20f
+Cwibt  ibt vss 20f
 .ends conserv

@@ -42,4 +42,9 @@ XMN3  d1   vbn  m1   vss  sky130_fd_pr__nfet_01v8 w=10   l=1   ad=2.9   as=2.9  
 XMN4  out  vbn  m2   vss  sky130_fd_pr__nfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ weak inversion cascode, small vdsat
 XMN1  m1   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ mirror at 0.2 uA, long for flicker
 XMN2  m2   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ mirror at 0.2 uA, long for flicker
+
+* -----------------------------------------------------------------------------
+* Compensation
+* -----------------------------------------------------------------------------
+XCC   out  vss            sky130_fd_pr__cap_mim_m3_1 w=22  l=22                                   $ 1 pF on att lowers the self-loop crossing for 60 deg at ss_cold
 .ends ota_gm4

@@ -15,6 +15,7 @@ Ib0   vdd   ib0   250n
 Ib1   vdd   ib1   250n
 Ib3   vdd   ib3   250n
 Ib4   vdd   ib4   250n
+Ib01  vdd   ib01  250n
 
 * -----------------------------------------------------------------------------
 * OTA0: inp swept, att and out held at vcm
@@ -26,7 +27,7 @@ Vm0   out0  hold0 0
 Vh0   hold0 0     1.0
 X0    vdd 0 inp0 att0 out0 ib0 ota_gm0
 Cl0   hold0 0     2p
-X01   vdd 0 vcm hold0 hold0 ib1 ota_gm1
+X01   vdd 0 vcm hold0 hold0 ib01 ota_gm1
 
 * -----------------------------------------------------------------------------
 * OTA1: inn and out driven together, inp at vcm
@@ -62,56 +63,41 @@ Cl4   drv4  0     1p
 * -----------------------------------------------------------------------------
 * Sweeps
 * -----------------------------------------------------------------------------
-* Each Vd source is the differential input inp - inn, and -i(Vm) is the current
-* into out. The large-signal Gm is the chord (I(vd) - I(0)) / vd. The range is
-* the last 1 mV step, counted out from zero, at which the chord is still within
-* 10% of the small-signal Gm. The smaller of the two sides is printed, and 500
-* means the whole sweep passed.
+* Each Vd source is the differential input inp - inn, and i(Vm) is the current
+* that the OTA delivers into out. The large-signal Gm is the chord
+* (I(vd) - I(0)) / vd and the small-signal Gm is the slope at zero. The range is
+* the largest |vd| below the first 2 mV step, counted out from zero, at which
+* the chord leaves 10% of the small-signal Gm. The smaller of the two sides is
+* printed, and 400 means that the whole sweep stayed inside.
 .control
 set num_threads=1
 foreach k 0 1 3 4
-  dc Vd$k -0.5 0.5 0.001
+  dc Vd$k -0.4 0.4 0.002
   if ($k = 1) | ($k = 4)
     let vd = v(vcm) - v(sig$k)
   else
     let vd = v(sig$k) - v(vcm)
   end
-  let iout = -i(Vm$k)
-  let n = length(vd)
-  let mid = (n - 1) / 2
+  let iout = i(Vm$k)
+  let mid = (length(vd) - 1) / 2
   let gm = (iout[mid + 1] - iout[mid - 1]) / (vd[mid + 1] - vd[mid - 1])
-  let chord = (iout - iout[mid]) / (vd + 1e-15)
-  let span = vector(2)
-  let side = 0
-  while side < 2
-    let step = 1 - 2 * side
-    let j = mid + step
-    let count = 0
-    let run = 1
-    while run > 0
-      if count > n
-        let run = 0
-      end
-      if abs(chord[j] / gm - 1) > 0.1
-        let run = 0
-      else
-        let count = count + 1
-        let j = j + step
-        if (j < 0) | (j > n - 1)
-          let run = 0
-        end
-      end
-    end
-    let span[side] = count
-    let side = side + 1
+  let dist = abs(vd)
+  let zero = dist lt 0.001
+  let chord = (iout - iout[mid]) / (vd + zero)
+  let bad = (abs(chord / gm - 1) gt 0.1) * (1 - zero)
+  let upper = vecmin(bad * dist + (1 - bad) + (vd lt 0)) - 0.002
+  let lower = vecmin(bad * dist + (1 - bad) + (vd gt 0)) - 0.002
+  let range = upper
+  if lower < upper
+    let range = lower
+  end
+  if range > 0.4
+    let range = 0.4
   end
   let gm_ns = gm * 1e9
-  let range_mv = span[0]
-  if span[1] < span[0]
-    let range_mv = span[1]
-  end
-  echo "gm$k""_ns = $&gm_ns"
-  echo "range$k""_mv = $&range_mv"
+  let range_mv = range * 1e3
+  echo gm{$k}_ns = $&gm_ns
+  echo range{$k}_mv = $&range_mv
 end
 .endc
 .end
