@@ -3,9 +3,11 @@
 * =============================================================================
 .include channel_cells.sp
 
+.param code=16
+
 Vdd    vdd    0 {vdd}
 Vsig   source 0 dc 0 ac 1
-Xbench vdd 0 source inp vcm out channel_fixture code=16
+Xbench vdd 0 source inp vcm out channel_fixture code={code}
 
 .control
 set num_threads=1

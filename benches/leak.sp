@@ -3,10 +3,12 @@
 * =============================================================================
 .include channel_cells.sp
 
+.param code=16
+
 .param leak=5p
 Vdd    vdd    0 {vdd}
 Vsig   source 0 dc 0
-Xbench vdd 0 source inp vcm out channel_fixture code=16
+Xbench vdd 0 source inp vcm out channel_fixture code={code}
 
 * Leakage of the pad and the sensor, out of inp first and then into it
 Ileak  inp    0 dc {leak}

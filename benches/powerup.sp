@@ -3,9 +3,11 @@
 * =============================================================================
 .include channel_cells.sp
 
+.param code=16
+
 Vdd    vdd    0 PWL(0 0 1m {vdd})
 Vsig   source 0 dc 0 SIN(0 1m 1k 5.0)
-Xbench vdd 0 source inp vcm out channel_fixture code=16
+Xbench vdd 0 source inp vcm out channel_fixture code={code}
 
 * Edges of this pulse are breakpoints, so the time step stays near 12 us over the tone
 Vtick  tick   0 PULSE(0 1 4.999 1u 1u 25u 50u)

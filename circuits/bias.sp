@@ -32,21 +32,36 @@ XMvc2  vcm   pcas  pv2   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0
 XMv3   pv3   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, four give 1 uA
 XMvc3  vcm   pcas  pv3   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, supply rejection
 
-* The PTAT drop uses the reference's own resistor segment, so its process
-* spread cancels and only the temperature slope remains.
-XRv1   vcm   rv1   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment, twelve give the PTAT drop
-XRv2   rv1   rv2   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
-XRv3   rv2   rv3   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
-XRv4   rv3   rv4   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
-XRv5   rv4   rv5   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
-XRv6   rv5   rv6   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
-XRv7   rv6   rv7   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
-XRv8   rv7   rv8   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
-XRv9   rv8   rv9   vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
-XRv10  rv9   rv10  vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
-XRv11  rv10  rv11  vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
-XRv12  rv11  vg    vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
-XMd    vg    vg    vss   vss  sky130_fd_pr__nfet_01v8 w=36   l=8   ad=10.44 as=10.44 pd=72.58 ps=72.58 $ weak-inversion diode, sets the CTAT part
+* vcm = k VGS + PTAT drop. The VGS multiplier (k = 1 + Ra/Rb = 1.46) scales
+* the CTAT part up, so the slope cancels at 1.0 V rather than near 0.75 V.
+* Every resistor is the reference's own res_high_po, so process spread of
+* the sheet cancels in the ratios and in the PTAT drop.
+XRp1   vcm   rp1   vss  sky130_fd_pr__res_high_po w=0.35 l=40   $ PTAT drop segment, six give about 0.23 V
+XRp2   rp1   rp2   vss  sky130_fd_pr__res_high_po w=0.35 l=40   $ PTAT drop segment
+XRp3   rp2   rp3   vss  sky130_fd_pr__res_high_po w=0.35 l=40   $ PTAT drop segment
+XRp4   rp3   rp4   vss  sky130_fd_pr__res_high_po w=0.35 l=40   $ PTAT drop segment
+XRp5   rp4   rp5   vss  sky130_fd_pr__res_high_po w=0.35 l=40   $ PTAT drop segment
+XRp6   rp5   vg    vss  sky130_fd_pr__res_high_po w=0.35 l=40   $ PTAT drop segment
+XRa1   vg    ra1   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Ra unit, six against Rb's thirteen
+XRa2   ra1   ra2   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Ra unit
+XRa3   ra2   ra3   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Ra unit
+XRa4   ra3   ra4   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Ra unit
+XRa5   ra4   ra5   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Ra unit
+XRa6   ra5   vt    vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Ra unit
+XRb1   vt    rb1   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit, 1.8 MOhm in all keeps the divider near 0.3 uA
+XRb2   rb1   rb2   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
+XRb3   rb2   rb3   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
+XRb4   rb3   rb4   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
+XRb5   rb4   rb5   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
+XRb6   rb5   rb6   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
+XRb7   rb6   rb7   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
+XRb8   rb7   rb8   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
+XRb9   rb8   rb9   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
+XRb10  rb9   rb10  vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
+XRb11  rb10  rb11  vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
+XRb12  rb11  rb12  vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
+XRb13  rb12  vss   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
+XMd    vg    vt    vss   vss  sky130_fd_pr__nfet_01v8 w=36   l=8   ad=10.44 as=10.44 pd=72.58 ps=72.58 $ multiplier device in weak inversion, sets the CTAT part
 XCv    vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, holds vcm against gate kickback
 
 * -----------------------------------------------------------------------------
