@@ -4,8 +4,7 @@
 .include channel_cells.sp
 
 .param code=16
-
-.param leak=5p
+.param leak=20p
 Vdd    vdd    0 {vdd}
 Vsig   source 0 dc 0
 Xbench vdd 0 source inp vcm out channel_fixture code={code}
@@ -21,7 +20,8 @@ let offset = (v(out) - v(vcm)) * 1e3
 let shift = (v(inp) - v(vcm)) * 1e3
 meas tran vos_mv avg offset from=30m to=40m
 meas tran inp_shift_mv avg shift from=30m to=40m
-alter ileak dc = -5p
+let reversed = -@ileak[dc]
+alter ileak dc = $&reversed
 tran 50u 40m 0 50u
 let offset = (v(out) - v(vcm)) * 1e3
 let shift = (v(inp) - v(vcm)) * 1e3

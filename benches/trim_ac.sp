@@ -12,15 +12,15 @@ set num_threads=1
 op
 let vos_mv = (v(out) - v(vcm)) * 1e3
 print vos_mv
-ac dec 100 5 2k
+ac dec 100 2 2k
 meas ac gain_1k find vm(out) at=1k
 meas ac gain_10 find vm(out) at=10
-meas ac gain_20 find vm(out) at=20
+meas ac gain_5 find vm(out) at=5
 let h1k = gain_1k
 let h10 = gain_10
-let h20 = gain_20
+let h5 = gain_5
 print h1k
 print h10
-print h20
+print h5
 echo trim_done = 1
 .endc

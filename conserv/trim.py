@@ -4,8 +4,9 @@
 """Pick the trim code that brings the high-pass corner to 10 Hz.
 
 The corner of a first-order high-pass follows from the midband gain and the
-gain at one low frequency, fc = f sqrt((Hmid / H(f))^2 - 1); a second low
-frequency confirms the first-order shape. The corner is
+gain at one low frequency, fc = f sqrt((Hmid / H(f))^2 - 1); a second, lower
+frequency confirms the first-order shape. Both lie near or below the corner,
+where the servo's slight peaking above the corner hardly moves the reading. The corner is
 proportional to the servo current factor 0.6 + 0.8 code / 31, so one
 measurement at the start code predicts the code, and that code and its
 neighbours are simulated to pick the closest.
@@ -34,9 +35,9 @@ TRIM_TEMP = 27.0
 
 MIDBAND_HZ = 1000.0
 LOW_HZ = 10.0
-SHAPE_HZ = 20.0
+SHAPE_HZ = 5.0
 SHAPE_TOLERANCE = 0.15
-FIGURES = ("vos_mv", "h1k", "h10", "h20")
+FIGURES = ("vos_mv", "h1k", "h10", "h5")
 DONE_MARK = "trim_done"
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,7 +56,7 @@ class Response:
     vos_mv: float
     h1k: float
     h10: float
-    h20: float
+    h5: float
 
 
 def factor(code):
@@ -92,7 +93,7 @@ def check(response):
     if abs(gain_db - GAIN_DB) > GAIN_TOLERANCE_DB:
         raise TrimError(f"midband gain is {gain_db:.2f} dB, not {GAIN_DB:g} dB within {GAIN_TOLERANCE_DB:g} dB")
     low = corner_hz(LOW_HZ, response.h10, response.h1k)
-    shape = corner_hz(SHAPE_HZ, response.h20, response.h1k)
+    shape = corner_hz(SHAPE_HZ, response.h5, response.h1k)
     if abs(low - shape) > SHAPE_TOLERANCE * max(low, shape):
         raise TrimError(f"the corner reads {low:.3g} Hz at {LOW_HZ:g} Hz and {shape:.3g} Hz at {SHAPE_HZ:g} Hz, "
                         "so the response is not a first-order high-pass")

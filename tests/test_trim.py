@@ -47,7 +47,7 @@ def test_known_corner():
 
 def test_swapped_frequencies_give_another_corner():
     response = high_pass(10.0)(16)
-    swapped = trim.corner_hz(trim.LOW_HZ, response.h20, response.h1k)
+    swapped = trim.corner_hz(trim.LOW_HZ, response.h5, response.h1k)
     assert not swapped == pytest.approx(10.0, rel=0.2)
 
 
@@ -58,14 +58,14 @@ def test_flat_response_fails():
 
 def test_gain_above_midband_fails():
     with pytest.raises(trim.TrimError):
-        trim.check(trim.Response(1.0, 100.0, 101.0, 100.5))
+        trim.check(trim.Response(1.0, 100.0, 101.0, 60.0))
 
 
 def test_nan_fails():
     with pytest.raises(trim.TrimError):
-        trim.check(trim.Response(1.0, 100.0, math.nan, 89.4))
+        trim.check(trim.Response(1.0, 100.0, math.nan, 44.7))
     with pytest.raises(trim.TrimError):
-        trim.check(trim.Response(math.nan, 100.0, 70.7, 89.4))
+        trim.check(trim.Response(math.nan, 100.0, 70.7, 44.7))
 
 
 def test_railed_output_fails():
@@ -79,9 +79,19 @@ def test_wrong_midband_gain_fails():
 
 
 def test_second_order_shape_fails():
-    level = [100.0 * f ** 2 / math.sqrt(f ** 4 + 10.0 ** 4) for f in (trim.MIDBAND_HZ, trim.LOW_HZ, trim.SHAPE_HZ)]
-    with pytest.raises(trim.TrimError):
-        trim.check(trim.Response(1.0, *level))
+    frequencies = (trim.MIDBAND_HZ, trim.LOW_HZ, trim.SHAPE_HZ)
+    butterworth = [100.0 * f ** 2 / math.sqrt(f ** 4 + 10.0 ** 4) for f in frequencies]
+    double_pole = [100.0 * (f / math.hypot(f, 10.0)) ** 2 for f in frequencies]
+    for level in (butterworth, double_pole):
+        with pytest.raises(trim.TrimError):
+            trim.check(trim.Response(1.0, *level))
+
+
+def test_slight_peaking_above_the_corner_passes():
+    frequencies = (trim.MIDBAND_HZ, trim.LOW_HZ, trim.SHAPE_HZ)
+    level = [100.0 * f / math.hypot(f, 5.35) for f in frequencies]
+    level[0] /= 1.017
+    assert trim.check(trim.Response(1.0, *level)) == pytest.approx(5.35, rel=0.1)
 
 
 # -----------------------------------------------------------------------------
@@ -121,7 +131,7 @@ def test_a_failed_candidate_fails_the_search():
     measure = high_pass(8.5)
 
     def broken(code):
-        return measure(code) if code == 16 else trim.Response(1.0, 100.0, math.nan, 89.0)
+        return measure(code) if code == 16 else trim.Response(1.0, 100.0, math.nan, 44.0)
 
     with pytest.raises(trim.TrimError):
         trim.search(broken)
@@ -132,7 +142,7 @@ def test_a_failed_candidate_fails_the_search():
 # -----------------------------------------------------------------------------
 def test_complete_log_is_read():
     response = trim.read_log((CASES / "trim_log_ok.txt").read_text())
-    assert response == trim.Response(3.217, 99.8231, 70.8, 89.4)
+    assert response == trim.Response(3.217, 99.8231, 70.8, 44.7)
 
 
 def test_truncated_log_fails():
