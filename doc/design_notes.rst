@@ -67,6 +67,26 @@ what failed, its cause and its fix, grouped by block.
      - The attenuator (OTA3 and OTA4) takes vcmq, a copy of vcm filtered
        below 1 Hz by a replica-biased MOS pseudo-resistor and a MIM
        capacitor. vcm itself still serves the port, OTA1 and the integrator.
+   * - An nfet pseudo-resistor left vcmq 15 to 19 mV below vcm.
+     - ngspice's gmin of 1 pS across each reverse-biased junction on the
+       15 GOhm node.
+     - pfets with their n-well on vcm, so every junction on vcmq sits at
+       zero bias (offset below 1 mV).
+   * - A wide pfet replica gave 33 times the expected conductance.
+     - A narrow pfet conducts far more than a wide one of the same W/L.
+     - The replica is built from the pseudo-resistor's own unit.
+   * - vcmq charged from below at about 1 pA, thousands of seconds at
+       power-up.
+     - The pfet pseudo-resistor conducts only its replica current when
+       vcmq is below vcm.
+     - A switch ties vcmq to vcm until a timer node (100 pA into 5 pF) has
+       charged to vdd.
+   * - vcm spanned 0.965 to 1.037 V over the corners at 0 and 70 C, and
+       THD read -39.7 dB at ss_cold, 70 C and 1.7 V.
+     - A VGS plus a PTAT drop has zero slope only near 0.75 V, and rose
+       0.84 mV/K at 1.0 V.
+     - The VGS device is a multiplier (k = 1 + Ra/Rb = 1.46) on a shorter
+       PTAT drop, so the slope cancels at 1.0 V (0.986 to 1.016 V).
 
 1.3 Gilbert-cell integrator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -90,7 +110,33 @@ what failed, its cause and its fix, grouped by block.
        legs.
      - 23 fixed units in place of 23.25 (ratio 2.327 at tt).
 
-1.4 Channel benches and measurements
+1.4 OTAs
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - OTA0's folding sources delivered 10 % less than their ratio.
+     - Width binning of the pfet diode and the sources' finite output
+       resistance.
+     - pfet diodes of W = 10 um and source widths raised by 11 %.
+   * - OTA0's Gm read 14 uS in place of 16 uS.
+     - The nfet mirror sat in triode because its cascode bias was low.
+     - A narrower, longer cascode bias diode.
+   * - OTA4's input noise read 14.9 uVrms against 12 uVrms.
+     - Flicker noise of the half-tail sinks, whose gm is large next to
+       gm4.
+     - A res_high_po source resistor on each half tail and on every copy
+       of ib (10.2 uVrms).
+   * - The gm4 self-loop had 59.9 degrees of margin at ss_cold.
+     - A non-dominant pole inside OTA4 near the 300 kHz crossing.
+     - 1 pF of MIM on OTA4's output lowers the crossing (65.9 degrees).
+
+1.5 Channel benches and measurements
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
@@ -110,11 +156,14 @@ what failed, its cause and its fix, grouped by block.
      - The .ac sweep ended exactly at 1 kHz.
      - The sweep runs from 5 Hz to 2 kHz.
    * - The first-order check rejected the channel at tt: the corner read
-       9.30 Hz at 10 Hz and 8.54 Hz at 20 Hz.
+       9.30 Hz at 10 Hz and 8.54 Hz at 20 Hz, and at code 0 it read 5.35 Hz
+       and 3.93 Hz.
      - The GCT mirror pole puts a second pole in the servo loop, which
-       peaks the response by 0.15 dB near 150 Hz.
-     - The two readings must agree within 15 %. A second-order
-       Butterworth high-pass differs by 50 % and still fails.
+       peaks the response by 0.1 dB near 150 Hz. A reading well above the
+       corner turns that small error into a large one.
+     - The second reading is taken at 5 Hz, below the corner, and the two
+       must agree within 15 %. A second-order Butterworth high-pass and a
+       double pole still fail.
    * - The loop bench printed phase margins of 453 and 421 degrees.
      - The band-pass loop gain starts near +180 degrees, so the unwrapped
        phase was one turn high.

@@ -29,34 +29,41 @@ run that produced it and is a schematic figure.
      - blocker
      - nfet input pairs in weak inversion with split-tail degeneration, vcm
        = 1.0 V from the reference, out and int within 0.65 to 1.35 V.
-     - ota_range at ss_cold (RANGE_FIGURES); gain_1k, thd_300mv and offset
-       at ss_cold in the sign-off run.
+     - ota_range at ss_cold: linear range plus or minus 34 mV (OTA0), 94 mV
+       (OTA4) and the whole 400 mV sweep (OTA1, OTA3). In the sign-off run
+       at ss_cold: gain 39.66 dB, THD -45.0 dB, offset at most 19.9 mV.
    * - R2
      - The GCT's output-side mismatch is multiplied by Ib1 Rsd / (n UT), so
        100 um2 devices give a worst-of-30 offset near 57 mV.
      - serious
      - Ib1 Rsd near 0.3 V, diodes and quad of at least 200 um2, mirror of at
        least 150 um2, R2 of at least 80 GOhm.
-     - gct over 30 seeds at tt (GCT_FIGURES); the offset row at every corner.
+     - gct over 30 seeds at tt: output-referred offset sigma 6.4 mV, -11.5
+       to +10.4 mV; R2 at least 472 GOhm, the floor set by ngspice's gmin.
+       The offset row's worst seed is 19.9 mV (ss_cold).
    * - R3
      - With the sensor returned to vss the output stays railed for about 4 s
        after power-up, so a 150 ms power-up run reads a railed gain.
      - serious
      - The powerup bench runs 5.1 s from an uncharged sensor with the tone
        from 5.0 s and prints the wake-up time.
-     - powerup at tt (POWERUP_FIGURES).
+     - powerup at tt: 39.95 dB, output off its rail at 3.51 s. Run once
+       outside CI at ss_cold with code 0: 39.63 dB, 4.26 s.
    * - R4
      - vcm = vdd/2 puts supply ripple on att at once while inp follows only
        through 1 GOhm and 1 nF, 48 mV at out for 1 mV of ripple.
      - serious
      - vcm = 1.0 V made from the reference and filtered.
-     - psrr and vcm at tt, ss_cold and ff_hot (PSRR_FIGURES).
+     - psrr: out/vdd -5.2 dB at 100 Hz and -5.4 dB at 1 kHz at tt, at most
+       -3.7 dB at ff_hot; a 10 mV supply step moves out by 5.4 mV at tt
+       and 6.4 mV at ff_hot. vcm: vcm/vdd at most -57.6 dB at 1 kHz.
    * - R5
      - OTA1 with Itail R = 0.5 V steers fully at 0.25 V, -31 dB of THD at
        300 mV peak.
      - serious
      - Split-tail OTA1 with Itail R of at least 1.0 V.
-     - ota1_hd3 at ss_cold (HD3_FIGURES); thd_300mv at every corner.
+     - ota1_hd3 at ss_cold: HD3 -65.0 dB, THD -46.1 dB (mostly HD2);
+       thd_300mv at most -45.0 dB over the corners.
    * - R6
      - The trim procedure turns a railed or garbled response into a code,
        and NaN picks depend on the order of the candidates.
@@ -66,20 +73,23 @@ run that produced it and is a schematic figure.
        simulated gm2.
      - The trim procedure's unit tests (flat response, 30 Hz, H(10) above
        Hmid, NaN, truncated log, 7.2 Hz to code 31, both orders); the trim
-       bench at ss_cold.
+       bench at ss_cold, where the picked code is 28 (9.99 Hz).
    * - R7
      - The factor 0.6 + 0.025 code spans only -40 % to +37.5 %.
      - minor
      - factor = 0.6 + 0.8 code / 31.
-     - Unit test of the code table (0.600 and 1.400); trim_codes at tt
-       (TRIMCODE_FIGURES).
+     - Unit test of the code table (0.600 and 1.400); trim_codes at tt:
+       5.35, 9.46 and 13.22 Hz at codes 0, 16 and 31, a ratio of 2.47
+       against the GCT's gm2 ratio of 2.33, because the servo's second
+       pole moves the corner.
 
 2. Second review of the plan
 ----------------------------
 
 A second reading of the plan and the requirement found the two cases below.
 Each was simulated on the channel and is held by a row of the project's own
-configuration.
+configuration. Every figure is a schematic figure of the sign-off run of
+2026-12-24 unless the table names another run.
 
 .. list-table::
    :header-rows: 1
@@ -96,12 +106,47 @@ configuration.
        insulation pulls inp down by 48 mV and rails the output, and no bench
        draws any current from inp.
      - serious
-     - LEAK_FIX
-     - LEAK_COVER
+     - The servo was measured to hold leakage up to 40 pA at 70 C on a
+       nominal die and to rail at 60 pA. The port table states at most
+       20 pA at inp, which asks for 50 GOhm of sensor insulation when the
+       sensor is returned to vss; a sensor returned to vcm holds no DC
+       voltage.
+     - Row offset_leak: 20 pA out of and into inp at 70 C at every corner,
+       worst -4.2 mV (ff_hot).
    * - S2
      - A PTAT vcm moves from 0.91 V at 0 C to 1.14 V at 70 C, which pushes a
        300 mV peak output past the 1.35 V top of the output stacks at 1.7 V,
        and no run combines 70 C with 1.7 V.
      - serious
-     - VCM_FIX
-     - VCM_COVER
+     - The case held: vcm spanned 0.965 to 1.037 V and THD read -39.7 dB
+       at ss_cold, 70 C and 1.7 V. vcm is now a VGS multiplied by 1.46
+       plus a PTAT drop, which cancels the slope at 1.0 V.
+     - Rows vcm_level (0.986 to 1.016 V over the corners at 0, 27 and
+       70 C), gain_1k_70c_1v7 (39.93 to 40.15 dB) and thd_300mv_70c_1v7
+       (at most -43.4 dB).
+
+3. Change after the review
+--------------------------
+
+The first simulation of the whole channel found one fault that the plan had
+budgeted but not met, and its fix changes the plan's bias distribution.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - vcm carried 53 uVrms of flicker noise in band, against the plan's
+       3 uVrms, and the channel's input noise read 50.7 uVrms at tt.
+     - serious
+     - OTA3 and OTA4 are referred to vcmq, vcm filtered below 1 Hz by a
+       replica-biased pfet pseudo-resistor of about 15 GOhm and 20 pF, with
+       a timed switch that ties vcmq to vcm at power-up. Every other vcm
+       user is unchanged.
+     - noise_in at every corner (at most 14.3 uVrms); vcm bench: vcmq noise
+       1.0 to 1.9 uVrms, vcmq within 1.0 mV of vcm.
