@@ -71,23 +71,29 @@ def _window(time, signal, frequency, start, periods):
     return grid, np.interp(grid, time, signal)
 
 
-def harmonic(time, signal, frequency, start, periods, order=1):
-    """Magnitude of one harmonic of a tone over whole periods, by projection on sine and cosine."""
+def harmonics(time, signal, frequency, start, periods, orders):
+    """Magnitudes of harmonics of a tone over whole periods, by projection on sine and cosine."""
     grid, values = _window(time, signal, frequency, start, periods)
-    phase = 2 * np.pi * order * frequency * grid
     span = grid[-1] - grid[0]
-    inphase = np.trapezoid(values * np.sin(phase), grid) * 2 / span
-    quadrature = np.trapezoid(values * np.cos(phase), grid) * 2 / span
-    return math.hypot(inphase, quadrature)
+    found = []
+    for order in orders:
+        phase = 2 * np.pi * order * frequency * grid
+        inphase = np.trapezoid(values * np.sin(phase), grid) * 2 / span
+        quadrature = np.trapezoid(values * np.cos(phase), grid) * 2 / span
+        found.append(math.hypot(inphase, quadrature))
+    return found
 
 
-def thd_db(time, signal, frequency, start, periods, harmonics=9):
-    """Total harmonic distortion, harmonics 2 to 9, against the fundamental."""
-    fundamental = harmonic(time, signal, frequency, start, periods)
+def harmonic(time, signal, frequency, start, periods, order=1):
+    return harmonics(time, signal, frequency, start, periods, [order])[0]
+
+
+def thd_db(time, signal, frequency, start, periods, highest=9):
+    """Total harmonic distortion, harmonics 2 to highest, against the fundamental."""
+    fundamental, *rest = harmonics(time, signal, frequency, start, periods, range(1, highest + 1))
     if fundamental <= 0:
         raise MeasureError("the fundamental is zero")
-    rest = math.sqrt(sum(harmonic(time, signal, frequency, start, periods, order) ** 2 for order in range(2, harmonics + 1)))
-    return 20 * math.log10(max(rest, 1e-300) / fundamental)
+    return 20 * math.log10(max(math.hypot(*rest), 1e-300) / fundamental)
 
 
 # -----------------------------------------------------------------------------
@@ -157,11 +163,6 @@ def step_response(time, signal, step_time, band=0.10):
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
-def _folder():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    return Path(folder)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("kind", choices=["tone", "loops", "step"])
@@ -177,7 +178,7 @@ def main(argv=None):
                         help="one probe: printed name, driven-node vector of run 1, probe current of run 2")
     args = parser.parse_args(argv)
     try:
-        data = read_wrdata(_folder() / args.file)
+        data = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / args.file)
         if args.kind == "tone":
             if args.start is None:
                 raise MeasureError("tone needs --start")
