@@ -15,17 +15,14 @@ Ileak  inp    0 dc {leak}
 .control
 set num_threads=1
 save v(out) v(vcm) v(inp)
-tran 50u 40m 0 50u
-let offset = (v(out) - v(vcm)) * 1e3
-let shift = (v(inp) - v(vcm)) * 1e3
-meas tran vos_mv avg offset from=30m to=40m
-meas tran inp_shift_mv avg shift from=30m to=40m
-let reversed = -@ileak[dc]
-alter ileak dc = $&reversed
-tran 50u 40m 0 50u
-let offset = (v(out) - v(vcm)) * 1e3
-let shift = (v(inp) - v(vcm)) * 1e3
-meas tran vos_mv avg offset from=30m to=40m
-meas tran inp_shift_mv avg shift from=30m to=40m
+repeat 2
+  tran 50u 40m 0 50u
+  let offset = (v(out) - v(vcm)) * 1e3
+  let shift = (v(inp) - v(vcm)) * 1e3
+  meas tran vos_mv avg offset from=30m to=40m
+  meas tran inp_shift_mv avg shift from=30m to=40m
+  let reversed = -@ileak[dc]
+  alter ileak dc = $&reversed
+end
 .endc
 .end

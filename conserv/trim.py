@@ -6,10 +6,10 @@
 The corner of a first-order high-pass follows from the midband gain and the
 gain at one low frequency, fc = f sqrt((Hmid / H(f))^2 - 1); a second, lower
 frequency confirms the first-order shape. Both lie near or below the corner,
-where the servo's slight peaking above the corner hardly moves the reading. The corner is
-proportional to the servo current factor 0.6 + 0.8 code / 31, so one
-measurement at the start code predicts the code, and that code and its
-neighbours are simulated to pick the closest.
+where the servo's slight peaking above the corner hardly moves the reading.
+The corner is proportional to the servo current factor 0.6 + 0.8 code / 31,
+so one measurement at the start code predicts the code, and that code and
+its neighbours are simulated to pick the closest.
 """
 
 import argparse
