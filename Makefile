@@ -1,12 +1,15 @@
 # =============================================================================
-# Makefile                 CONSERV simulation, tests and sign-off
+# Makefile                 CONSERV simulation, layout, tests and sign-off
 # =============================================================================
-CONFIG  := signoff/conserv.toml
-JOBS    ?= $(shell nproc)
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+CONFIG     := signoff/conserv.toml
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS       ?= $(shell nproc)
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+KLAYOUT    ?= klayout
+SIGNOFF    ?= signoff
 
-.PHONY: sim test signoff review trim-codes clean
+.PHONY: sim test layout layout-png signoff review trim-codes clean
 
 # Gain, corner, offset and supply current of the channel at tt
 sim:
@@ -15,8 +18,19 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+# Redrawn on every call because the GDS takes under a second
+layout:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/gct_core.py build/gds/gct_core.gds
+
+layout-png: layout
+	$(KLAYOUT) -zz -rd gds=build/gds/gct_core.gds -rd png=doc/gct_core.png -r layout/gct_core_png.py
+
+# Every configuration, each run whole even when an earlier one fails
+signoff: layout
+	status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 # Design-review figures: block ranges at ss_cold, supply rejection and GCT spread
 review:

@@ -2,6 +2,8 @@
 * gct.sp                   Integrator gm2, R2 and offset testbench
 * =============================================================================
 
+.include ../../circuits/gct_output.sp
+.include ../../circuits/trim_dac.sp
 .include ../../circuits/integrator.sp
 
 .param code = 16
