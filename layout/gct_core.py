@@ -63,9 +63,9 @@ def strip(net, x, y1, y2):
     track_span.setdefault(net, []).append((y1 + y2) / 2)
 
 
-def stub(net, x, y, half=0.125):
+def stub(net, x, y):
     """Vertical m1 from y to the net's horizontal m2 row."""
-    box("m1", x - half, y, x + half, row_y[net])
+    box("m1", x - 0.125, y, x + 0.125, row_y[net])
     if not net.startswith("vss"):
         via(x, row_y[net])
     row_span.setdefault(net, []).append(x)
@@ -151,8 +151,9 @@ box("npc", -0.3, -2.2, edge + 0.3, BODY + 2.2)
 # -----------------------------------------------------------------------------
 # Input pair, load diodes and quad
 # -----------------------------------------------------------------------------
-# Each array is common-centroid and every device has as many fingers of
-# each orientation, so gradients and the tilt of the implant cancel.
+# Each array is common-centroid, and every device has as many fingers of
+# each orientation, so gradients and the source-drain asymmetry of the
+# angled implants cancel.
 y = array(0.0, 15.0, 1.0, "ABBABAAB",
           {"A": ("sa", "inp", "fa"), "B": ("sb", "inn", "fb")})
 y = array(y + 3.0, 14.0, 14.0, "ABBA",
