@@ -28,7 +28,7 @@ what failed, its cause and its fix, grouped by block.
    * - A pfet of W = 0.42 um at L = 20 um aborted ngspice at ss and 0 C
        with a fatal BSIM parameter check (negative Pclm).
      - The narrow, long bin is outside the model's valid range at ss.
-     - Every device of L = 20 um has W of at least 0.55 um.
+     - Every device of L = 20 um has W of at least 0.5 um.
    * - Mirror ratios made of different widths came out 2x off and drifted
        20 % from tt to ss_cold.
      - Devices of different widths fall in different model bins, so current
