@@ -57,14 +57,14 @@ def via(x, y):
 
 
 def strip(net, x, y1, y2):
-    """Horizontal m1 from x to the net's vertical m2 track."""
+    """Horizontal m1 from x to the net's vertical m2 track"""
     box("m1", x, y1, track_x[net] + 0.16, y2)
     via(track_x[net], (y1 + y2) / 2)
     track_span.setdefault(net, []).append((y1 + y2) / 2)
 
 
 def stub(net, x, y):
-    """Vertical m1 from y to the net's horizontal m2 row."""
+    """Vertical m1 from y to the net's horizontal m2 row"""
     box("m1", x - 0.125, y, x + 0.125, row_y[net])
     if not net.startswith("vss"):
         via(x, row_y[net])
@@ -75,7 +75,7 @@ def stub(net, x, y):
 # Devices
 # -----------------------------------------------------------------------------
 def finger(y, w, l, nets, flip):
-    """One nfet finger, gate along x, diffusion ending at DEV_RIGHT."""
+    """One nfet finger, gate along x, diffusion ending at DEV_RIGHT"""
     source, gate, drain = nets
     lower, upper = (drain, source) if flip else (source, drain)
     x0, x1 = DEV_RIGHT - w, DEV_RIGHT
@@ -100,7 +100,7 @@ def finger(y, w, l, nets, flip):
 
 
 def array(y, w, l, pattern, devices):
-    """A row of fingers with a dummy at each end, mirrored finger by finger."""
+    """A row of fingers with a dummy at each end, mirrored finger by finger"""
     start = y
     for k, name in enumerate("D" + pattern + "D"):
         nets = devices.get(name, DUMMY)
@@ -110,7 +110,7 @@ def array(y, w, l, pattern, devices):
 
 
 def resistor(x, top_net, bottom_net):
-    """One res_high_po strip, w = 0.35, with 2 um slot contacts at both ends."""
+    """One res_high_po strip, w = 0.35, with 2 um slot contacts at both ends"""
     box("poly", x - 0.175, -2.1, x + 0.175, BODY + 2.1)
     box("poly_res", x - 0.175, 0, x + 0.175, BODY)
     for net, edge, sign in ((top_net, BODY, 1), (bottom_net, 0, -1)):
