@@ -23,7 +23,7 @@ out - vcm = (gm0/gm1) (inp - att), and att - vcm = (gm3/gm4) (int - vcm). The se
 
 ## 2. Results
 
-All figures below come from one run of `signoff run signoff/conserv.toml` on 2026-12-24 (signoff 1.6c), on the schematic netlists of this revision with junction areas and estimated wire loads. No layout is drawn yet, so none of them is extracted. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low). The table lists the specification's rows first and then the project's own rows.
+All figures below come from one run of `signoff run signoff/conserv.toml` on 2026-12-24 (signoff 1.6c), on the schematic netlists of this revision with junction areas and estimated wire loads. They were taken before the GCT core was drawn, so none of them is extracted (section 6 gives the extracted figures). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low). The table lists the specification's rows first and then the project's own rows.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` runs the project's own tests. `make signoff` runs the whole sign-off, `make sim` prints the gain, corner, offset and supply current of one run at tt, and `make review` and `make trim-codes` print the design-review figures. CI (`.ci/run`) installs the packages, runs `make test` and `signoff run signoff/conserv.toml`, and prints signoff/pending.
+`make test` runs the project's own tests. `make layout` draws the GCT core into build/gds/gct_core.gds, which every sign-off of the channel needs. `make signoff` draws it and runs the sign-off of every configuration, `make sim` prints the gain, corner, offset and supply current of one run at tt, and `make review` and `make trim-codes` print the design-review figures. CI (`.ci/run`) installs the packages, runs `make test` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
 
 ## 5. Files
 
@@ -85,4 +85,30 @@ make test
 | conserv/ | the trim procedure and the bench measurements |
 | tests/ | tests of the trim procedure and the measurements, with their inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | the design review and the design notes |
+| layout/ | the klayout.db script that draws gct_core and the generator of its picture |
+| doc/ | the design review, the design notes and the picture of the drawn GCT core |
+
+## 6. Drawn GCT core
+
+The Gilbert-cell core (gct_core) is the one drawn block. The other blocks are simulated from their schematics, and gct_core from the netlist that Magic extracts from its layout, with wiring capacitance only. Its configuration, signoff/gct_core.toml, checks the layout and holds the GCT offset row on the extracted core. A planted fault (tests/faults/quad_gate_on_da.patch) ties both quad gates to da and must be caught by LVS.
+
+The input pair XMIA/XMIB is four fingers a side in the order ABBABAAB, the load diodes XMDA/XMDB and the quad XMQA/XMQB two fingers a side in the order ABBA, and every array has a dummy finger at each end. The eight Rsd strips lie side by side between two dummy strips, with XR1 to XR4 and XR5 to XR8 on one centroid. A substrate tap ring on vss surrounds the core, and every port is labelled on metal in the top cell.
+
+![gct_core](doc/gct_core.png)
+
+The picture is drawn from the GDS by `make layout-png` (layout/gct_core_png.py), turned by 90 degrees.
+
+The table below gives the figures of one `signoff run signoff/gct_core.toml -j 2` (signoff 1.6c) on the extracted core, and of `signoff sim signoff/conserv.toml midband` and `trim` at tt with the extracted core in the channel.
+
+| figure | extracted | schematic | limit |
+|---|---|---|---|
+| core size | 44.25 um x 313.95 um (13,892 um2) | | |
+| DRC errors, KLayout and Magic | 0 and 0 | | 0 |
+| LVS | 14 devices and 12 ports match | | match |
+| wiring capacitance | 182 fF | | |
+| GCT offset, sigma of 30 seeds, tt | 5.53 mV | 6.38 mV | at most 11 mV |
+| midband gain, tt | 39.97 dB | 39.97 dB | 39 to 41 dB |
+| trim code at 27 C, tt | 13 | 13 | 4 to 26 |
+| high-pass corner at code 13, 27 C, tt | 10.02 Hz | 9.99 Hz | 8 to 12 Hz |
+
+The extracted and schematic offsets are different draws, because each finger of the extracted pair takes its own mismatch.
