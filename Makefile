@@ -5,7 +5,7 @@ CONFIG     := signoff/conserv.toml
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS       ?= $(shell nproc)
 PYTHON     ?= python3
-PYTHON_EXE ?= /opt/eda/bin/python3
+PYTHON_EXE ?= $(PYTHON)
 KLAYOUT    ?= klayout
 SIGNOFF    ?= signoff
 
