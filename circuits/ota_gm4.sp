@@ -14,11 +14,10 @@ XRB0  nb0  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=849                
 XMB1  vbp  ib   nb1  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 250 nA into the pfet diode
 XRB1  nb1  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=849                                     $ matches XRB0
 XMPB  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=10   l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58  $ pfet source diode, wide for a true ratio
-XMB2  vbc  ib   nb2  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 250 nA, sets vbc only
-XRB2  nb2  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=849                                     $ matches XRB0
-XMPC  vbc  vbc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=20  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ narrow diode, leaves 0.3 V on the sources
 XMPB2 vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=5    l=20  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ about 150 nA, sets vbn only
 XMNC  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=20  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ narrow diode, 0.17 V on the mirror
+XMB2  vbc  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=20  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 25 nA, sets vbc only
+XMNB  vbc  vbc  vss  vss  sky130_fd_pr__nfet_01v8 w=20   l=1   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ wide diode, vbc near 0.4 V leaves XMP1 0.35 V at ss_cold
 
 * -----------------------------------------------------------------------------
 * Input pair, split tail
@@ -36,8 +35,12 @@ XR1   s1   s2   vss       sky130_fd_pr__res_high_po w=0.69 l=500                
 * -----------------------------------------------------------------------------
 XMP1  f1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=90   l=20  ad=26.1  as=26.1  pd=180.58 ps=180.58 $ 2.0 uA, long low-gm source for flicker
 XMP2  f2   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=90   l=20  ad=26.1  as=26.1  pd=180.58 ps=180.58 $ 2.0 uA, long low-gm source for flicker
-XMC1  d1   vbc  f1   vdd  sky130_fd_pr__pfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ weak inversion cascode, small vdsat
-XMC2  out  vbc  f2   vdd  sky130_fd_pr__pfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ weak inversion cascode, small vdsat
+* The cascode gates sit on vbc, a diode on vss, and each well on its own
+* source, so f1 and f2 follow vss rather than vdd. A cascode biased from vdd
+* carries the supply onto f1, and the 0.1 pF overlap of XM1 then couples it
+* into the 15 GOhm vcmq node.
+XMC1  d1   vbc  f1   f1   sky130_fd_pr__pfet_01v8 w=40   l=1   ad=11.6  as=11.6  pd=80.58  ps=80.58  $ weak inversion cascode, short for 65 deg at ss_cold
+XMC2  out  vbc  f2   f2   sky130_fd_pr__pfet_01v8 w=40   l=1   ad=11.6  as=11.6  pd=80.58  ps=80.58  $ weak inversion cascode, short for 65 deg at ss_cold
 XMN3  d1   vbn  m1   vss  sky130_fd_pr__nfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ weak inversion cascode, small vdsat
 XMN4  out  vbn  m2   vss  sky130_fd_pr__nfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ weak inversion cascode, small vdsat
 XMN1  m1   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ mirror at 0.2 uA, long for flicker
