@@ -136,14 +136,58 @@ XCq2   vcmq  vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
 XCq3   vcmq  vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
 XCq4   vcmq  vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
 
-* The pseudo-resistor charges vcmq from below at only about 1 pA, so a
-* switch ties vcmq to vcm until the timer node has charged to vdd.
-XMqt1  qt1   pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 100 pA timer source, one of five series units
+* -----------------------------------------------------------------------------
+* Start-up of vcmq
+* -----------------------------------------------------------------------------
+* The pseudo-resistor charges vcmq at only about 1 pA, so a switch ties vcmq
+* to vcm while the supply is too low for vcm to be right, and for about 80 ms
+* after. A pfet diode and an nfet diode in series conduct the 0.5 nA of the
+* detector only above 1.25 to 1.5 V of supply over the corners, a little below
+* the supply at which vcm settles, so the timer covers the rest.
+XMkp1  kp1   kd    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ supply detector pfet diode, one of five series units
+XMkp2  kp2   kd    kp1   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series diode unit
+XMkp3  kp3   kd    kp2   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series diode unit
+XMkp4  kp4   kd    kp3   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series diode unit
+XMkp5  kd    kd    kp4   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series diode unit
+XMkn1  kd    kd    kn1   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ supply detector nfet diode, one of five series units
+XMkn2  kn1   kd    kn2   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series diode unit
+XMkn3  kn2   kd    kn3   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series diode unit
+XMkn4  kn3   kd    kn4   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series diode unit
+XMkn5  kn4   kd    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series diode unit
+XMkm1  km1   kd    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ copy of the pfet diode into ok, one of five series units
+XMkm2  km2   kd    km1   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series copy unit
+XMkm3  km3   kd    km2   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series copy unit
+XMkm4  km4   kd    km3   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series copy unit
+XMkm5  ok    kd    km4   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series copy unit
+XMkl   ok    nq    vss   vss  sky130_fd_pr__nfet_01v8 w=20   l=10  ad=5.8   as=5.8   pd=40.58 ps=40.58 $ 0.5 nA, ten times the 100 pA diode unit
+XMop   okn   ok    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58  $ inverter, low while the supply is good
+XMon   okn   ok    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58  $ inverter
+
+* A supply that dips and returns within a few ms leaves ok high, so a
+* capacitor from vdd lifts the gate of a second reset device on every fast
+* rise of the supply, and the 50 pA sink lets it down again over a few ms.
+XCg    vdd   ge    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, ten times the load of ge
+XMge   ge    nq    vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 50 pA sink, one unit of the 100 pA diode
+
+XMqt1  qt1   pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 50 pA timer source, one of ten series units
 XMqt2  qt2   pq    qt1   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
 XMqt3  qt3   pq    qt2   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
 XMqt4  qt4   pq    qt3   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
-XMqt5  tq    pq    qt4   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
-XCt    tq    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, tens of ms before the switch opens
-XMsw   vcmq  tq    vcm   vcm  sky130_fd_pr__pfet_01v8 w=4    l=1   ad=1.16  as=1.16  pd=8.58  ps=8.58  $ start-up switch, off by 0.8 V once tq is at vdd
+XMqt5  qt5   pq    qt4   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XMqt6  qt6   pq    qt5   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XMqt7  qt7   pq    qt6   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XMqt8  qt8   pq    qt7   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XMqt9  qt9   pq    qt8   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XMqt10 tq    pq    qt9   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
+XCt    tq    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, about 80 ms to the inverter threshold
+XMro   tq    okn   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ holds the timer while the supply is low
+XMrg   tq    ge    vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ clears the timer after a dip, wide for a 0.6 V gate
+XMsp   swg   tq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58  $ inverter, switch gate at vdd until the timer runs out
+XMsn   swg   tq    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58  $ inverter, holds the gate at vss afterwards
+
+* The switch sits in an isolated p-well (deep n-well to vdd) tied to vcm, so
+* its junctions on vcmq are at zero bias, and a gate at vss keeps the supply
+* off vcmq once it is open.
+XMsw   vcmq  swg   vcm   vcm  sky130_fd_pr__nfet_01v8 w=2    l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ start-up switch, 0.8 V of overdrive at 1.8 V
 
 .ends bias
