@@ -3,48 +3,90 @@
 * =============================================================================
 .include channel_cells.sp
 
-.param code=16
+* -----------------------------------------------------------------------------
+* Reference, bias and the two OTAs on vcmq, one set on each ramp
+* -----------------------------------------------------------------------------
+* The servo is left out to keep the 1 s ramp cheap: int is held at vcm, as it
+* sits once the channel has settled, and gm4 closes its own loop on att.
+.subckt vcmq_load vdd vss vcm vcmq
+Xref   vdd  vss  pbias pcas iref
+Xbias  vdd  vss  pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt bias
+Xgm3   vdd  vss  vcm vcmq att ib3 ota_gm3
+Xgm4   vdd  vss  vcmq att att ib4 ota_gm4
+XL0    ib0  ib0  vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA0 bias diode
+XL1    ib1  ib1  vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA1 bias diode
+XLg    ibg  ibg  vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ GCT bias diode
+XLt    ibt  ibt  vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC bias diode
+Cwatt  att  vss  40f
+Cwvcm  vcm  vss  80f
+Cwvcmq vcmq vss  40f
+Cwib3  ib3  vss  20f
+Cwib4  ib4  vss  20f
+.ends vcmq_load
 
-* -----------------------------------------------------------------------------
-* Channels on 10 ms, 100 ms, 300 ms and 1 s ramps
-* -----------------------------------------------------------------------------
 Vdd10m  vdd10m  0 PWL(0 0 10m {vdd})
 Vdd100m vdd100m 0 PWL(0 0 100m {vdd})
 Vdd300m vdd300m 0 PWL(0 0 300m {vdd})
 Vdd1    vdd1    0 PWL(0 0 1 {vdd})
-Vsig    source  0 dc 0
 
-Xch10m  vdd10m  0 source inp10m  vcm10m  out10m  channel_fixture code={code}
-Xch100m vdd100m 0 source inp100m vcm100m out100m channel_fixture code={code}
-Xch300m vdd300m 0 source inp300m vcm300m out300m channel_fixture code={code}
-Xch1    vdd1    0 source inp1    vcm1    out1    channel_fixture code={code}
+Xq10m   vdd10m  0 vcm10m  vcmq10m  vcmq_load
+Xq100m  vdd100m 0 vcm100m vcmq100m vcmq_load
+Xq300m  vdd300m 0 vcm300m vcmq300m vcmq_load
+Xq1     vdd1    0 vcm1    vcmq1    vcmq_load
 
 * -----------------------------------------------------------------------------
 * Settling of vcmq after the supply reaches 90%
 * -----------------------------------------------------------------------------
 .control
 set num_threads=1
-save vdd10m vdd100m vdd300m vdd1 vcm10m vcm100m vcm300m vcm1
-save xch10m.xdut.vcmq xch100m.xdut.vcmq xch300m.xdut.vcmq xch1.xdut.vcmq
-tran 0.5m 1.3 0 1m uic
+save vcm10m vcm100m vcm300m vcm1 vcmq10m vcmq100m vcmq300m vcmq1
+save xq10m.xbias.swg xq100m.xbias.swg xq300m.xbias.swg xq1.xbias.swg
+tran 1m 1.3 0 2m uic
 
-* A vcmq that never comes within 5 mV reports the whole run after 90%.
-let away   = abs(v(xch10m.xdut.vcmq) - v(vcm10m))
-let t90    = 0.9 * 10m
-let tlast  = vecmax(time * (away gt 5m))
-let settle_10m_ms = 1e3 * (tlast - t90) * (tlast gt t90)
-let away   = abs(v(xch100m.xdut.vcmq) - v(vcm100m))
-let t90    = 0.9 * 100m
-let tlast  = vecmax(time * (away gt 5m))
-let settle_100m_ms = 1e3 * (tlast - t90) * (tlast gt t90)
-let away   = abs(v(xch300m.xdut.vcmq) - v(vcm300m))
-let t90    = 0.9 * 300m
-let tlast  = vecmax(time * (away gt 5m))
-let settle_300m_ms = 1e3 * (tlast - t90) * (tlast gt t90)
-let away   = abs(v(xch1.xdut.vcmq) - v(vcm1))
-let t90    = 0.9 * 1
-let tlast  = vecmax(time * (away gt 5m))
-let settle_1_ms = 1e3 * (tlast - t90) * (tlast gt t90)
+* A vcmq that never comes within 5 mV, or a switch still closed at the end,
+* reports the whole run after 90%.
+let last  = length(time) - 1
+let away  = abs(v(vcmq10m) - v(vcm10m))
+let t90   = 0.9 * 10m
+let tlast = vecmax(time * (away gt 5m))
+let shut  = v(xq10m.xbias.swg)
+if shut[last] gt 0.2
+  let tlast = time[last]
+end
+let settle_10m_ms = abs(1e3 * (tlast - t90) * (tlast gt t90))
+meas tran away_10m max away from={0.9 * 10m + 50m} to=1.3
+let away  = abs(v(vcmq100m) - v(vcm100m))
+let t90   = 0.9 * 100m
+let tlast = vecmax(time * (away gt 5m))
+let shut  = v(xq100m.xbias.swg)
+if shut[last] gt 0.2
+  let tlast = time[last]
+end
+let settle_100m_ms = abs(1e3 * (tlast - t90) * (tlast gt t90))
+meas tran away_100m max away from={0.9 * 100m + 50m} to=1.3
+let away  = abs(v(vcmq300m) - v(vcm300m))
+let t90   = 0.9 * 300m
+let tlast = vecmax(time * (away gt 5m))
+let shut  = v(xq300m.xbias.swg)
+if shut[last] gt 0.2
+  let tlast = time[last]
+end
+let settle_300m_ms = abs(1e3 * (tlast - t90) * (tlast gt t90))
+meas tran away_300m max away from={0.9 * 300m + 50m} to=1.3
+let away  = abs(v(vcmq1) - v(vcm1))
+let t90   = 0.9 * 1
+let tlast = vecmax(time * (away gt 5m))
+let shut  = v(xq1.xbias.swg)
+if shut[last] gt 0.2
+  let tlast = time[last]
+end
+let settle_1_ms = abs(1e3 * (tlast - t90) * (tlast gt t90))
+meas tran away_1 max away from={0.9 * 1 + 50m} to=1.3
+let worst_10m_mv  = 1e3 * away_10m
+let worst_100m_mv = 1e3 * away_100m
+let worst_300m_mv = 1e3 * away_300m
+let worst_1_mv    = 1e3 * away_1
 print settle_10m_ms settle_100m_ms settle_300m_ms settle_1_ms
+print worst_10m_mv worst_100m_mv worst_300m_mv worst_1_mv
 .endc
 .end
