@@ -41,6 +41,7 @@ Xq1     vdd1    0 vcm1    vcmq1    vcmq_load
 set num_threads=1
 save vcm10m vcm100m vcm300m vcm1 vcmq10m vcmq100m vcmq300m vcmq1
 save xq10m.xbias.swg xq100m.xbias.swg xq300m.xbias.swg xq1.xbias.swg
+save vdd1 xq1.xbias.ok
 tran 1m 1.3 0 2m uic
 
 * A vcmq that never comes within 5 mV, or a switch still closed at the end,
@@ -87,6 +88,15 @@ let worst_100m_mv = 1e3 * away_100m
 let worst_300m_mv = 1e3 * away_300m
 let worst_1_mv    = 1e3 * away_1
 print settle_10m_ms settle_100m_ms settle_300m_ms settle_1_ms
+
+* Detector trip and switch hold on the 1 s ramp
+let okhalf = v(xq1.xbias.ok) - 0.5 * v(vdd1)
+let swhalf = v(xq1.xbias.swg) - 0.5 * v(vdd1)
+meas tran trip when okhalf=0 rise=1
+meas tran trip_v find v(vdd1) when okhalf=0 rise=1
+meas tran opened when swhalf=0 fall=last
+let hold_ms = 1e3 * (opened - trip)
+print hold_ms
 print worst_10m_mv worst_100m_mv worst_300m_mv worst_1_mv
 .endc
 .end

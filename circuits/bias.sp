@@ -140,10 +140,10 @@ XCq4   vcmq  vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
 * Start-up of vcmq
 * -----------------------------------------------------------------------------
 * The pseudo-resistor charges vcmq at only about 1 pA, so a switch ties vcmq
-* to vcm while the supply is too low for vcm to be right, and for about 80 ms
-* after. A pfet diode and an nfet diode in series conduct the 0.5 nA of the
-* detector only above 1.25 to 1.5 V of supply over the corners, a little below
-* the supply at which vcm settles, so the timer covers the rest.
+* to vcm while the supply is low and for 45 to 90 ms after. Five pfet and five
+* nfet diode units in series carry the 0.5 nA of the detector only above 1.35
+* to 1.56 V of supply over the corners, close to the 1.4 V at which vcm
+* settles, and the timer covers the difference.
 XMkp1  kp1   kd    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ supply detector pfet diode, one of five series units
 XMkp2  kp2   kd    kp1   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series diode unit
 XMkp3  kp3   kd    kp2   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series diode unit
@@ -159,7 +159,7 @@ XMkm2  km2   kd    km1   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0
 XMkm3  km3   kd    km2   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series copy unit
 XMkm4  km4   kd    km3   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series copy unit
 XMkm5  ok    kd    km4   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ series copy unit
-XMkl   ok    nq    vss   vss  sky130_fd_pr__nfet_01v8 w=20   l=10  ad=5.8   as=5.8   pd=40.58 ps=40.58 $ 0.5 nA, ten times the 100 pA diode unit
+XMkl   ok    nq    vss   vss  sky130_fd_pr__nfet_01v8 w=20   l=10  ad=5.8   as=5.8   pd=40.58 ps=40.58 $ 0.5 nA, ten units of the nq diode
 XMop   okn   ok    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58  $ inverter, low while the supply is good
 XMon   okn   ok    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58  $ inverter
 
@@ -179,7 +179,8 @@ XMqt7  qt7   pq    qt6   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0
 XMqt8  qt8   pq    qt7   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
 XMqt9  qt9   pq    qt8   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
 XMqt10 tq    pq    qt9   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
-XCt    tq    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, about 80 ms to the inverter threshold
+XCt1   tq    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, two give 45 to 90 ms to the inverter threshold
+XCt2   tq    vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF unit
 XMro   tq    okn   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ holds the timer while the supply is low
 XMrg   tq    ge    vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ clears the timer after a dip, wide for a 0.6 V gate
 XMsp   swg   tq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58  $ inverter, switch gate at vdd until the timer runs out
