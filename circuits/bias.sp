@@ -163,13 +163,13 @@ XMkl   ok    nq    vss   vss  sky130_fd_pr__nfet_01v8 w=20   l=10  ad=5.8   as=5
 XMop   okn   ok    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58  $ inverter, low while the supply is good
 XMon   okn   ok    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58  $ inverter
 
-* A supply that dips and returns within a few ms leaves ok high, so a
-* capacitor from vdd lifts the gate of a second reset device on every fast
-* rise of the supply, and the 50 pA sink lets it down again over a few ms.
+* A dip of a few tens of us is over before ok has fallen, so a capacitor from
+* vdd lifts the gate of a second reset device on every fast rise of the
+* supply, and the 50 pA sink lets it down again over a few ms.
 XCg    vdd   ge    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, ten times the load of ge
-XMge   ge    nq    vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 50 pA sink, one unit of the 100 pA diode
+XMge   ge    nq    vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 50 pA sink, one unit of the nq diode
 
-XMqt1  qt1   pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 50 pA timer source, one of ten series units
+XMqt1  qt1   pq    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ timer source, one of ten series units
 XMqt2  qt2   pq    qt1   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
 XMqt3  qt3   pq    qt2   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
 XMqt4  qt4   pq    qt3   vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ series source unit
