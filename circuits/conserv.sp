@@ -7,17 +7,20 @@
 * Reference and bias distribution
 * -----------------------------------------------------------------------------
 Xref  vdd vss pbias pcas iref
-Xbias vdd vss pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt bias
+Xbias vdd vss pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb bias
 
 * -----------------------------------------------------------------------------
-* Signal path: out - vcm = (gm0 / gm1) (inp - att)
+* Signal path: amp - vcm = (gm0 / gm1) (inp - att), buffered to out
 * -----------------------------------------------------------------------------
-Xgm0 vdd vss inp att out ib0 ota_gm0
-Xgm1 vdd vss vcm out out ib1 ota_gm1
+Xgm0 vdd vss inp att amp ib0 ota_gm0
+Xgm1 vdd vss vcm amp amp ib1 ota_gm1
+Xbuf vdd vss amp out out ibb ota_buf
 
 * -----------------------------------------------------------------------------
 * Servo: integrator on out, attenuator gm3 / gm4 back into att
-* The attenuator takes the filtered vcmq, because att reaches the input one to one.
+* The integrator senses the buffered out, so the buffer's offset is servoed
+* out with the rest. The attenuator takes the filtered vcmq, because att
+* reaches the input one to one.
 * -----------------------------------------------------------------------------
 Xint vdd vss out vcm int ibg ibt trim4 trim3 trim2 trim1 trim0 integrator
 Xgm3 vdd vss int vcmq att ib3 ota_gm3
@@ -26,6 +29,7 @@ Xgm4 vdd vss vcmq att att ib4 ota_gm4
 * -----------------------------------------------------------------------------
 * Wire load estimates
 * -----------------------------------------------------------------------------
+Cwamp  amp vss 40f
 Cwout  out vss 80f
 Cwatt  att vss 40f
 Cwint  int vss 40f
@@ -38,4 +42,5 @@ Cwib3  ib3 vss 20f
 Cwib4  ib4 vss 20f
 Cwibg  ibg vss 20f
 Cwibt  ibt vss 20f
+Cwibb  ibb vss 20f
 .ends conserv

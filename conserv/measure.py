@@ -2,7 +2,8 @@
 # measure.py               Bench post-processing of ngspice wrdata files
 # =============================================================================
 """Figures that ngspice's own .meas cannot give: tone amplitude and THD over
-whole periods, Tian loop gain and phase margin, and servo step settling.
+whole periods, the tone on a sampled ADC input, Tian loop gain and phase
+margin, and servo step settling.
 
 Each bench writes its vectors with `set wr_singlescale` and `set wr_vecnames`,
 and `python3 -m conserv.measure KIND` prints `name = value` lines from them.
@@ -97,6 +98,55 @@ def thd_db(time, signal, frequency, start, periods, highest=9):
 
 
 # -----------------------------------------------------------------------------
+# Sampled tones
+# -----------------------------------------------------------------------------
+def sample_instants(time, period, at, start, stop):
+    """Sampling instants at + k period that fall in [start, stop), checked against the run."""
+    first, last = math.ceil((start - at) / period - 1e-9), math.ceil((stop - at) / period - 1e-9) - 1
+    instants = at + period * np.arange(first, last + 1)
+    if not len(instants) or instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError(f"the run from {time[0]:g} to {time[-1]:g} s does not hold the samples from {start:g} to {stop:g} s")
+    return instants
+
+
+def fit_tone(instants, values, frequency):
+    """(amplitude, level at the window centre, rms residual) of a least-squares sine fit.
+
+    A straight line is fitted beside the sine, so a servo still drifting
+    slowly does not leak into the amplitude.
+    """
+    if len(instants) < 8 or frequency * (instants[-1] - instants[0]) < 1:
+        raise MeasureError(f"{len(instants)} samples do not span one period of {frequency:g} Hz")
+    if frequency * np.max(np.diff(instants)) >= 0.25:
+        raise MeasureError(f"fewer than four samples a period of {frequency:g} Hz")
+    phase = 2 * np.pi * frequency * instants
+    centre = instants.mean()
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase), instants - centre])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ coefficients
+    return math.hypot(coefficients[0], coefficients[1]), coefficients[2], float(np.sqrt(np.mean(residual ** 2)))
+
+
+def held_gain(time, held, source, frequency, period, at, start, periods):
+    """(gain in dB, held amplitude, held level) of the samples at + k period against the source.
+
+    The held signal is read at each sampling instant, the end of a track
+    phase, and fitted by a sine of the tone's frequency, as is the source at
+    the same instants. Samples that do not follow a sine (a fit residual
+    above a tenth of the amplitude) fail, which is what a sampling instant
+    inside the reset phase gives.
+    """
+    instants = sample_instants(time, period, at, start, start + periods / frequency)
+    level, middle, spread = fit_tone(instants, np.interp(instants, time, held), frequency)
+    drive, _, _ = fit_tone(instants, np.interp(instants, time, source), frequency)
+    if drive <= 0:
+        raise MeasureError("the source carries no tone")
+    if level <= 0 or spread > 0.1 * level:
+        raise MeasureError(f"the held samples do not follow the tone (amplitude {level:.3g}, residual {spread:.3g} rms)")
+    return 20 * math.log10(level / drive), level, middle
+
+
+# -----------------------------------------------------------------------------
 # Loops
 # -----------------------------------------------------------------------------
 def tian(driven_voltage, probe_current):
@@ -165,7 +215,7 @@ def step_response(time, signal, step_time, band=0.10):
 # -----------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("kind", choices=["tone", "loops", "step"])
+    parser.add_argument("kind", choices=["tone", "held", "loops", "step"])
     parser.add_argument("--file", required=True, help="wrdata file, relative to $SIGNOFF_DIR")
     parser.add_argument("--out", default="v(out)", help="output vector")
     parser.add_argument("--ref", default="v(source)", help="tone input vector")
@@ -174,6 +224,9 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=10)
     parser.add_argument("--prefix", default="", help="prefix of the printed names")
     parser.add_argument("--step-time", type=float, help="input step time, s")
+    parser.add_argument("--sample-period", type=float, help="ADC sampling period, s")
+    parser.add_argument("--sample-at", type=float, help="sampling instant within the period (end of track), s")
+    parser.add_argument("--dc-ref", help="vector that the held level is given against")
     parser.add_argument("--loop", action="append", default=[], metavar="NAME:NODE:PROBE",
                         help="one probe: printed name, driven-node vector of run 1, probe current of run 2")
     args = parser.parse_args(argv)
@@ -189,6 +242,18 @@ def main(argv=None):
             print(f"{args.prefix}out_mv = {level * 1e3:.6g}")
             print(f"{args.prefix}gain_db = {20 * math.log10(level / drive):.6g}")
             print(f"{args.prefix}thd_db = {thd_db(time, out, args.frequency, args.start, args.periods):.6g}")
+        elif args.kind == "held":
+            if None in (args.start, args.sample_period, args.sample_at):
+                raise MeasureError("held needs --start, --sample-period and --sample-at")
+            time = vector(data, "time")
+            gain, level, middle = held_gain(time, vector(data, args.out), vector(data, args.ref), args.frequency,
+                                            args.sample_period, args.sample_at, args.start, args.periods)
+            print(f"{args.prefix}held_mv = {level * 1e3:.6g}")
+            print(f"{args.prefix}gain_db = {gain:.6g}")
+            if args.dc_ref:
+                centre = args.start + args.periods / args.frequency / 2
+                reference = np.interp(centre, time, vector(data, args.dc_ref))
+                print(f"{args.prefix}held_offset_mv = {(middle - reference) * 1e3:.6g}")
         elif args.kind == "loops":
             frequency = np.real(vector(data, "frequency"))
             for entry in args.loop:

@@ -54,6 +54,77 @@ def test_window_beyond_the_run_fails():
 
 
 # -----------------------------------------------------------------------------
+# Sampled tones
+# -----------------------------------------------------------------------------
+def sampled(amplitude=0.1, drift=0.0, periods=6, step=20e-9):
+    """ADC input at 20 kS/s: tracks vcm plus a 1 kHz tone to 24.99 us of each 50 us, held at vss after."""
+    time = np.arange(0, periods * 1e-3 + step / 2, step)
+    source = 1e-3 * np.sin(2 * np.pi * 1e3 * time)
+    tracking = np.mod(time, 50e-6) <= 24.99e-6
+    level = 1.0 + drift * time / time[-1]
+    held = np.where(tracking, level + amplitude * np.sin(2 * np.pi * 1e3 * time - 0.3), 0.0)
+    return time, held, source
+
+
+def test_held_gain_reads_the_amplitude():
+    time, held, source = sampled(amplitude=0.1)
+    gain, level, middle = measure.held_gain(time, held, source, 1e3, 50e-6, 24.98e-6, 1e-3, 4)
+    assert gain == pytest.approx(40.0, abs=0.01)
+    assert level == pytest.approx(0.1, rel=1e-3)
+    assert middle == pytest.approx(1.0, abs=1e-4)
+    time, held, source = sampled(amplitude=0.2)
+    gain, _, _ = measure.held_gain(time, held, source, 1e3, 50e-6, 24.98e-6, 1e-3, 4)
+    assert gain == pytest.approx(46.02, abs=0.01)
+
+
+def test_held_gain_ignores_a_slow_drift():
+    time, held, source = sampled(amplitude=0.1, drift=0.02)
+    gain, _, _ = measure.held_gain(time, held, source, 1e3, 50e-6, 24.98e-6, 1e-3, 4)
+    assert gain == pytest.approx(40.0, abs=0.01)
+
+
+def test_held_gain_at_the_end_of_reset_fails():
+    time, held, source = sampled()
+    with pytest.raises(measure.MeasureError):
+        measure.held_gain(time, held, source, 1e3, 50e-6, 49.98e-6, 1e-3, 4)
+
+
+def test_held_gain_with_too_few_samples_a_period_fails():
+    time, held, source = sampled()
+    with pytest.raises(measure.MeasureError):
+        measure.held_gain(time, held, source, 1e3, 300e-6, 24.98e-6, 1e-3, 4)
+
+
+def test_held_window_beyond_the_run_fails():
+    time, held, source = sampled(periods=3)
+    with pytest.raises(measure.MeasureError):
+        measure.held_gain(time, held, source, 1e3, 50e-6, 24.98e-6, 1e-3, 4)
+
+
+def held_command(path):
+    return ["held", "--file", str(path), "--out", "v(sample)", "--sample-period", "50e-6",
+            "--sample-at", "24.98e-6", "--start", "1e-3", "--periods", "4"]
+
+
+def test_held_command(tmp_path, capsys):
+    time, held, source = sampled(amplitude=0.1, step=100e-9)
+    write(tmp_path / "adc.dat", ["time", "v(sample)", "v(source)"], [time, held, source])
+    assert measure.main(held_command(tmp_path / "adc.dat")) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_db"]) == pytest.approx(40.0, abs=0.01)
+    assert float(printed["held_mv"]) == pytest.approx(100.0, rel=1e-3)
+
+
+def test_held_command_on_a_missing_cut_or_garbled_file_fails(tmp_path):
+    assert measure.main(held_command(tmp_path / "none.dat")) == 1
+    time, held, source = sampled(amplitude=0.1, periods=3, step=100e-9)
+    write(tmp_path / "cut.dat", ["time", "v(sample)", "v(source)"], [time, held, source])
+    assert measure.main(held_command(tmp_path / "cut.dat")) == 1
+    (tmp_path / "garbled.dat").write_text("time v(sample) v(source)\n0 1.0 0\n1e-6 1.0x3 0\n")
+    assert measure.main(held_command(tmp_path / "garbled.dat")) == 1
+
+
+# -----------------------------------------------------------------------------
 # Loops
 # -----------------------------------------------------------------------------
 def two_pole(frequency, gain=10.0, first=1e6, second=1e7):

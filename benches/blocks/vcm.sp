@@ -10,7 +10,7 @@
 Vdd    vdd     0       {vdd} ac 1
 Vref   vdd     vddref  0
 Xref   vddref  0       pbias pcas iref
-Xbias  vdd     0       pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt bias
+Xbias  vdd     0       pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb bias
 
 * -----------------------------------------------------------------------------
 * Loads as in the channel
@@ -21,6 +21,7 @@ XL3    ib3     ib3     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.5
 XL4    ib4     ib4     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA4 bias diode
 XLg    ibg     ibg     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ GCT bias diode
 XLt    ibt     ibt     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC bias diode
+XLb    ibb     ibb     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer bias diode
 Cwvcm  vcm     0       0.5p $ wire load estimate, vcm to the OTA gates and the pad
 Cwvcmq vcmq    0       0.2p $ wire load estimate, vcmq to the OTA3 and OTA4 gates
 
@@ -34,13 +35,14 @@ Csens  inp     0       1n
 Vramp  vramp   0       pwl(0 0 1m {vdd})
 Vrefr  vramp   refr    0
 Xrefr  refr    0       pbr pcr iref
-Xbiasr vramp   0       pbr pcr vcmr vcmqr b0r b1r b3r b4r bgr btr bias
+Xbiasr vramp   0       pbr pcr vcmr vcmqr b0r b1r b3r b4r bgr btr bbr bias
 XLb0r  b0r     b0r     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA0 bias diode
 XLb1r  b1r     b1r     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA1 bias diode
 XLb3r  b3r     b3r     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA3 bias diode
 XLb4r  b4r     b4r     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA4 bias diode
 XLbgr  bgr     bgr     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ GCT bias diode
 XLbtr  btr     btr     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC bias diode
+XLbbr  bbr     bbr     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer bias diode
 Cwvcmr  vcmr   0       0.5p $ wire load estimate
 Cwvcmqr vcmqr  0       0.2p $ wire load estimate
 
