@@ -107,7 +107,7 @@ def held_command(path):
 
 
 def test_held_command(tmp_path, capsys):
-    time, held, source = sampled(amplitude=0.1, step=100e-9)
+    time, held, source = sampled(amplitude=0.1, periods=5)
     write(tmp_path / "adc.dat", ["time", "v(sample)", "v(source)"], [time, held, source])
     assert measure.main(held_command(tmp_path / "adc.dat")) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
