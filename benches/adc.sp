@@ -30,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(sample) v(source) v(vcm)
-tran 0.5u 40m 19m 0.5u
+tran 0.5u 15m 4m 0.5u
 wrdata adc.dat v(sample) v(source) v(vcm)
 .endc
 .end

@@ -29,6 +29,8 @@ Xgm4 vdd vss vcmq att att ib4 ota_gm4
 * -----------------------------------------------------------------------------
 * Wire load estimates
 * -----------------------------------------------------------------------------
+* The loops bench carries a copy of this netlist with its loop probes, so any
+* change here must be made there too.
 Cwamp  amp vss 40f
 Cwout  out vss 80f
 Cwatt  att vss 40f
