@@ -24,17 +24,17 @@ XM2   f2   inn  tail vss  sky130_fd_pr__nfet_01v8 w=40   l=1   ad=11.6  as=11.6 
 * -----------------------------------------------------------------------------
 * Folded cascode
 * -----------------------------------------------------------------------------
-XMP1  f1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=36   l=4   ad=10.44 as=10.44 pd=72.58  ps=72.58  $ 450 nA, sources the output while slewing up
-XMP2  f2   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=36   l=4   ad=10.44 as=10.44 pd=72.58  ps=72.58  $ 450 nA, sources the output while slewing up
-XMC1  d1   vbc  f1   vdd  sky130_fd_pr__pfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ weak inversion cascode, small vdsat
-XMC2  out  vbc  f2   vdd  sky130_fd_pr__pfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ weak inversion cascode, small vdsat
-XMN3  d1   vbn  m1   vss  sky130_fd_pr__nfet_01v8 w=5    l=1   ad=1.45  as=1.45  pd=10.58  ps=10.58  $ weak inversion cascode, small vdsat
-XMN4  out  vbn  m2   vss  sky130_fd_pr__nfet_01v8 w=5    l=1   ad=1.45  as=1.45  pd=10.58  ps=10.58  $ weak inversion cascode, small vdsat
-XMN1  m1   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ mirror at 200 nA, short for a high mirror pole
-XMN2  m2   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ mirror at 200 nA, short for a high mirror pole
+XMP1  f1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=72   l=4   ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 900 nA, 650 nA left for the mirror
+XMP2  f2   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=72   l=4   ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 900 nA, recharges the sampling capacitor
+XMC1  d1   vbc  f1   vdd  sky130_fd_pr__pfet_01v8 w=32   l=1   ad=9.28  as=9.28  pd=64.58  ps=64.58  $ weak inversion cascode, small vdsat
+XMC2  out  vbc  f2   vdd  sky130_fd_pr__pfet_01v8 w=32   l=1   ad=9.28  as=9.28  pd=64.58  ps=64.58  $ weak inversion cascode, small vdsat
+XMN3  d1   vbn  m1   vss  sky130_fd_pr__nfet_01v8 w=16   l=1   ad=4.64  as=4.64  pd=32.58  ps=32.58  $ weak inversion cascode, small vdsat
+XMN4  out  vbn  m2   vss  sky130_fd_pr__nfet_01v8 w=16   l=1   ad=4.64  as=4.64  pd=32.58  ps=32.58  $ weak inversion cascode, small vdsat
+XMN1  m1   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=13   l=4   ad=3.77  as=3.77  pd=26.58  ps=26.58  $ mirror at 650 nA, short for a high mirror pole
+XMN2  m2   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=13   l=4   ad=3.77  as=3.77  pd=26.58  ps=26.58  $ mirror at 650 nA, short for a high mirror pole
 
 * -----------------------------------------------------------------------------
 * Compensation
 * -----------------------------------------------------------------------------
-XCC   out  vss            sky130_fd_pr__cap_mim_m3_1 w=22  l=22                                   $ 1 pF keeps the loop stable while the sampling capacitor is off
+XCC   out  vss            sky130_fd_pr__cap_mim_m3_1 w=32  l=32                                   $ 2 pF, shares the reset step with the sampling capacitor
 .ends ota_buf
