@@ -108,11 +108,13 @@ def held_command(path):
 
 def test_held_command(tmp_path, capsys):
     time, held, source = sampled(amplitude=0.1, periods=5)
-    write(tmp_path / "adc.dat", ["time", "v(sample)", "v(source)"], [time, held, source])
-    assert measure.main(held_command(tmp_path / "adc.dat")) == 0
+    vcm = np.full_like(time, 0.99)
+    write(tmp_path / "adc.dat", ["time", "v(sample)", "v(source)", "v(vcm)"], [time, held, source, vcm])
+    assert measure.main(held_command(tmp_path / "adc.dat") + ["--dc-ref", "v(vcm)"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_db"]) == pytest.approx(40.0, abs=0.01)
     assert float(printed["held_mv"]) == pytest.approx(100.0, rel=1e-3)
+    assert float(printed["held_offset_mv"]) == pytest.approx(10.0, abs=0.1)
 
 
 def test_held_command_on_a_missing_cut_or_garbled_file_fails(tmp_path):
