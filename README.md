@@ -5,13 +5,14 @@ CONSERV is an AC-coupled amplifier for a piezoelectric vibration sensor, built a
 ## 1. Block diagram
 
 ```
-            +---------+                          out (to ADC, 2 pF)
- inp ------>| OTA0 gm0|--+----------------------------+------->
- (sensor) +-|-        |  |   +---------+              |
-          | +---------+  +---| OTA1 gm1|<- vcm        |
-          |                  +---------+              |
-          | att   +---------+    int    +---------+   |
-          +-------| OTA4 gm4|<--+-------| GCT gm2 |<--+
+            +---------+  amp   +-----+           out (to ADC, 2 pF)
+ inp ------>| OTA0 gm0|--+---->| BUF |--------------+------->
+ (sensor) +-|-        |  |     +-----+              |
+          | +---------+  |   +---------+            |
+          |              +---| OTA1 gm1|<- vcm      |
+          |                  +---------+            |
+          | att   +---------+    int    +---------+ |
+          +-------| OTA4 gm4|<--+-------| GCT gm2 |<+
           |  +----|  load   |   |       +---------+
           |  |    +---------+   30 pF        ^ trim4..0
           +--+----| OTA3 gm3|<--+
@@ -19,7 +20,7 @@ CONSERV is an AC-coupled amplifier for a piezoelectric vibration sensor, built a
    iref -> bias -> every block's 250 nA, vcm, and vcmq for OTA3 and OTA4
 ```
 
-out - vcm = (gm0/gm1) (inp - att), and att - vcm = (gm3/gm4) (int - vcm). The servo's corner is fc = G1 gm2 / (2 pi G2 C). The attenuator is referred to vcmq, a copy of vcm filtered below 1 Hz, because att reaches the input one to one.
+amp - vcm = (gm0/gm1) (inp - att), and att - vcm = (gm3/gm4) (int - vcm). A unity-gain folded-cascode buffer (ota_buf) copies amp to out, because amp has about 6 MOhm of source resistance and a sampled ADC input would load it. The GCT senses the buffered out, so the buffer's offset is inside the servo loop. The servo's corner is fc = G1 gm2 / (2 pi G2 C). The attenuator is referred to vcmq, a copy of vcm filtered below 1 Hz, because att reaches the input one to one.
 
 ## 2. Results
 
@@ -58,7 +59,7 @@ The macro `conserv` (circuits/conserv.sp) has the ports below.
 | vss | supply | ground |
 | inp | input | sensor input, biased externally through 1 GOhm to vcm; at most 20 pA of leakage in either direction |
 | vcm | output | 1.0 V within 30 mV, for the sensor bias resistor only; no DC load |
-| out | output | vcm plus or minus 0.35 V into 2 pF |
+| out | output | vcm plus or minus 0.35 V into 2 pF, static or a sampling capacitor reset to vss between samples at up to 20 kS/s |
 | trim4 to trim0 | input | static servo trim word, CMOS levels; servo current factor 0.6 + 0.8 code / 31 |
 
 A sensor returned to vss holds 1.0 V across its insulation, so at 70 C its insulation must stay above 50 GOhm to keep the leakage at inp within 20 pA. A sensor returned to vcm holds no DC voltage. After power-up with the sensor returned to vss and uncharged, the output leaves its rail after about 3.5 s at tt and 4.3 s at ss_cold with code 0, because inp charges through the 1 GOhm bias.
