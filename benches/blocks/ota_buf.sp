@@ -70,17 +70,24 @@ print swing_low_v swing_high_v
 
 * Settling of the sampling capacitor in the second track phase. The error is
 * the held voltage against the input at the end of the phase, less the offset.
-tran 5n 75u 0 5n
+tran 5n 100u 0 5n
 meas tran hold_low  find v(hlo) at=74.98u
 meas tran in_low    find v(inplo) at=74.98u
 meas tran hold_high find v(hhi) at=74.98u
 meas tran in_high   find v(inphi) at=74.98u
 let err_low_mv  = (hold_low - in_low) * 1e3 - op1.offset_mv
 let err_high_mv = (hold_high - in_high) * 1e3 - op1.offset_mv
-let late = time gt 50u
+let late = (time gt 50u) * (time lt 75u)
 let settle_low_us  = 1e6 * (vecmax(time * late * (abs(v(hlo) - hold_low) gt 1m)) - 50u)
 let settle_high_us = 1e6 * (vecmax(time * late * (abs(v(hhi) - hold_high) gt 1m)) - 50u)
 let dip_high_v = vecmin(v(outhi) + 10 * (1 - late))
 print err_low_mv err_high_mv settle_low_us settle_high_us dip_high_v
+
+* Mean of out - in over a whole sampling period. The integrator servoes the
+* mean of out, so this is how far the held samples sit from where they belong.
+meas tran area_high integ v(outhi) from=50u to=100u
+meas tran base_high integ v(inphi) from=50u to=100u
+let shift_high_mv = (area_high - base_high) / 50u * 1e3 - op1.offset_mv
+print shift_high_mv
 .endc
 .end
