@@ -191,6 +191,6 @@ XMsn   swg   tq    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4   ad=0.145 as=0
 * The switch sits in an isolated p-well (deep n-well to vdd) tied to vcm, so
 * its junctions on vcmq are at zero bias, and a gate at vss keeps the supply
 * off vcmq once it is open.
-XMsw   vcmq  swg   vcm   vcm  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ start-up switch, small against charge injection, 0.8 V of overdrive
+XMsw   vcmq  swg   vcm   vcm  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ start-up switch, small against charge injection, gate 0.8 V above vcm
 
 .ends bias

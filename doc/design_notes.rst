@@ -168,3 +168,132 @@ what failed, its cause and its fix, grouped by block.
      - The band-pass loop gain starts near +180 degrees, so the unwrapped
        phase was one turn high.
      - The margin is folded into -180 to +180 degrees.
+
+2. Failures met in the repairs of the first channel
+---------------------------------------------------
+
+Each failure below was seen in a simulation of the schematic with `signoff
+sim` at one corner, or in the drawn core's own sign-off. The row that now
+holds each repair is named in the design review, section 4.
+
+2.1 Supply path and vcmq
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - out/vdd read -5.2 dB at 100 Hz at tt, and vcmq/vdd -44.6 dB.
+     - The pfet cascodes of OTA3 and OTA4 had their gates on a diode
+       referred to vdd and their wells on vdd, so the folding nodes
+       followed the supply. The overlap capacitance of the input device
+       whose gate is on vcmq then coupled the supply into the 15 GOhm node.
+     - Cascode gates referred to vss, wells on their own sources (below).
+       vcmq/vdd reads -75.3 to -78.0 dB at 100 Hz over the corners.
+   * - With the cascode gates on the pair's source node and the cascodes
+       widened to W = 80 um, the gm4 self-loop had 58.2 degrees of margin
+       at ss_cold.
+     - The wide cascodes load the folding node, and with the well on the
+       source the body effect no longer helps, so the folding pole fell
+       toward the crossing.
+     - OTA4's cascodes are W = 40 um, L = 1 um on a new 25 nA diode referred
+       to vss, which replaces a 250 nA branch (65.5 degrees at ss_cold).
+       Gates on ib4 gave 62.7 degrees but left the folding source 0.11 V;
+       W = 20 um at L = 2 um gave 59.8 degrees. OTA3 keeps its gates on s2.
+   * - psrr_1k has 2.3 dB of margin at ss_cold.
+     - With vcmq repaired, the remaining path is att itself (-69 dB at
+       ss_cold), not vcmq.
+     - None. The row is met at every corner.
+   * - A 1 ms dip of the supply to 0.6 V left out more than 30 mV from vcm
+       for the whole 400 ms run at tt, with vcmq 463 mV below vcm.
+     - vcm collapses in the dip, the junctions on vcmq forward-bias and
+       discharge it, and the start-up timer was never re-armed, so only the
+       pseudo-resistor's 1 pA recharged vcmq.
+     - A supply detector (five pfet and five nfet diode units in series,
+       against 0.5 nA) clears the timer while the supply is low, and the
+       switch ties vcmq to vcm until the timer runs out.
+   * - A 10 us dip to 0.6 V never recovered at tt, with vcmq 12.6 mV above
+       vcm after 400 ms.
+     - The detector's output is not pulled low within 10 us, so the timer
+       was not cleared.
+     - 0.2 pF from vdd lifts the gate of a second reset device at every fast
+       rise of the supply, and a 50 pA sink lets it down over a few ms. The
+       dip bench gained the 10 us dip and its row.
+   * - The first detectors tripped at 1.14 V (one pfet and one nfet diode)
+       or spread from 1.17 to 1.59 V (one pfet and two nfet diodes) over the
+       corners, against the 1.40 to 1.44 V at which vcm settles.
+     - Too few units in the stack, or an unequal stack that follows the two
+       thresholds differently.
+     - Five units of each kind, tripping at 1.35 to 1.56 V on a 1 s ramp.
+   * - On a 5 pF timer the switch opened 23 ms after the trip at ff_hot, at
+       1.39 V of supply, while vcm was still 2 mV low.
+     - The ten-unit source chain delivers about 100 pA and the inverter
+       flips near 0.7 V.
+     - 10 pF on the timer, a hold of 47 to 92 ms over the corners.
+   * - The vcm bench's vcmq_settle_s read 0.70 s at tt and 70 C after the
+       switch was made an nfet.
+     - vcmq stepped by 1 mV when the switch opened, a step whose sign
+       followed the simulator's tolerance. With abstol at 1e-15 A the step
+       is 0.21 mV.
+     - A smaller switch (W = 0.5 um, L = 0.5 um), 0.165 s.
+   * - Four whole channels on the four supply ramps ran for over 15 minutes
+       at tt and were stopped.
+     - The 1 s ramp with every block of the channel.
+     - The ramp bench carries the reference, the bias and the two OTAs on
+       vcmq, with int held at vcm. One whole channel on the 1 s ramp agreed
+       within 0.17 mV at every corner.
+
+2.2 Output buffer
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the first buffer the held samples sat 27.6 mV above vcm at tt.
+     - At every change from reset to track, 1 pF at out shares its charge
+       with the empty 2 pF and out dips to about 0.35 V, then climbs back
+       at the 450 nA slew current. The servo holds the mean of out, dips
+       included, at vcm, so the level at the sampling instant is high.
+     - A slew-boost pfet from vdd to out, gated by the folding node f1,
+       which falls only when the tail outruns its source. The held level is
+       0.77 mV above vcm at tt and 2.00 mV at ss_cold, settled.
+   * - An output branch alone at 1.85 uA with a 1:8 mirror settled in
+       2.1 us but read a -3.3 mV offset and a swing of only 0.85 to 1.17 V.
+     - Unequal branches turn tail-current changes into a differential
+       error.
+     - Dropped.
+   * - Both folding branches at 900 nA with 2 pF of compensation left the
+       held level 19.3 mV high.
+     - The slew current of a folded cascode is the smaller of the tail and
+       the branch current.
+     - Dropped in favour of the slew-boost pfet.
+   * - With a 600 nA tail the buffer alone at 1.35 V still read a mean
+       shift of -16.4 mV at ss_cold.
+     - f1 took about 0.6 us to fall on 150 nA of excess tail.
+     - 900 nA tail, 560 nA branches, XMS at W = 6 um (-8.2 mV at ss_cold).
+   * - With the wider tail the buffer loop, with the sampling capacitor
+       disconnected, had 59.7 degrees of margin at ss_cold.
+     - The higher gm moved the crossing toward the folding pole.
+     - Compensation 1.5 pF in place of 1 pF (67.0 degrees unloaded, 76.9
+       degrees with the 2 pF load).
+   * - The adc bench's measurement never ran.
+     - The post command passed v(sample) unquoted to the shell.
+     - The vector names are quoted in the configuration.
+   * - The adc bench took 9.5 minutes for 40 ms at tt.
+     - 20 kS/s switching forces steps of 10 ns at every edge.
+     - 15 ms, with the gain read from 5 to 15 ms. The fit's straight-line
+       term takes up the servo's remaining drift.
+
+2.3 Drawn GCT core
+~~~~~~~~~~~~~~~~~~
+
+The drawn core passed its first sign-off with zero DRC errors in KLayout and
+Magic, an LVS match and its planted fault caught. No layout failure was
+recorded while it was drawn.

@@ -150,3 +150,103 @@ budgeted but not met, and its fix changes the plan's bias distribution.
        user is unchanged.
      - noise_in at every corner (at most 14.3 uVrms); vcm bench: vcmq noise
        1.0 to 1.9 uVrms, vcmq within 1.0 mV of vcm.
+
+4. Review of the first channel
+------------------------------
+
+The channel that met every locked row on the schematic was read again, with
+its netlists, benches and waveforms, and run where a case needed it. The cases
+below are faults that no row caught. Each now has a row of the project's own
+configuration, except F4 and F7, which are held by a test and by the notes.
+Every figure in the last column comes from the sign-off run of 2026-12-25
+(signoff 1.6c) with the GCT core simulated from its extracted layout and every
+other block from its schematic, unless the cell names another run. The
+failing cases were run on the channel before the repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The supply reached the input through vcmq. At tt and 100 Hz vcmq/vdd
+       was -44.6 dB against -69.2 dB for vcm, att followed vcmq one to one,
+       and out/vdd read -5.2 dB at 100 Hz and -5.4 dB at 1 kHz. With vcmq
+       held ideal, out/vdd read -40.8 dB.
+     - serious
+     - The pfet cascodes of OTA3 and OTA4 take their gates from nodes
+       referred to vss (OTA3 its source node s2, OTA4 a new 25 nA diode)
+       and have their wells on their own sources, so the folding nodes no
+       longer follow vdd into the input device on vcmq.
+     - Rows psrr_100 and psrr_1k: -52.2 / -33.2 dB at tt, -50.0 / -32.2 dB
+       at ss_cold, -50.4 / -34.3 dB at ff_hot. A 10 mV supply step moves
+       out by 3.6 mV at tt for the 10 us of its edge and by 0.07 mV after
+       it.
+   * - F2
+     - No restart after a brown-out. A dip of vdd to 0.6 V for 1 ms, sensor
+       charged, kept out more than 30 mV from vcm for 4.3 s at tt (4.9 s at
+       ss_cold), and vcmq was still 12 mV (31 mV) off vcm 5 s later.
+     - serious
+     - A supply detector of five pfet and five nfet diode units clears the
+       vcmq timer while the supply is low, and a 0.2 pF capacitor from vdd
+       clears it at every fast rise, so the switch ties vcmq to vcm again
+       after any dip.
+     - Bench dip. Rows dip_recover_06, dip_recover_12 and
+       dip_recover_06_short: 57.7 / 3.7 / 12.7 ms at tt, 70.0 / 0.10 /
+       12.0 ms at ss_cold, 44.7 / 0.05 / 15.2 ms at ff_hot, against at most
+       200 ms.
+   * - F3
+     - The trim range was off centre. The procedure picked code 18 at tt,
+       28 at ss_cold and 9 at ff_hot, leaving 6 % of servo current at one
+       end of the word.
+     - moderate
+     - The trim DAC's leg unit is 14 diodes in place of 16, which raises
+       Ib2,nom by about 14 %.
+     - Row trim_code: 13 at tt, 21 at ss_cold and 5 at ff_hot, within 4 to
+       26. The corner after trim is 9.94 to 10.33 Hz over the corners and
+       0 to 70 C.
+   * - F5
+     - A slow supply ramp stranded vcmq. The timer started with the
+       reference near 1.2 V, before vcm settled near 1.3 V, and the pfet
+       start-up switch never had more than about 1.0 V of Vsg. At ss_cold
+       with a 300 ms ramp, vcmq was 916 mV below vcm at 400 ms and within
+       20 mV only at 8.8 s.
+     - serious
+     - The timer starts when the supply detector trips (1.35 to 1.56 V over
+       the corners) and holds for 47 to 92 ms. The switch is an nfet in an
+       isolated p-well on vcm with its gate driven to vdd, 0.7 to 0.9 V
+       above its source over the supply range.
+     - Bench ramp. Rows ramp_vcmq_10m, ramp_vcmq_100m, ramp_vcmq_300m and
+       ramp_vcmq_1s: vcmq is within 5 mV of vcm when the supply reaches
+       90 % on every ramp at every corner (0 ms against at most 50 ms).
+   * - F6
+     - The ADC's sampling capacitor loaded a 6 MOhm output. With 2 pF reset
+       to vcm at 10 kS/s the midband gain at tt read 38.95 dB, and reset to
+       vss, out was still 62 mV off after 50 us of tracking at ss_cold.
+     - serious
+     - A unity-gain folded-cascode buffer, ota_buf, drives out from the
+       gain node amp, with a slew-boost pfet for the reset-to-track edge.
+       The GCT senses the buffered out. The buffer draws 1.7 uA.
+     - Bench adc. Row adc_gain: 40.00 / 39.70 / 40.20 dB at tt / ss_cold /
+       ff_hot. Row buf_loop_pm: 78.5 / 76.9 / 79.7 deg. Row
+       buf_sampled_shift: -5.1 / -8.2 / -2.8 mV. Supply current 19.0 uA at
+       tt, and every locked row met.
+   * - F4
+     - The loops bench rebuilt the top level without the wire loads of vcmq
+       and the bias lines.
+     - minor
+     - The loops bench carries every element of the macro, apart from its
+       three probes, and both files say that they are kept equal.
+     - The project's test of the loops bench, which fails on any other
+       difference. Row atten_loop_pm: 67.5 / 65.6 / 68.7 deg.
+   * - F7
+     - The design notes said that every device of L = 20 um has W of at
+       least 0.55 um, but six have 0.5 um, and OTA0's input pair was said to
+       carry 4 nA per square against its 5 nA.
+     - minor
+     - The note says W of at least 0.5 um and the comment 5 nA per square.
+     - Read against the netlists. Not a simulated figure.

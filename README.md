@@ -24,30 +24,38 @@ amp - vcm = (gm0/gm1) (inp - att), and att - vcm = (gm3/gm4) (int - vcm). A unit
 
 ## 2. Results
 
-All figures below come from one run of `signoff run signoff/conserv.toml` on 2026-12-24 (signoff 1.6c), on the schematic netlists of this revision with junction areas and estimated wire loads. They were taken before the GCT core was drawn, so none of them is extracted (section 6 gives the extracted figures). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low). The table lists the specification's rows first and then the project's own rows.
+All figures below come from one run of `signoff run signoff/conserv.toml` on 2026-12-25 (signoff 1.6c). In every bench that contains the integrator, the GCT core is simulated from the netlist that Magic extracts from its layout, with wiring capacitance only (marked "extracted core"). Every other block is simulated from its schematic with junction areas and estimated wire loads, so the sign-off tool reports these rows as met on the schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low). The table lists the specification's rows first and then the project's own rows.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| midband gain, 1 kHz, 1 mV peak | 39 to 41 dB | 39.96 dB | 39.66 dB | 40.17 dB |
-| high-pass corner after trim, 0 / 27 / 70 C | 8 to 12 Hz | 9.96 / 9.96 / 10.20 Hz (code 18) | 9.92 / 9.99 / 10.24 Hz (code 28) | 10.03 / 9.99 / 10.21 Hz (code 9) |
-| output offset, worst of 30 seeds | within 50 mV | -16.4 to 18.8 mV | -14.9 to 19.9 mV | -17.8 to 17.8 mV |
-| THD, 300 mV peak output, 1 kHz | at most -40 dB | -46.4 dB | -45.0 dB | -48.8 dB |
-| input noise, 10 Hz to 1 kHz | at most 20 uVrms | 13.7 uVrms | 13.3 uVrms | 14.3 uVrms |
-| supply current, reference included | at most 25 uA | 17.5 uA | | |
-| gain after power-up from an uncharged sensor | 39 to 41 dB | 39.95 dB (wakes at 3.51 s) | | |
-| servo settling after a 2 mV step | at most 100 ms | 35.6 ms | 43.8 ms | 27.7 ms |
-| servo undershoot | at most 10 % | 1.29 % | 1.59 % | 0.99 % |
-| gm1 load loop phase margin | at least 60 deg | 91.8 deg | 92.3 deg | 91.5 deg |
-| gm4 attenuator loop phase margin | at least 60 deg | 66.5 deg | 65.9 deg | 67.4 deg |
-| reference start-up, 10 us / 1 ms ramp | at most 200 us | 24 / 72 us | 22 / 44 us | 17 / 76 us |
-| model corner against transistors | at most 10 % | not built | | |
-| dynamic range (stretch, model) | at least 45 dB | not built | | |
-| offset with 20 pA out of and into inp, 70 C | within 50 mV | -3.8 / 0.8 mV | -3.1 / 1.8 mV | -4.2 / -0.1 mV |
-| midband gain at 70 C and 1.7 V | 39 to 41 dB | 40.03 dB | 39.93 dB | 40.15 dB |
-| THD at 70 C and 1.7 V | at most -40 dB | -44.7 dB | -43.4 dB | -45.6 dB |
-| vcm over 0 to 70 C | 0.97 to 1.03 V | 0.996 to 1.002 V | 1.009 to 1.016 V | 0.986 to 0.991 V |
+| row | limit | tt | ss_cold | ff_hot | netlist |
+|---|---|---|---|---|---|
+| midband gain, 1 kHz, 1 mV peak | 39 to 41 dB | 40.00 dB | 39.70 dB | 40.20 dB | extracted core |
+| high-pass corner after trim, 0 / 27 / 70 C | 8 to 12 Hz | 10.10 / 10.10 / 10.33 Hz (code 13) | 9.94 / 9.97 / 10.21 Hz (code 21) | 10.11 / 10.07 / 10.30 Hz (code 5) | extracted core |
+| output offset, worst of 30 seeds | within 50 mV | -18.8 to 8.6 mV | -17.8 to 9.5 mV | -19.5 to 7.9 mV | extracted core |
+| THD, 300 mV peak output, 1 kHz | at most -40 dB | -46.3 dB | -44.9 dB | -48.7 dB | extracted core |
+| input noise, 10 Hz to 1 kHz | at most 20 uVrms | 13.9 uVrms | 13.4 uVrms | 14.6 uVrms | extracted core |
+| supply current, reference and buffer included | at most 25 uA | 19.0 uA | | | extracted core |
+| gain after power-up from an uncharged sensor | 39 to 41 dB | 39.99 dB (wakes at 3.26 s) | | | extracted core |
+| servo settling after a 2 mV step | at most 100 ms | 31.3 ms | 38.4 ms | 24.4 ms | extracted core |
+| servo undershoot | at most 10 % | 1.14 % | 1.41 % | 0.87 % | extracted core |
+| gm1 load loop phase margin | at least 60 deg | 101.6 deg | 106.9 deg | 96.5 deg | extracted core |
+| gm4 attenuator loop phase margin | at least 60 deg | 67.5 deg | 65.6 deg | 68.7 deg | extracted core |
+| reference start-up, 10 us / 1 ms ramp | at most 200 us | 26 / 73 us | 23 / 44 us | 19 / 77 us | schematic |
+| model corner against transistors | at most 10 % | not built | | | |
+| dynamic range (stretch, model) | at least 45 dB | not built | | | |
+| offset with 20 pA out of and into inp, 70 C | within 50 mV | -3.3 / 0.7 mV | -2.7 / 1.6 mV | -3.7 / 0.0 mV | extracted core |
+| midband gain at 70 C and 1.7 V | 39 to 41 dB | 40.08 dB | 39.98 dB | 40.18 dB | extracted core |
+| THD at 70 C and 1.7 V | at most -40 dB | -44.6 dB | -43.2 dB | -45.6 dB | extracted core |
+| vcm over 0 to 70 C | 0.97 to 1.03 V | 0.996 to 1.002 V | 1.009 to 1.016 V | 0.986 to 0.991 V | schematic |
+| trim code picked at 27 C | 4 to 26 | 13 | 21 | 5 | extracted core |
+| out/vdd at 100 Hz | at most -30 dB | -52.2 dB | -50.0 dB | -50.4 dB | extracted core |
+| out/vdd at 1 kHz | at most -30 dB | -33.2 dB | -32.2 dB | -34.3 dB | extracted core |
+| recovery from 1 ms at 0.6 V / 1 ms at 1.2 V / 10 us at 0.6 V | at most 200 ms | 57.7 / 3.7 / 12.7 ms | 70.0 / 0.1 / 12.0 ms | 44.7 / 0.05 / 15.2 ms | extracted core |
+| vcmq within 5 mV of vcm after 10 ms / 100 ms / 300 ms / 1 s supply ramps | at most 50 ms | 0 ms on each | 0 ms on each | 0 ms on each | schematic |
+| midband gain on held samples, 2 pF at 20 kS/s reset to vss | 39 to 41 dB | 40.00 dB | 39.70 dB | 40.20 dB | extracted core |
+| output buffer loop phase margin | at least 60 deg | 78.5 deg | 76.9 deg | 79.7 deg | extracted core |
+| mean shift of the buffer alone at 1.35 V into a sampled 2 pF | within 15 mV | -5.1 mV | -8.2 mV | -2.8 mV | schematic |
 
-Items that are not built yet are listed in signoff/pending, which CI prints.
+The GCT core's own configuration, signoff/gct_core.toml, ends in SIGNOFF PASS (section 6). Items that are not built yet are listed in signoff/pending, which CI prints.
 
 ## 3. Ports
 
@@ -62,7 +70,9 @@ The macro `conserv` (circuits/conserv.sp) has the ports below.
 | out | output | vcm plus or minus 0.35 V into 2 pF, static or a sampling capacitor reset to vss between samples at up to 20 kS/s |
 | trim4 to trim0 | input | static servo trim word, CMOS levels; servo current factor 0.6 + 0.8 code / 31 |
 
-A sensor returned to vss holds 1.0 V across its insulation, so at 70 C its insulation must stay above 50 GOhm to keep the leakage at inp within 20 pA. A sensor returned to vcm holds no DC voltage. After power-up with the sensor returned to vss and uncharged, the output leaves its rail after about 3.5 s at tt and 4.3 s at ss_cold with code 0, because inp charges through the 1 GOhm bias.
+A sensor returned to vss holds 1.0 V across its insulation, so at 70 C its insulation must stay above 50 GOhm to keep the leakage at inp within 20 pA. A sensor returned to vcm holds no DC voltage. After power-up with the sensor returned to vss and uncharged, the output leaves its rail after 3.26 s at tt (the power-up bench of the sign-off run, code 16), because inp charges through the 1 GOhm bias. An earlier run at ss_cold with code 0, before the output buffer was added, gave 4.26 s.
+
+The quiet reference vcmq is tied to vcm by a switch from the time a supply detector trips (1.35 to 1.56 V over the corners) until a timer runs out 47 to 92 ms later. The detector clears the timer whenever the supply falls, and a fast rise of the supply clears it too, so the channel restarts after a dip of 10 us as after one of 1 ms, the two lengths that the dip bench runs. With the sensor charged, out is back within 30 mV of vcm at most 70 ms after a 1 ms dip to 0.6 V (section 2).
 
 The trim code is chosen once at 27 C by the trim procedure (`python3 -m conserv.trim`), which measures the gain at 1 kHz, 10 Hz and 5 Hz and picks the code nearest 10 Hz.
 
@@ -81,11 +91,11 @@ make test
 
 | folder | contents |
 |---|---|
-| circuits/ | one hand-written subcircuit a block: iref, bias, ota_gm0, ota_gm1, ota_gm3, ota_gm4, gct_core, gct_output, trim_dac, and the parents integrator and conserv |
+| circuits/ | one hand-written subcircuit a block: iref, bias, ota_gm0, ota_gm1, ota_gm3, ota_gm4, ota_buf, gct_core, gct_output, trim_dac, and the parents integrator and conserv |
 | benches/ | ngspice benches of the rows, the design-review benches (benches/blocks/) and the bench fixture |
 | conserv/ | the trim procedure and the bench measurements |
-| tests/ | tests of the trim procedure and the measurements, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| tests/ | tests of the trim procedure, the measurements and the loops bench, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations of the channel and of the drawn GCT core, their locked limits and the list of open items |
 | layout/ | the klayout.db script that draws gct_core and the generator of its picture |
 | doc/ | the design review, the design notes and the picture of the drawn GCT core |
 
@@ -99,17 +109,15 @@ The input pair XMIA/XMIB is four fingers a side in the order ABBABAAB, the load 
 
 The picture is drawn from the GDS by `make layout-png` (layout/gct_core_png.py), turned by 90 degrees.
 
-The table below gives the figures of one `signoff run signoff/gct_core.toml -j 2` (signoff 1.6c) on the extracted core, and of `signoff sim signoff/conserv.toml midband` and `trim` at tt with the extracted core in the channel.
+The table below gives the figures of the run of `signoff run signoff/gct_core.toml` on 2026-12-25 (signoff 1.6c), which ends in SIGNOFF PASS. Its corners set no resistor spread, so the offset row runs on typical resistors.
 
-| figure | extracted | schematic | limit |
-|---|---|---|---|
-| core size | 44.25 um x 313.95 um (13,892 um2) | | |
-| DRC errors, KLayout and Magic | 0 and 0 | | 0 |
-| LVS | 14 devices and 12 ports match | | match |
-| wiring capacitance | 182 fF | | |
-| GCT offset, sigma of 30 seeds, tt | 5.53 mV | 6.38 mV | at most 11 mV |
-| midband gain, tt | 39.97 dB | 39.97 dB | 39 to 41 dB |
-| trim code at 27 C, tt | 13 | 13 | 4 to 26 |
-| high-pass corner at code 13, 27 C, tt | 10.02 Hz | 9.99 Hz | 8 to 12 Hz |
+| figure | value | limit |
+|---|---|---|
+| core size | 44.25 um x 313.95 um (13,892 um2) | |
+| DRC errors, KLayout (one thread) and Magic | 0 and 0 | 0 |
+| LVS | 14 devices and 12 ports match | match |
+| wiring capacitance, extracted | 182 fF | |
+| GCT offset, sigma of 30 seeds at tt, extracted core | 5.53 mV | at most 11 mV |
+| planted fault quad_gate_on_da | caught by LVS | caught |
 
-The extracted and schematic offsets are different draws, because each finger of the extracted pair takes its own mismatch.
+Density and antenna rules are not run by the sign-off tool. On the channel before the output buffer was added, `signoff sim` at tt gave a midband gain of 39.97 dB with the extracted core and with the schematic core alike, and a corner at code 13 and 27 C of 10.02 Hz extracted against 9.99 Hz schematic. A schematic run of the GCT offset over 30 seeds at tt gave a sigma of 6.38 mV. It is a different draw from the extracted one, because each finger of the extracted pair takes its own mismatch.
