@@ -203,7 +203,7 @@ holds each repair is named in the design review, section 4.
        to vss, which replaces a 250 nA branch (65.5 degrees at ss_cold).
        Gates on ib4 gave 62.7 degrees but left the folding source 0.11 V;
        W = 20 um at L = 2 um gave 59.8 degrees. OTA3 keeps its gates on s2.
-   * - psrr_1k has 2.3 dB of margin at ss_cold.
+   * - psrr_1k has 2.2 dB of margin at ss_cold in the sign-off run.
      - With vcmq repaired, the remaining path is att itself (-69 dB at
        ss_cold), not vcmq.
      - None. The row is met at every corner.
