@@ -48,46 +48,18 @@ tran 1m 1.3 0 2m uic
 * A vcmq that never comes within 5 mV, or a switch still closed at the end,
 * reports the whole run after 90%.
 let last  = length(time) - 1
-let away  = abs(v(vcmq10m) - v(vcm10m))
-let t90   = 0.9 * 10m
-let tlast = vecmax(time * (away gt 5m))
-let shut  = v(xq10m.xbias.swg)
-if shut[last] gt 0.2
-  let tlast = time[last]
+foreach ramp 10m 100m 300m 1
+  let away  = abs(v(vcmq$ramp) - v(vcm$ramp))
+  let t90   = 0.9 * $ramp
+  let tlast = vecmax(time * (away gt 5m))
+  let shut  = v(xq{$ramp}.xbias.swg)
+  if shut[last] gt 0.2
+    let tlast = time[last]
+  end
+  let settle_{$ramp}_ms = abs(1e3 * (tlast - t90) * (tlast gt t90))
+  meas tran away_{$ramp} max away from={0.9 * $ramp + 50m} to=1.3
+  let worst_{$ramp}_mv = 1e3 * away_{$ramp}
 end
-let settle_10m_ms = abs(1e3 * (tlast - t90) * (tlast gt t90))
-meas tran away_10m max away from={0.9 * 10m + 50m} to=1.3
-let away  = abs(v(vcmq100m) - v(vcm100m))
-let t90   = 0.9 * 100m
-let tlast = vecmax(time * (away gt 5m))
-let shut  = v(xq100m.xbias.swg)
-if shut[last] gt 0.2
-  let tlast = time[last]
-end
-let settle_100m_ms = abs(1e3 * (tlast - t90) * (tlast gt t90))
-meas tran away_100m max away from={0.9 * 100m + 50m} to=1.3
-let away  = abs(v(vcmq300m) - v(vcm300m))
-let t90   = 0.9 * 300m
-let tlast = vecmax(time * (away gt 5m))
-let shut  = v(xq300m.xbias.swg)
-if shut[last] gt 0.2
-  let tlast = time[last]
-end
-let settle_300m_ms = abs(1e3 * (tlast - t90) * (tlast gt t90))
-meas tran away_300m max away from={0.9 * 300m + 50m} to=1.3
-let away  = abs(v(vcmq1) - v(vcm1))
-let t90   = 0.9 * 1
-let tlast = vecmax(time * (away gt 5m))
-let shut  = v(xq1.xbias.swg)
-if shut[last] gt 0.2
-  let tlast = time[last]
-end
-let settle_1_ms = abs(1e3 * (tlast - t90) * (tlast gt t90))
-meas tran away_1 max away from={0.9 * 1 + 50m} to=1.3
-let worst_10m_mv  = 1e3 * away_10m
-let worst_100m_mv = 1e3 * away_100m
-let worst_300m_mv = 1e3 * away_300m
-let worst_1_mv    = 1e3 * away_1
 print settle_10m_ms settle_100m_ms settle_300m_ms settle_1_ms
 
 * Detector trip and switch hold on the 1 s ramp
