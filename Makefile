@@ -9,7 +9,9 @@ PYTHON_EXE ?= $(PYTHON)
 KLAYOUT    ?= klayout
 SIGNOFF    ?= signoff
 
-.PHONY: sim test layout layout-png signoff review trim-codes clean
+OPENVAF    ?= openvaf
+
+.PHONY: sim test model layout layout-png signoff review trim-codes clean
 
 # Gain, corner, offset and supply current of the channel at tt
 sim:
@@ -17,6 +19,13 @@ sim:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Behavioural model, compiled for ngspice's OSDI loader
+model: build/model/conserv.osdi
+
+build/model/conserv.osdi: model/conserv.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
 
 # Redrawn on every call because the GDS takes under a second
 layout:

@@ -1,0 +1,151 @@
+// =============================================================================
+// conserv.va               CONSERV channel, behavioural model
+// =============================================================================
+`include "constants.vams"
+`include "disciplines.vams"
+
+module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
+    inout vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0;
+    electrical vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0;
+    electrical amp, att, int;
+
+    // -------------------------------------------------------------------------
+    // Parameters, at tnom, from the block benches
+    // -------------------------------------------------------------------------
+    parameter real tnom   = 27;
+
+    parameter real vcm0   = 1.0     from (0:inf);    // vcm level
+    parameter real rvcm   = 1e5     from (0:inf);    // vcm output resistance
+    parameter real swvcm  = 0       from [0:inf);    // vcm white noise, V^2/Hz
+    parameter real sfvcm  = 0       from [0:inf);    // vcm flicker noise, V^2 at 1 Hz
+
+    parameter real gm0    = 16e-6   from (0:inf);    // OTA0, input
+    parameter real vl0    = 0.3     from (0:inf);
+    parameter real go0    = 0       from [0:inf);
+    parameter real co0    = 0       from [0:inf);
+    parameter real sw0    = 0       from [0:inf);
+    parameter real sf0    = 0       from [0:inf);
+
+    parameter real gm1    = 160e-9  from (0:inf);    // OTA1, load of amp
+    parameter real vl1    = 0.5     from (0:inf);
+    parameter real go1    = 0       from [0:inf);
+    parameter real co1    = 0       from [0:inf);
+    parameter real sw1    = 0       from [0:inf);
+    parameter real sf1    = 0       from [0:inf);
+
+    parameter real gm2lo  = 0.17e-9 from (0:inf);    // GCT at code 0
+    parameter real gm2hi  = 0.40e-9 from (0:inf);    // GCT at code 31
+    parameter real vl2    = 0.3     from (0:inf);
+    parameter real r2     = 100e9   from (0:inf);    // resistance on int
+    parameter real cint   = 30e-12  from (0:inf);    // capacitance on int
+    parameter real sw2    = 0       from [0:inf);
+    parameter real sf2    = 0       from [0:inf);
+
+    parameter real gm3    = 400e-9  from (0:inf);    // OTA3, attenuator input
+    parameter real vl3    = 0.5     from (0:inf);
+    parameter real go3    = 0       from [0:inf);
+    parameter real co3    = 0       from [0:inf);
+    parameter real sw3    = 0       from [0:inf);
+    parameter real sf3    = 0       from [0:inf);
+
+    parameter real gm4    = 6e-6    from (0:inf);    // OTA4, load of att
+    parameter real vl4    = 0.3     from (0:inf);
+    parameter real go4    = 0       from [0:inf);
+    parameter real co4    = 0       from [0:inf);
+    parameter real sw4    = 0       from [0:inf);
+    parameter real sf4    = 0       from [0:inf);
+
+    parameter real gmb    = 10e-6   from (0:inf);    // output buffer
+    parameter real vlb    = 0.1     from (0:inf);
+    parameter real cb     = 1.5e-12 from [0:inf);
+    parameter real swb    = 0       from [0:inf);
+    parameter real sfb    = 0       from [0:inf);
+
+    // Temperature: p (1 + tc1 dt + tc2 dt^2)
+    parameter real tc1vcm = 0;   parameter real tc2vcm = 0;
+    parameter real tc1gm0 = 0;   parameter real tc2gm0 = 0;
+    parameter real tc1gm1 = 0;   parameter real tc2gm1 = 0;
+    parameter real tc1gm2 = 0;   parameter real tc2gm2 = 0;
+    parameter real tc1gm3 = 0;   parameter real tc2gm3 = 0;
+    parameter real tc1gm4 = 0;   parameter real tc2gm4 = 0;
+    parameter real tc1r2  = 0;   parameter real tc2r2  = 0;
+    parameter real tc1c   = 0;   parameter real tc2c   = 0;
+
+    real dt, vref, code, factor;
+    real g0, g1, g2, g3, g4, r2t, ct;
+
+    analog function real scaled;
+        input value, tc1, tc2, dt;
+        real value, tc1, tc2, dt;
+        scaled = value * (1 + tc1 * dt + tc2 * dt * dt);
+    endfunction
+
+    // A pin reads 1 above half the supply, with a 20 mV soft edge for the solver
+    analog function real bit;
+        input level, supply;
+        real level, supply;
+        bit = 0.5 * (1 + tanh((level - 0.5 * supply) / 0.02));
+    endfunction
+
+    analog begin
+        // ---------------------------------------------------------------------
+        // Values at the die temperature
+        // ---------------------------------------------------------------------
+        dt   = $temperature - `P_CELSIUS0 - tnom;
+        vref = scaled(vcm0, tc1vcm, tc2vcm, dt);
+        g0   = scaled(gm0,  tc1gm0, tc2gm0, dt);
+        g1   = scaled(gm1,  tc1gm1, tc2gm1, dt);
+        g3   = scaled(gm3,  tc1gm3, tc2gm3, dt);
+        g4   = scaled(gm4,  tc1gm4, tc2gm4, dt);
+        r2t  = scaled(r2,   tc1r2,  tc2r2,  dt);
+        ct   = scaled(cint, tc1c,   tc2c,   dt);
+
+        // ---------------------------------------------------------------------
+        // Trim word: servo current factor 0.6 + 0.8 code / 31
+        // ---------------------------------------------------------------------
+        code = 16 * bit(V(trim4, vss), V(vdd, vss)) + 8 * bit(V(trim3, vss), V(vdd, vss))
+             +  4 * bit(V(trim2, vss), V(vdd, vss)) + 2 * bit(V(trim1, vss), V(vdd, vss))
+             +      bit(V(trim0, vss), V(vdd, vss));
+        factor = 0.6 + 0.8 * code / 31;
+        g2 = scaled(gm2lo + (gm2hi - gm2lo) * (factor - 0.6) / 0.8, tc1gm2, tc2gm2, dt);
+
+        // ---------------------------------------------------------------------
+        // vcm
+        // ---------------------------------------------------------------------
+        I(vcm, vss) <+ (V(vcm, vss) - vref) / rvcm;
+        I(vcm, vss) <+ white_noise(swvcm / (rvcm * rvcm), "vcm_white");
+        I(vcm, vss) <+ flicker_noise(sfvcm / (rvcm * rvcm), 1, "vcm_flicker");
+
+        // ---------------------------------------------------------------------
+        // Gain stage: amp - vcm = (gm0 / gm1) (inp - att)
+        // ---------------------------------------------------------------------
+        I(vss, amp) <+ g0 * vl0 * tanh(V(inp, att) / vl0);
+        I(vss, amp) <+ g1 * vl1 * tanh(V(vcm, amp) / vl1);
+        I(amp, vss) <+ (go0 + go1) * (V(amp, vss) - vref) + ddt((co0 + co1) * V(amp, vss));
+        I(vss, amp) <+ white_noise(g0 * g0 * sw0, "gm0_white") + flicker_noise(g0 * g0 * sf0, 1, "gm0_flicker");
+        I(vss, amp) <+ white_noise(g1 * g1 * sw1, "gm1_white") + flicker_noise(g1 * g1 * sf1, 1, "gm1_flicker");
+
+        // ---------------------------------------------------------------------
+        // Output buffer: unity gain, pole at gmb over its load
+        // ---------------------------------------------------------------------
+        I(vss, out) <+ gmb * vlb * tanh(V(amp, out) / vlb);
+        I(out, vss) <+ ddt(cb * V(out, vss));
+        I(vss, out) <+ white_noise(gmb * gmb * swb, "buf_white") + flicker_noise(gmb * gmb * sfb, 1, "buf_flicker");
+
+        // ---------------------------------------------------------------------
+        // Integrator: gm2 from out onto C and R2
+        // ---------------------------------------------------------------------
+        I(vss, int) <+ g2 * vl2 * tanh(V(out, vcm) / vl2);
+        I(int, vss) <+ (V(int, vss) - vref) / r2t + ddt(ct * V(int, vss));
+        I(vss, int) <+ white_noise(g2 * g2 * sw2, "gct_white") + flicker_noise(g2 * g2 * sf2, 1, "gct_flicker");
+
+        // ---------------------------------------------------------------------
+        // Attenuator: att - vcm = (gm3 / gm4) (int - vcm)
+        // ---------------------------------------------------------------------
+        I(vss, att) <+ g3 * vl3 * tanh(V(int, vcm) / vl3);
+        I(vss, att) <+ g4 * vl4 * tanh(V(vcm, att) / vl4);
+        I(att, vss) <+ (go3 + go4) * (V(att, vss) - vref) + ddt((co3 + co4) * V(att, vss));
+        I(vss, att) <+ white_noise(g3 * g3 * sw3, "gm3_white") + flicker_noise(g3 * g3 * sf3, 1, "gm3_flicker");
+        I(vss, att) <+ white_noise(g4 * g4 * sw4, "gm4_white") + flicker_noise(g4 * g4 * sf4, 1, "gm4_flicker");
+    end
+endmodule
