@@ -21,15 +21,15 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
 
     parameter real gm0    = 16e-6   from (0:inf);    // OTA0, input
     parameter real vl0    = 0.3     from (0:inf);
-    parameter real go0    = 0       from [0:inf);
-    parameter real co0    = 0       from [0:inf);
+    parameter real go0    = 1e-12   from [0:inf);
+    parameter real co0    = 0.1e-12 from [0:inf);
     parameter real sw0    = 0       from [0:inf);
     parameter real sf0    = 0       from [0:inf);
 
     parameter real gm1    = 160e-9  from (0:inf);    // OTA1, load of amp
     parameter real vl1    = 0.5     from (0:inf);
-    parameter real go1    = 0       from [0:inf);
-    parameter real co1    = 0       from [0:inf);
+    parameter real go1    = 1e-12   from [0:inf);
+    parameter real co1    = 0.1e-12 from [0:inf);
     parameter real sw1    = 0       from [0:inf);
     parameter real sf1    = 0       from [0:inf);
 
@@ -43,15 +43,15 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
 
     parameter real gm3    = 400e-9  from (0:inf);    // OTA3, attenuator input
     parameter real vl3    = 0.5     from (0:inf);
-    parameter real go3    = 0       from [0:inf);
-    parameter real co3    = 0       from [0:inf);
+    parameter real go3    = 1e-12   from [0:inf);
+    parameter real co3    = 0.1e-12 from [0:inf);
     parameter real sw3    = 0       from [0:inf);
     parameter real sf3    = 0       from [0:inf);
 
     parameter real gm4    = 6e-6    from (0:inf);    // OTA4, load of att
     parameter real vl4    = 0.3     from (0:inf);
-    parameter real go4    = 0       from [0:inf);
-    parameter real co4    = 0       from [0:inf);
+    parameter real go4    = 1e-12   from [0:inf);
+    parameter real co4    = 0.1e-12 from [0:inf);
     parameter real sw4    = 0       from [0:inf);
     parameter real sf4    = 0       from [0:inf);
 
@@ -85,6 +85,14 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
         input level, supply;
         real level, supply;
         bit = 0.5 * (1 + tanh((level - 0.5 * supply) / 0.02));
+    endfunction
+
+    // Nodes stop near the rails as the real output stages do, through a
+    // conductance that a smooth ramp turns on past the edge
+    analog function real rail;
+        input level, low, high;
+        real level, low, high;
+        rail = 1e-4 * 0.01 * (ln(1 + exp((level - high) / 0.01)) - ln(1 + exp((low - level) / 0.01)));
     endfunction
 
     analog begin
@@ -122,6 +130,7 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
         I(vss, amp) <+ g0 * vl0 * tanh(V(inp, att) / vl0);
         I(vss, amp) <+ g1 * vl1 * tanh(V(vcm, amp) / vl1);
         I(amp, vss) <+ (go0 + go1) * (V(amp, vss) - vref) + ddt((co0 + co1) * V(amp, vss));
+        I(amp, vss) <+ rail(V(amp, vss), 0.05, V(vdd, vss) - 0.05);
         I(vss, amp) <+ white_noise(g0 * g0 * sw0, "gm0_white") + flicker_noise(g0 * g0 * sf0, 1, "gm0_flicker");
         I(vss, amp) <+ white_noise(g1 * g1 * sw1, "gm1_white") + flicker_noise(g1 * g1 * sf1, 1, "gm1_flicker");
 
@@ -129,7 +138,7 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
         // Output buffer: unity gain, pole at gmb over its load
         // ---------------------------------------------------------------------
         I(vss, out) <+ gmb * vlb * tanh(V(amp, out) / vlb);
-        I(out, vss) <+ ddt(cb * V(out, vss));
+        I(out, vss) <+ ddt(cb * V(out, vss)) + rail(V(out, vss), 0.05, V(vdd, vss) - 0.05);
         I(vss, out) <+ white_noise(gmb * gmb * swb, "buf_white") + flicker_noise(gmb * gmb * sfb, 1, "buf_flicker");
 
         // ---------------------------------------------------------------------
@@ -137,6 +146,7 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
         // ---------------------------------------------------------------------
         I(vss, int) <+ g2 * vl2 * tanh(V(out, vcm) / vl2);
         I(int, vss) <+ (V(int, vss) - vref) / r2t + ddt(ct * V(int, vss));
+        I(int, vss) <+ rail(V(int, vss), 0.05, V(vdd, vss) - 0.05);
         I(vss, int) <+ white_noise(g2 * g2 * sw2, "gct_white") + flicker_noise(g2 * g2 * sf2, 1, "gct_flicker");
 
         // ---------------------------------------------------------------------
@@ -145,6 +155,7 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
         I(vss, att) <+ g3 * vl3 * tanh(V(int, vcm) / vl3);
         I(vss, att) <+ g4 * vl4 * tanh(V(vcm, att) / vl4);
         I(att, vss) <+ (go3 + go4) * (V(att, vss) - vref) + ddt((co3 + co4) * V(att, vss));
+        I(att, vss) <+ rail(V(att, vss), 0.05, V(vdd, vss) - 0.05);
         I(vss, att) <+ white_noise(g3 * g3 * sw3, "gm3_white") + flicker_noise(g3 * g3 * sf3, 1, "gm3_flicker");
         I(vss, att) <+ white_noise(g4 * g4 * sw4, "gm4_white") + flicker_noise(g4 * g4 * sf4, 1, "gm4_flicker");
     end
