@@ -11,7 +11,7 @@ SIGNOFF    ?= signoff
 
 OPENVAF    ?= openvaf
 
-.PHONY: sim test model layout layout-png signoff review trim-codes clean
+.PHONY: sim test model layout layout-png signoff review trim-codes thd-sweep trim-yield clean
 
 # Gain, corner, offset and supply current of the channel at tt
 sim:
@@ -36,7 +36,7 @@ layout-png: layout
 	$(KLAYOUT) -zz -rd gds=build/gds/gct_core.gds -rd png=doc/gct_core.png -r layout/gct_core_png.py
 
 # Every configuration, each run whole even when an earlier one fails
-signoff: layout
+signoff: layout model
 	status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
@@ -50,6 +50,23 @@ review:
 # Corner at the ends of the trim word (fc ratio 2.33 expected)
 trim-codes:
 	$(SIGNOFF) sim $(CONFIG) trim_codes --corner tt --out build/review/trim_codes
+
+# Model sweeps, outside CI; each writes its result file and plot under doc/
+RUN_DATE   := $(shell date -u +%Y-%m-%d)
+
+thd-sweep: model
+	rm -rf build/sweeps/thd
+	$(SIGNOFF) sim $(CONFIG) thd_sweep --corner tt --out build/sweeps/thd
+	$(PYTHON) -m conserv.sweeps thd-report --run build/sweeps/thd \
+	    --label "make thd-sweep (signoff sim thd_sweep --corner tt), $(RUN_DATE)"
+
+trim-yield: model
+	rm -rf build/sweeps/yield
+	$(SIGNOFF) sim $(CONFIG) yield_corners --corner tt,ss_cold,ff_hot --out build/sweeps/yield/corners
+	$(SIGNOFF) sim $(CONFIG) yield_mismatch --corner tt --samples 30 --out build/sweeps/yield/mismatch
+	$(PYTHON) -m conserv.sweeps trim-yield --corners build/sweeps/yield/corners \
+	    --mismatch build/sweeps/yield/mismatch --dies 1000 \
+	    --label "make trim-yield (signoff sim yield_corners and yield_mismatch, 30 samples), $(RUN_DATE)"
 
 clean:
 	rm -rf build
