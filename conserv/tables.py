@@ -1,0 +1,488 @@
+# =============================================================================
+# tables.py                Datasheet and README tables from a sign-off run
+# =============================================================================
+import argparse
+import csv
+import datetime
+import json
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+CHANNEL = "signoff/conserv.toml"
+CORE = "signoff/gct_core.toml"
+BUILD = "build/signoff"
+CHARACTERISTICS = "doc/characteristics.rst"
+README = "README.md"
+BEGIN = "<!-- results: begin -->"
+END = "<!-- results: end -->"
+SCRIPT = "python3 -m conserv.tables"
+NOT_RUN = "not run"
+
+# Short datasheet wording of each row: parameter and conditions
+LABELS = {
+    "gain_1k":              ("Midband gain", "1 kHz, 1 mV peak input"),
+    "hp_corner":            ("High-pass corner", "code picked at 27 C, at 0 / 27 / 70 C"),
+    "offset":               ("Output offset", "untrimmed, 30 mismatch seeds"),
+    "thd_300mv":            ("THD", "300 mV peak output, 1 kHz"),
+    "noise_in":             ("Input noise", "10 Hz to 1 kHz, 1 nF sensor"),
+    "supply_current":       ("Supply current", "reference and buffer included"),
+    "model_corner":         ("Model corner against transistors", "code 16 (model)"),
+    "dynamic_range":        ("Dynamic range (stretch)", "1% THD input over noise (model)"),
+    "powerup_gain":         ("Gain after power-up", "uncharged sensor, code 16"),
+    "servo_settle":         ("Servo settling", "2 mV input step, to 10% of the jump"),
+    "servo_undershoot":     ("Servo undershoot", "2 mV input step"),
+    "load_loop_pm":         ("gm1 load loop phase margin", "2 pF load"),
+    "atten_loop_pm":        ("gm4 attenuator loop phase margin", "real load"),
+    "ref_startup":          ("Reference start-up", "10 us / 1 ms supply ramp"),
+    "offset_leak":          ("Output offset with inp leakage", "20 pA out of / into inp, 70 C"),
+    "gain_1k_70c_1v7":      ("Midband gain, hot and low supply", "70 C, 1.7 V"),
+    "thd_300mv_70c_1v7":    ("THD, hot and low supply", "300 mV peak output, 70 C, 1.7 V"),
+    "vcm_level":            ("vcm level", "0 / 27 / 70 C"),
+    "trim_code":            ("Trim code picked", "27 C"),
+    "psrr_100":             ("out/vdd", "100 Hz ripple"),
+    "psrr_1k":              ("out/vdd", "1 kHz ripple"),
+    "dip_recover_06":       ("Brown-out recovery", "1 ms at 0.6 V, sensor charged"),
+    "dip_recover_12":       ("Brown-out recovery", "1 ms at 1.2 V, sensor charged"),
+    "dip_recover_06_short": ("Brown-out recovery", "10 us at 0.6 V, sensor charged"),
+    "ramp_vcmq_10m":        ("vcmq settling after ramp", "10 ms supply ramp"),
+    "ramp_vcmq_100m":       ("vcmq settling after ramp", "100 ms supply ramp"),
+    "ramp_vcmq_300m":       ("vcmq settling after ramp", "300 ms supply ramp"),
+    "ramp_vcmq_1s":         ("vcmq settling after ramp", "1 s supply ramp"),
+    "adc_gain":             ("Gain on held samples", "2 pF at 20 kS/s, reset to vss"),
+    "buf_loop_pm":          ("Output buffer loop phase margin", "2 pF load"),
+    "buf_sampled_shift":    ("Buffer shift into sampled 2 pF", "buffer alone, 1.35 V"),
+    "gct_offset_sigma":     ("GCT offset, sigma", "30 mismatch seeds"),
+}
+
+# Figure-only rows: (bench, figure, parameter, conditions, unit, scale)
+FIGURES = [
+    ("powerup", "wake_s",           "Wake-up after power-up", "uncharged sensor, code 16", "s",  1.0),
+]
+
+# Model against transistors at tt: (model figure, transistor figure, label, unit)
+MODEL = [
+    ("fc_hz",       "fc_transistor_hz",       "High-pass corner, code 16", "Hz"),
+    ("gain_db",     "gain_transistor_db",     "Midband gain",              "dB"),
+    ("noise_uvrms", "noise_transistor_uvrms", "Input noise, 10 Hz to 1 kHz", "uVrms"),
+    ("fc_error_pct", None,                    "Corner error, model against transistors", "%"),
+    ("vin_1pct_mv",  None,                    "Input at 1% THD",           "mV"),
+    ("dr_db",        None,                    "Dynamic range",             "dB"),
+]
+
+DECIMALS = {"dB": 2, "Hz": 2, "mV": 1, "uVrms": 1, "uA": 1, "ms": 1, "%": 2, "deg": 1,
+            "us": 1, "V": 3, "s": 2, "": 0, "um2": 0, "fF": 0}
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class TableError(Exception):
+    """The run cannot give the tables."""
+
+
+@dataclass
+class Row:
+    name: str
+    parameter: str
+    conditions: str
+    limit: str
+    unit: str
+    netlist: str
+    status: str
+    values: dict = field(default_factory=dict)
+
+
+# -----------------------------------------------------------------------------
+# Run and configuration
+# -----------------------------------------------------------------------------
+def load_config(root, path):
+    config_path = Path(root) / path
+    try:
+        config = tomllib.loads(config_path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"cannot read {config_path}: {error}") from None
+    includes = config.pop("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        for key, value in load_config(root, include).items():
+            if isinstance(value, list) and isinstance(config.get(key), list):
+                config[key] = value + config[key]
+            else:
+                config.setdefault(key, value)
+    return config
+
+
+def load_report(directory):
+    path = Path(directory) / "report.json"
+    try:
+        report = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise TableError(f"cannot read {path}: {error}") from None
+    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict):
+        raise TableError(f"{path} holds no checks")
+    if "spec" not in report["checks"]:
+        raise TableError(f"{path} has no spec check")
+    return report
+
+
+def run_date(directory):
+    path = Path(directory) / "report.json"
+    stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
+    return stamp.strftime("%Y-%m-%d")
+
+
+def load_values(directory):
+    """{row: {where: [values]}} of the run's spec/values.csv."""
+    path = Path(directory) / "spec" / "values.csv"
+    values = {}
+    try:
+        with path.open(newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise TableError(f"{path} lacks the columns row, where and value")
+            for line in reader:
+                try:
+                    number = float(line["value"])
+                except (TypeError, ValueError):
+                    raise TableError(f"{path}: {line['row']} at {line['where']} is not a number") from None
+                if not math.isfinite(number):
+                    raise TableError(f"{path}: {line['row']} at {line['where']} is not finite")
+                values.setdefault(line["row"], {}).setdefault(line["where"], []).append(number)
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}") from None
+    return values
+
+
+def printed_figures(directory, bench, corner):
+    """{name: value} that a bench printed at one corner of the run, or None if it did not run."""
+    folder = Path(directory) / "spec" / bench / corner
+    if not folder.is_dir():
+        return None
+    figures = {}
+    for log in ("run.log", "post.log", "command.log"):
+        path = folder / log
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE_LINE.match(line)
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# Netlist of each bench
+# -----------------------------------------------------------------------------
+def spice_lines(path, seen=None):
+    """Joined lines of a deck and of every file that it includes."""
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen or not path.is_file():
+        return []
+    seen.add(path)
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    joined = []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in (".include", ".inc"):
+            joined += spice_lines(path.parent / words[1].strip("'\""), seen)
+        else:
+            joined.append(line)
+    return joined
+
+
+def instantiated(deck):
+    """Every subcircuit that a deck reaches through its instances."""
+    children, top, current = {}, [], None
+    for line in spice_lines(deck):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            children.setdefault(current, [])
+        elif keyword == ".ends":
+            current = None
+        elif keyword.startswith("x"):
+            names = [word for word in words[1:] if "=" not in word]
+            if names:
+                (children[current] if current else top).append(names[-1].lower())
+    reached, stack = set(), list(top)
+    while stack:
+        name = stack.pop()
+        if name not in reached:
+            reached.add(name)
+            stack += children.get(name, [])
+    return reached
+
+
+def netlists(root, config):
+    """{bench: model, extracted NAMES or schematic}."""
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    result = {}
+    for bench in config.get("bench", []):
+        name = bench["name"]
+        if name == "model":
+            result[name] = "model"
+            continue
+        if "command" in bench:
+            cells = bench.get("cell", [])
+            cells = {cells} if isinstance(cells, str) else set(cells)
+        else:
+            cells = instantiated(Path(root) / bench["deck"])
+        inside = sorted(drawn & cells)
+        result[name] = "extracted " + ", ".join(inside) if inside else "schematic"
+    return result
+
+
+# -----------------------------------------------------------------------------
+# Rows
+# -----------------------------------------------------------------------------
+def number(value, unit):
+    if value is None:
+        return NOT_RUN
+    decimals = DECIMALS.get(unit, 3)
+    if value != 0 and abs(value) < 10 ** -decimals:
+        return f"{value:.2g}"
+    text = f"{value:.{decimals}f}"
+    return "0" if re.fullmatch(r"-?0\.?0*", text) else text
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        if low == -high:
+            return f"within {high:g}{unit}"
+        return f"{low:g} to {high:g}{unit}"
+    if low is not None:
+        return f"at least {low:g}{unit}"
+    if high is not None:
+        return f"at most {high:g}{unit}"
+    raise TableError(f"row {spec['name']} has no limit")
+
+
+def corner_of(where):
+    corner = where.replace(",", " ").split()[0]
+    if corner not in CORNERS:
+        raise TableError(f"unknown corner in '{where}'")
+    return corner
+
+
+def corner_text(spec, entries):
+    """Text of one corner's values: a range over samples, else every value in order."""
+    unit = spec.get("unit", "")
+    if spec.get("samples") and not spec.get("statistic"):
+        flat = [value for _, values in entries for value in values]
+        return f"{number(min(flat), unit)} to {number(max(flat), unit)}"
+    return " / ".join(number(value, unit) for _, values in entries for value in values)
+
+
+def spec_rows(config, report, values, benches):
+    items = {item["name"]: item for item in report["checks"]["spec"].get("items", [])}
+    rows = []
+    for spec in config.get("spec", []):
+        name = spec["name"]
+        bench = spec["figure"].split(".")[0]
+        parameter, conditions = LABELS.get(name, (spec.get("about", name), ""))
+        item = items.get(name)
+        measured = values.get(name, {})
+        if item is None and not spec.get("stretch"):
+            raise TableError(f"the report has no item for row {name}")
+        if item is not None and item.get("status") == "pass" and not measured:
+            raise TableError(f"row {name} passed but the run holds none of its values")
+        met = item is not None and item.get("status") == "pass" and not item.get("pending")
+        if spec.get("stretch"):
+            status = "stretch, met" if measured and met else "stretch, unmet"
+        else:
+            status = "met" if met else "unmet"
+        by_corner = {}
+        for where, numbers in measured.items():
+            by_corner.setdefault(corner_of(where), []).append((where, numbers))
+        runs = spec.get("corners", ["tt"] if spec.get("samples") else list(CORNERS))
+        texts = {}
+        for corner in CORNERS:
+            if corner in by_corner:
+                texts[corner] = corner_text(spec, sorted(by_corner[corner], key=lambda entry: order(entry[0])))
+            elif corner in runs:
+                texts[corner] = NOT_RUN
+            else:
+                texts[corner] = ""
+        rows.append(Row(name, parameter, conditions, limit_text(spec), spec.get("unit", ""),
+                        benches.get(bench, "model" if bench == "model" else NOT_RUN), status, texts))
+    return rows
+
+
+def order(where):
+    """Sort key of a where: temperatures in rising order, then samples."""
+    temp = re.search(r"temp=(-?[\d.]+)", where)
+    sample = re.search(r"sample (\d+)", where)
+    return (float(temp.group(1)) if temp else 0.0, int(sample.group(1)) if sample else 0)
+
+
+def figure_rows(directory, benches):
+    rows = []
+    for bench, figure, parameter, conditions, unit, scale in FIGURES:
+        texts = {}
+        for corner in CORNERS:
+            printed = printed_figures(directory, bench, corner)
+            value = None if printed is None or figure not in printed else printed[figure] * scale
+            texts[corner] = number(value, unit) if printed is not None else ""
+        if not any(texts.values()):
+            texts["tt"] = NOT_RUN
+        rows.append(Row(f"{bench}.{figure}", parameter, conditions, "", unit,
+                        benches.get(bench, NOT_RUN), "figure", texts))
+    return rows
+
+
+def core_rows(config, report, values):
+    rows = spec_rows(config, report, values, {})
+    for row in rows:
+        row.netlist = "extracted gct_core"
+    checks = report["checks"]
+    area = report.get("figures", {}).get("gct_core.area_um2")
+    wiring = report.get("figures", {}).get("gct_core.wiring_fF")
+    for name, parameter, check, value, unit in (
+            ("area", "GCT core area", "lvs", area, "um2"),
+            ("wiring", "GCT core wiring capacitance", "pex", wiring, "fF")):
+        status = checks.get(check, {}).get("status")
+        rows.append(Row(name, parameter, "drawn layout", "", unit, "layout",
+                        "figure" if status == "pass" and value is not None else "unmet",
+                        {"tt": number(value, unit), "ss_cold": "", "ff_hot": ""}))
+    for check, parameter in (("drc", "DRC, KLayout and Magic"), ("lvs", "LVS against the schematic")):
+        item = checks.get(check, {})
+        texts = "; ".join(entry.get("text", "") for entry in item.get("items", [])) or NOT_RUN
+        rows.append(Row(check, parameter, "drawn layout", "clean" if check == "drc" else "match", "",
+                        "layout", "met" if item.get("status") == "pass" else "unmet",
+                        {"tt": texts, "ss_cold": "", "ff_hot": ""}))
+    return rows
+
+
+def model_figures(directory):
+    printed = printed_figures(directory, "model", "tt")
+    rows = []
+    for model, transistor, label, unit in MODEL:
+        model_value = None if printed is None else printed.get(model)
+        transistor_value = None if printed is None or transistor is None else printed.get(transistor)
+        rows.append((label, unit, number(model_value, unit),
+                     number(transistor_value, unit) if transistor else ""))
+    return rows
+
+
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+def with_unit(text, unit):
+    if not text or text == NOT_RUN or not unit:
+        return text
+    return f"{text} {unit}"
+
+
+def rst_table(title, header, rows, widths):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for cells in [header] + rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return lines + [""]
+
+
+def characteristics(run, rows, core, model):
+    corner_cells = lambda row: [with_unit(row.values[corner], row.unit) for corner in CORNERS]
+    lines = [".. Written by " + SCRIPT + " from the sign-off run of " + run["date"] + "; do not edit.", "",
+             f"The figures below come from the run of `signoff run {CHANNEL}` on {run['date']} "
+             f"(signoff {run['version']}), which ended in SIGNOFF {run['verdict']}, and from the run of "
+             f"`signoff run {CORE}` on {run['core_date']}, which ended in SIGNOFF {run['core_verdict']}. "
+             "A row over 30 mismatch seeds gives the least and greatest seed at each corner. "
+             "The channel's electrical characteristics are listed in the table below.", ""]
+    header = ["Parameter", "Conditions", "Limit", "tt", "ss_cold", "ff_hot", "Netlist", "Status"]
+    body = [[row.parameter, row.conditions, row.limit, *corner_cells(row), row.netlist, row.status]
+            for row in rows]
+    lines += rst_table("Electrical characteristics", header, body, [18, 18, 10, 10, 10, 10, 10, 6])
+    lines += ["The drawn GCT core has the figures in the table below.", ""]
+    body = [[row.parameter, row.conditions, row.limit, with_unit(row.values["tt"], row.unit), row.netlist,
+             row.status] for row in core]
+    lines += rst_table("Drawn GCT core", ["Parameter", "Conditions", "Limit", "tt", "Netlist", "Status"],
+                       body, [20, 16, 10, 24, 12, 8])
+    lines += ["The Verilog-A model is compared with the transistors at tt in the table below.", ""]
+    body = [[label, with_unit(model_value, unit), with_unit(transistor_value, unit)]
+            for label, unit, model_value, transistor_value in model]
+    lines += rst_table("Model against transistors", ["Figure", "Model", "Transistors"], body, [40, 20, 20])
+    return "\n".join(lines)
+
+
+def readme_table(run, rows, core, model):
+    def cells(row):
+        return " | ".join(with_unit(row.values[corner], row.unit) for corner in CORNERS)
+
+    lines = [BEGIN, "",
+             f"The tables below are written by `{SCRIPT}` from the run of `signoff run {CHANNEL}` on "
+             f"{run['date']} (signoff {run['version']}), which ended in SIGNOFF {run['verdict']}, and the run of "
+             f"`signoff run {CORE}` on {run['core_date']}, which ended in SIGNOFF {run['core_verdict']}.", "",
+             "| row | conditions | limit | tt | ss_cold | ff_hot | netlist | status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows + core:
+        lines.append(f"| {row.parameter} | {row.conditions} | {row.limit} | {cells(row)} | {row.netlist} | "
+                     f"{row.status} |")
+    lines += ["", "The model's figures stand beside the transistors' below, both at tt.", "",
+              "| figure | model | transistors |", "|---|---|---|"]
+    for label, unit, model_value, transistor_value in model:
+        lines.append(f"| {label} | {with_unit(model_value, unit)} | {with_unit(transistor_value, unit)} |")
+    return "\n".join(lines + ["", END])
+
+
+def replace_between_markers(text, table):
+    start, stop = text.find(BEGIN), text.find(END)
+    if start < 0 or stop < start:
+        raise TableError(f"the README lacks the markers {BEGIN} and {END}")
+    return text[:start] + table + text[stop + len(END):]
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+def build(root, build_dir):
+    root, build_dir = Path(root), Path(build_dir)
+    channel_config, core_config = load_config(root, CHANNEL), load_config(root, CORE)
+    channel_dir, core_dir = build_dir / "conserv", build_dir / "gct_core"
+    report, core_report = load_report(channel_dir), load_report(core_dir)
+    run = {"date": run_date(channel_dir), "version": report.get("version", "unknown"),
+           "verdict": report.get("verdict", "unknown"), "core_date": run_date(core_dir), "core_verdict": core_report.get("verdict", "unknown")}
+    benches = netlists(root, channel_config)
+    rows = spec_rows(channel_config, report, load_values(channel_dir), benches) + figure_rows(channel_dir, benches)
+    core = core_rows(core_config, core_report, load_values(core_dir))
+    model = model_figures(channel_dir)
+    return characteristics(run, rows, core, model), readme_table(run, rows, core, model)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=SCRIPT, description="Datasheet and README tables of a sign-off run")
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--build", default=BUILD, help="folder that holds conserv/ and gct_core/")
+    parser.add_argument("--check", action="store_true", help="print the tables and write nothing")
+    arguments = parser.parse_args(argv)
+    root = Path(arguments.root)
+    try:
+        sheet, table = build(root, root / arguments.build)
+        if arguments.check:
+            print(sheet)
+            print(table)
+            return 0
+        readme = replace_between_markers((root / README).read_text(), table)
+    except (TableError, OSError, KeyError) as error:
+        print(f"tables: {error}", file=sys.stderr)
+        return 1
+    (root / CHARACTERISTICS).write_text(sheet + "\n")
+    (root / README).write_text(readme)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
