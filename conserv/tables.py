@@ -27,7 +27,7 @@ NOT_RUN = "not run"
 LABELS = {
     "gain_1k":              ("Midband gain", "1 kHz, 1 mV peak input"),
     "hp_corner":            ("High-pass corner", "code picked at 27 C, at 0 / 27 / 70 C"),
-    "offset":               ("Output offset", "untrimmed, 30 mismatch seeds"),
+    "offset":               ("Output offset", "untrimmed, {samples} mismatch seeds"),
     "thd_300mv":            ("THD", "300 mV peak output, 1 kHz"),
     "noise_in":             ("Input noise", "10 Hz to 1 kHz, 1 nF sensor"),
     "supply_current":       ("Supply current", "reference and buffer included"),
@@ -56,7 +56,7 @@ LABELS = {
     "adc_gain":             ("Gain on held samples", "2 pF at 20 kS/s, reset to vss"),
     "buf_loop_pm":          ("Output buffer loop phase margin", "2 pF load"),
     "buf_sampled_shift":    ("Buffer shift into sampled 2 pF", "buffer alone, 1.35 V"),
-    "gct_offset_sigma":     ("GCT offset, sigma", "30 mismatch seeds"),
+    "gct_offset_sigma":     ("GCT offset, sigma", "{samples} mismatch seeds"),
 }
 
 # Figure-only rows: (bench, figure, parameter, conditions, unit, scale)
@@ -293,6 +293,7 @@ def spec_rows(config, report, values, benches):
         name = spec["name"]
         bench = spec["figure"].split(".")[0]
         parameter, conditions = LABELS.get(name, (spec.get("about", name), ""))
+        conditions = conditions.format(samples=spec.get("samples"))
         item = items.get(name)
         measured = values.get(name, {})
         if item is None and not spec.get("stretch"):
@@ -479,6 +480,7 @@ def main(argv=None):
     except (TableError, OSError, KeyError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1
+    (root / CHARACTERISTICS).parent.mkdir(parents=True, exist_ok=True)
     (root / CHARACTERISTICS).write_text(sheet + "\n")
     (root / README).write_text(readme)
     return 0

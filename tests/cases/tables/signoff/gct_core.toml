@@ -1,0 +1,14 @@
+# =============================================================================
+# gct_core.toml            Small core configuration of the table tests
+# =============================================================================
+[[bench]]
+name = "gct"
+deck = "benches/vcm.sp"
+
+[[spec]]
+name      = "gct_offset_sigma"
+figure    = "gct.vos_mv"
+samples   = 2
+statistic = "sigma"
+max       = 11
+unit      = "mV"

@@ -1,0 +1,9 @@
+# CONSERV
+
+Before.
+
+<!-- results: begin -->
+old table
+<!-- results: end -->
+
+After.
