@@ -11,14 +11,19 @@ SIGNOFF    ?= signoff
 
 OPENVAF    ?= openvaf
 
-.PHONY: sim test model layout layout-png signoff review trim-codes clean
+comma      := ,
+
+.PHONY: sim test packages model layout layout-png signoff review trim-codes plots tables clean
 
 # Gain, corner, offset and supply current of the channel at tt
-sim:
+sim: packages layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
+
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Behavioural model, compiled for ngspice's OSDI loader
 model: build/model/conserv.osdi
@@ -50,6 +55,29 @@ review:
 # Corner at the ends of the trim word (fc ratio 2.33 expected)
 trim-codes:
 	$(SIGNOFF) sim $(CONFIG) trim_codes --corner tt --out build/review/trim_codes
+
+# -----------------------------------------------------------------------------
+# Datasheet
+# -----------------------------------------------------------------------------
+# Each run's command is kept beside it, because the plot prints it and --out empties the run's folder
+define plot_run
+	mkdir -p build/plots
+	echo "$(SIGNOFF) sim $(CONFIG) $(2)" > build/plots/$(1).cmd
+	$(SIGNOFF) sim $(CONFIG) $(2) --out build/plots/$(1)
+endef
+
+# Typical curves, one bench at a time; powerup is a 5.1 s transient of about 2 minutes
+plots: packages layout
+	$(call plot_run,bode,bode --corner tt --at code=0$(comma)16$(comma)31)
+	$(call plot_run,noise_density,noise_density --corner tt)
+	$(call plot_run,step,step --corner tt)
+	$(call plot_run,powerup,powerup --corner tt)
+	$(call plot_run,trim,trim --corner tt$(comma)ss_cold$(comma)ff_hot --at temp=27 -j 2)
+	$(PYTHON) -m conserv.plots --runs build/plots --out doc
+
+# Characteristics table and README results from the last whole sign-off run
+tables: packages
+	$(PYTHON) -m conserv.tables
 
 clean:
 	rm -rf build
