@@ -1,0 +1,290 @@
+.. =============================================================================
+.. datasheet.rst            CONSERV sensor amplifier datasheet
+.. =============================================================================
+
+CONSERV AC-coupled piezo sensor amplifier
+=========================================
+
+1. Description
+--------------
+
+CONSERV is an AC-coupled, single-ended amplifier for a piezoelectric
+vibration sensor, built as an analog hard macro on SKY130. It is placed
+between the sensor and an ADC and gives 40 dB of gain above a 10 Hz
+high-pass corner. The corner is made by a hybrid-mode DC servo after
+*Research on Offset Reduction Technique Using Hybrid Mode Servo Method for
+Amplifiers* (Miyata, Tanno, Tamura and Toyama, 2016), sections 3.1 and 3.2.
+The input is taken as a voltage at the gain OTA and the servo correction
+returns as a current into the same node, so the channel needs no subtractor.
+
+The gain is the ratio gm0/gm1 of two source-degenerated folded-cascode OTAs.
+A Gilbert-cell transconductor (GCT) integrates the output onto 30 pF of MIM
+capacitance, and an OTA attenuator (gm3/gm4 = 1/15) scales the result back
+into the negative input of the gain OTA. A unity-gain buffer drives the ADC
+input. The macro holds no logic, because the 5-bit trim word is a set of
+static pins.
+
+2. Features
+-----------
+
+* 40 dB midband gain set by a ratio of two degenerated OTAs
+* 10 Hz high-pass corner from a servo integrator, with no input coupling
+  capacitor and no subtractor
+* Corner trimmed by a static 5-bit word that scales only the servo current,
+  over plus or minus 40 % in 32 steps
+* Drives a 2 pF ADC input, static or sampled at up to 20 kS/s
+* On-chip current reference with start-up, 1.0 V common-mode output for the
+  sensor bias, and a filtered copy of it for the servo attenuator
+* Restarts by itself after a brown-out of the supply
+* 1.7 to 1.9 V supply, 0 to 70 C
+* Devices nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 only
+
+3. Block diagram
+----------------
+
+The signal path and the servo loop are shown below.
+
+::
+
+               +---------+  amp   +-----+           out (to ADC, 2 pF)
+    inp ------>| OTA0 gm0|--+---->| BUF |--------------+------->
+    (sensor) +-|-        |  |     +-----+              |
+             | +---------+  |   +---------+            |
+             |              +---| OTA1 gm1|<- vcm      |
+             |                  +---------+            |
+             | att   +---------+    int    +---------+ |
+             +-------| OTA4 gm4|<--+-------| GCT gm2 |<+
+             |  +----|  load   |   |       +---------+
+             |  |    +---------+   30 pF        ^ trim4..0
+             +--+----| OTA3 gm3|<--+
+                     +---------+
+      iref -> bias -> every block's bias current, vcm, and vcmq for OTA3 and OTA4
+
+The output follows amp - vcm = (gm0/gm1) (inp - att), and the attenuator
+gives att - vcm = (gm3/gm4) (int - vcm). The GCT senses the buffered output,
+so the buffer offset is inside the servo loop. The corner is
+fc = G1 gm2 / (2 pi G2 C), with G1 = gm0/gm1 and G2 = gm4/gm3.
+
+4. Pins
+-------
+
+The macro ``conserv`` (circuits/conserv.sp) has the pins in the table below.
+
+.. list-table:: Pins
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd
+     - supply
+     - Positive supply
+   * - vss
+     - supply
+     - Ground
+   * - inp
+     - analog input
+     - Sensor input, biased externally through 1 GOhm to vcm
+   * - vcm
+     - analog output
+     - 1.0 V common-mode level for the sensor bias resistor only, no DC load
+   * - out
+     - analog output
+     - Amplified signal about vcm, into the ADC input
+   * - trim4 to trim0
+     - digital input
+     - Static servo trim word, CMOS levels, servo current factor
+       0.6 + 0.8 code / 31
+
+5. Operating conditions
+-----------------------
+
+The macro is specified over the conditions in the table below. The
+characteristics of section 6 hold at the three corners tt (1.8 V, 27 C),
+ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff,
+1.9 V, 70 C, resistors and capacitors low).
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply voltage vdd
+     - 1.7 to 1.9 V
+     -
+   * - Temperature
+     - 0 to 70 C
+     -
+   * - Sensor
+     - 1 nF piezo
+     - biased through 1 GOhm to vcm
+   * - Leakage at inp
+     - at most 20 pA
+     - either direction, at 70 C
+   * - Load on out
+     - 2 pF
+     - static, or reset to vss between samples at up to 20 kS/s
+   * - Output swing
+     - vcm plus or minus 0.35 V
+     - 300 mV peak for the THD limit
+   * - Load on vcm
+     - none
+     - the sensor bias resistor only
+   * - Trim word
+     - code 0 to 31
+     - static while the macro runs
+
+6. Electrical characteristics
+-----------------------------
+
+The tables in this section are generated from one whole sign-off run by
+``python3 -m conserv.tables``, which also writes the results table of the
+README. The netlist column gives what each figure was simulated on. The GCT
+core is extracted from its layout (wiring capacitance only) in every bench
+that contains it. The other blocks are simulated from their schematics with
+junction areas and estimated wire loads, and rows marked model come from the
+Verilog-A model. A row that is not met, or whose bench has not run, is
+marked unmet with the figure that it has.
+
+.. include:: characteristics.rst
+
+7. Typical curves
+-----------------
+
+Each curve below comes from a single-bench run of ``make plots``, and names
+its command, the date of the run and its netlist under the plot.
+
+.. figure:: gain_codes.png
+
+   Gain against frequency at trim codes 0, 16 and 31, tt.
+
+.. figure:: noise_density.png
+
+   Input-referred noise density with the 1 nF sensor, tt.
+
+.. figure:: servo_step.png
+
+   Output after a 2 mV step at the input, tt.
+
+.. figure:: powerup.png
+
+   Output after a supply ramp from 0 V with the sensor uncharged, tt. The
+   1 kHz, 1 mV tone starts at 5.0 s.
+
+.. figure:: trim_corners.png
+
+   Corner at 27 C of each code that the trim procedure simulates, at the
+   three corners, with the picked code boxed.
+
+THD against output amplitude (``make thd-sweep``, doc/thd_sweep.png and
+doc/thd_sweep.csv) and the trim yield over many model dies
+(``make trim-yield``, doc/trim_yield.png and doc/trim_yield.csv) are sweeps
+of the Verilog-A model.
+
+.. figure:: thd_sweep.png
+
+   THD against output amplitude (model).
+
+.. figure:: trim_yield.png
+
+   Corner after trim over many model dies (model).
+
+8. Application information
+--------------------------
+
+8.1 Sensor connection
+~~~~~~~~~~~~~~~~~~~~~
+
+The sensor is connected between inp and either vss or vcm, and inp is biased
+to vcm through an external 1 GOhm resistor. A sensor returned to vcm holds no
+DC voltage. A sensor returned to vss holds 1.0 V across its insulation, so at
+70 C its insulation resistance must stay above 50 GOhm to keep the leakage at
+inp within 20 pA. The output offset with 20 pA flowing out of and into inp is
+given in section 6. The offset against a sweep of the leakage at inp is
+measured by the figure-only bench ``leak_range`` and is not yet part of this
+datasheet.
+
+8.2 Power-up
+~~~~~~~~~~~~
+
+After the supply comes up, the reference starts within the time given in
+section 6. The quiet reference vcmq is tied to vcm by a switch from the time
+a supply detector trips until a timer runs out, so vcmq follows vcm after
+every supply ramp from 10 ms to 1 s (section 6). With the sensor returned to vss and uncharged, inp
+charges toward vcm through the 1 GOhm bias with a time constant of 1 s, and
+the output settles only once inp is within the servo's correction range of
+vcm. The wake-up time is given in section 6 and in the power-up curve of
+section 7. A sensor returned to vcm does not have this delay.
+
+8.3 Overload and brown-out recovery
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A supply dip clears the vcmq timer, and a fast rise of the supply clears it
+too, so the channel restarts after a dip of 10 us as after one of 1 ms. The
+recovery times after dips to 0.6 V and 1.2 V, with the sensor charged, are
+given in section 6 as the time from the return of the supply until out is
+within 30 mV of vcm.
+
+A large shock at the sensor drives int to its limit, and the output stays
+pinned until the servo integrator slews back. The recovery time after an
+overload at inp is measured by the figure-only bench ``overload`` and is not
+yet part of this datasheet.
+
+8.4 Driving an ADC
+~~~~~~~~~~~~~~~~~~
+
+The buffer at out drives a 2 pF ADC input, static or a sampling capacitor
+that is reset to vss between samples at up to 20 kS/s. The gain on the held
+samples and the loop stability of the buffer with the 2 pF load are given in
+section 6. The table below lists the figures that size the ADC's track
+phase.
+
+.. list-table:: ADC interface
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Bench
+     - Value
+   * - Output impedance of out
+     - ``zout``
+     - not run
+   * - Track time for 10-bit settling of 2 pF reset to vss
+     - ``adc_track``
+     - not run
+   * - Track time for 12-bit settling of 2 pF reset to vss
+     - ``adc_track``
+     - not run
+
+8.5 Trim
+~~~~~~~~
+
+The corner moves with the MIM capacitance and the resistor sheet value, so
+each die is trimmed once at 27 C. The trim procedure simulates or measures
+the gain at 1 kHz, 10 Hz and 5 Hz, computes the corner of a first-order
+high-pass, and picks the code whose corner lies nearest 10 Hz. On the
+simulated channel it is run as ``python3 -m conserv.trim``. The picked code
+is held on trim4 to trim0, and the corner then stays within the limit at 0
+and 70 C, as the high-pass corner row of section 6 shows.
+
+9. Layout
+---------
+
+The Gilbert-cell core (gct_core) is the one drawn block. It is drawn by
+layout/gct_core.py with klayout.db, its input pair, load diodes and quad
+common-centroid with a dummy finger at each end, and its eight degeneration
+strips side by side between two dummy strips. The core measures 44.25 um by
+313.95 um (13,892 um2) in the run of ``signoff run signoff/gct_core.toml``
+given in section 6, which checks DRC with KLayout and Magic, LVS, and the
+extracted offset of the core. The other blocks are not drawn yet, so the
+area of the whole macro is not known.
+
+.. figure:: gct_core.png
+
+   Drawn GCT core, turned by 90 degrees (``make layout-png``).
+
+The macro has no logic, because the trim word is a set of static pins. It
+therefore has no logic testbench and goes through no OpenROAD flow.

@@ -24,36 +24,64 @@ amp - vcm = (gm0/gm1) (inp - att), and att - vcm = (gm3/gm4) (int - vcm). A unit
 
 ## 2. Results
 
-All figures below come from one run of `signoff run signoff/conserv.toml` on 2026-12-25 (signoff 1.6c). In every bench that contains the integrator, the GCT core is simulated from the netlist that Magic extracts from its layout, with wiring capacitance only (marked "extracted core"). Every other block is simulated from its schematic with junction areas and estimated wire loads, so the sign-off tool reports these rows as met on the schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low). The table lists the specification's rows first and then the project's own rows.
+In every bench that contains the integrator, the GCT core is simulated from the netlist that Magic extracts from its layout, with wiring capacitance only (marked "extracted gct_core"). Every other block is simulated from its schematic with junction areas and estimated wire loads, so the sign-off tool reports these rows as met on the schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low). The tables list the specification's rows first and then the project's own rows, and a row that is not met or has not run is marked unmet. `make tables` writes them again after a whole sign-off run, together with the characteristics of the datasheet (doc/datasheet.rst).
 
-| row | limit | tt | ss_cold | ff_hot | netlist |
-|---|---|---|---|---|---|
-| midband gain, 1 kHz, 1 mV peak | 39 to 41 dB | 40.00 dB | 39.70 dB | 40.20 dB | extracted core |
-| high-pass corner after trim, 0 / 27 / 70 C | 8 to 12 Hz | 10.10 / 10.10 / 10.33 Hz (code 13) | 9.94 / 9.97 / 10.21 Hz (code 21) | 10.11 / 10.07 / 10.30 Hz (code 5) | extracted core |
-| output offset, worst of 30 seeds | within 50 mV | -18.8 to 8.6 mV | -17.8 to 9.5 mV | -19.5 to 7.9 mV | extracted core |
-| THD, 300 mV peak output, 1 kHz | at most -40 dB | -46.3 dB | -44.9 dB | -48.7 dB | extracted core |
-| input noise, 10 Hz to 1 kHz | at most 20 uVrms | 13.9 uVrms | 13.4 uVrms | 14.6 uVrms | extracted core |
-| supply current, reference and buffer included | at most 25 uA | 19.0 uA | | | extracted core |
-| gain after power-up from an uncharged sensor | 39 to 41 dB | 39.99 dB (wakes at 3.26 s) | | | extracted core |
-| servo settling after a 2 mV step | at most 100 ms | 31.3 ms | 38.4 ms | 24.4 ms | extracted core |
-| servo undershoot | at most 10 % | 1.14 % | 1.41 % | 0.87 % | extracted core |
-| gm1 load loop phase margin | at least 60 deg | 101.6 deg | 106.9 deg | 96.5 deg | extracted core |
-| gm4 attenuator loop phase margin | at least 60 deg | 67.5 deg | 65.6 deg | 68.7 deg | extracted core |
-| reference start-up, 10 us / 1 ms ramp | at most 200 us | 26 / 73 us | 23 / 44 us | 19 / 77 us | schematic |
-| model corner against transistors | at most 10 % | not built | | | |
-| dynamic range (stretch, model) | at least 45 dB | not built | | | |
-| offset with 20 pA out of and into inp, 70 C | within 50 mV | -3.3 / 0.7 mV | -2.7 / 1.6 mV | -3.7 / 0.0 mV | extracted core |
-| midband gain at 70 C and 1.7 V | 39 to 41 dB | 40.08 dB | 39.98 dB | 40.18 dB | extracted core |
-| THD at 70 C and 1.7 V | at most -40 dB | -44.6 dB | -43.2 dB | -45.6 dB | extracted core |
-| vcm over 0 to 70 C | 0.97 to 1.03 V | 0.996 to 1.002 V | 1.009 to 1.016 V | 0.986 to 0.991 V | schematic |
-| trim code picked at 27 C | 4 to 26 | 13 | 21 | 5 | extracted core |
-| out/vdd at 100 Hz | at most -30 dB | -52.2 dB | -50.0 dB | -50.4 dB | extracted core |
-| out/vdd at 1 kHz | at most -30 dB | -33.2 dB | -32.2 dB | -34.3 dB | extracted core |
-| recovery from 1 ms at 0.6 V / 1 ms at 1.2 V / 10 us at 0.6 V | at most 200 ms | 57.7 / 3.7 / 12.7 ms | 70.0 / 0.1 / 12.0 ms | 44.7 / 0.05 / 15.2 ms | extracted core |
-| vcmq within 5 mV of vcm after 10 ms / 100 ms / 300 ms / 1 s supply ramps | at most 50 ms | 0 ms on each | 0 ms on each | 0 ms on each | schematic |
-| midband gain on held samples, 2 pF at 20 kS/s reset to vss | 39 to 41 dB | 40.00 dB | 39.70 dB | 40.20 dB | extracted core |
-| output buffer loop phase margin | at least 60 deg | 78.5 deg | 76.9 deg | 79.7 deg | extracted core |
-| mean shift of the buffer alone at 1.35 V into a sampled 2 pF | within 15 mV | -5.1 mV | -8.2 mV | -2.8 mV | schematic |
+<!-- results: begin -->
+
+The tables below are written by `python3 -m conserv.tables` from the run of `signoff run signoff/conserv.toml` on 2026-12-25 (signoff 1.6c), which ended in SIGNOFF OPEN, and the run of `signoff run signoff/gct_core.toml` on 2026-12-25, which ended in SIGNOFF PASS.
+
+| row | conditions | limit | tt | ss_cold | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|---|
+| Midband gain | 1 kHz, 1 mV peak input | 39 to 41 dB | 40.00 dB | 39.70 dB | 40.20 dB | extracted gct_core | met |
+| High-pass corner | code picked at 27 C, at 0 / 27 / 70 C | 8 to 12 Hz | 10.10 / 10.10 / 10.33 Hz | 9.94 / 9.97 / 10.21 Hz | 10.11 / 10.07 / 10.30 Hz | extracted gct_core | met |
+| Output offset | untrimmed, 30 mismatch seeds | within 50 mV | -18.8 to 8.6 mV | -17.8 to 9.5 mV | -19.5 to 7.9 mV | extracted gct_core | met |
+| THD | 300 mV peak output, 1 kHz | at most -40 dB | -46.34 dB | -44.88 dB | -48.74 dB | extracted gct_core | met |
+| Input noise | 10 Hz to 1 kHz, 1 nF sensor | at most 20 uVrms | 13.9 uVrms | 13.4 uVrms | 14.6 uVrms | extracted gct_core | met |
+| Supply current | reference and buffer included | at most 25 uA | 19.0 uA |  |  | extracted gct_core | met |
+| Model corner against transistors | code 16 (model) | at most 10 % | not run |  |  | model | unmet |
+| Dynamic range (stretch) | 1% THD input over noise (model) | at least 45 dB | not run |  |  | model | stretch, unmet |
+| Gain after power-up | uncharged sensor, code 16 | 39 to 41 dB | 39.99 dB |  |  | extracted gct_core | met |
+| Servo settling | 2 mV input step, to 10% of the jump | at most 100 ms | 31.3 ms | 38.4 ms | 24.4 ms | extracted gct_core | met |
+| Servo undershoot | 2 mV input step | at most 10 % | 1.14 % | 1.41 % | 0.87 % | extracted gct_core | met |
+| gm1 load loop phase margin | 2 pF load | at least 60 deg | 101.6 deg | 106.9 deg | 96.5 deg | extracted gct_core | met |
+| gm4 attenuator loop phase margin | real load | at least 60 deg | 67.5 deg | 65.6 deg | 68.7 deg | extracted gct_core | met |
+| Reference start-up | 10 us / 1 ms supply ramp | at most 200 us | 26.1 / 72.5 us | 23.1 / 44.0 us | 18.9 / 76.5 us | schematic | met |
+| Output offset with inp leakage | 20 pA out of / into inp, 70 C | within 50 mV | -3.3 / 0.7 mV | -2.7 / 1.6 mV | -3.7 / -0.0067 mV | extracted gct_core | met |
+| Midband gain, hot and low supply | 70 C, 1.7 V | 39 to 41 dB | 40.08 dB | 39.98 dB | 40.18 dB | extracted gct_core | met |
+| THD, hot and low supply | 300 mV peak output, 70 C, 1.7 V | at most -40 dB | -44.56 dB | -43.18 dB | -45.56 dB | extracted gct_core | met |
+| vcm level | 0 / 27 / 70 C | 0.97 to 1.03 V | 1.002 / 0.999 / 0.996 V | 1.016 / 1.012 / 1.009 V | 0.991 / 0.988 / 0.986 V | schematic | met |
+| Trim code picked | 27 C | 4 to 26 | 13 | 21 | 5 | extracted gct_core | met |
+| out/vdd | 100 Hz ripple | at most -30 dB | -52.17 dB | -49.98 dB | -50.38 dB | extracted gct_core | met |
+| out/vdd | 1 kHz ripple | at most -30 dB | -33.23 dB | -32.18 dB | -34.27 dB | extracted gct_core | met |
+| Brown-out recovery | 1 ms at 0.6 V, sensor charged | at most 200 ms | 57.7 ms | 70.0 ms | 44.7 ms | extracted gct_core | met |
+| Brown-out recovery | 1 ms at 1.2 V, sensor charged | at most 200 ms | 3.7 ms | 0.098 ms | 0.049 ms | extracted gct_core | met |
+| Brown-out recovery | 10 us at 0.6 V, sensor charged | at most 200 ms | 12.6 ms | 12.0 ms | 15.2 ms | extracted gct_core | met |
+| vcmq settling after ramp | 10 ms supply ramp | at most 50 ms | 0 ms | 0 ms | 0 ms | schematic | met |
+| vcmq settling after ramp | 100 ms supply ramp | at most 50 ms | 0 ms | 0 ms | 0 ms | schematic | met |
+| vcmq settling after ramp | 300 ms supply ramp | at most 50 ms | 0 ms | 0 ms | 0 ms | schematic | met |
+| vcmq settling after ramp | 1 s supply ramp | at most 50 ms | 0 ms | 0 ms | 0 ms | schematic | met |
+| Gain on held samples | 2 pF at 20 kS/s, reset to vss | 39 to 41 dB | 40.00 dB | 39.70 dB | 40.20 dB | extracted gct_core | met |
+| Output buffer loop phase margin | 2 pF load | at least 60 deg | 78.5 deg | 76.9 deg | 79.7 deg | extracted gct_core | met |
+| Buffer shift into sampled 2 pF | buffer alone, 1.35 V | within 15 mV | -5.1 mV | -8.2 mV | -2.8 mV | schematic | met |
+| Wake-up after power-up | uncharged sensor, code 16 |  | 3.26 s |  |  | extracted gct_core | figure |
+| GCT offset, sigma | 30 mismatch seeds | at most 11 mV | 5.5 mV |  |  | extracted gct_core | met |
+| GCT core area | drawn layout |  | 13892 um2 |  |  | layout | figure |
+| GCT core wiring capacitance | drawn layout |  | 182 fF |  |  | layout | figure |
+| DRC, KLayout and Magic | drawn layout | clean | no violation |  |  | layout | met |
+| LVS against the schematic | drawn layout | match | 14 devices and 12 ports match |  |  | layout | met |
+
+The model's figures stand beside the transistors' below, both at tt.
+
+| figure | model | transistors |
+|---|---|---|
+| High-pass corner, code 16 | not run | not run |
+| Midband gain | not run | not run |
+| Input noise, 10 Hz to 1 kHz | not run | not run |
+| Corner error, model against transistors | not run |  |
+| Input at 1% THD | not run |  |
+| Dynamic range | not run |  |
+
+<!-- results: end -->
 
 The GCT core's own configuration, signoff/gct_core.toml, ends in SIGNOFF PASS (section 6). Items that are not built yet are listed in signoff/pending, which CI prints.
 
@@ -70,7 +98,7 @@ The macro `conserv` (circuits/conserv.sp) has the ports below.
 | out | output | vcm plus or minus 0.35 V into 2 pF, static or a sampling capacitor reset to vss between samples at up to 20 kS/s |
 | trim4 to trim0 | input | static servo trim word, CMOS levels; servo current factor 0.6 + 0.8 code / 31 |
 
-A sensor returned to vss holds 1.0 V across its insulation, so at 70 C its insulation must stay above 50 GOhm to keep the leakage at inp within 20 pA. A sensor returned to vcm holds no DC voltage. After power-up with the sensor returned to vss and uncharged, the output leaves its rail after 3.26 s at tt (the power-up bench of the sign-off run, code 16), because inp charges through the 1 GOhm bias. An earlier run at ss_cold with code 0, before the output buffer was added, gave 4.26 s.
+A sensor returned to vss holds 1.0 V across its insulation, so at 70 C its insulation must stay above 50 GOhm to keep the leakage at inp within 20 pA. A sensor returned to vcm holds no DC voltage. After power-up with the sensor returned to vss and uncharged, the output is back within 50 mV of vcm after 3.26 s at tt (the power-up bench of the sign-off run, code 16, extracted gct_core), because inp charges through the 1 GOhm bias. An earlier run at ss_cold with code 0, before the output buffer was added, gave 4.26 s.
 
 The quiet reference vcmq is tied to vcm by a switch from the time a supply detector trips (1.35 to 1.56 V over the corners) until a timer runs out 47 to 92 ms later. The detector clears the timer whenever the supply falls, and a fast rise of the supply clears it too, so the channel restarts after a dip of 10 us as after one of 1 ms, the two lengths that the dip bench runs. With the sensor charged, out is back within 30 mV of vcm at most 70 ms after a 1 ms dip to 0.6 V (section 2).
 
@@ -78,14 +106,14 @@ The trim code is chosen once at 27 C by the trim procedure (`python3 -m conserv.
 
 ## 4. Setting up and testing
 
-The project needs ngspice 45, the SKY130 kit under $PDK_ROOT, Python 3 and the sign-off command `signoff`. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. On a fresh machine:
+The project needs ngspice 45, the SKY130 kit under $PDK_ROOT, Python 3 with pip, KLayout's Python module (installed from requirements.txt) and the sign-off command `signoff`, which is a required tool. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. On a fresh machine:
 
 ```
-python3 -m pip install -r requirements.txt
+make sim
 make test
 ```
 
-`make test` runs the project's own tests. `make layout` draws the GCT core into build/gds/gct_core.gds, which every sign-off of the channel needs. `make signoff` draws it and runs the sign-off of every configuration, `make sim` prints the gain, corner, offset and supply current of one run at tt, and `make review` and `make trim-codes` print the design-review figures. CI (`.ci/run`) installs the packages, runs `make test` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
+`make sim` simulates the whole channel at tt and prints its gain, corner, offset and supply current. `make test` runs the project's own tests. Both install the Python packages of requirements.txt first. `make layout` draws the GCT core into build/gds/gct_core.gds, which every sign-off of the channel needs. `make signoff` draws it and runs the sign-off of every configuration, and `make review` and `make trim-codes` print the design-review figures. `make plots` runs the benches of the typical curves one at a time at tt (about 5 minutes, most of it the 5.1 s power-up transient) and draws them into doc/, and `make tables` writes the results tables from the last whole sign-off run. CI (`.ci/run`) installs the packages, runs `make test` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
 
 ## 5. Files
 
@@ -93,11 +121,11 @@ make test
 |---|---|
 | circuits/ | one hand-written subcircuit a block: iref, bias, ota_gm0, ota_gm1, ota_gm3, ota_gm4, ota_buf, gct_core, gct_output, trim_dac, and the parents integrator and conserv |
 | benches/ | ngspice benches of the rows, the design-review benches (benches/blocks/) and the bench fixture |
-| conserv/ | the trim procedure and the bench measurements |
+| conserv/ | the trim procedure, the bench measurements, and the datasheet's tables and plots |
 | tests/ | tests of the trim procedure, the measurements and the loops bench, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the channel and of the drawn GCT core, their locked limits and the list of open items |
 | layout/ | the klayout.db script that draws gct_core and the generator of its picture |
-| doc/ | the design review, the design notes and the picture of the drawn GCT core |
+| doc/ | the datasheet with its tables and curves, the design review, the design notes and the picture of the drawn GCT core |
 
 ## 6. Drawn GCT core
 
