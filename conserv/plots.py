@@ -100,6 +100,7 @@ def noise(run):
     total = run.figure("tt", "vin_uvrms")
     axes.loglog(vector(data, "frequency"), vector(data, "vin_nv") * 1e-3, label="input-referred, 1 nF sensor")
     axes.axvspan(10, 1000, color="tab:green", alpha=0.12, label=f"10 Hz to 1 kHz, {total:.1f} uVrms")
+    axes.yaxis.set_major_locator(matplotlib.ticker.LogLocator(subs=(1.0, 2.0, 5.0)))
     axes.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
     axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set(xlabel="frequency (Hz)", ylabel="noise density (uV/rtHz)", title="Input noise density, tt, code 16")
