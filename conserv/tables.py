@@ -397,11 +397,12 @@ def rst_table(title, header, rows, widths):
 
 def characteristics(run, rows, core, model):
     corner_cells = lambda row: [with_unit(row.values[corner], row.unit) for corner in CORNERS]
-    lines = [".. Written by " + SCRIPT + " from the sign-off run of " + run["date"] + "; do not edit.", "",
-             f"The figures below come from the run of `signoff run {CHANNEL}` on {run['date']} "
+    rule = ".. " + "=" * 77
+    lines = [rule, ".. characteristics.rst      Written by " + SCRIPT + ", not by hand", rule, "",
+             f"The figures below come from the run of ``signoff run {CHANNEL}`` on {run['date']} "
              f"(signoff {run['version']}), which ended in SIGNOFF {run['verdict']}, and from the run of "
-             f"`signoff run {CORE}` on {run['core_date']}, which ended in SIGNOFF {run['core_verdict']}. "
-             "A row over 30 mismatch seeds gives the least and greatest seed at each corner. "
+             f"``signoff run {CORE}`` on {run['core_date']}, which ended in SIGNOFF {run['core_verdict']}. "
+             "A row over mismatch seeds gives the least and greatest seed at each corner. "
              "The channel's electrical characteristics are listed in the table below.", ""]
     header = ["Parameter", "Conditions", "Limit", "tt", "ss_cold", "ff_hot", "Netlist", "Status"]
     body = [[row.parameter, row.conditions, row.limit, *corner_cells(row), row.netlist, row.status]

@@ -1,6 +1,8 @@
-.. Written by python3 -m conserv.tables from the sign-off run of 2026-12-25; do not edit.
+.. =============================================================================
+.. characteristics.rst      Written by python3 -m conserv.tables, not by hand
+.. =============================================================================
 
-The figures below come from the run of `signoff run signoff/conserv.toml` on 2026-12-25 (signoff 1.6c), which ended in SIGNOFF OPEN, and from the run of `signoff run signoff/gct_core.toml` on 2026-12-25, which ended in SIGNOFF PASS. A row over 30 mismatch seeds gives the least and greatest seed at each corner. The channel's electrical characteristics are listed in the table below.
+The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2026-12-25 (signoff 1.6c), which ended in SIGNOFF OPEN, and from the run of ``signoff run signoff/gct_core.toml`` on 2026-12-25, which ended in SIGNOFF PASS. A row over mismatch seeds gives the least and greatest seed at each corner. The channel's electrical characteristics are listed in the table below.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
