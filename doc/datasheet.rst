@@ -263,10 +263,23 @@ phase.
 ~~~~~~~~
 
 The corner moves with the MIM capacitance and the resistor sheet value, so
-each die is trimmed once at 27 C. The trim procedure simulates or measures
-the gain at 1 kHz, 10 Hz and 5 Hz, computes the corner of a first-order
-high-pass, and picks the code whose corner lies nearest 10 Hz. On the
-simulated channel it is run as ``python3 -m conserv.trim``. The picked code
+each die is trimmed once at 27 C. The trim procedure (``conserv.trim``)
+measures the gain at 1 kHz, 10 Hz and 5 Hz at code 16, computes the corner of
+a first-order high-pass, predicts the code that brings it to 10 Hz, and
+picks whichever of that code and its two neighbours lies nearest 10 Hz. It
+also checks that out sits within 50 mV of vcm, so a channel whose servo is
+out of its linear range is refused and not trimmed.
+
+On the simulated channel the procedure is the trim bench of the sign-off
+configuration, which runs ``python3 -m conserv.trim --bench`` under signoff,
+for example:
+
+::
+
+    signoff sim signoff/conserv.toml trim --corner tt --at temp=27
+
+Its search takes any function that returns the offset and the three gains of
+a code, so the same code serves a measurement on a real die. The picked code
 is held on trim4 to trim0, and the corner then stays within the limit at 0
 and 70 C, as the high-pass corner row of section 6 shows.
 
