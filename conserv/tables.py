@@ -61,7 +61,10 @@ LABELS = {
 
 # Figure-only rows: (bench, figure, parameter, conditions, unit, scale)
 FIGURES = [
-    ("powerup", "wake_s",           "Wake-up after power-up", "uncharged sensor, code 16", "s",  1.0),
+    ("powerup", "wake_s",        "Wake-up after power-up",      "uncharged sensor, code 16", "s",  1.0),
+    ("startup", "vcm_settle_us", "vcm start-up",                "10 us / 1 ms ramp, from 90%", "us", 1.0),
+    ("ramp",    "trip_v",        "Supply detector trip",        "1 s supply ramp",           "V",  1.0),
+    ("ramp",    "hold_ms",       "vcmq switch hold after trip", "1 s supply ramp",           "ms", 1.0),
 ]
 
 # Model against transistors at tt: (model figure, transistor figure, label, unit)
@@ -157,7 +160,7 @@ def load_values(directory):
 
 
 def printed_figures(directory, bench, corner):
-    """{name: value} that a bench printed at one corner of the run, or None if it did not run."""
+    """{name: [values]} that a bench printed at one corner of the run, or None if it did not run."""
     folder = Path(directory) / "spec" / bench / corner
     if not folder.is_dir():
         return None
@@ -168,7 +171,7 @@ def printed_figures(directory, bench, corner):
             for line in path.read_text(errors="replace").splitlines():
                 match = FIGURE_LINE.match(line)
                 if match:
-                    figures[match.group(1)] = float(match.group(2))
+                    figures.setdefault(match.group(1), []).append(float(match.group(2)))
     return figures
 
 
@@ -335,8 +338,10 @@ def figure_rows(directory, benches):
         texts = {}
         for corner in CORNERS:
             printed = printed_figures(directory, bench, corner)
-            value = None if printed is None or figure not in printed else printed[figure] * scale
-            texts[corner] = number(value, unit) if printed is not None else ""
+            if printed is None:
+                texts[corner] = ""
+            else:
+                texts[corner] = " / ".join(number(value * scale, unit) for value in printed.get(figure, [])) or NOT_RUN
         if not any(texts.values()):
             texts["tt"] = NOT_RUN
         rows.append(Row(f"{bench}.{figure}", parameter, conditions, "", unit,
@@ -371,8 +376,8 @@ def model_figures(directory):
     printed = printed_figures(directory, "model", "tt")
     rows = []
     for model, transistor, label, unit in MODEL:
-        model_value = None if printed is None else printed.get(model)
-        transistor_value = None if printed is None or transistor is None else printed.get(transistor)
+        model_value = None if printed is None or model not in printed else printed[model][-1]
+        transistor_value = None if printed is None or transistor not in printed else printed[transistor][-1]
         rows.append((label, unit, number(model_value, unit),
                      number(transistor_value, unit) if transistor else ""))
     return rows

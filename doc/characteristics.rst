@@ -272,6 +272,30 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 
      - extracted gct_core
      - figure
+   * - vcm start-up
+     - 10 us / 1 ms ramp, from 90%
+     - 
+     - 54.1 / 0 us
+     - 64.6 / 81.5 us
+     - 44.9 / 0 us
+     - schematic
+     - figure
+   * - Supply detector trip
+     - 1 s supply ramp
+     - 
+     - 1.477 V
+     - 1.557 V
+     - 1.347 V
+     - schematic
+     - figure
+   * - vcmq switch hold after trip
+     - 1 s supply ramp
+     - 
+     - 67.3 ms
+     - 94.3 ms
+     - 46.7 ms
+     - schematic
+     - figure
 
 The drawn GCT core has the figures in the table below.
 

@@ -116,6 +116,15 @@ def test_figure_row_read_from_the_log(project):
     assert table_row(project, "Wake-up after power-up")[3:6] == ["3.26 s", "", ""]
 
 
+def test_figure_row_keeps_every_value_in_order(project):
+    folder = project / "run" / "conserv" / "spec" / "startup" / "ss_cold"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("vcm_settle_us = 6.46e+01\niref_ua = 1.05\nvcm_settle_us = 8.15e+01\n")
+    assert run(project) == 0
+    assert table_row(project, "vcm start-up")[3:6] == ["", "64.6 / 81.5 us", ""]
+    assert table_row(project, "Supply detector trip")[3] == "not run"
+
+
 # -----------------------------------------------------------------------------
 # Missing or garbled input
 # -----------------------------------------------------------------------------

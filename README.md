@@ -64,6 +64,9 @@ The tables below are written by `python3 -m conserv.tables` from the run of `sig
 | Output buffer loop phase margin | 2 pF load | at least 60 deg | 78.5 deg | 76.9 deg | 79.7 deg | extracted gct_core | met |
 | Buffer shift into sampled 2 pF | buffer alone, 1.35 V | within 15 mV | -5.1 mV | -8.2 mV | -2.8 mV | schematic | met |
 | Wake-up after power-up | uncharged sensor, code 16 |  | 3.26 s |  |  | extracted gct_core | figure |
+| vcm start-up | 10 us / 1 ms ramp, from 90% |  | 54.1 / 0 us | 64.6 / 81.5 us | 44.9 / 0 us | schematic | figure |
+| Supply detector trip | 1 s supply ramp |  | 1.477 V | 1.557 V | 1.347 V | schematic | figure |
+| vcmq switch hold after trip | 1 s supply ramp |  | 67.3 ms | 94.3 ms | 46.7 ms | schematic | figure |
 | GCT offset, sigma | 30 mismatch seeds | at most 11 mV | 5.5 mV |  |  | extracted gct_core | met |
 | GCT core area | drawn layout |  | 13892 um2 |  |  | layout | figure |
 | GCT core wiring capacitance | drawn layout |  | 182 fF |  |  | layout | figure |
@@ -100,7 +103,7 @@ The macro `conserv` (circuits/conserv.sp) has the ports below.
 
 A sensor returned to vss holds 1.0 V across its insulation, so at 70 C its insulation must stay above 50 GOhm to keep the leakage at inp within 20 pA. A sensor returned to vcm holds no DC voltage. After power-up with the sensor returned to vss and uncharged, the output is back within 50 mV of vcm after 3.26 s at tt (the power-up bench of the sign-off run, code 16, extracted gct_core), because inp charges through the 1 GOhm bias. An earlier run at ss_cold with code 0, before the output buffer was added, gave 4.26 s.
 
-The quiet reference vcmq is tied to vcm by a switch from the time a supply detector trips (1.35 to 1.56 V over the corners) until a timer runs out 47 to 92 ms later. The detector clears the timer whenever the supply falls, and a fast rise of the supply clears it too, so the channel restarts after a dip of 10 us as after one of 1 ms, the two lengths that the dip bench runs. With the sensor charged, out is back within 30 mV of vcm at most 70 ms after a 1 ms dip to 0.6 V (section 2).
+The quiet reference vcmq is tied to vcm by a switch from the time a supply detector trips until a timer runs out, and section 2 gives the trip level and the hold time at each corner. The detector clears the timer whenever the supply falls, and a fast rise of the supply clears it too, so the channel restarts after a dip of 10 us as after one of 1 ms, the two lengths that the dip bench runs. With the sensor charged, out is back within 30 mV of vcm at most 70 ms after a 1 ms dip to 0.6 V (section 2).
 
 The trim code is chosen once at 27 C by the trim procedure (`python3 -m conserv.trim`), which measures the gain at 1 kHz, 10 Hz and 5 Hz and picks the code nearest 10 Hz.
 
