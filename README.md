@@ -101,11 +101,11 @@ The macro `conserv` (circuits/conserv.sp) has the ports below.
 | out | output | vcm plus or minus 0.35 V into 2 pF, static or a sampling capacitor reset to vss between samples at up to 20 kS/s |
 | trim4 to trim0 | input | static servo trim word, CMOS levels; servo current factor 0.6 + 0.8 code / 31 |
 
-A sensor returned to vss holds 1.0 V across its insulation, so at 70 C its insulation must stay above 50 GOhm to keep the leakage at inp within 20 pA. A sensor returned to vcm holds no DC voltage. After power-up with the sensor returned to vss and uncharged, the output is back within 50 mV of vcm after 3.26 s at tt (the power-up bench of the sign-off run, code 16, extracted gct_core), because inp charges through the 1 GOhm bias. An earlier run at ss_cold with code 0, before the output buffer was added, gave 4.26 s.
+A sensor returned to vss holds 1.0 V across its insulation, so at 70 C its insulation must stay above 50 GOhm to keep the leakage at inp within 20 pA. A sensor returned to vcm holds no DC voltage. After power-up with the sensor returned to vss and uncharged, the output is back within 50 mV of vcm after 3.26 s at tt (the power-up bench of the sign-off run, code 16, extracted gct_core), because inp charges through the 1 GOhm bias.
 
 The quiet reference vcmq is tied to vcm by a switch from the time a supply detector trips until a timer runs out, and section 2 gives the trip level and the hold time at each corner. The detector clears the timer whenever the supply falls, and a fast rise of the supply clears it too, so the channel restarts after a dip of 10 us as after one of 1 ms, the two lengths that the dip bench runs. With the sensor charged, out is back within 30 mV of vcm at most 70 ms after a 1 ms dip to 0.6 V (section 2).
 
-The trim code is chosen once at 27 C by the trim procedure (`python3 -m conserv.trim`), which measures the gain at 1 kHz, 10 Hz and 5 Hz and picks the code nearest 10 Hz.
+The trim code is chosen once at 27 C by the trim procedure (`python3 -m conserv.trim`, run by the trim bench under `signoff`), which measures the gain at 1 kHz, 10 Hz and 5 Hz and picks the code nearest 10 Hz.
 
 ## 4. Setting up and testing
 
@@ -116,7 +116,7 @@ make sim
 make test
 ```
 
-`make sim` simulates the whole channel at tt and prints its gain, corner, offset and supply current. `make test` runs the project's own tests. Both install the Python packages of requirements.txt first. `make layout` draws the GCT core into build/gds/gct_core.gds, which every sign-off of the channel needs. `make signoff` draws it and runs the sign-off of every configuration, and `make review` and `make trim-codes` print the design-review figures. `make plots` runs the benches of the typical curves one at a time at tt (about 5 minutes, most of it the 5.1 s power-up transient) and draws them into doc/, and `make tables` writes the results tables from the last whole sign-off run. CI (`.ci/run`) installs the packages, runs `make test` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
+`make sim` simulates the whole channel at tt and prints its gain, corner, offset and supply current. `make test` runs the project's own tests. Both install the Python packages of requirements.txt first. `make layout` draws the GCT core into build/gds/gct_core.gds, which every sign-off of the channel needs. `make signoff` draws it and runs the sign-off of every configuration, and `make review` and `make trim-codes` print the design-review figures. `make plots` runs the benches of the typical curves one at a time at tt (about 4 minutes, half of it the 5.1 s power-up transient) and draws them into doc/, and `make tables` writes the results tables from the last whole sign-off run. CI (`.ci/run`) installs the packages, runs `make test` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
 
 ## 5. Files
 
