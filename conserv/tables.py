@@ -401,7 +401,9 @@ def rst_table(title, header, rows, widths):
 
 
 def characteristics(run, rows, core, model):
-    corner_cells = lambda row: [with_unit(row.values[corner], row.unit) for corner in CORNERS]
+    def corner_cells(row):
+        return [with_unit(row.values[corner], row.unit) for corner in CORNERS]
+
     rule = ".. " + "=" * 77
     lines = [rule, ".. characteristics.rst      Written by " + SCRIPT + ", not by hand", rule, "",
              f"The figures below come from the run of ``signoff run {CHANNEL}`` on {run['date']} "
