@@ -216,9 +216,8 @@ a supply detector trips until a timer runs out, so vcmq follows vcm after
 every supply ramp from 10 ms to 1 s. The trip level and the hold time of the
 switch are listed in section 6. With the sensor returned to vss and
 uncharged, inp charges toward vcm through the 1 GOhm bias with a time
-constant of 1 s, and
-the output settles only once inp is within the servo's correction range of
-vcm. The wake-up time is given in section 6 and in the power-up curve of
+constant of 1 s, and the output settles only once inp is within the servo's
+correction range of vcm. The wake-up time is given in section 6 and in the power-up curve of
 section 7. A sensor returned to vcm does not have this delay.
 
 8.3 Overload and brown-out recovery
