@@ -33,5 +33,9 @@ let recover_down_s = (tlast - back) * (tlast gt back)
 let later = recover_up_s gt recover_down_s
 let recover_s = later * recover_up_s + (1 - later) * recover_down_s
 print recover_up_s recover_down_s recover_s
+
+* Where out sits 100 ms into the shock
+meas tran pinned_up_v find v(outup) at=110m
+meas tran pinned_down_v find v(outdown) at=110m
 .endc
 .end

@@ -3,7 +3,7 @@
 # =============================================================================
 """Figures that ngspice's own .meas cannot give: tone amplitude and THD over
 whole periods, the tone on a sampled ADC input, Tian loop gain and phase
-margin, and servo step settling.
+margin, servo step settling, and the track time of a sampling capacitor.
 
 Each bench writes its vectors with `set wr_singlescale` and `set wr_vecnames`,
 and `python3 -m conserv.measure KIND` prints `name = value` lines from them.
@@ -211,11 +211,59 @@ def step_response(time, signal, step_time, band=0.10):
 
 
 # -----------------------------------------------------------------------------
+# Track time
+# -----------------------------------------------------------------------------
+def half_lsb(full_scale, bits):
+    if full_scale <= 0 or bits < 1:
+        raise MeasureError(f"no converter has a full scale of {full_scale:g} V and {bits} bits")
+    return full_scale / 2 ** bits / 2
+
+
+def track_time(time, signal, connect, window, band, tail=0.25):
+    """(settle time, final level) of a sampling capacitor connected at connect.
+
+    The final level is a straight line fitted to the last tail share of the
+    track window, so an output that moves slowly during the window is not
+    counted as error. The settle time runs from connect to where the
+    signal last leaves band around that line, interpolated between points.
+    A signal that starts inside the band, or strays from the line in the
+    tail, fails.
+    """
+    stop = connect + window
+    if band <= 0 or window <= 0:
+        raise MeasureError("the band and the window must be positive")
+    if time[0] > connect or time[-1] < stop * (1 - 1e-12):
+        raise MeasureError(f"the run from {time[0]:g} to {time[-1]:g} s does not hold {connect:g} to {stop:g} s")
+    inside = (time >= connect) & (time <= stop)
+    t, v = time[inside], signal[inside]
+    last = t >= stop - tail * window
+    if np.count_nonzero(last) < 3:
+        raise MeasureError(f"fewer than three points in the last {tail:.0%} of the window at {connect:g} s")
+    slope, level = np.polyfit(t[last] - stop, v[last], 1)
+    error = np.abs(v - (level + slope * (t - stop)))
+    if error[0] <= band:
+        raise MeasureError(f"the signal at {connect:g} s starts within {band:.3g} V of its final level: nothing was connected")
+    if np.any(error[last] > band):
+        raise MeasureError(f"the signal is not within {band:.3g} V of its final level in the last {tail:.0%} of the window")
+    k = np.nonzero(error > band)[0][-1]
+    share = (error[k] - band) / (error[k] - error[k + 1])
+    return t[k] + share * (t[k + 1] - t[k]) - connect, level
+
+
+def worst_track_time(time, signal, connects, window, band):
+    """(label, settle time) of the longest of several labelled connections."""
+    if not connects:
+        raise MeasureError("no connection to read")
+    found = [(label, track_time(time, signal, connect, window, band)[0]) for label, connect in connects]
+    return max(found, key=lambda entry: entry[1])
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("kind", choices=["tone", "held", "loops", "step"])
+    parser.add_argument("kind", choices=["tone", "held", "loops", "step", "track"])
     parser.add_argument("--file", required=True, help="wrdata file, relative to $SIGNOFF_DIR")
     parser.add_argument("--out", default="v(out)", help="output vector")
     parser.add_argument("--ref", default="v(source)", help="tone input vector")
@@ -229,6 +277,11 @@ def main(argv=None):
     parser.add_argument("--dc-ref", help="vector that the held level is given against")
     parser.add_argument("--loop", action="append", default=[], metavar="NAME:NODE:PROBE",
                         help="one probe: printed name, driven-node vector of run 1, probe current of run 2")
+    parser.add_argument("--connect", action="append", default=[], metavar="LABEL:TIME",
+                        help="one connection of the sampling capacitor: printed label, start of the track edge in s")
+    parser.add_argument("--window", type=float, help="track window after each connection, s")
+    parser.add_argument("--full-scale", type=float, help="converter full scale, V")
+    parser.add_argument("--bits", type=int, action="append", default=[], help="converter resolution")
     args = parser.parse_args(argv)
     try:
         data = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / args.file)
@@ -261,6 +314,26 @@ def main(argv=None):
                 margin, crossing = phase_margin(frequency, tian(vector(data, node), vector(data, probe)))
                 print(f"{name}_pm_deg = {margin:.5g}")
                 print(f"{name}_crossing_hz = {crossing:.5g}")
+        elif args.kind == "track":
+            if not args.connect or None in (args.window, args.full_scale) or not args.bits:
+                raise MeasureError("track needs --connect, --window, --full-scale and --bits")
+            connects = []
+            for entry in args.connect:
+                label, _, at = entry.partition(":")
+                connects.append((label, float(at)))
+            time, held = vector(data, "time"), vector(data, args.out)
+            for label, connect in connects:
+                _, level = track_time(time, held, connect, args.window, half_lsb(args.full_scale, max(args.bits)))
+                if args.dc_ref:
+                    level -= np.interp(connect + args.window, time, vector(data, args.dc_ref))
+                print(f"{args.prefix}level_{label}_mv = {level * 1e3:.6g}")
+            for bits in args.bits:
+                band = half_lsb(args.full_scale, bits)
+                for label, connect in connects:
+                    settle, _ = track_time(time, held, connect, args.window, band)
+                    print(f"{args.prefix}t{bits}_{label}_us = {settle * 1e6:.6g}")
+                _, worst = worst_track_time(time, held, connects, args.window, band)
+                print(f"{args.prefix}t{bits}_us = {worst * 1e6:.6g}")
         else:
             if args.step_time is None:
                 raise MeasureError("step needs --step-time")

@@ -216,6 +216,109 @@ def test_step_that_never_settles_fails():
 
 
 # -----------------------------------------------------------------------------
+# Track time
+# -----------------------------------------------------------------------------
+def tracked(connect=1e-6, level=1.35, tau=1e-6, slope=0.0, stop=60e-6, step=5e-9):
+    """Sampling capacitor at vss until connect, then a first-order approach to a slowly moving level."""
+    time = np.arange(0, stop, step)
+    target = level + slope * (time - connect)
+    after = np.clip(time - connect, 0, None)
+    return time, np.where(time >= connect, target * (1 - np.exp(-after / tau)), 0.0)
+
+
+def test_half_lsb_of_a_1v8_converter():
+    assert measure.half_lsb(1.8, 10) == pytest.approx(0.87890625e-3)
+    assert measure.half_lsb(1.8, 12) == pytest.approx(0.2197265625e-3)
+
+
+def test_first_order_track_time_is_tau_ln_of_level_over_band():
+    band = measure.half_lsb(1.8, 12)
+    for level, tau in ((1.35, 1e-6), (0.65, 2e-6)):
+        time, held = tracked(level=level, tau=tau)
+        settle, final = measure.track_time(time, held, 1e-6, 50e-6, band)
+        assert settle == pytest.approx(tau * math.log(level / band), rel=2e-3)
+        assert final == pytest.approx(level, abs=1e-6)
+
+
+def test_track_time_follows_a_moving_output():
+    band = measure.half_lsb(1.8, 12)
+    time, held = tracked(slope=20.0)
+    settle, _ = measure.track_time(time, held, 1e-6, 50e-6, band)
+    assert settle == pytest.approx(1e-6 * math.log(1.35 / band), rel=0.02)
+
+
+def test_track_time_counted_from_a_settled_instant_fails():
+    time, held = tracked()
+    with pytest.raises(measure.MeasureError):
+        measure.track_time(time, held, 20e-6, 30e-6, measure.half_lsb(1.8, 12))
+
+
+def test_track_time_that_does_not_settle_in_the_window_fails():
+    time, held = tracked(tau=10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.track_time(time, held, 1e-6, 50e-6, measure.half_lsb(1.8, 12))
+
+
+def test_track_window_beyond_the_run_fails():
+    time, held = tracked(stop=40e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.track_time(time, held, 1e-6, 50e-6, measure.half_lsb(1.8, 12))
+
+
+def two_tracks(first_tau, second_tau):
+    """Connections at 1 us (to 1.35 V) and 101 us (to 0.65 V), reset to vss between them."""
+    time = np.arange(0, 160e-6, 5e-9)
+    held = np.zeros_like(time)
+    for connect, level, tau, stop in ((1e-6, 1.35, first_tau, 60e-6), (101e-6, 0.65, second_tau, 160e-6)):
+        inside = (time >= connect) & (time < stop)
+        held[inside] = level * (1 - np.exp(-(time[inside] - connect) / tau))
+    return time, held
+
+
+def test_worst_track_time_in_both_orders():
+    band = measure.half_lsb(1.8, 10)
+    connects = [("high", 1e-6), ("low", 101e-6)]
+    time, held = two_tracks(1e-6, 2e-6)
+    label, settle = measure.worst_track_time(time, held, connects, 50e-6, band)
+    assert label == "low"
+    assert settle == pytest.approx(2e-6 * math.log(0.65 / band), rel=2e-3)
+    time, held = two_tracks(2e-6, 1e-6)
+    label, settle = measure.worst_track_time(time, held, connects, 50e-6, band)
+    assert label == "high"
+    assert settle == pytest.approx(2e-6 * math.log(1.35 / band), rel=2e-3)
+
+
+def track_command(path):
+    return ["track", "--file", str(path), "--out", "v(sample)", "--dc-ref", "v(vcm)", "--connect", "high:1e-6",
+            "--connect", "low:101e-6", "--window", "50e-6", "--full-scale", "1.8", "--bits", "10", "--bits", "12"]
+
+
+def test_track_command(tmp_path, capsys):
+    time, held = two_tracks(1e-6, 2e-6)
+    write(tmp_path / "track.dat", ["time", "v(sample)", "v(vcm)"], [time, held, np.full_like(time, 1.0)])
+    assert measure.main(track_command(tmp_path / "track.dat")) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["level_high_mv"] == pytest.approx(350.0, abs=0.01)
+    assert printed["level_low_mv"] == pytest.approx(-350.0, abs=0.01)
+    assert printed["t10_high_us"] == pytest.approx(math.log(1.35 / 0.87890625e-3), rel=2e-3)
+    assert printed["t12_us"] == pytest.approx(2 * math.log(0.65 / 0.2197265625e-3), rel=2e-3)
+    assert printed["t12_us"] == printed["t12_low_us"]
+
+
+def test_track_command_on_a_missing_cut_or_garbled_file_fails(tmp_path):
+    assert measure.main(track_command(tmp_path / "none.dat")) == 1
+    time, held = two_tracks(1e-6, 2e-6)
+    cut = time < 120e-6
+    write(tmp_path / "cut.dat", ["time", "v(sample)", "v(vcm)"], [time[cut], held[cut], np.ones(cut.sum())])
+    assert measure.main(track_command(tmp_path / "cut.dat")) == 1
+    (tmp_path / "garbled.dat").write_text("time v(sample) v(vcm)\n0 0 1\n1e-6 0.5x 1\n")
+    assert measure.main(track_command(tmp_path / "garbled.dat")) == 1
+    write(tmp_path / "track.dat", ["time", "v(sample)", "v(vcm)"], [time, held, np.ones_like(time)])
+    assert measure.main(track_command(tmp_path / "track.dat")[:-4]) == 1
+
+
+# -----------------------------------------------------------------------------
 # wrdata files
 # -----------------------------------------------------------------------------
 def test_wrdata_complex_columns(tmp_path):
