@@ -92,7 +92,7 @@ make test
 | folder | contents |
 |---|---|
 | circuits/ | one hand-written subcircuit a block: iref, bias, ota_gm0, ota_gm1, ota_gm3, ota_gm4, ota_buf, gct_core, gct_output, trim_dac, and the parents integrator and conserv |
-| benches/ | ngspice benches of the rows, the design-review benches (benches/blocks/) and the bench fixture |
+| benches/ | ngspice benches of the rows, the design-review benches (benches/blocks/), the application benches of the datasheet and the bench fixture |
 | conserv/ | the trim procedure and the bench measurements |
 | tests/ | tests of the trim procedure, the measurements and the loops bench, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the channel and of the drawn GCT core, their locked limits and the list of open items |
