@@ -19,7 +19,7 @@ Xdown   vdd 0 down inpdown vcmdown outdown channel_fixture code={code}
 * -----------------------------------------------------------------------------
 .control
 set num_threads=1
-save vcmup vcmdown outup outdown inpup inpdown
+save vcmup vcmdown outup outdown
 tran 1m 5.01 0 1m
 
 * An output that never comes back reports the whole 5 s after the step.
