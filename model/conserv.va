@@ -150,10 +150,12 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
         I(vss, int) <+ white_noise(g2 * g2 * sw2, "gct_white") + flicker_noise(g2 * g2 * sf2, 1, "gct_flicker");
 
         // ---------------------------------------------------------------------
-        // Attenuator: att - vcm = (gm3 / gm4) (int - vcm)
+        // Attenuator: att - vcmq = (gm3 / gm4) (int - vcmq)
         // ---------------------------------------------------------------------
-        I(vss, att) <+ g3 * vl3 * tanh(V(int, vcm) / vl3);
-        I(vss, att) <+ g4 * vl4 * tanh(V(vcm, att) / vl4);
+        // vcmq is vcm filtered below 1 Hz, so the attenuator takes the
+        // noiseless level; vcm noise would otherwise reach inp one to one.
+        I(vss, att) <+ g3 * vl3 * tanh((V(int, vss) - vref) / vl3);
+        I(vss, att) <+ g4 * vl4 * tanh((vref - V(att, vss)) / vl4);
         I(att, vss) <+ (go3 + go4) * (V(att, vss) - vref) + ddt((co3 + co4) * V(att, vss));
         I(att, vss) <+ rail(V(att, vss), 0.05, V(vdd, vss) - 0.05);
         I(vss, att) <+ white_noise(g3 * g3 * sw3, "gm3_white") + flicker_noise(g3 * g3 * sf3, 1, "gm3_flicker");
