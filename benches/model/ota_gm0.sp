@@ -1,0 +1,72 @@
+* =============================================================================
+* ota_gm0.sp               OTA0 model parameters
+* =============================================================================
+* The extraction supplies the title, models, cells and parents.
+
+* -----------------------------------------------------------------------------
+* Supply, reference and bias
+* -----------------------------------------------------------------------------
+Vdd    vdd    0      {vdd}
+Xref   vdd    0      pbias pcas iref
+Xbias  vdd    0      pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb bias
+XL1    ib1    ib1    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA1 bias diode
+XL3    ib3    ib3    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA3 bias diode
+XL4    ib4    ib4    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA4 bias diode
+XLg    ibg    ibg    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ GCT bias diode
+XLt    ibt    ibt    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC bias diode
+Cwvcm  vcm    0      80f
+Cwvcmq vcmq   0      40f
+Eref   ref    0      vcm   0    1
+
+* -----------------------------------------------------------------------------
+* OTA0: inp = ref + vd, att at ref, amp held at ref + vo
+* -----------------------------------------------------------------------------
+Vd     inp    ref    dc 0 ac 1
+X0     vdd 0 inp ref amp ib0 ota_gm0
+Vm     amp    hold   0
+Vo     hold   ref    dc 0
+Hsense sense  0      Vm    1meg
+
+* The buffer input and the wire load stay on amp, so co0 carries them
+Xbuf   vdd 0 amp out out ibb ota_buf
+Cout   out    0      2.08p
+Cwamp  amp    0      40f
+
+* -----------------------------------------------------------------------------
+* Figures and sweeps
+* -----------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+
+ac lin 1 1 1
+let gm = real(i(vm))
+print gm
+
+alter @vd[acmag] = 0
+alter @vo[acmag] = 1
+ac lin 1 10k 10k
+let co = -imag(i(vm)) / (2 * pi * 10k)
+print co
+
+dc vd -0.4 0.4 0.002
+let vin = v(inp) - v(ref)
+let iout = i(vm)
+wrdata ota_gm0_sweep.dat vin iout
+
+dc vo -0.35 0.35 0.01
+let vout = v(amp) - v(ref)
+let iout = i(vm)
+wrdata ota_gm0_output.dat vout iout
+
+alter @vd[acmag] = 1
+alter @vo[acmag] = 0
+noise v(sense) vd dec 20 1 10k
+setplot previous
+let density = inoise_spectrum * inoise_spectrum
+wrdata ota_gm0_noise.dat density
+
+echo done = 1
+.endc

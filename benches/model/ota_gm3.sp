@@ -1,0 +1,73 @@
+* =============================================================================
+* ota_gm3.sp               OTA3 model parameters
+* =============================================================================
+* The extraction supplies the title, models, cells and parents.
+
+* -----------------------------------------------------------------------------
+* Supply, reference and bias
+* -----------------------------------------------------------------------------
+Vdd    vdd    0      {vdd}
+Xref   vdd    0      pbias pcas iref
+Xbias  vdd    0      pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb bias
+XLb    ibb    ibb    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer bias diode
+XL1    ib1    ib1    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA1 bias diode
+XL4    ib4    ib4    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA4 bias diode
+XLg    ibg    ibg    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ GCT bias diode
+XLt    ibt    ibt    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC bias diode
+Cwvcm  vcm    0      80f
+Cwvcmq vcmq   0      40f
+Eref   ref    0      vcm   0    1
+Erefq  refq   0      vcmq  0    1
+
+* -----------------------------------------------------------------------------
+* OTA3: int = refq + vd, inn at refq, att held at refq + vo
+* -----------------------------------------------------------------------------
+Vd     int    refq   dc 0 ac 1
+X3     vdd 0 int refq att ib3 ota_gm3
+Vm     att    hold   0
+Vo     hold   refq   dc 0
+Hsense sense  0      Vm    1meg
+
+* OTA0's inn and the wire load stay on att, so co3 carries them
+X0     vdd 0 ref att amp ib0 ota_gm0
+Vamp   amp    ref    0
+Cwatt  att    0      40f
+
+* -----------------------------------------------------------------------------
+* Figures and sweeps
+* -----------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+
+ac lin 1 1 1
+let gm = real(i(vm))
+print gm
+
+alter @vd[acmag] = 0
+alter @vo[acmag] = 1
+ac lin 1 10k 10k
+let co = -imag(i(vm)) / (2 * pi * 10k)
+print co
+
+dc vd -0.4 0.4 0.002
+let vin = v(int) - v(refq)
+let iout = i(vm)
+wrdata ota_gm3_sweep.dat vin iout
+
+dc vo -0.35 0.35 0.01
+let vout = v(att) - v(refq)
+let iout = i(vm)
+wrdata ota_gm3_output.dat vout iout
+
+alter @vd[acmag] = 1
+alter @vo[acmag] = 0
+noise v(sense) vd dec 20 1 10k
+setplot previous
+let density = inoise_spectrum * inoise_spectrum
+wrdata ota_gm3_noise.dat density
+
+echo done = 1
+.endc
