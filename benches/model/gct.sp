@@ -20,8 +20,14 @@ XL4    ib4    ib4    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 
 XLb    ibb    ibb    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer bias diode
 Cwvcm  vcm    0      80f
 Cwvcmq vcmq   0      40f
-Eref   ref    0      vcm   0    1
-Erefq  refq   0      vcmq  0    1
+* Quiet copies of vcm and vcmq. The large capacitors pass the DC level only,
+* so the generator's noise does not reach a held node through its capacitance.
+Eref   refn   0      vcm   0    1
+Rref   refn   ref    1
+Cref   ref    0      1meg
+Erefq  refqn  0      vcmq  0    1
+Rrefq  refqn  refq   1
+Crefq  refq   0      1meg
 
 * -----------------------------------------------------------------------------
 * Integrator: inp = ref + vd, inn at ref, int held at ref + vo

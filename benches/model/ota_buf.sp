@@ -17,7 +17,11 @@ XLg    ibg    ibg    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 
 XLt    ibt    ibt    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC bias diode
 Cwvcm  vcm    0      80f
 Cwvcmq vcmq   0      40f
-Eref   ref    0      vcm   0    1
+* Quiet copies of vcm and vcmq. The large capacitors pass the DC level only,
+* so the generator's noise does not reach a held node through its capacitance.
+Eref   refn   0      vcm   0    1
+Rref   refn   ref    1
+Cref   ref    0      1meg
 
 * -----------------------------------------------------------------------------
 * Buffer in unity gain: amp = ref + vd, 2 pF ADC load and the out wire load

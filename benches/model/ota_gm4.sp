@@ -17,7 +17,11 @@ XLt    ibt    ibt    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 
 XLb    ibb    ibb    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer bias diode
 Cwvcm  vcm    0      80f
 Cwvcmq vcmq   0      40f
-Erefq  refq   0      vcmq  0    1
+* Quiet copies of vcm and vcmq. The large capacitors pass the DC level only,
+* so the generator's noise does not reach a held node through its capacitance.
+Erefq  refqn  0      vcmq  0    1
+Rrefq  refqn  refq   1
+Crefq  refq   0      1meg
 
 * -----------------------------------------------------------------------------
 * OTA4: inp = refq + vd, inn tied to att, att held at refq + vo

@@ -1,0 +1,396 @@
+# =============================================================================
+# extract.py               Behavioural model parameters from the blocks
+# =============================================================================
+"""Parameters of the Verilog-A channel model, fitted to transistor runs of each block.
+
+Every block is fed from the real reference and bias and loaded as in the
+channel. The decks print single figures and write their sweeps and noise
+densities with wrdata, and the fits below turn those into the model's
+parameters in SI units at the run's temperature.
+"""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from conserv.measure import MeasureError, read_wrdata
+
+# -----------------------------------------------------------------------------
+# Settings
+# -----------------------------------------------------------------------------
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+PARENTS = [ROOT / "circuits" / "integrator.sp", ROOT / "circuits" / "conserv.sp", ROOT / "benches" / "fixture.sp"]
+PROCESSES = 2
+
+# Peak of amp and out at 300 mV output, where the model's HD3 must match
+DISTORTION_AMPLITUDE = 0.3
+NOISE_BAND = (1.0, 10e3)
+# The GCT's transconductance has a pole near 500 Hz, above which its
+# input-referred density rises. The servo works far below that pole.
+GCT_NOISE_BAND = (1.0, 100.0)
+NOISE_MISFIT = 2.0
+SLOPE_TOLERANCE = 0.10
+ADC_LOAD = 2e-12
+DONE_MARK = "done"
+
+PARAMETERS = (
+    "vcm0", "rvcm", "swvcm", "sfvcm",
+    "gm0", "vl0", "go0", "co0", "sw0", "sf0",
+    "gm1", "vl1", "go1", "co1", "sw1", "sf1",
+    "gm2lo", "gm2hi", "vl2", "r2", "cint", "sw2", "sf2",
+    "gm3", "vl3", "go3", "co3", "sw3", "sf3",
+    "gm4", "vl4", "go4", "co4", "sw4", "sf4",
+    "gmb", "vlb", "cb", "swb", "sfb",
+)
+
+# Printed name suffix and scale of each kind of parameter
+UNITS = {
+    "vcm0": ("v", 1.0), "rvcm": ("kohm", 1e-3), "r2": ("gohm", 1e-9), "cint": ("pf", 1e12),
+    "gm": ("ns", 1e9), "vl": ("mv", 1e3), "go": ("ns", 1e9), "co": ("ff", 1e15), "cb": ("ff", 1e15),
+    "sw": ("v2_hz", 1.0), "sf": ("v2", 1.0),
+}
+
+# Figures that each deck prints
+FIGURES = {
+    "ota_gm0": ("gm", "co"),
+    "ota_gm1": ("gm", "co"),
+    "ota_gm3": ("gm", "co"),
+    "ota_gm4": ("gm", "co"),
+    "gct": ("gm_mid", "r2", "cint", "gm_low", "gm_high"),
+    "ota_buf": ("rout",),
+    "vcm": ("level", "rout"),
+}
+
+
+class ExtractError(Exception):
+    """A run failed, or its data cannot give a parameter."""
+
+
+# -----------------------------------------------------------------------------
+# Fits
+# -----------------------------------------------------------------------------
+def odd_part(v, i):
+    """(x, (I(x) - I(-x)) / 2) on the positive sweep points that have a mirror in the sweep."""
+    v, i = np.asarray(v, dtype=float), np.asarray(i, dtype=float)
+    if v.shape != i.shape or v.size < 5 or not np.all(np.isfinite(v)) or not np.all(np.isfinite(i)):
+        raise ExtractError("the sweep is short, uneven or not finite")
+    order = np.argsort(v)
+    v, i = v[order], i[order]
+    if np.any(np.diff(v) <= 0):
+        raise ExtractError("the sweep repeats an input value")
+    reach = min(v[-1], -v[0])
+    x = v[(v > 0) & (v <= reach * (1 + 1e-9))]
+    if x.size < 2:
+        raise ExtractError(f"the sweep from {v[0]:g} to {v[-1]:g} V does not straddle zero")
+    return x, (np.interp(x, v, i) - np.interp(-x, v, i)) / 2
+
+
+def slope_at_zero(v, i):
+    """Slope of I(v) at v = 0 from the odd part at the sweep's smallest step."""
+    x, odd = odd_part(v, i)
+    return odd[0] / x[0]
+
+
+def third_harmonic_ratio(x, odd, amplitude):
+    """h3 / h1 of the odd curve driven by amplitude sin(t), in sine terms: positive for a compressive curve."""
+    if amplitude > x[-1] * (1 + 1e-9):
+        raise ExtractError(f"the sweep reaches {x[-1]:g} V, short of the {amplitude:g} V amplitude")
+    phase = (np.arange(4096) + 0.5) * 2 * np.pi / 4096
+    drive = amplitude * np.sin(phase)
+    grid = np.concatenate((-x[::-1], [0.0], x))
+    curve = np.concatenate((-odd[::-1], [0.0], odd))
+    current = np.interp(drive, grid, curve)
+    h1 = 2 * np.mean(current * np.sin(phase))
+    h3 = 2 * np.mean(current * np.sin(3 * phase))
+    if h1 <= 0:
+        raise ExtractError("the fundamental of the sweep is not positive")
+    return h3 / h1
+
+
+def tanh_ratio(vl, amplitude):
+    x = np.linspace(amplitude / 2000, amplitude, 2000)
+    return third_harmonic_ratio(x, vl * np.tanh(x / vl), amplitude)
+
+
+def fit_tanh(v, i, amplitude=DISTORTION_AMPLITUDE):
+    """(gm, vl) of I = gm vl tanh(v / vl) fitted to a DC sweep.
+
+    gm is the slope at zero. vl makes the model's h3 / h1 at the given sine
+    amplitude equal to the sweep's, so that the fit follows the part of the
+    sweep that a sine of that peak covers. Only the odd part of the sweep
+    enters, because the model has no even order.
+    """
+    gm = slope_at_zero(v, i)
+    if not gm > 0:
+        raise ExtractError(f"the slope at zero is {gm:.4g} S, not a positive transconductance")
+    x, odd = odd_part(v, i)
+    target = third_harmonic_ratio(x, odd / gm, amplitude)
+    low, high = math.log(amplitude / 100), math.log(amplitude * 100)
+    if not tanh_ratio(math.exp(high), amplitude) < target < tanh_ratio(math.exp(low), amplitude):
+        raise ExtractError(f"h3 / h1 of the sweep is {target:.4g} at {amplitude:g} V, which no tanh between "
+                           f"{amplitude / 100:g} and {amplitude * 100:g} V gives")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if tanh_ratio(math.exp(middle), amplitude) > target:
+            low = middle
+        else:
+            high = middle
+    return gm, math.exp((low + high) / 2)
+
+
+def output_conductance(v, i):
+    """go = -dI/dV of the current delivered into out, a least-squares line over the sweep."""
+    v, i = np.asarray(v, dtype=float), np.asarray(i, dtype=float)
+    if v.shape != i.shape or v.size < 3 or np.ptp(v) <= 0:
+        raise ExtractError("the output sweep is short or flat")
+    go = -np.polyfit(v, i, 1)[0]
+    if not go >= 0:
+        raise ExtractError(f"the output conductance is {go:.4g} S, below zero")
+    return float(go)
+
+
+def fit_noise(frequency, density, band=NOISE_BAND):
+    """(sw, sf) of S(f) = sw + sf / f over the band, least squares on the relative error.
+
+    A term that would come out negative is dropped and the other refitted.
+    A fit that misses any point by more than NOISE_MISFIT fails.
+    """
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    f, s = frequency[inside], density[inside]
+    if f.size < 4 or not np.all(np.isfinite(s)) or np.any(s <= 0):
+        raise ExtractError(f"the noise density holds {f.size} usable points in {band[0]:g} to {band[1]:g} Hz")
+    terms = np.stack((1 / s, 1 / (f * s)), axis=1)
+    best = None
+    for used in ((0, 1), (0,), (1,)):
+        solution = np.zeros(2)
+        solution[list(used)] = np.linalg.lstsq(terms[:, used], np.ones_like(s), rcond=None)[0]
+        if np.all(solution >= 0):
+            misfit = np.max(np.abs(np.log((solution[0] + solution[1] / f) / s)))
+            if best is None or misfit < best[0]:
+                best = (misfit, solution)
+    if best is None or best[0] > math.log(NOISE_MISFIT):
+        raise ExtractError(f"sw + sf / f misses the density by more than a factor {NOISE_MISFIT:g} "
+                           f"in {band[0]:g} to {band[1]:g} Hz")
+    return float(best[1][0]), float(best[1][1])
+
+
+def corner_frequency(frequency, gain):
+    """The -3 dB frequency of a low-pass gain, against its lowest-frequency value."""
+    frequency, gain = np.asarray(frequency, dtype=float), np.abs(np.asarray(gain))
+    if frequency.size < 2 or not gain[0] > 0:
+        raise ExtractError("the .ac response is empty or zero")
+    level = gain[0] / math.sqrt(2)
+    below = np.nonzero(gain < level)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ExtractError(f"the gain never falls 3 dB below {gain[0]:.4g} up to {frequency[-1]:g} Hz")
+    k = below[0]
+    share = math.log(gain[k - 1] / level) / math.log(gain[k - 1] / gain[k])
+    return math.exp(math.log(frequency[k - 1]) + share * math.log(frequency[k] / frequency[k - 1]))
+
+
+def output_limit(source, sink):
+    """The larger of the currents that the buffer can source and sink.
+
+    The ADC load is reset to vss every period and recharged by the buffer's
+    sourcing side, so the model follows that side.
+    """
+    if not (source > 0 and sink > 0):
+        raise ExtractError(f"the buffer sources {source:.4g} A and sinks {sink:.4g} A, not both positive")
+    return max(source, sink)
+
+
+def positive(name, value):
+    if not (math.isfinite(value) and value > 0):
+        raise ExtractError(f"{name} is {value!r}, not a finite positive value")
+    return value
+
+
+def agreeing(name, value, reference):
+    """value, after checking it within SLOPE_TOLERANCE of reference."""
+    if not abs(value - reference) <= SLOPE_TOLERANCE * abs(reference):
+        raise ExtractError(f"{name}: the DC sweep gives {value:.5g} against {reference:.5g} from .ac")
+    return value
+
+
+# -----------------------------------------------------------------------------
+# Block parameters from one deck's results
+# -----------------------------------------------------------------------------
+def ota_parameters(index, figures, data, tied):
+    """gm, vl, go, co, sw, sf of one OTA. A tied OTA has inn on out, as OTA1 and OTA4."""
+    gm = positive(f"gm{index}", figures["gm"])
+    go = output_conductance(data["output"]["vout"], data["output"]["iout"])
+    sweep = data["sweep"]
+    vin, iout = sweep["vin"], sweep["iout"]
+    if tied:
+        # In the tied sweep out moves against the input, so go adds to the slope
+        iout = iout - go * vin
+    slope, vl = fit_tanh(vin, iout)
+    agreeing(f"gm{index}", slope, gm)
+    sw, sf = fit_noise(data["noise"]["frequency"], data["noise"]["density"])
+    return {f"gm{index}": gm, f"vl{index}": vl, f"go{index}": go, f"co{index}": positive(f"co{index}", figures["co"]),
+            f"sw{index}": sw, f"sf{index}": sf}
+
+
+def gct_parameters(figures, data):
+    low, high = positive("gm2lo", figures["gm_low"]), positive("gm2hi", figures["gm_high"])
+    if not low < figures["gm_mid"] < high:
+        raise ExtractError(f"gm2 at codes 0, 16, 31 is {low:.4g}, {figures['gm_mid']:.4g}, {high:.4g} S, not rising")
+    slope, vl = fit_tanh(data["sweep"]["vin"], data["sweep"]["iout"])
+    agreeing("gm2", slope, figures["gm_mid"])
+    sw, sf = fit_noise(data["noise"]["frequency"], data["noise"]["density"], GCT_NOISE_BAND)
+    return {"gm2lo": low, "gm2hi": high, "vl2": vl, "r2": positive("r2", figures["r2"]),
+            "cint": positive("cint", figures["cint"]), "sw2": sw, "sf2": sf}
+
+
+def buffer_parameters(figures, data):
+    gmb = 1 / positive("closed-loop output resistance", figures["rout"])
+    sweep = data["sweep"]["iout"]
+    vlb = output_limit(float(np.max(sweep)), float(-np.min(sweep))) / gmb
+    f3db = corner_frequency(data["ac"]["frequency"], data["ac"]["gain"])
+    cb = gmb / (2 * math.pi * f3db) - ADC_LOAD
+    if not cb >= 0:
+        raise ExtractError(f"the -3 dB frequency {f3db:.4g} Hz is above gmb over the 2 pF load alone")
+    sw, sf = fit_noise(data["noise"]["frequency"], data["noise"]["density"])
+    return {"gmb": gmb, "vlb": vlb, "cb": cb, "swb": sw, "sfb": sf}
+
+
+def vcm_parameters(figures, data):
+    sw, sf = fit_noise(data["noise"]["frequency"], data["noise"]["density"])
+    return {"vcm0": positive("vcm0", figures["level"]), "rvcm": positive("rvcm", figures["rout"]),
+            "swvcm": sw, "sfvcm": sf}
+
+
+# -----------------------------------------------------------------------------
+# ngspice runs
+# -----------------------------------------------------------------------------
+FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|no convergence"
+                      r"|no such (vector|plot)|is not available")
+
+# Data files that each deck writes, by role
+DATA = {
+    "ota_gm0": ("sweep", "output", "noise"),
+    "ota_gm1": ("sweep", "output", "noise"),
+    "ota_gm3": ("sweep", "output", "noise"),
+    "ota_gm4": ("sweep", "output", "noise"),
+    "gct": ("sweep", "noise"),
+    "ota_buf": ("ac", "sweep", "noise"),
+    "vcm": ("noise",),
+}
+
+
+def read_log(text, names):
+    """The figures of one deck's log. An ngspice error, a missing, repeated or garbled figure or no end mark fails."""
+    if failure := FAILURES.search(text):
+        raise ExtractError(f"ngspice reported '{failure[0].strip()}'")
+    values = {}
+    for name, word in re.findall(rf"(?m)^\s*({'|'.join(names + (DONE_MARK,))})\s*=\s*(\S+)\s*$", text):
+        if name in values:
+            raise ExtractError(f"{name} is printed twice")
+        try:
+            values[name] = float(word)
+        except ValueError:
+            raise ExtractError(f"{name} = {word} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise ExtractError(f"{name} = {word} is not finite")
+    if DONE_MARK not in values:
+        raise ExtractError("the log ends before the run finished")
+    if missing := [name for name in names if name not in values]:
+        raise ExtractError(f"the log has no {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def read_data(path):
+    try:
+        return read_wrdata(path)
+    except MeasureError as error:
+        raise ExtractError(str(error)) from None
+
+
+def with_temperature(header, temp):
+    """The model header with its temperature set."""
+    text, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", header)
+    if count != 1:
+        raise ExtractError("the model header has no single .temp line")
+    return text
+
+
+def run_deck(name, header, netlist, folder):
+    """(figures, {role: vectors}) of one deck, run in its own folder."""
+    place = folder / name
+    place.mkdir(parents=True, exist_ok=True)
+    for stale in place.glob("*.dat"):
+        stale.unlink()
+    parents = "".join(f'.include "{path}"\n' for path in PARENTS)
+    deck = place / f"{name}.sp"
+    deck.write_text(f"* model parameters, {name}\n{header}.include \"{netlist}\"\n{parents}"
+                    f"{(DECKS / f'{name}.sp').read_text()}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=place)
+    (place / f"{name}.log").write_text(done.stdout + done.stderr)
+    try:
+        if done.returncode:
+            raise ExtractError(f"ngspice exited with {done.returncode}")
+        figures = read_log(done.stdout + "\n" + done.stderr, FIGURES[name])
+        data = {role: read_data(place / f"{name}_{role}.dat") for role in DATA[name]}
+    except ExtractError as error:
+        raise ExtractError(f"{deck}: {error}") from None
+    return figures, data
+
+
+def extract(header, netlist, folder, temp):
+    """{parameter: value in SI} of the model at temp, from the blocks in netlist under the models of header."""
+    header = with_temperature(header, temp)
+    folder = Path(folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        jobs = {name: pool.submit(run_deck, name, header, netlist, folder) for name in FIGURES}
+        results = {name: job.result() for name, job in jobs.items()}
+    parameters = {}
+    parameters.update(vcm_parameters(*results["vcm"]))
+    for index in (0, 1, 3, 4):
+        parameters.update(ota_parameters(index, *results[f"ota_gm{index}"], tied=index in (1, 4)))
+    parameters.update(gct_parameters(*results["gct"]))
+    parameters.update(buffer_parameters(*results["ota_buf"]))
+    if sorted(parameters) != sorted(PARAMETERS):
+        raise ExtractError(f"the parameters {sorted(set(parameters) ^ set(PARAMETERS))} are missing or extra")
+    return {name: parameters[name] for name in PARAMETERS}
+
+
+def printed(name, value):
+    """'name_unit = value' of one parameter."""
+    kind = name if name in UNITS else name[:2]
+    suffix, scale = UNITS[kind]
+    return f"{name}_{suffix} = {value * scale:.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--bench", action="store_true", help="print the parameters at $SIGNOFF_TEMP as figures")
+    parser.parse_args(argv)
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, OSError, ValueError) as error:
+        print(f"extract: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP ({error})", file=sys.stderr)
+        return 2
+    try:
+        parameters = extract(header, netlist, folder, temp)
+    except ExtractError as error:
+        print(f"extract: {error}", file=sys.stderr)
+        return 1
+    for name, value in parameters.items():
+        print(printed(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
