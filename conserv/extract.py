@@ -38,6 +38,8 @@ NOISE_BAND = (1.0, 10e3)
 GCT_NOISE_BAND = (1.0, 100.0)
 NOISE_MISFIT = 2.0
 SLOPE_TOLERANCE = 0.10
+# Points nearer zero than this carry the rounding of the sweep source, not a slope
+SMALLEST_INPUT = 1e-4
 ADC_LOAD = 2e-12
 DONE_MARK = "done"
 
@@ -87,7 +89,7 @@ def odd_part(v, i):
     if np.any(np.diff(v) <= 0):
         raise ExtractError("the sweep repeats an input value")
     reach = min(v[-1], -v[0])
-    x = v[(v > 0) & (v <= reach * (1 + 1e-9))]
+    x = v[(v >= SMALLEST_INPUT) & (v <= reach * (1 + 1e-9))]
     if x.size < 2:
         raise ExtractError(f"the sweep from {v[0]:g} to {v[-1]:g} V does not straddle zero")
     return x, (np.interp(x, v, i) - np.interp(-x, v, i)) / 2

@@ -20,19 +20,20 @@ XL4    ib4    ib4    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 
 XLb    ibb    ibb    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer bias diode
 Cwvcm  vcm    0      80f
 Cwvcmq vcmq   0      40f
-* Quiet copies of vcm and vcmq. The large capacitors pass the DC level only,
-* so the generator's noise does not reach a held node through its capacitance.
+* Copies of vcm and vcmq. Their capacitors are raised to 1 MF for the noise
+* runs only, so the generator's noise does not reach a held node through
+* its capacitance. A transient does not converge with that value.
 Eref   refn   0      vcm   0    1
 Rref   refn   ref    1
-Cref   ref    0      1meg
+Cref   ref    0      1p
 Erefq  refqn  0      vcmq  0    1
 Rrefq  refqn  refq   1
-Crefq  refq   0      1meg
+Crefq  refq   0      1p
 
 * -----------------------------------------------------------------------------
 * Integrator: inp = ref + vd, inn at ref, int held at ref + vo
 * -----------------------------------------------------------------------------
-Vd     inp    ref    dc 0 ac 1
+Vd     inp    ref    dc 0 ac 1 pwl(0 0 1 0)
 Xint   vdd 0 inp ref int ibg ibt trim4 trim3 trim2 trim1 trim0 integrator
 Xtrim  vdd 0 trim4 trim3 trim2 trim1 trim0 trim_drive code={code}
 Vm     int    hold   0
@@ -67,17 +68,26 @@ ac lin 1 10 10
 let cint = -imag(i(vm)) / (2 * pi * 10)
 print cint
 
-dc vd -0.4 0.4 0.002
+* Sweeps are slow ramps read after linearize, because under the HSPICE
+* compatibility mode every .dc point costs a whole operating point.
+alter @vd[pwl] = [ 0 -0.4 8 0.4 ]
+tran 20m 8 0 20m
+linearize
 let vin = v(inp) - v(ref)
 let iout = i(vm)
 wrdata gct_sweep.dat vin iout
+alter @vd[pwl] = [ 0 0 1 0 ]
 
 alter @vd[acmag] = 1
 alter @vo[acmag] = 0
+alter cref = 1meg
+alter crefq = 1meg
 noise v(sense) vd dec 20 1 10k
 setplot previous
 let density = inoise_spectrum * inoise_spectrum
 wrdata gct_noise.dat density
+alter cref = 1p
+alter crefq = 1p
 
 * -----------------------------------------------------------------------------
 * gm2 at both ends of the trim word

@@ -17,16 +17,17 @@ XLg    ibg    ibg    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 
 XLt    ibt    ibt    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC bias diode
 Cwvcm  vcm    0      80f
 Cwvcmq vcmq   0      40f
-* Quiet copies of vcm and vcmq. The large capacitors pass the DC level only,
-* so the generator's noise does not reach a held node through its capacitance.
+* Copies of vcm and vcmq. Their capacitors are raised to 1 MF for the noise
+* runs only, so the generator's noise does not reach a held node through
+* its capacitance. A transient does not converge with that value.
 Eref   refn   0      vcm   0    1
 Rref   refn   ref    1
-Cref   ref    0      1meg
+Cref   ref    0      1p
 
 * -----------------------------------------------------------------------------
 * Buffer in unity gain: amp = ref + vd, 2 pF ADC load and the out wire load
 * -----------------------------------------------------------------------------
-Vd     amp    ref    dc 0 ac 1
+Vd     amp    ref    dc 0 ac 1 pwl(0 0 1 0)
 Xbuf   vdd 0 amp out out ibb ota_buf
 Cadc   out    0      2p
 Cwout  out    0      80f
@@ -57,16 +58,23 @@ print rout
 
 alter @vd[acmag] = 1
 alter @iprobe[acmag] = 0
+alter cref = 1meg
 noise v(out) vd dec 20 1 10k
 setplot previous
 let density = inoise_spectrum * inoise_spectrum
 wrdata ota_buf_noise.dat density
+alter cref = 1p
 
 alter rhold = 1m
-dc vd -0.4 0.4 0.002
+* Sweeps are slow ramps read after linearize, because under the HSPICE
+* compatibility mode every .dc point costs a whole operating point.
+alter @vd[pwl] = [ 0 -0.4 8 0.4 ]
+tran 20m 8 0 20m
+linearize
 let vin = v(amp) - v(out)
 let iout = i(vm)
 wrdata ota_buf_sweep.dat vin iout
+alter @vd[pwl] = [ 0 0 1 0 ]
 
 echo done = 1
 .endc

@@ -17,11 +17,12 @@ XLt    ibt    ibt    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 
 XLb    ibb    ibb    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer bias diode
 Cwvcm  vcm    0      80f
 Cwvcmq vcmq   0      40f
-* Quiet copies of vcm and vcmq. The large capacitors pass the DC level only,
-* so the generator's noise does not reach a held node through its capacitance.
+* Copies of vcm and vcmq. Their capacitors are raised to 1 MF for the noise
+* runs only, so the generator's noise does not reach a held node through
+* its capacitance. A transient does not converge with that value.
 Eref   refn   0      vcm   0    1
 Rref   refn   ref    1
-Cref   ref    0      1meg
+Cref   ref    0      1p
 
 * -----------------------------------------------------------------------------
 * OTA1: inp = ref + vd, inn tied to amp, amp held at ref + vo
@@ -31,7 +32,7 @@ X1     vdd 0 inp inn amp ib1 ota_gm1
 Rtie   inn    amp    1m
 Rapart inn    ref    1T
 Vm     amp    hold   0
-Vo     hold   ref    dc 0
+Vo     hold   ref    dc 0 pwl(0 0 1 0)
 Hsense sense  0      Vm    1meg
 
 * -----------------------------------------------------------------------------
@@ -53,26 +54,37 @@ ac lin 1 10k 10k
 let co = -imag(i(vm)) / (2 * pi * 10k)
 print co
 
+* Sweeps are slow ramps read after linearize, because under the HSPICE
+* compatibility mode every .dc point costs a whole operating point.
+
 * Channel connection: inn moves with amp, input vcm - amp
-dc vo -0.4 0.4 0.002
+alter @vo[pwl] = [ 0 -0.4 8 0.4 ]
+tran 20m 8 0 20m
+linearize
 let vin = v(ref) - v(amp)
 let iout = i(vm)
 wrdata ota_gm1_sweep.dat vin iout
+alter @vo[pwl] = [ 0 0 1 0 ]
 
 alter @vd[acmag] = 1
 alter @vo[acmag] = 0
+alter cref = 1meg
 noise v(sense) vd dec 20 1 10k
 setplot previous
 let density = inoise_spectrum * inoise_spectrum
 wrdata ota_gm1_noise.dat density
+alter cref = 1p
 
 * Output conductance with inn held at vcm
 alter rtie = 1T
 alter rapart = 1m
-dc vo -0.35 0.35 0.01
+alter @vo[pwl] = [ 0 -0.35 7 0.35 ]
+tran 20m 7 0 20m
+linearize
 let vout = v(amp) - v(ref)
 let iout = i(vm)
 wrdata ota_gm1_output.dat vout iout
+alter @vo[pwl] = [ 0 0 1 0 ]
 
 echo done = 1
 .endc

@@ -16,22 +16,23 @@ XLg    ibg    ibg    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 
 XLt    ibt    ibt    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC bias diode
 Cwvcm  vcm    0      80f
 Cwvcmq vcmq   0      40f
-* Quiet copies of vcm and vcmq. The large capacitors pass the DC level only,
-* so the generator's noise does not reach a held node through its capacitance.
+* Copies of vcm and vcmq. Their capacitors are raised to 1 MF for the noise
+* runs only, so the generator's noise does not reach a held node through
+* its capacitance. A transient does not converge with that value.
 Eref   refn   0      vcm   0    1
 Rref   refn   ref    1
-Cref   ref    0      1meg
+Cref   ref    0      1p
 Erefq  refqn  0      vcmq  0    1
 Rrefq  refqn  refq   1
-Crefq  refq   0      1meg
+Crefq  refq   0      1p
 
 * -----------------------------------------------------------------------------
 * OTA3: int = refq + vd, inn at refq, att held at refq + vo
 * -----------------------------------------------------------------------------
-Vd     int    refq   dc 0 ac 1
+Vd     int    refq   dc 0 ac 1 pwl(0 0 1 0)
 X3     vdd 0 int refq att ib3 ota_gm3
 Vm     att    hold   0
-Vo     hold   refq   dc 0
+Vo     hold   refq   dc 0 pwl(0 0 1 0)
 Hsense sense  0      Vm    1meg
 
 * OTA0's inn and the wire load stay on att, so co3 carries them
@@ -58,22 +59,34 @@ ac lin 1 10k 10k
 let co = -imag(i(vm)) / (2 * pi * 10k)
 print co
 
-dc vd -0.4 0.4 0.002
+* Sweeps are slow ramps read after linearize, because under the HSPICE
+* compatibility mode every .dc point costs a whole operating point.
+alter @vd[pwl] = [ 0 -0.4 8 0.4 ]
+tran 20m 8 0 20m
+linearize
 let vin = v(int) - v(refq)
 let iout = i(vm)
 wrdata ota_gm3_sweep.dat vin iout
+alter @vd[pwl] = [ 0 0 1 0 ]
 
-dc vo -0.35 0.35 0.01
+alter @vo[pwl] = [ 0 -0.35 7 0.35 ]
+tran 20m 7 0 20m
+linearize
 let vout = v(att) - v(refq)
 let iout = i(vm)
 wrdata ota_gm3_output.dat vout iout
+alter @vo[pwl] = [ 0 0 1 0 ]
 
 alter @vd[acmag] = 1
 alter @vo[acmag] = 0
+alter cref = 1meg
+alter crefq = 1meg
 noise v(sense) vd dec 20 1 10k
 setplot previous
 let density = inoise_spectrum * inoise_spectrum
 wrdata ota_gm3_noise.dat density
+alter cref = 1p
+alter crefq = 1p
 
 echo done = 1
 .endc

@@ -17,11 +17,12 @@ XLt    ibt    ibt    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 
 XLb    ibb    ibb    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer bias diode
 Cwvcm  vcm    0      80f
 Cwvcmq vcmq   0      40f
-* Quiet copies of vcm and vcmq. The large capacitors pass the DC level only,
-* so the generator's noise does not reach a held node through its capacitance.
+* Copies of vcm and vcmq. Their capacitors are raised to 1 MF for the noise
+* runs only, so the generator's noise does not reach a held node through
+* its capacitance. A transient does not converge with that value.
 Erefq  refqn  0      vcmq  0    1
 Rrefq  refqn  refq   1
-Crefq  refq   0      1meg
+Crefq  refq   0      1p
 
 * -----------------------------------------------------------------------------
 * OTA4: inp = refq + vd, inn tied to att, att held at refq + vo
@@ -31,7 +32,7 @@ X4     vdd 0 inp inn att ib4 ota_gm4
 Rtie   inn    att    1m
 Rapart inn    refq   1T
 Vm     att    hold   0
-Vo     hold   refq   dc 0
+Vo     hold   refq   dc 0 pwl(0 0 1 0)
 Hsense sense  0      Vm    1meg
 
 * -----------------------------------------------------------------------------
@@ -53,26 +54,37 @@ ac lin 1 10k 10k
 let co = -imag(i(vm)) / (2 * pi * 10k)
 print co
 
+* Sweeps are slow ramps read after linearize, because under the HSPICE
+* compatibility mode every .dc point costs a whole operating point.
+
 * Channel connection: inn moves with att, input vcmq - att
-dc vo -0.4 0.4 0.002
+alter @vo[pwl] = [ 0 -0.4 8 0.4 ]
+tran 20m 8 0 20m
+linearize
 let vin = v(refq) - v(att)
 let iout = i(vm)
 wrdata ota_gm4_sweep.dat vin iout
+alter @vo[pwl] = [ 0 0 1 0 ]
 
 alter @vd[acmag] = 1
 alter @vo[acmag] = 0
+alter crefq = 1meg
 noise v(sense) vd dec 20 1 10k
 setplot previous
 let density = inoise_spectrum * inoise_spectrum
 wrdata ota_gm4_noise.dat density
+alter crefq = 1p
 
 * Output conductance with inn held at vcmq
 alter rtie = 1T
 alter rapart = 1m
-dc vo -0.35 0.35 0.01
+alter @vo[pwl] = [ 0 -0.35 7 0.35 ]
+tran 20m 7 0 20m
+linearize
 let vout = v(att) - v(refq)
 let iout = i(vm)
 wrdata ota_gm4_output.dat vout iout
+alter @vo[pwl] = [ 0 0 1 0 ]
 
 echo done = 1
 .endc
