@@ -30,7 +30,8 @@ Cref   ref    0      1p
 Vd     inp    ref    dc 0 ac 1
 X1     vdd 0 inp inn amp ib1 ota_gm1
 Rtie   inn    amp    1m
-Rapart inn    ref    1T
+Rapart inn    apart  1T
+Vn     apart  ref    0
 Vm     amp    hold   0
 Vo     hold   ref    dc 0 pwl(0 0 1 0)
 Hsense sense  0      Vm    1meg
@@ -47,12 +48,6 @@ op
 ac lin 1 1 1
 let gm = real(i(vm))
 print gm
-
-alter @vd[acmag] = 0
-alter @vo[acmag] = 1
-ac lin 1 10k 10k
-let co = -imag(i(vm)) / (2 * pi * 10k)
-print co
 
 * Sweeps are slow ramps read after linearize, because under the HSPICE
 * compatibility mode every .dc point costs a whole operating point.
@@ -85,6 +80,20 @@ let vout = v(amp) - v(ref)
 let iout = i(vm)
 wrdata ota_gm1_output.dat vout iout
 alter @vo[pwl] = [ 0 0 1 0 ]
+
+* Capacitance of out and of inn, each driven alone. Driven together, the
+* lagging gm of the inn path reads as a negative capacitance.
+alter @vd[acmag] = 0
+alter @vo[acmag] = 1
+ac lin 1 10k 10k
+let cout = -imag(i(vm)) / (2 * pi * 10k)
+set cout = $&cout
+alter @vo[acmag] = 0
+alter @vn[acmag] = 1
+ac lin 1 10k 10k
+let cinn = -imag(i(vn)) / (2 * pi * 10k)
+let co = $cout + cinn
+print co
 
 echo done = 1
 .endc
