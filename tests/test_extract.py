@@ -1,0 +1,224 @@
+# =============================================================================
+# test_extract.py          Model parameter fits on synthetic data
+# =============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from conserv import extract
+from conserv.extract import ExtractError
+
+SWEEP = np.linspace(-0.4, 0.4, 401)
+FREQUENCY = np.logspace(0, 4, 81)
+
+
+def tanh_sweep(gm, vl, v=SWEEP):
+    return gm * vl * np.tanh(v / vl)
+
+
+# -----------------------------------------------------------------------------
+# tanh fit
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("gm, vl", [(16e-6, 0.05), (160e-9, 3.0), (0.3e-9, 0.3), (6e-6, 1.0)])
+def test_tanh_recovers_gm_and_vl(gm, vl):
+    slope, limit = extract.fit_tanh(SWEEP, tanh_sweep(gm, vl))
+    assert slope == pytest.approx(gm, rel=0.01)
+    assert limit == pytest.approx(vl, rel=0.01)
+
+
+def test_tanh_ignores_offset_and_even_order():
+    gm, vl = 400e-9, 0.5
+    current = tanh_sweep(gm, vl) + 2e-9 + 1e-7 * SWEEP ** 2
+    slope, limit = extract.fit_tanh(SWEEP, current)
+    assert slope == pytest.approx(gm, rel=0.01)
+    assert limit == pytest.approx(vl, rel=0.01)
+
+
+def test_tanh_fit_is_independent_of_sweep_order():
+    order = np.random.default_rng(7).permutation(SWEEP.size)
+    forward = extract.fit_tanh(SWEEP, tanh_sweep(1e-6, 0.2))
+    shuffled = extract.fit_tanh(SWEEP[order], tanh_sweep(1e-6, 0.2)[order])
+    assert shuffled == pytest.approx(forward, rel=1e-12)
+
+
+def test_wrong_sign_does_not_fit():
+    with pytest.raises(ExtractError, match="not a positive"):
+        extract.fit_tanh(SWEEP, -tanh_sweep(16e-6, 0.05))
+
+
+def test_expansive_curve_does_not_fit():
+    with pytest.raises(ExtractError, match="no tanh"):
+        extract.fit_tanh(SWEEP, 1e-6 * (SWEEP + 2 * SWEEP ** 3))
+
+
+def test_short_sweep_does_not_fit():
+    v = np.linspace(-0.1, 0.1, 101)
+    with pytest.raises(ExtractError, match="short of"):
+        extract.fit_tanh(v, tanh_sweep(1e-6, 0.2, v))
+
+
+def test_one_sided_sweep_does_not_fit():
+    v = np.linspace(0.0, 0.4, 201)
+    with pytest.raises(ExtractError, match="straddle"):
+        extract.fit_tanh(v, tanh_sweep(1e-6, 0.2, v))
+
+
+def test_slope_skips_the_rounded_zero_point():
+    v = SWEEP.copy()
+    v[200] = 3.3e-16
+    current = tanh_sweep(1e-6, 0.2, v)
+    current[200] = 5e-12
+    assert extract.slope_at_zero(v, current) == pytest.approx(1e-6, rel=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Output conductance
+# -----------------------------------------------------------------------------
+def test_output_conductance_of_a_line():
+    v = np.linspace(-0.35, 0.35, 351)
+    assert extract.output_conductance(v, 3e-11 - 1.5e-10 * v) == pytest.approx(1.5e-10, rel=1e-9)
+
+
+def test_negative_output_conductance_fails():
+    v = np.linspace(-0.35, 0.35, 351)
+    with pytest.raises(ExtractError, match="below zero"):
+        extract.output_conductance(v, 1.5e-10 * v)
+
+
+def test_tied_ota_takes_go_out_of_the_sweep():
+    gm, vl, go = 160e-9, 0.5, 20e-9
+    out = np.linspace(-0.35, 0.35, 351)
+    data = {
+        "sweep": {"vin": SWEEP, "iout": tanh_sweep(gm, vl) + go * SWEEP},
+        "output": {"vout": out, "iout": -go * out},
+        "noise": {"frequency": FREQUENCY, "density": 1e-14 + 1e-12 / FREQUENCY},
+    }
+    found = extract.ota_parameters(1, {"gm": gm, "co": 1e-13}, data, tied=True)
+    assert found["go1"] == pytest.approx(go, rel=1e-9)
+    assert found["vl1"] == pytest.approx(vl, rel=0.01)
+    assert found["gm1"] == gm
+
+
+def test_sweep_that_disagrees_with_ac_fails():
+    data = {
+        "sweep": {"vin": SWEEP, "iout": tanh_sweep(2e-6, 0.5)},
+        "output": {"vout": SWEEP, "iout": -1e-9 * SWEEP},
+        "noise": {"frequency": FREQUENCY, "density": 1e-14 + 1e-12 / FREQUENCY},
+    }
+    with pytest.raises(ExtractError, match="DC sweep"):
+        extract.ota_parameters(0, {"gm": 1e-6, "co": 1e-13}, data, tied=False)
+
+
+# -----------------------------------------------------------------------------
+# Noise
+# -----------------------------------------------------------------------------
+def test_noise_recovers_white_and_flicker():
+    sw, sf = extract.fit_noise(FREQUENCY, 1.6e-14 + 4.8e-12 / FREQUENCY)
+    assert sw == pytest.approx(1.6e-14, rel=1e-6)
+    assert sf == pytest.approx(4.8e-12, rel=1e-6)
+
+
+def test_noise_white_alone_gives_no_flicker():
+    sw, sf = extract.fit_noise(FREQUENCY, np.full_like(FREQUENCY, 2e-14))
+    assert sw == pytest.approx(2e-14, rel=1e-6)
+    assert sf == pytest.approx(0.0, abs=1e-20)
+
+
+def test_noise_uses_only_its_band():
+    density = 1e-9 + 5e-10 / FREQUENCY
+    density[FREQUENCY > 100] *= (FREQUENCY[FREQUENCY > 100] / 100) ** 2
+    sw, sf = extract.fit_noise(FREQUENCY, density, (1.0, 100.0))
+    assert sw == pytest.approx(1e-9, rel=1e-6)
+    assert sf == pytest.approx(5e-10, rel=1e-6)
+    with pytest.raises(ExtractError, match="misses"):
+        extract.fit_noise(FREQUENCY, density)
+
+
+def test_noise_with_a_bad_point_fails():
+    density = 1e-14 + 1e-12 / FREQUENCY
+    density[40] = -1e-15
+    with pytest.raises(ExtractError, match="usable"):
+        extract.fit_noise(FREQUENCY, density)
+
+
+# -----------------------------------------------------------------------------
+# Buffer
+# -----------------------------------------------------------------------------
+def test_corner_of_one_pole():
+    f = np.logspace(0, 8, 401)
+    gain = 0.99997 / np.sqrt(1 + (f / 6.1e5) ** 2)
+    assert extract.corner_frequency(f, gain) == pytest.approx(6.1e5, rel=2e-3)
+
+
+def test_flat_response_has_no_corner():
+    with pytest.raises(ExtractError, match="never falls"):
+        extract.corner_frequency(FREQUENCY, np.ones_like(FREQUENCY))
+
+
+def test_output_limit_takes_the_larger_side_in_both_orders():
+    assert extract.output_limit(2.4e-5, 2.8e-7) == 2.4e-5
+    assert extract.output_limit(2.8e-7, 2.4e-5) == 2.4e-5
+
+
+def test_output_limit_needs_both_sides():
+    for source, sink in ((2.4e-5, -1e-9), (-1e-9, 2.4e-5), (0.0, 1e-6)):
+        with pytest.raises(ExtractError):
+            extract.output_limit(source, sink)
+
+
+# -----------------------------------------------------------------------------
+# Logs, data files and headers
+# -----------------------------------------------------------------------------
+GOOD_LOG = """Circuit: * model parameters, ota_gm0
+gm = 1.610135e-05
+co = 1.267887e-13
+done = 1
+"""
+
+
+def test_log_gives_its_figures():
+    assert extract.read_log(GOOD_LOG, ("gm", "co")) == {"gm": 1.610135e-05, "co": 1.267887e-13}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "before the run finished"),
+    (GOOD_LOG.replace("done = 1\n", ""), "before the run finished"),
+    (GOOD_LOG.replace("co = 1.267887e-13", "co = 1.26e-13x"), "not a number"),
+    (GOOD_LOG.replace("co = 1.267887e-13\n", ""), "no co"),
+    (GOOD_LOG + "gm = 1.6e-05\n", "twice"),
+    (GOOD_LOG.replace("co = 1.267887e-13", "co = nan"), "not finite"),
+    (GOOD_LOG + "Error: no such vector density\n", "ngspice reported"),
+    (GOOD_LOG + "Warning from checkvalid: vector cout is not available or has zero length.\n", "ngspice reported"),
+])
+def test_bad_log_fails(text, message):
+    with pytest.raises(ExtractError, match=message):
+        extract.read_log(text, ("gm", "co"))
+
+
+def test_missing_and_garbled_data_fail(tmp_path):
+    with pytest.raises(ExtractError):
+        extract.read_data(tmp_path / "ota_gm0_sweep.dat")
+    garbled = tmp_path / "ota_gm0_noise.dat"
+    garbled.write_text(" frequency density\n 1.0 2.0e-12\n 1.12 x\n")
+    with pytest.raises(ExtractError):
+        extract.read_data(garbled)
+    cut = tmp_path / "ota_gm0_output.dat"
+    cut.write_text(" v-sweep vout iout\n -0.35 -0.35 1e-11\n -0.34 -0.34\n")
+    with pytest.raises(ExtractError):
+        extract.read_data(cut)
+
+
+def test_header_needs_one_temperature():
+    assert ".temp 70\n" in extract.with_temperature("* tt\n.temp 27\n.param vdd=1.8\n", 70)
+    for header in ("* tt\n.param vdd=1.8\n", "* tt\n.temp 27\n.temp 0\n"):
+        with pytest.raises(ExtractError):
+            extract.with_temperature(header, 27)
+
+
+def test_every_parameter_prints_with_a_unit():
+    lines = [extract.printed(name, 1.0) for name in extract.PARAMETERS]
+    assert len(set(lines)) == len(extract.PARAMETERS)
+    assert extract.printed("gm0", 16.0123e-6) == "gm0_ns = 16012.3"
+    assert extract.printed("cint", 30.3e-12) == "cint_pf = 30.3"
+    assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)
