@@ -365,6 +365,16 @@ def extract(header, netlist, folder, temp):
     return {name: parameters[name] for name in PARAMETERS}
 
 
+def card(parameters):
+    """Model card, channel wrapper and OSDI load for the Verilog-A model, as deck text."""
+    values = " ".join(f"{name}={parameters[name]:.6g}" for name in PARAMETERS)
+    return (f".control\npre_osdi {ROOT / 'build' / 'model' / 'conserv.osdi'}\n.endc\n"
+            f".model card conserv_va {values}\n"
+            ".subckt conserv vdd vss inp vcm out trim4 trim3 trim2 trim1 trim0\n"
+            "N1 vdd vss inp vcm out trim4 trim3 trim2 trim1 trim0 card\n"
+            ".ends conserv\n")
+
+
 def printed(name, value):
     """'name_unit = value' of one parameter."""
     kind = name if name in UNITS else name[:2]
@@ -375,7 +385,8 @@ def printed(name, value):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--bench", action="store_true", help="print the parameters at $SIGNOFF_TEMP as figures")
-    parser.parse_args(argv)
+    parser.add_argument("--card", type=Path, help="also write the model card and channel wrapper to this file")
+    args = parser.parse_args(argv)
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -391,6 +402,8 @@ def main(argv=None):
         return 1
     for name, value in parameters.items():
         print(printed(name, value))
+    if args.card:
+        args.card.write_text(card(parameters))
     return 0
 
 

@@ -222,3 +222,12 @@ def test_every_parameter_prints_with_a_unit():
     assert extract.printed("gm0", 16.0123e-6) == "gm0_ns = 16012.3"
     assert extract.printed("cint", 30.3e-12) == "cint_pf = 30.3"
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)
+
+
+def test_card_holds_every_parameter_once():
+    text = extract.card({name: 1.0 + index for index, name in enumerate(extract.PARAMETERS)})
+    model = next(line for line in text.split("\n") if line.startswith(".model card conserv_va "))
+    given = dict(word.split("=") for word in model.split()[3:])
+    assert list(given) == list(extract.PARAMETERS)
+    assert float(given["gm2hi"]) == 1.0 + extract.PARAMETERS.index("gm2hi")
+    assert "N1 vdd vss inp vcm out trim4 trim3 trim2 trim1 trim0 card" in text
