@@ -30,7 +30,9 @@ DECKS = ROOT / "benches" / "model"
 PARENTS = [ROOT / "circuits" / "integrator.sp", ROOT / "circuits" / "conserv.sp", ROOT / "benches" / "fixture.sp"]
 PROCESSES = 2
 
-# Peak of amp and out at 300 mV output, where the model's HD3 must match
+# Peak of amp and out at 300 mV output, where the model's THD must match.
+# Only OTA1 and the GCT see that swing in the channel. The others are fitted
+# at the same peak so that overload and start-up keep their large-signal shape.
 DISTORTION_AMPLITUDE = 0.3
 NOISE_BAND = (1.0, 10e3)
 # The GCT's transconductance has a pole near 500 Hz, above which its
@@ -101,47 +103,45 @@ def slope_at_zero(v, i):
     return odd[0] / x[0]
 
 
-def third_harmonic_ratio(x, odd, amplitude):
-    """h3 / h1 of the odd curve driven by amplitude sin(t), in sine terms: positive for a compressive curve."""
-    if amplitude > x[-1] * (1 + 1e-9):
-        raise ExtractError(f"the sweep reaches {x[-1]:g} V, short of the {amplitude:g} V amplitude")
+def distortion(v, i, amplitude):
+    """THD of the current when the sweep's input is driven by amplitude sin(t), harmonics 2 to 9."""
+    v, i = np.asarray(v, dtype=float), np.asarray(i, dtype=float)
+    order = np.argsort(v)
+    v, i = v[order], i[order]
+    if amplitude > min(v[-1], -v[0]) * (1 + 1e-9):
+        raise ExtractError(f"the sweep from {v[0]:g} to {v[-1]:g} V is short of the {amplitude:g} V amplitude")
     phase = (np.arange(4096) + 0.5) * 2 * np.pi / 4096
-    drive = amplitude * np.sin(phase)
-    grid = np.concatenate((-x[::-1], [0.0], x))
-    curve = np.concatenate((-odd[::-1], [0.0], odd))
-    current = np.interp(drive, grid, curve)
-    h1 = 2 * np.mean(current * np.sin(phase))
-    h3 = 2 * np.mean(current * np.sin(3 * phase))
-    if h1 <= 0:
-        raise ExtractError("the fundamental of the sweep is not positive")
-    return h3 / h1
+    current = np.interp(amplitude * np.sin(phase), v, i)
+    harmonics = np.abs(np.fft.rfft(current)[1:10])
+    if not harmonics[0] > 0:
+        raise ExtractError("the sweep gives no fundamental")
+    return float(np.sqrt(np.sum(harmonics[1:] ** 2)) / harmonics[0])
 
 
-def tanh_ratio(vl, amplitude):
-    x = np.linspace(amplitude / 2000, amplitude, 2000)
-    return third_harmonic_ratio(x, vl * np.tanh(x / vl), amplitude)
+def tanh_distortion(vl, amplitude):
+    v = np.linspace(-amplitude, amplitude, 4001)
+    return distortion(v, np.tanh(v / vl), amplitude)
 
 
 def fit_tanh(v, i, amplitude=DISTORTION_AMPLITUDE):
     """(gm, vl) of I = gm vl tanh(v / vl) fitted to a DC sweep.
 
-    gm is the slope at zero. vl makes the model's h3 / h1 at the given sine
-    amplitude equal to the sweep's, so that the fit follows the part of the
-    sweep that a sine of that peak covers. Only the odd part of the sweep
-    enters, because the model has no even order.
+    gm is the slope at zero. vl gives the tanh the sweep's THD at the given
+    sine amplitude, so the fit follows the part of the sweep that a sine of
+    that peak covers. The tanh carries the sweep's even order in its third
+    harmonic, because the model has no even order.
     """
     gm = slope_at_zero(v, i)
     if not gm > 0:
         raise ExtractError(f"the slope at zero is {gm:.4g} S, not a positive transconductance")
-    x, odd = odd_part(v, i)
-    target = third_harmonic_ratio(x, odd / gm, amplitude)
+    target = distortion(v, i, amplitude)
     low, high = math.log(amplitude / 100), math.log(amplitude * 100)
-    if not tanh_ratio(math.exp(high), amplitude) < target < tanh_ratio(math.exp(low), amplitude):
-        raise ExtractError(f"h3 / h1 of the sweep is {target:.4g} at {amplitude:g} V, which no tanh between "
+    if not tanh_distortion(math.exp(high), amplitude) < target < tanh_distortion(math.exp(low), amplitude):
+        raise ExtractError(f"the THD of the sweep is {target:.4g} at {amplitude:g} V, which no tanh between "
                            f"{amplitude / 100:g} and {amplitude * 100:g} V gives")
     for _ in range(60):
         middle = (low + high) / 2
-        if tanh_ratio(math.exp(middle), amplitude) > target:
+        if tanh_distortion(math.exp(middle), amplitude) > target:
             low = middle
         else:
             high = middle

@@ -27,12 +27,18 @@ def test_tanh_recovers_gm_and_vl(gm, vl):
     assert limit == pytest.approx(vl, rel=0.01)
 
 
-def test_tanh_ignores_offset_and_even_order():
-    gm, vl = 400e-9, 0.5
-    current = tanh_sweep(gm, vl) + 2e-9 + 1e-7 * SWEEP ** 2
+def test_tanh_ignores_offset():
+    slope, limit = extract.fit_tanh(SWEEP, tanh_sweep(400e-9, 0.5) + 2e-9)
+    assert slope == pytest.approx(400e-9, rel=0.01)
+    assert limit == pytest.approx(0.5, rel=0.01)
+
+
+def test_even_order_enters_as_the_same_thd():
+    current = 160e-9 * SWEEP + 2e-8 * SWEEP ** 2
     slope, limit = extract.fit_tanh(SWEEP, current)
-    assert slope == pytest.approx(gm, rel=0.01)
-    assert limit == pytest.approx(vl, rel=0.01)
+    assert slope == pytest.approx(160e-9, rel=1e-6)
+    assert extract.distortion(SWEEP, current, 0.3) == pytest.approx(2e-8 * 0.3 / (2 * 160e-9), rel=1e-3)
+    assert extract.tanh_distortion(limit, 0.3) == pytest.approx(extract.distortion(SWEEP, current, 0.3), rel=1e-6)
 
 
 def test_tanh_fit_is_independent_of_sweep_order():
@@ -47,15 +53,17 @@ def test_wrong_sign_does_not_fit():
         extract.fit_tanh(SWEEP, -tanh_sweep(16e-6, 0.05))
 
 
-def test_expansive_curve_does_not_fit():
+def test_curve_beyond_a_square_wave_does_not_fit():
     with pytest.raises(ExtractError, match="no tanh"):
-        extract.fit_tanh(SWEEP, 1e-6 * (SWEEP + 2 * SWEEP ** 3))
+        extract.fit_tanh(SWEEP, 1e-6 * (SWEEP + 20 * SWEEP ** 2))
 
 
 def test_short_sweep_does_not_fit():
     v = np.linspace(-0.1, 0.1, 101)
     with pytest.raises(ExtractError, match="short of"):
         extract.fit_tanh(v, tanh_sweep(1e-6, 0.2, v))
+    with pytest.raises(ExtractError, match="short of"):
+        extract.fit_tanh(SWEEP[100:], tanh_sweep(1e-6, 0.2, SWEEP[100:]))
 
 
 def test_one_sided_sweep_does_not_fit():
