@@ -18,8 +18,9 @@ XL0    ib0    ib0    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 
 XL1    ib1    ib1    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA1 bias diode
 XL4    ib4    ib4    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA4 bias diode
 XLb    ibb    ibb    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer bias diode
-Cwvcm  vcm    0      80f
-Cwvcmq vcmq   0      40f
+Cwvcm  vcm    0      80f   $ wire load as in the channel
+Cwvcmq vcmq   0      40f   $ wire load as in the channel
+
 * Copies of vcm and vcmq. Their capacitors are raised to 1 MF for the noise
 * runs only, so the generator's noise does not reach a held node through
 * its capacitance. A transient does not converge with that value.
@@ -43,7 +44,7 @@ Hsense sense  0      Vm    1meg
 * OTA3's inp and the wire load stay on int, so cint carries them
 X3     vdd 0 int refq att ib3 ota_gm3
 Vatt   att    refq   0
-Cwint  int    0      40f
+Cwint  int    0      40f   $ wire load as in the channel
 
 * -----------------------------------------------------------------------------
 * Figures and sweeps at code 16

@@ -15,8 +15,9 @@ XL3    ib3    ib3    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 
 XL4    ib4    ib4    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA4 bias diode
 XLg    ibg    ibg    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ GCT bias diode
 XLt    ibt    ibt    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC bias diode
-Cwvcm  vcm    0      80f
-Cwvcmq vcmq   0      40f
+Cwvcm  vcm    0      80f   $ wire load as in the channel
+Cwvcmq vcmq   0      40f   $ wire load as in the channel
+
 * Copies of vcm and vcmq. Their capacitors are raised to 1 MF for the noise
 * runs only, so the generator's noise does not reach a held node through
 * its capacitance. A transient does not converge with that value.
@@ -29,8 +30,8 @@ Cref   ref    0      1p
 * -----------------------------------------------------------------------------
 Vd     amp    ref    dc 0 ac 1 pwl(0 0 1 0)
 Xbuf   vdd 0 amp out out ibb ota_buf
-Cadc   out    0      2p
-Cwout  out    0      80f
+Cadc   out    0      2p    $ ADC sampling capacitor
+Cwout  out    0      80f   $ wire load as in the channel
 Iprobe 0      out    dc 0 ac 0
 
 * out is held at ref through Rhold only for the current sweep

@@ -14,8 +14,9 @@ XL3    ib3    ib3    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 
 XL4    ib4    ib4    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA4 bias diode
 XLg    ibg    ibg    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ GCT bias diode
 XLt    ibt    ibt    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC bias diode
-Cwvcm  vcm    0      80f
-Cwvcmq vcmq   0      40f
+Cwvcm  vcm    0      80f   $ wire load as in the channel
+Cwvcmq vcmq   0      40f   $ wire load as in the channel
+
 * Copies of vcm and vcmq. Their capacitors are raised to 1 MF for the noise
 * runs only, so the generator's noise does not reach a held node through
 * its capacitance. A transient does not converge with that value.
@@ -34,8 +35,8 @@ Hsense sense  0      Vm    1meg
 
 * The buffer input and the wire load stay on amp, so co0 carries them
 Xbuf   vdd 0 amp out out ibb ota_buf
-Cout   out    0      2.08p
-Cwamp  amp    0      40f
+Cout   out    0      2.08p $ 2 pF ADC load and the out wire
+Cwamp  amp    0      40f   $ wire load as in the channel
 
 * -----------------------------------------------------------------------------
 * Figures and sweeps

@@ -9,13 +9,14 @@
 Vdd    vdd    0      {vdd}
 Xref   vdd    0      pbias pcas iref
 Xbias  vdd    0      pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb bias
-XLb    ibb    ibb    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer bias diode
 XL1    ib1    ib1    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA1 bias diode
 XL4    ib4    ib4    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA4 bias diode
 XLg    ibg    ibg    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ GCT bias diode
 XLt    ibt    ibt    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC bias diode
-Cwvcm  vcm    0      80f
-Cwvcmq vcmq   0      40f
+XLb    ibb    ibb    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer bias diode
+Cwvcm  vcm    0      80f   $ wire load as in the channel
+Cwvcmq vcmq   0      40f   $ wire load as in the channel
+
 * Copies of vcm and vcmq. Their capacitors are raised to 1 MF for the noise
 * runs only, so the generator's noise does not reach a held node through
 * its capacitance. A transient does not converge with that value.
@@ -38,7 +39,7 @@ Hsense sense  0      Vm    1meg
 * OTA0's inn and the wire load stay on att, so co3 carries them
 X0     vdd 0 ref att amp ib0 ota_gm0
 Vamp   amp    ref    0
-Cwatt  att    0      40f
+Cwatt  att    0      40f   $ wire load as in the channel
 
 * -----------------------------------------------------------------------------
 * Figures and sweeps
