@@ -35,8 +35,8 @@ PROCESSES = 2
 # at the same peak so that overload and start-up keep their large-signal shape.
 DISTORTION_AMPLITUDE = 0.3
 NOISE_BAND = (1.0, 10e3)
-# The GCT's transconductance has a pole near 500 Hz, above which its
-# input-referred density rises. The servo works far below that pole.
+# The GCT's transconductance rolls off a few hundred Hz up, so its
+# input-referred density rises there. The servo works far below.
 GCT_NOISE_BAND = (1.0, 100.0)
 NOISE_MISFIT = 2.0
 SLOPE_TOLERANCE = 0.10
