@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from conserv import measure, trim
+from conserv import extract, measure, trim
 
 # -----------------------------------------------------------------------------
 # Files and settings
@@ -232,8 +232,6 @@ def transistor_noise(header, netlist_path, folder, temp):
 # -----------------------------------------------------------------------------
 def bench(header, netlist_path, folder, temp, vdd):
     """Every figure of the model bench, as {name: value}."""
-    from conserv import extract
-
     parameters = extract.extract(header, netlist_path, folder / "blocks", temp)
     (folder / "model_card.sp").write_text(card(parameters))
 
@@ -278,7 +276,7 @@ def main(argv=None):
     try:
         for name, value in bench(header, netlist_path, folder, temp, vdd).items():
             print(f"{name} = {value:.6g}")
-    except (ModelError, trim.TrimError, measure.MeasureError) as error:
+    except (ModelError, extract.ExtractError, trim.TrimError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from conserv import model, trim
+from conserv import extract, model, trim
 
 # -----------------------------------------------------------------------------
 # Settings
@@ -59,8 +59,6 @@ def environment():
 # -----------------------------------------------------------------------------
 def blocks(temperatures):
     """Extract the model's parameters at each temperature into parameters.json of this run."""
-    from conserv import extract
-
     header, netlist_path, folder, _, _ = environment()
     found = {}
     for temp in temperatures:
@@ -99,8 +97,6 @@ def find_runs(folder, corner):
 # -----------------------------------------------------------------------------
 def thd_bench(drives=THD_DRIVES_V, frequencies=THD_FREQUENCIES):
     """Model THD over drives at each frequency, and the transistors near 300 mV peak, into thd_sweep.csv."""
-    from conserv import extract
-
     header, netlist_path, folder, temp, vdd = environment()
     parameters = extract.extract(header, netlist_path, folder / "blocks", temp)
     (folder / PARAMETERS_FILE).write_text(json.dumps({f"{temp:g}": parameters}, indent=1, sort_keys=True))
@@ -359,7 +355,8 @@ def main(argv=None):
         else:
             results = trim_yield(args.corners, args.mismatch, args.dies, args.doc, args.label, args.workers)
             print(f"yield = {sum(result['pass'] for result in results)} of {len(results)}")
-    except (SweepError, model.ModelError, trim.TrimError, model.measure.MeasureError) as error:
+    except (SweepError, extract.ExtractError, model.ModelError, trim.TrimError,
+            model.measure.MeasureError) as error:
         print(f"sweeps: {error}", file=sys.stderr)
         return 1
     return 0
