@@ -47,11 +47,11 @@ DONE_MARK = "done"
 
 PARAMETERS = (
     "vcm0", "rvcm", "swvcm", "sfvcm",
-    "gm0", "vl0", "go0", "co0", "sw0", "sf0",
-    "gm1", "vl1", "go1", "co1", "sw1", "sf1",
+    "gm0", "vl0", "a20", "go0", "co0", "sw0", "sf0",
+    "gm1", "vl1", "a21", "go1", "co1", "sw1", "sf1",
     "gm2lo", "gm2hi", "vl2", "r2", "cint", "sw2", "sf2",
-    "gm3", "vl3", "go3", "co3", "sw3", "sf3",
-    "gm4", "vl4", "go4", "co4", "sw4", "sf4",
+    "gm3", "vl3", "a23", "go3", "co3", "sw3", "sf3",
+    "gm4", "vl4", "a24", "go4", "co4", "sw4", "sf4",
     "gmb", "vlb", "cb", "swb", "sfb",
 )
 
@@ -59,7 +59,7 @@ PARAMETERS = (
 UNITS = {
     "vcm0": ("v", 1.0), "rvcm": ("kohm", 1e-3), "r2": ("gohm", 1e-9), "cint": ("pf", 1e12),
     "gm": ("ns", 1e9), "vl": ("mv", 1e3), "go": ("ns", 1e9), "co": ("ff", 1e15), "cb": ("ff", 1e15),
-    "sw": ("v2_hz", 1.0), "sf": ("v2", 1.0),
+    "sw": ("v2_hz", 1.0), "sf": ("v2", 1.0), "a2": ("per_v", 1.0),
 }
 
 # Figures that each deck prints
@@ -123,21 +123,34 @@ def tanh_distortion(vl, amplitude):
     return distortion(v, np.tanh(v / vl), amplitude)
 
 
-def fit_tanh(v, i, amplitude=DISTORTION_AMPLITUDE):
-    """(gm, vl) of I = gm vl tanh(v / vl) fitted to a DC sweep.
+def even_part(v, i):
+    """(x, (I(x) + I(-x)) / 2 - I(0)) on the positive sweep points that have a mirror in the sweep."""
+    x, _ = odd_part(v, i)
+    order = np.argsort(v)
+    v, i = np.asarray(v, dtype=float)[order], np.asarray(i, dtype=float)[order]
+    return x, (np.interp(x, v, i) + np.interp(-x, v, i)) / 2 - np.interp(0.0, v, i)
 
-    gm is the slope at zero. vl gives the tanh the sweep's THD at the given
-    sine amplitude, so the fit follows the part of the sweep that a sine of
-    that peak covers. The tanh carries the sweep's even order in its third
-    harmonic, because the model has no even order.
+
+def fit_tanh(v, i, amplitude=DISTORTION_AMPLITUDE):
+    """(gm, vl, a2) of I = gm (u + a2 u^2), u = vl tanh(v / vl), fitted to a DC sweep.
+
+    gm is the slope at zero. vl gives the tanh the THD of the sweep's odd
+    part at the given sine amplitude, and a2 is the least-squares fit of the
+    even part over the same span, so the model carries both the third and
+    the second harmonic that a sine of that peak meets.
     """
     gm = slope_at_zero(v, i)
     if not gm > 0:
         raise ExtractError(f"the slope at zero is {gm:.4g} S, not a positive transconductance")
-    target = distortion(v, i, amplitude)
+    x, odd = odd_part(v, i)
+    if amplitude > x[-1] * (1 + 1e-9):
+        raise ExtractError(f"the sweep reaches {x[-1]:g} V, short of the {amplitude:g} V amplitude")
+    target = distortion(np.concatenate((-x[::-1], x)), np.concatenate((-odd[::-1], odd)), amplitude)
     low, high = math.log(amplitude / 100), math.log(amplitude * 100)
-    if not tanh_distortion(math.exp(high), amplitude) < target < tanh_distortion(math.exp(low), amplitude):
-        raise ExtractError(f"the THD of the sweep is {target:.4g} at {amplitude:g} V, which no tanh between "
+    # An odd part straighter than the widest tanh takes that tanh
+    target = max(target, tanh_distortion(math.exp(high), amplitude) * (1 + 1e-6))
+    if not target < tanh_distortion(math.exp(low), amplitude):
+        raise ExtractError(f"the odd THD of the sweep is {target:.4g} at {amplitude:g} V, which no tanh between "
                            f"{amplitude / 100:g} and {amplitude * 100:g} V gives")
     for _ in range(60):
         middle = (low + high) / 2
@@ -145,7 +158,13 @@ def fit_tanh(v, i, amplitude=DISTORTION_AMPLITUDE):
             low = middle
         else:
             high = middle
-    return gm, math.exp((low + high) / 2)
+    vl = math.exp((low + high) / 2)
+
+    x, even = even_part(v, i)
+    span = x <= amplitude * (1 + 1e-9)
+    square = (vl * np.tanh(x[span] / vl)) ** 2
+    a2 = float(np.sum(even[span] * square) / (gm * np.sum(square * square)))
+    return gm, vl, a2
 
 
 def output_conductance(v, i):
@@ -235,10 +254,11 @@ def ota_parameters(index, figures, data, tied):
     if tied:
         # In the tied sweep out moves against the input, so go adds to the slope
         iout = iout - go * vin
-    slope, vl = fit_tanh(vin, iout)
+    slope, vl, a2 = fit_tanh(vin, iout)
     agreeing(f"gm{index}", slope, gm)
     sw, sf = fit_noise(data["noise"]["frequency"], data["noise"]["density"])
-    return {f"gm{index}": gm, f"vl{index}": vl, f"go{index}": go, f"co{index}": positive(f"co{index}", figures["co"]),
+    return {f"gm{index}": gm, f"vl{index}": vl, f"a2{index}": a2, f"go{index}": go,
+            f"co{index}": positive(f"co{index}", figures["co"]),
             f"sw{index}": sw, f"sf{index}": sf}
 
 
@@ -246,7 +266,8 @@ def gct_parameters(figures, data):
     low, high = positive("gm2lo", figures["gm_low"]), positive("gm2hi", figures["gm_high"])
     if not low < figures["gm_mid"] < high:
         raise ExtractError(f"gm2 at codes 0, 16, 31 is {low:.4g}, {figures['gm_mid']:.4g}, {high:.4g} S, not rising")
-    slope, vl = fit_tanh(data["sweep"]["vin"], data["sweep"]["iout"])
+    # The GCT's even order reaches out weighted by fc/f, so the model keeps it symmetric
+    slope, vl, _ = fit_tanh(data["sweep"]["vin"], data["sweep"]["iout"])
     agreeing("gm2", slope, figures["gm_mid"])
     sw, sf = fit_noise(data["noise"]["frequency"], data["noise"]["density"], GCT_NOISE_BAND)
     return {"gm2lo": low, "gm2hi": high, "vl2": vl, "r2": positive("r2", figures["r2"]),

@@ -21,6 +21,7 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
 
     parameter real gm0    = 16e-6   from (0:inf);    // OTA0, input
     parameter real vl0    = 0.3     from (0:inf);
+    parameter real a20    = 0;                       // second order, 1/V
     parameter real go0    = 1e-12   from [0:inf);
     parameter real co0    = 0.1e-12 from [0:inf);
     parameter real sw0    = 0       from [0:inf);
@@ -28,6 +29,7 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
 
     parameter real gm1    = 160e-9  from (0:inf);    // OTA1, load of amp
     parameter real vl1    = 0.5     from (0:inf);
+    parameter real a21    = 0;                       // second order, 1/V
     parameter real go1    = 1e-12   from [0:inf);
     parameter real co1    = 0.1e-12 from [0:inf);
     parameter real sw1    = 0       from [0:inf);
@@ -43,6 +45,7 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
 
     parameter real gm3    = 400e-9  from (0:inf);    // OTA3, attenuator input
     parameter real vl3    = 0.5     from (0:inf);
+    parameter real a23    = 0;                       // second order, 1/V
     parameter real go3    = 1e-12   from [0:inf);
     parameter real co3    = 0.1e-12 from [0:inf);
     parameter real sw3    = 0       from [0:inf);
@@ -50,6 +53,7 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
 
     parameter real gm4    = 6e-6    from (0:inf);    // OTA4, load of att
     parameter real vl4    = 0.3     from (0:inf);
+    parameter real a24    = 0;                       // second order, 1/V
     parameter real go4    = 1e-12   from [0:inf);
     parameter real co4    = 0.1e-12 from [0:inf);
     parameter real sw4    = 0       from [0:inf);
@@ -73,6 +77,16 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
 
     real dt, vref, code, factor;
     real g0, g1, g2, g3, g4, r2t, ct;
+
+    // Limited transconductor with a second-order term: gm (u + a2 u^2), u = vl tanh(v / vl)
+    analog function real limited;
+        input v, gm, vl, a2;
+        real v, gm, vl, a2, u;
+        begin
+            u = vl * tanh(v / vl);
+            limited = gm * (u + a2 * u * u);
+        end
+    endfunction
 
     analog function real scaled;
         input value, tc1, tc2, dt;
@@ -127,8 +141,8 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
         // ---------------------------------------------------------------------
         // Gain stage: amp - vcm = (gm0 / gm1) (inp - att)
         // ---------------------------------------------------------------------
-        I(vss, amp) <+ g0 * vl0 * tanh(V(inp, att) / vl0);
-        I(vss, amp) <+ g1 * vl1 * tanh(V(vcm, amp) / vl1);
+        I(vss, amp) <+ limited(V(inp, att), g0, vl0, a20);
+        I(vss, amp) <+ limited(V(vcm, amp), g1, vl1, a21);
         I(amp, vss) <+ (go0 + go1) * (V(amp, vss) - vref) + ddt((co0 + co1) * V(amp, vss));
         I(amp, vss) <+ rail(V(amp, vss), 0.05, V(vdd, vss) - 0.05);
         I(vss, amp) <+ white_noise(g0 * g0 * sw0, "gm0_white") + flicker_noise(g0 * g0 * sf0, 1, "gm0_flicker");
@@ -154,8 +168,8 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
         // ---------------------------------------------------------------------
         // vcmq is vcm filtered below 1 Hz, so the attenuator takes the
         // noiseless level; vcm noise would otherwise reach inp one to one.
-        I(vss, att) <+ g3 * vl3 * tanh((V(int, vss) - vref) / vl3);
-        I(vss, att) <+ g4 * vl4 * tanh((vref - V(att, vss)) / vl4);
+        I(vss, att) <+ limited(V(int, vss) - vref, g3, vl3, a23);
+        I(vss, att) <+ limited(vref - V(att, vss), g4, vl4, a24);
         I(att, vss) <+ (go3 + go4) * (V(att, vss) - vref) + ddt((co3 + co4) * V(att, vss));
         I(att, vss) <+ rail(V(att, vss), 0.05, V(vdd, vss) - 0.05);
         I(vss, att) <+ white_noise(g3 * g3 * sw3, "gm3_white") + flicker_noise(g3 * g3 * sf3, 1, "gm3_flicker");

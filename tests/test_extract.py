@@ -13,8 +13,9 @@ SWEEP = np.linspace(-0.4, 0.4, 401)
 FREQUENCY = np.logspace(0, 4, 81)
 
 
-def tanh_sweep(gm, vl, v=SWEEP):
-    return gm * vl * np.tanh(v / vl)
+def tanh_sweep(gm, vl, v=SWEEP, a2=0.0):
+    u = vl * np.tanh(v / vl)
+    return gm * (u + a2 * u * u)
 
 
 # -----------------------------------------------------------------------------
@@ -22,23 +23,32 @@ def tanh_sweep(gm, vl, v=SWEEP):
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("gm, vl", [(16e-6, 0.05), (160e-9, 3.0), (0.3e-9, 0.3), (6e-6, 1.0)])
 def test_tanh_recovers_gm_and_vl(gm, vl):
-    slope, limit = extract.fit_tanh(SWEEP, tanh_sweep(gm, vl))
+    slope, limit, a2 = extract.fit_tanh(SWEEP, tanh_sweep(gm, vl))
     assert slope == pytest.approx(gm, rel=0.01)
     assert limit == pytest.approx(vl, rel=0.01)
+    assert a2 == pytest.approx(0.0, abs=1e-9)
 
 
 def test_tanh_ignores_offset():
-    slope, limit = extract.fit_tanh(SWEEP, tanh_sweep(400e-9, 0.5) + 2e-9)
+    slope, limit, a2 = extract.fit_tanh(SWEEP, tanh_sweep(400e-9, 0.5) + 2e-9)
     assert slope == pytest.approx(400e-9, rel=0.01)
     assert limit == pytest.approx(0.5, rel=0.01)
+    assert a2 == pytest.approx(0.0, abs=1e-9)
 
 
-def test_even_order_enters_as_the_same_thd():
-    current = 160e-9 * SWEEP + 2e-8 * SWEEP ** 2
-    slope, limit = extract.fit_tanh(SWEEP, current)
+@pytest.mark.parametrize("a2", [0.4, -0.4, 0.05])
+def test_second_order_recovered_with_its_sign(a2):
+    slope, limit, second = extract.fit_tanh(SWEEP, tanh_sweep(160e-9, 1.2, a2=a2))
+    assert slope == pytest.approx(160e-9, rel=0.01)
+    assert limit == pytest.approx(1.2, rel=0.01)
+    assert second == pytest.approx(a2, rel=0.01)
+
+
+def test_straight_odd_part_takes_the_widest_tanh():
+    slope, limit, second = extract.fit_tanh(SWEEP, 160e-9 * (SWEEP + 0.3 * SWEEP ** 2))
     assert slope == pytest.approx(160e-9, rel=1e-6)
-    assert extract.distortion(SWEEP, current, 0.3) == pytest.approx(2e-8 * 0.3 / (2 * 160e-9), rel=1e-3)
-    assert extract.tanh_distortion(limit, 0.3) == pytest.approx(extract.distortion(SWEEP, current, 0.3), rel=1e-6)
+    assert limit == pytest.approx(0.3 * 100, rel=0.01)
+    assert second == pytest.approx(0.3, rel=0.01)
 
 
 def test_tanh_fit_is_independent_of_sweep_order():
@@ -55,7 +65,7 @@ def test_wrong_sign_does_not_fit():
 
 def test_curve_beyond_a_square_wave_does_not_fit():
     with pytest.raises(ExtractError, match="no tanh"):
-        extract.fit_tanh(SWEEP, 1e-6 * (SWEEP + 20 * SWEEP ** 2))
+        extract.fit_tanh(SWEEP, 1e-6 * (SWEEP - 30 * SWEEP ** 3))
 
 
 def test_short_sweep_does_not_fit():

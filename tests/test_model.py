@@ -144,3 +144,17 @@ def test_model_distortion_follows_its_load_tanh(compiled, tmp_path, monkeypatch)
     expected = 20 * math.log10(math.hypot(*spectrum[2:10]) / spectrum[1])
     assert level == pytest.approx(spectrum[1] * 2 / len(phase), rel=0.01)
     assert thd == pytest.approx(expected, abs=0.5)
+
+
+def test_model_second_order_follows_its_load(compiled, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    drive, a2 = 3e-3, 0.4
+    level, thd = model.model_tone(dict(PLAIN, a21=a2), tmp_path, 1.8, 27.0, drive)
+    phase = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    target = -100 * drive * np.sin(phase)
+    u = (-1 + np.sqrt(1 + 4 * a2 * target)) / (2 * a2)
+    ideal = -PLAIN["vl1"] * np.arctanh(u / PLAIN["vl1"])
+    spectrum = np.abs(np.fft.rfft(ideal))
+    expected = 20 * math.log10(math.hypot(*spectrum[2:10]) / spectrum[1])
+    assert expected > -40
+    assert thd == pytest.approx(expected, abs=0.5)
