@@ -135,9 +135,13 @@ def fit_tanh(v, i, amplitude=DISTORTION_AMPLITUDE):
     """(gm, vl, a2) of I = gm (u + a2 u^2), u = vl tanh(v / vl), fitted to a DC sweep.
 
     gm is the slope at zero. vl gives the tanh the THD of the sweep's odd
-    part at the given sine amplitude, and a2 is the least-squares fit of the
-    even part over the same span, so the model carries both the third and
-    the second harmonic that a sine of that peak meets.
+    part at the given sine amplitude, so that the limit keeps the sweep's
+    large-signal shape. a2 is the least-squares fit of the even part out to
+    that amplitude or vl / 2, whichever is smaller, so that it is the
+    curvature where the tanh is still nearly straight. A strongly limited
+    OTA such as OTA0 sees only millivolts in the channel, and its even part
+    far out would put a second harmonic into the model that the channel
+    does not have.
     """
     gm = slope_at_zero(v, i)
     if not gm > 0:
@@ -161,7 +165,9 @@ def fit_tanh(v, i, amplitude=DISTORTION_AMPLITUDE):
     vl = math.exp((low + high) / 2)
 
     x, even = even_part(v, i)
-    span = x <= amplitude * (1 + 1e-9)
+    span = x <= min(amplitude, vl / 2) * (1 + 1e-9)
+    if np.count_nonzero(span) < 3:
+        raise ExtractError(f"the sweep holds {np.count_nonzero(span)} points within {min(amplitude, vl / 2):g} V")
     square = (vl * np.tanh(x[span] / vl)) ** 2
     a2 = float(np.sum(even[span] * square) / (gm * np.sum(square * square)))
     return gm, vl, a2

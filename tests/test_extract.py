@@ -36,12 +36,21 @@ def test_tanh_ignores_offset():
     assert a2 == pytest.approx(0.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("a2", [0.4, -0.4, 0.05])
-def test_second_order_recovered_with_its_sign(a2):
-    slope, limit, second = extract.fit_tanh(SWEEP, tanh_sweep(160e-9, 1.2, a2=a2))
+@pytest.mark.parametrize("vl, a2", [(1.2, 0.4), (1.2, -0.4), (1.2, 0.05), (0.05, 0.4)])
+def test_second_order_recovered_with_its_sign(vl, a2):
+    slope, limit, second = extract.fit_tanh(SWEEP, tanh_sweep(160e-9, vl, a2=a2))
     assert slope == pytest.approx(160e-9, rel=0.01)
-    assert limit == pytest.approx(1.2, rel=0.01)
+    assert limit == pytest.approx(vl, rel=0.01)
     assert second == pytest.approx(a2, rel=0.01)
+
+
+def test_second_order_is_the_curvature_near_zero():
+    # A limited OTA with a small bow near zero and a large even bend far out
+    u = 0.04 * np.tanh(SWEEP / 0.04)
+    current = 1e-6 * (u + 0.02 * u ** 2 + 0.5 * np.clip(np.abs(SWEEP) - 0.05, 0, None) ** 2)
+    slope, limit, second = extract.fit_tanh(SWEEP, current)
+    assert limit == pytest.approx(0.04, rel=0.01)
+    assert second == pytest.approx(0.02, rel=0.01)
 
 
 def test_straight_odd_part_takes_the_widest_tanh():
