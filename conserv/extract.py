@@ -49,7 +49,7 @@ PARAMETERS = (
     "vcm0", "rvcm", "swvcm", "sfvcm",
     "gm0", "vl0", "a20", "go0", "co0", "sw0", "sf0",
     "gm1", "vl1", "a21", "go1", "co1", "sw1", "sf1",
-    "gm2lo", "gm2hi", "vl2", "r2", "cint", "sw2", "sf2",
+    "gm2lo", "gm2hi", "vl2", "a22", "r2", "cint", "sw2", "sf2",
     "gm3", "vl3", "a23", "go3", "co3", "sw3", "sf3",
     "gm4", "vl4", "a24", "go4", "co4", "sw4", "sf4",
     "gmb", "vlb", "cb", "swb", "sfb",
@@ -272,11 +272,10 @@ def gct_parameters(figures, data):
     low, high = positive("gm2lo", figures["gm_low"]), positive("gm2hi", figures["gm_high"])
     if not low < figures["gm_mid"] < high:
         raise ExtractError(f"gm2 at codes 0, 16, 31 is {low:.4g}, {figures['gm_mid']:.4g}, {high:.4g} S, not rising")
-    # The GCT's even order reaches out weighted by fc/f, so the model keeps it symmetric
-    slope, vl, _ = fit_tanh(data["sweep"]["vin"], data["sweep"]["iout"])
+    slope, vl, a2 = fit_tanh(data["sweep"]["vin"], data["sweep"]["iout"])
     agreeing("gm2", slope, figures["gm_mid"])
     sw, sf = fit_noise(data["noise"]["frequency"], data["noise"]["density"], GCT_NOISE_BAND)
-    return {"gm2lo": low, "gm2hi": high, "vl2": vl, "r2": positive("r2", figures["r2"]),
+    return {"gm2lo": low, "gm2hi": high, "vl2": vl, "a22": a2, "r2": positive("r2", figures["r2"]),
             "cint": positive("cint", figures["cint"]), "sw2": sw, "sf2": sf}
 
 

@@ -38,6 +38,7 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
     parameter real gm2lo  = 0.17e-9 from (0:inf);    // GCT at code 0
     parameter real gm2hi  = 0.40e-9 from (0:inf);    // GCT at code 31
     parameter real vl2    = 0.3     from (0:inf);
+    parameter real a22    = 0;                       // second order, 1/V
     parameter real r2     = 100e9   from (0:inf);    // resistance on int
     parameter real cint   = 30e-12  from (0:inf);    // capacitance on int
     parameter real sw2    = 0       from [0:inf);
@@ -158,7 +159,7 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
         // ---------------------------------------------------------------------
         // Integrator: gm2 from out onto C and R2
         // ---------------------------------------------------------------------
-        I(vss, int) <+ g2 * vl2 * tanh(V(out, vcm) / vl2);
+        I(vss, int) <+ limited(V(out, vcm), g2, vl2, a22);
         I(int, vss) <+ (V(int, vss) - vref) / r2t + ddt(ct * V(int, vss));
         I(int, vss) <+ rail(V(int, vss), 0.05, V(vdd, vss) - 0.05);
         I(vss, int) <+ white_noise(g2 * g2 * sw2, "gct_white") + flicker_noise(g2 * g2 * sf2, 1, "gct_flicker");
