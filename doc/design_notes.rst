@@ -297,3 +297,110 @@ holds each repair is named in the design review, section 4.
 The drawn core passed its first sign-off with zero DRC errors in KLayout and
 Magic, an LVS match and its planted fault caught. No layout failure was
 recorded while it was drawn.
+
+3. Failures met in the model, the sweeps and the application benches
+----------------------------------------------------------------------
+
+Each failure below was seen in a `signoff sim` run of one bench at tt, or
+at the corner named, on the schematic with the extracted gct_core, or in a
+run of the Verilog-A model on parameters from such a run.
+
+3.1 Parameter extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first model_blocks run took about 25 minutes at tt, the GCT
+       deck alone about 19 minutes, against 20 s for the same decks
+       outside signoff.
+     - Under the sign-off's HSPICE compatibility mode every .dc point is
+       solved as a new operating point, about 0.2 s each.
+     - Every sweep is a slow PWL ramp (2 mV a 20 ms step) run as a
+       transient and read after linearize. The capacitive current of the
+       ramp is a constant sub-pA offset, which the odd-part fit removes.
+       The bench takes 15 to 21 s a corner.
+   * - The OTA0 and OTA1 decks hung in the output ramp.
+     - A 1 MF capacitor on the held reference never passes the
+       transient's truncation test.
+     - The reference capacitor is 1 pF and is altered to 1 MF for the
+       .noise run only.
+   * - The GCT's input-referred noise rose from 2.1e-9 V^2/Hz at 3 Hz to
+       1.1e-5 V^2/Hz at 10 kHz, so sw + sf/f missed by more than 2x.
+     - int was held at a copy of vcm, so the noise of vcm drove the
+       30 pF on int.
+     - Held nodes sit on a 1 Ohm and 1 MF copy of vcm in the noise run.
+       The GCT's own gm has a pole near 500 Hz, so sw2 and sf2 are fitted
+       from 1 to 100 Hz, where the servo works.
+   * - co4 came out negative at ss_cold (-52 fF) and 109 fF at tt.
+     - With inn tied to out, the .ac admittance holds the inn path's gm,
+       whose mirror lag cancels the 1.7 pF inn gate capacitance.
+     - co is the capacitance of out with inn held plus that of inn with
+       out held, each driven alone (co4 = 1.79 pF at tt).
+   * - The first extraction stopped with "h3/h1 of the sweep is 0.303".
+     - The bisection of vl assumed a negative h3/h1 for a compressive
+       curve, which is positive in sine terms.
+     - Bracket and bisection reversed, with tests from 50 mV to 3 V.
+
+3.2 Model
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model's transient stopped with a singular matrix at amp, and a
+       6 mV drive put out at 7 V.
+     - With zero output capacitance and conductance the node was
+       undefined, and nothing held out inside the supply once OTA1
+       saturated.
+     - Non-zero defaults for go and co, and a soft clamp 50 mV inside
+       each rail on amp, out, int and att.
+   * - The model's input noise read 33.7 uVrms against 13.9 uVrms for the
+       transistors at tt.
+     - The model's attenuator took vcm, whose 0.72 uV/rtHz reached att one
+       to one, while the macro's OTA3 and OTA4 take vcmq, filtered below
+       1 Hz.
+     - The attenuator takes the noiseless vcm level (13.0 uVrms).
+   * - With vl matched to the third harmonic of each sweep at 0.3 V, the
+       model gave -65.6 dB of THD at 300 mV and 1 kHz against -46.3 dB for
+       the transistors.
+     - OTA1's distortion at that swing is second order (HD2 -46.1 dB, HD3
+       -62.0 dB), which a tanh cannot carry.
+     - A second-order term gm (u + a2 u^2), u = vl tanh(v / vl), on every
+       transconductor, with a2 fitted to the even part of the sweep.
+   * - With a2 fitted out to 0.3 V, the model read -43.2 dB against
+       -46.3 dB at 300 mV and 1 kHz, and a20 was -1.07 /V.
+     - OTA0 is limited near 40 mV, so its even part far out says nothing
+       of the millivolts it sees in the channel, where the curvature is
+       near zero.
+     - a2 is fitted out to 0.3 V or vl / 2, whichever is smaller (a20 =
+       0.0017 /V, -45.6 dB at 312 mV).
+
+3.3 Application benches
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The leak_range deck set its own temperature of 70 C, and signoff
+       refused it.
+     - A deck may not override the corner's temperature, and a bench
+       without a row has no `at`.
+     - The deck runs at each corner's temperature. The 70 C figures of tt
+       and ss come from runs with `--at temp=70`.
+   * - adc_track first read 14.4 us for 10-bit settling at tt.
+     - The track and reset edges were written as 10 us, not 10 ns.
+     - 10 ns edges from two PULSE sources, whose edges are breakpoints
+       (6.6 us at tt).
