@@ -114,10 +114,11 @@ def body(path):
 
 def run(deck, folder):
     """ngspice on one deck in folder; its log, or ModelError on any failure."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "deck.sp"
     path.write_text(deck + ".end\n")
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=3600)
+    done = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=folder, timeout=3600)
     log = done.stdout + done.stderr
     (folder / "deck.log").write_text(log)
     if done.returncode:
@@ -149,16 +150,21 @@ def model_deck(parameters, vdd, temp, title, extra=""):
 
 
 def model_measure(parameters, folder, vdd):
-    """measure(code, temp) of the trim procedure, on the model."""
+    """measure(code, temp) of the trim procedure, on the model.
+
+    A run that fails raises ModelError, so that the procedure's own refusals
+    (TrimError) are the only verdicts on the die.
+    """
     deck = body(trim.DECK)
 
     def measure(code, temp=trim.TRIM_TEMP):
         name = f"trim_code{code}_t{temp:g}"
         text = model_deck(parameters, vdd, temp, name, f".param code={code}\n{deck}")
+        log = run(text, Path(folder) / name)
         try:
-            return trim.read_log(run(text, folder / name))
-        except ModelError as error:
-            raise trim.TrimError(str(error)) from None
+            return trim.read_log(log)
+        except trim.TrimError as error:
+            raise ModelError(f"{name}: {error}") from None
 
     return measure
 

@@ -167,6 +167,7 @@ def thd_report(run, doc, label):
             writer.writerow([row[0], f"{row[1]:g}", f"{row[2]:.5g}", f"{row[3]:.5g}", f"{row[4]:.4g}"])
 
     import matplotlib
+    import matplotlib.ticker
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
@@ -178,9 +179,12 @@ def thd_report(run, doc, label):
                   label=f"model, {frequency:g} Hz")
         for row in rows:
             if row[0] == "transistor" and row[1] == frequency:
-                axes.plot(row[3] * 1e3, row[4], "o", color=colour, label=f"transistors, {frequency:g} Hz")
+                axes.plot(row[3] * 1e3, row[4], "o", color=colour, label=f"transistors, {frequency:g} Hz (schematic, extracted gct_core)")
     axes.axhline(-40, color="grey", linewidth=0.8, linestyle="--")
     axes.set_xscale("log")
+    axes.set_xticks([30, 50, 100, 200, 300, 500, 700])
+    axes.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("output amplitude (mV peak)")
     axes.set_ylabel("THD (dB)")
     axes.set_title(f"THD against output amplitude, tt, code 16\n{label}", fontsize=8)
@@ -236,8 +240,9 @@ def trim_die(index, z, die, folder):
     measure = model.model_measure(parameters, Path(folder) / f"die{index:04d}", YIELD_VDD)
     result = {"die": index, "z": z, "code": "", "error": ""}
     try:
-        code, _, _ = trim.search(measure)
+        code, _, found = trim.search(measure)
         result["code"] = code
+        result["fc_untrimmed_hz"] = found[trim.START_CODE]
         for temp in model.TEMPERATURES:
             result[f"fc_{temp:g}c_hz"] = trim.check(measure(code, temp))
     except trim.TrimError as error:
@@ -275,7 +280,7 @@ def trim_yield(corners_folder, mismatch_folder, count, doc, label, workers):
         results = [job.result() for job in jobs]
 
     build = Path(corners_folder).parent
-    fields = ["die", "z", "code", "fc_0c_hz", "fc_27c_hz", "fc_70c_hz", "pass", "error"]
+    fields = ["die", "z", "code", "fc_untrimmed_hz", "fc_0c_hz", "fc_27c_hz", "fc_70c_hz", "pass", "error"]
     with open(build / "trim_yield_dies.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fields, extrasaction="ignore")
         writer.writeheader()
@@ -313,12 +318,15 @@ def write_yield_report(results, sample_count, doc, label):
     left.bar(list(histogram), list(histogram.values()), color="C0")
     left.set_xlabel("trim code picked at 27 C")
     left.set_ylabel("dies")
+    untrimmed = [result["fc_untrimmed_hz"] for result in results if "fc_untrimmed_hz" in result]
+    right.hist(untrimmed, bins=60, range=(4, 16), color="lightgrey", label="code 16, 27 C")
     for index, temp in enumerate(model.TEMPERATURES):
         values = [result[f"fc_{temp:g}c_hz"] for result in results if f"fc_{temp:g}c_hz" in result]
-        right.hist(values, bins=40, range=(7, 13), histtype="step", color=f"C{index}", label=f"{temp:g} C")
+        right.hist(values, bins=240, range=(4, 16), histtype="step", color=f"C{index}", label=f"trimmed, {temp:g} C")
     for edge in (CORNER_LOW, CORNER_HIGH):
         right.axvline(edge, color="grey", linestyle="--", linewidth=0.8)
-    right.set_xlabel("corner after trim (Hz)")
+    right.set_xlabel("corner (Hz)")
+    right.set_yscale("log")
     right.legend(fontsize=7)
     figure.suptitle(f"Trim yield, {len(results)} model dies: {passed} pass\n{label}", fontsize=8)
     figure.tight_layout()

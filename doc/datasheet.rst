@@ -203,9 +203,42 @@ to vcm through an external 1 GOhm resistor. A sensor returned to vcm holds no
 DC voltage. A sensor returned to vss holds 1.0 V across its insulation, so at
 70 C its insulation resistance must stay above 50 GOhm to keep the leakage at
 inp within 20 pA. The output offset with 20 pA flowing out of and into inp is
-given in section 6. The offset against a sweep of the leakage at inp is
-measured by the figure-only bench ``leak_range`` and is not yet part of this
-datasheet.
+given in section 6. Larger leakage shifts inp by its product with the bias resistor, and the
+servo corrects the shift only within its correction range of about 20 mV at
+the input. The figure-only bench ``leak_range`` sets 30, 40, 50 and 100 pA
+out of and into inp. The table below gives the output offset in mV at 70 C
+(``signoff sim signoff/conserv.toml leak_range``, 2026-12-25, schematic with
+the extracted gct_core; ff_hot at its own 70 C, tt and ss with
+``--at temp=70``).
+
+.. list-table:: Output offset against leakage at inp, 70 C
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - 30 pA out / in
+     - 40 pA out / in
+     - 50 pA out / in
+     - 100 pA out / in
+   * - tt
+     - -4.5 / +1.8
+     - -11.2 / +3.1
+     - -235 / +229
+     - -799 / +716
+   * - ss
+     - -3.9 / +2.8
+     - -9.2 / +14.3
+     - -163 / +415
+     - -807 / +605
+   * - ff_hot
+     - -4.7 / +0.9
+     - -13.5 / +1.9
+     - -307 / +162
+     - -793 / +822
+
+At ss_cold, 0 C, 40 pA into inp already leaves +345 mV at the output, while
+30 pA leaves +3.8 mV. The largest leakage that the servo corrects at every
+corner and temperature is therefore 30 pA, and 50 pA fails everywhere.
 
 8.2 Power-up
 ~~~~~~~~~~~~
@@ -229,10 +262,31 @@ recovery times after dips to 0.6 V and 1.2 V, with the sensor charged, are
 given in section 6 as the time from the return of the supply until out is
 within 30 mV of vcm.
 
-A large shock at the sensor drives int to its limit, and the output stays
-pinned until the servo integrator slews back. The recovery time after an
-overload at inp is measured by the figure-only bench ``overload`` and is not
-yet part of this datasheet.
+A large shock at the sensor drives out to a rail, and the output stays
+there until inp has returned through the 1 GOhm bias to within the servo's
+correction range of vcm, then recovers in the servo's own time. The
+figure-only bench ``overload`` steps the sensor source by +100 mV and by
+-100 mV with 10 us edges, and reads the time from the end of the step until
+out stays within 30 mV of vcm. The table below gives the longer of the two
+polarities (``signoff sim signoff/conserv.toml overload``, 2026-12-25,
+schematic with the extracted gct_core).
+
+.. list-table:: Recovery from a 100 mV sensor step
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - Recovery
+     - Rail reached (up / down)
+   * - tt
+     - 1.56 s
+     - 1.72 V / 0.22 V
+   * - ss_cold
+     - 1.77 s
+     - 1.62 V / 0.25 V
+   * - ff_hot
+     - 1.35 s
+     - 1.80 V / 0.19 V
 
 8.4 Driving an ADC
 ~~~~~~~~~~~~~~~~~~
@@ -241,24 +295,46 @@ The buffer at out drives a 2 pF ADC input, static or a sampling capacitor
 that is reset to vss between samples at up to 20 kS/s. The gain on the held
 samples and the loop stability of the buffer with the 2 pF load are given in
 section 6. The table below lists the figures that size the ADC's track
-phase.
+phase. They come from the figure-only benches ``zout`` (1 A AC current into
+out with the 2 pF load) and ``adc_track`` (2 pF reset to vss, then
+connected to out through a transmission gate of nfet_01v8 1/0.15 and
+pfet_01v8 2/0.15 with 10 ns edges), each run by ``signoff sim`` on
+2026-12-25 on the schematic with the extracted gct_core. The track time is
+counted from the connecting edge until the capacitor stays within half an
+LSB of its final level, with the converter's full scale taken as the 1.8 V
+supply (0.88 mV at 10 bits, 0.22 mV at 12 bits). out is held near
+vcm + 0.35 V and vcm - 0.35 V at the peaks of a 50 Hz tone, and the longer
+of the two is given. The upper level is the slower one at every corner.
 
 .. list-table:: ADC interface
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 34 22 22 22
 
    * - Figure
-     - Bench
-     - Value
-   * - Output impedance of out
-     - ``zout``
-     - not run
-   * - Track time for 10-bit settling of 2 pF reset to vss
-     - ``adc_track``
-     - not run
-   * - Track time for 12-bit settling of 2 pF reset to vss
-     - ``adc_track``
-     - not run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Output impedance of out at 1 kHz
+     - 87 kOhm
+     - 96 kOhm
+     - 78 kOhm
+   * - Output impedance of out at 20 kHz
+     - 88 kOhm
+     - 97 kOhm
+     - 78 kOhm
+   * - Track time, 10-bit settling of 2 pF
+     - 6.6 us
+     - 10.8 us
+     - 4.0 us
+   * - Track time, 12-bit settling of 2 pF
+     - 8.6 us
+     - 13.4 us
+     - 5.6 us
+
+The 25 us track phase of a 20 kS/s converter therefore leaves room at
+12 bits over the three corners. A resistive load on out must be large
+against 100 kOhm. At ss_cold the buffer overshoots by about 23 mV some 4 us
+after connection at the upper level, which sets the 12-bit time there.
 
 8.5 Trim
 ~~~~~~~~
@@ -283,6 +359,26 @@ Its search takes any function that returns the offset and the three gains of
 a code, so the same code serves a measurement on a real die. The picked code
 is held on trim4 to trim0, and the corner then stays within the limit at 0
 and 70 C, as the high-pass corner row of section 6 shows.
+
+8.6 Behavioural model
+~~~~~~~~~~~~~~~~~~~~~
+
+model/conserv.va is a Verilog-A model of the macro with the same pins, for
+OpenVAF (``make model`` compiles it for ngspice's OSDI loader). It holds the
+five transconductors, each gm (u + a2 u^2) with u = vl tanh(v / vl), their
+output conductances and capacitances, the output buffer, the 30 pF and R2 on
+int, the trim factor 0.6 + 0.8 code / 31 read from the trim pins, the vcm
+level with its output resistance, and white and flicker noise at each
+block. Its parameters are extracted by ``python3 -m conserv.extract`` from
+block benches run at the same corner (the ``model_blocks`` bench prints
+them), and the ``model`` bench compares it with the transistors at code 16.
+Its figures stand in section 6 beside the transistors'.
+
+The model has no supply current, no offsets and no start-up, so it serves
+signal, noise, corner and trim studies and not power-up or brown-out. Its
+THD at 300 mV and 20 Hz reads about 2 dB below the transistors'
+(doc/thd_sweep.csv), and its second harmonic is fitted near the operating
+point, so overload waveforms are approximate.
 
 9. Layout
 ---------

@@ -158,3 +158,17 @@ def test_model_second_order_follows_its_load(compiled, tmp_path, monkeypatch):
     expected = 20 * math.log10(math.hypot(*spectrum[2:10]) / spectrum[1])
     assert expected > -40
     assert thd == pytest.approx(expected, abs=0.5)
+
+
+def test_failed_model_run_is_not_a_trim_verdict(compiled, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    measure = model.model_measure(dict(PLAIN, cint=-1.0), tmp_path, 1.8)
+    with pytest.raises(model.ModelError):
+        measure(16)
+
+
+def test_relative_run_folder(compiled, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    monkeypatch.chdir(tmp_path)
+    measure = model.model_measure(PLAIN, model.Path("relative") / "die", 1.8)
+    assert trim.check(measure(16)) > 0
