@@ -289,6 +289,15 @@ def corner_text(spec, entries):
     return " / ".join(number(value, unit) for _, values in entries for value in values)
 
 
+def stretch_verdicts(report):
+    """{row: 'met' or 'missed'} from the spec check's notes on stretch rows."""
+    verdicts = {}
+    for note in report["checks"]["spec"].get("notes", []):
+        if found := re.match(r"stretch row (\w+), (met|missed)\b", note):
+            verdicts[found[1]] = found[2]
+    return verdicts
+
+
 def spec_rows(config, report, values, benches):
     items = {item["name"]: item for item in report["checks"]["spec"].get("items", [])}
     rows = []
@@ -305,7 +314,9 @@ def spec_rows(config, report, values, benches):
             raise TableError(f"row {name} passed but the run holds none of its values")
         met = item is not None and item.get("status") == "pass" and not item.get("pending")
         if spec.get("stretch"):
-            status = "stretch, met" if measured and met else "stretch, unmet"
+            # A stretch row has no item; the run gives its verdict in a note
+            verdict = stretch_verdicts(report).get(name)
+            status = "stretch, met" if measured and verdict == "met" else "stretch, unmet"
         else:
             status = "met" if met else "unmet"
         by_corner = {}

@@ -111,6 +111,20 @@ def test_model_figures_when_the_model_ran(project):
     assert "| Midband gain | not run | not run |" in text
 
 
+@pytest.mark.parametrize("verdict, status", [("met", "stretch, met"), ("missed", "stretch, unmet")])
+def test_stretch_row_follows_the_run_note(project, verdict, status):
+    path = project / "run" / "conserv" / "report.json"
+    report = json.loads(path.read_text())
+    report["checks"]["spec"].setdefault("notes", []).append(
+        f"stretch row dynamic_range, {verdict} on the schematic: 44.1 dB (at least 45) at tt")
+    path.write_text(json.dumps(report))
+    os.utime(path, (STAMP, STAMP))
+    values = project / "run" / "conserv" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "dynamic_range,tt,44.1,dB,schematic\n")
+    assert run(project) == 0
+    assert table_row(project, "Dynamic range (stretch)")[7] == status
+
+
 def test_figure_row_read_from_the_log(project):
     assert run(project) == 0
     assert table_row(project, "Wake-up after power-up")[3:6] == ["3.26 s", "", ""]

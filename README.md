@@ -28,7 +28,7 @@ In every bench that contains the integrator, the GCT core is simulated from the 
 
 <!-- results: begin -->
 
-The tables below are written by `python3 -m conserv.tables` from the run of `signoff run signoff/conserv.toml` on 2026-12-25 (signoff 1.6c), which ended in SIGNOFF OPEN, and the run of `signoff run signoff/gct_core.toml` on 2026-12-25, which ended in SIGNOFF PASS.
+The tables below are written by `python3 -m conserv.tables` from the run of `signoff run signoff/conserv.toml` on 2026-12-25 (signoff 1.6c), which ended in SIGNOFF PASS, and the run of `signoff run signoff/gct_core.toml` on 2026-12-25, which ended in SIGNOFF PASS.
 
 | row | conditions | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -38,8 +38,8 @@ The tables below are written by `python3 -m conserv.tables` from the run of `sig
 | THD | 300 mV peak output, 1 kHz | at most -40 dB | -46.34 dB | -44.88 dB | -48.74 dB | extracted gct_core | met |
 | Input noise | 10 Hz to 1 kHz, 1 nF sensor | at most 20 uVrms | 13.9 uVrms | 13.4 uVrms | 14.6 uVrms | extracted gct_core | met |
 | Supply current | reference and buffer included | at most 25 uA | 19.0 uA |  |  | extracted gct_core | met |
-| Model corner against transistors | code 16 (model) | at most 10 % | not run |  |  | model | unmet |
-| Dynamic range (stretch) | 1% THD input over noise (model) | at least 45 dB | not run |  |  | model | stretch, unmet |
+| Model corner against transistors | code 16 (model) | at most 10 % | 1.02 % |  |  | model | met |
+| Dynamic range (stretch) | 1% THD input over noise (model) | at least 45 dB | 49.98 dB |  |  | model | stretch, met |
 | Gain after power-up | uncharged sensor, code 16 | 39 to 41 dB | 39.99 dB |  |  | extracted gct_core | met |
 | Servo settling | 2 mV input step, to 10% of the jump | at most 100 ms | 31.3 ms | 38.4 ms | 24.4 ms | extracted gct_core | met |
 | Servo undershoot | 2 mV input step | at most 10 % | 1.14 % | 1.41 % | 0.87 % | extracted gct_core | met |
@@ -77,16 +77,20 @@ The model's figures stand beside the transistors' below, both at tt.
 
 | figure | model | transistors |
 |---|---|---|
-| High-pass corner, code 16 | not run | not run |
-| Midband gain | not run | not run |
-| Input noise, 10 Hz to 1 kHz | not run | not run |
-| Corner error, model against transistors | not run |  |
-| Input at 1% THD | not run |  |
-| Dynamic range | not run |  |
+| High-pass corner, code 16 | 10.85 Hz | 10.96 Hz |
+| Midband gain | 39.97 dB | 40.00 dB |
+| Input noise, 10 Hz to 1 kHz | 13.0 uVrms | 13.9 uVrms |
+| Corner error, model against transistors | 1.02 % |  |
+| Input at 1% THD | 5.8 mV |  |
+| Dynamic range | 49.98 dB |  |
 
 <!-- results: end -->
 
 The GCT core's own configuration, signoff/gct_core.toml, ends in SIGNOFF PASS (section 6). Items that are not built yet are listed in signoff/pending, which CI prints.
+
+The two sweeps of the Verilog-A model are make targets outside CI, and their results are committed in doc/ with the run that made them. `make thd-sweep` (2026-12-25, tt, code 16) gives the model's THD against output amplitude at 20 Hz, 100 Hz and 1 kHz in doc/thd_sweep.csv and doc/thd_sweep.png, beside the transistor channel near 300 mV (schematic with the extracted gct_core). `make trim-yield` (2026-12-25) trims 1000 model dies with the procedure of conserv.trim, and doc/trim_yield.csv gives the yield within 8 to 12 Hz at 0, 27 and 70 C, the worst die and the histogram of codes. The dies draw their process from the tt, ss_cold and ff_hot extractions, taken as the centre and plus or minus 3 sigma, and their mismatch from 30 samples at tt.
+
+The macro holds no logic, because the trim word is a set of static pins. It therefore has no logic testbench and goes through no OpenROAD flow.
 
 ## 3. Ports
 
@@ -109,14 +113,22 @@ The trim code is chosen once at 27 C by the trim procedure (`python3 -m conserv.
 
 ## 4. Setting up and testing
 
-The project needs ngspice 45, the SKY130 kit under $PDK_ROOT, Python 3 with pip, KLayout's Python module (installed from requirements.txt) and the sign-off command `signoff`, which is a required tool. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. On a fresh machine:
+The project needs ngspice 45, OpenVAF, the SKY130 kit under $PDK_ROOT, Python 3 with pip, KLayout's Python module (installed from requirements.txt) and the sign-off command `signoff`, which is a required tool. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. On a fresh machine:
 
 ```
 make sim
 make test
 ```
 
-`make sim` simulates the whole channel at tt and prints its gain, corner, offset and supply current. `make test` runs the project's own tests. Both install the Python packages of requirements.txt first. `make layout` draws the GCT core into build/gds/gct_core.gds, which every sign-off of the channel needs. `make signoff` draws it and runs the sign-off of every configuration, and `make review` and `make trim-codes` print the design-review figures. `make plots` runs the benches of the typical curves one at a time at tt (about 4 minutes, half of it the 5.1 s power-up transient) and draws them into doc/, and `make tables` writes the results tables from the last whole sign-off run. CI (`.ci/run`) installs the packages, runs `make test` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
+`make sim` simulates the whole channel at tt and prints its gain, corner, offset and supply current. `make test` runs the project's own tests. Both install the Python packages of requirements.txt first. `make layout` draws the GCT core into build/gds/gct_core.gds, which every sign-off of the channel needs. `make model` compiles the Verilog-A model (model/conserv.va) into build/model/conserv.osdi, which the model bench and the sweeps load. `make signoff` draws it and runs the sign-off of every configuration, and `make review` and `make trim-codes` print the design-review figures. `make plots` runs the benches of the typical curves one at a time at tt (about 4 minutes, half of it the 5.1 s power-up transient) and draws them into doc/, and `make tables` writes the results tables from the last whole sign-off run. `make thd-sweep` (about 1 minute) and `make trim-yield` (about 4 minutes) run the model sweeps and rewrite their results in doc/. CI (`.ci/run`) installs the packages, runs `make test`, `make model` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
+
+The sign-off plants three faults, each a patch applied to a copy of the project, and each must turn a passing item into a failing one. They are listed below.
+
+| fault | slip | caught by |
+|---|---|---|
+| gct_inputs_swapped | the GCT core's two inputs exchanged, so the servo feeds back positively | midband gain row (channel) |
+| gm0_degeneration_long | OTA0's degeneration resistor at twice its length, which nearly halves gm0; the model's gm0 comes from OTA0's block bench, so the model moves with it | midband gain row (channel) |
+| quad_gate_on_da | both quad gates of the drawn core tied to da | LVS (gct_core) |
 
 ## 5. Files
 
@@ -125,7 +137,8 @@ make test
 | circuits/ | one hand-written subcircuit a block: iref, bias, ota_gm0, ota_gm1, ota_gm3, ota_gm4, ota_buf, gct_core, gct_output, trim_dac, and the parents integrator and conserv |
 | benches/ | ngspice benches of the rows, the design-review benches (benches/blocks/), the application benches of the datasheet and the bench fixture |
 | conserv/ | the trim procedure, the bench measurements, the model bench and sweeps, and the datasheet's tables and plots |
-| tests/ | tests of the trim procedure, the measurements and the loops bench, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| model/ | the Verilog-A model of the channel |
+| tests/ | tests of the trim procedure, the measurements, the model's extraction, runs and sweeps, the tables and plots, and the loops bench, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the channel and of the drawn GCT core, their locked limits and the list of open items |
 | layout/ | the klayout.db script that draws gct_core and the generator of its picture |
 | doc/ | the datasheet with its tables and curves, the design review, the design notes and the picture of the drawn GCT core |
