@@ -73,8 +73,8 @@ MODEL = [
     ("gain_db",     "gain_transistor_db",     "Midband gain",              "dB"),
     ("noise_uvrms", "noise_transistor_uvrms", "Input noise, 10 Hz to 1 kHz", "uVrms"),
     ("fc_error_pct", None,                    "Corner error, model against transistors", "%"),
-    ("vin_1pct_mv",  None,                    "Input at 1% THD",           "mV"),
-    ("dr_db",        None,                    "Dynamic range",             "dB"),
+    ("vin_1pct_mv",  None,                    "Input at 1% THD, 1 kHz, peak","mV"),
+    ("dr_db",        None,                    "Dynamic range, input rms over noise", "dB"),
 ]
 
 DECIMALS = {"dB": 2, "Hz": 2, "mV": 1, "uVrms": 1, "uA": 1, "ms": 1, "%": 2, "deg": 1,

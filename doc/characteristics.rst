@@ -361,10 +361,10 @@ The Verilog-A model is compared with the transistors at tt in the table below.
    * - Corner error, model against transistors
      - 1.02 %
      - 
-   * - Input at 1% THD
+   * - Input at 1% THD, 1 kHz, peak
      - 5.8 mV
      - 
-   * - Dynamic range
+   * - Dynamic range, input rms over noise
      - 49.98 dB
      - 
 

@@ -81,8 +81,8 @@ The model's figures stand beside the transistors' below, both at tt.
 | Midband gain | 39.97 dB | 40.00 dB |
 | Input noise, 10 Hz to 1 kHz | 13.0 uVrms | 13.9 uVrms |
 | Corner error, model against transistors | 1.02 % |  |
-| Input at 1% THD | 5.8 mV |  |
-| Dynamic range | 49.98 dB |  |
+| Input at 1% THD, 1 kHz, peak | 5.8 mV |  |
+| Dynamic range, input rms over noise | 49.98 dB |  |
 
 <!-- results: end -->
 
