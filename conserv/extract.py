@@ -20,6 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
+from conserv import logs
 from conserv.measure import MeasureError, read_wrdata
 
 # -----------------------------------------------------------------------------
@@ -300,9 +301,6 @@ def vcm_parameters(figures, data):
 # -----------------------------------------------------------------------------
 # ngspice runs
 # -----------------------------------------------------------------------------
-FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|no convergence"
-                      r"|no such (vector|plot)|is not available")
-
 # Data files that each deck writes, by role
 DATA = {
     "ota_gm0": ("sweep", "output", "noise"),
@@ -317,23 +315,10 @@ DATA = {
 
 def read_log(text, names):
     """The figures of one deck's log. An ngspice error, a missing, repeated or garbled figure or no end mark fails."""
-    if failure := FAILURES.search(text):
-        raise ExtractError(f"ngspice reported '{failure[0].strip()}'")
-    values = {}
-    for name, word in re.findall(rf"(?m)^\s*({'|'.join(names + (DONE_MARK,))})\s*=\s*(\S+)\s*$", text):
-        if name in values:
-            raise ExtractError(f"{name} is printed twice")
-        try:
-            values[name] = float(word)
-        except ValueError:
-            raise ExtractError(f"{name} = {word} is not a number") from None
-        if not math.isfinite(values[name]):
-            raise ExtractError(f"{name} = {word} is not finite")
-    if DONE_MARK not in values:
-        raise ExtractError("the log ends before the run finished")
-    if missing := [name for name in names if name not in values]:
-        raise ExtractError(f"the log has no {', '.join(missing)}")
-    return {name: values[name] for name in names}
+    try:
+        return logs.figures(text, names, DONE_MARK)
+    except logs.LogError as error:
+        raise ExtractError(str(error)) from None
 
 
 def read_data(path):

@@ -14,14 +14,13 @@ over its input noise integrated from 10 Hz to 1 kHz.
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from conserv import extract, measure, trim
+from conserv import extract, logs, measure, trim
 
 # -----------------------------------------------------------------------------
 # Files and settings
@@ -123,26 +122,17 @@ def run(deck, folder):
     (folder / "deck.log").write_text(log)
     if done.returncode:
         raise ModelError(f"ngspice exited with {done.returncode} on {path}")
-    if failure := trim.FAILURES.search(log):
+    if failure := logs.FAILURES.search(log):
         raise ModelError(f"ngspice reported '{failure[0].strip()}' on {path}")
     return log
 
 
 def figures(log, names):
-    """The named figures of a log, each printed exactly once as a number."""
-    values = {}
-    for name, word in re.findall(rf"(?m)^\s*({'|'.join(map(re.escape, names))})\s*=\s*(\S+)\s*$", log):
-        if name in values:
-            raise ModelError(f"{name} is printed twice")
-        try:
-            values[name] = float(word)
-        except ValueError:
-            raise ModelError(f"{name} = {word} is not a number") from None
-    if missing := [name for name in names if name not in values]:
-        raise ModelError(f"the log has no {', '.join(missing)}")
-    if not all(map(math.isfinite, values.values())):
-        raise ModelError(f"a figure is not finite: {values}")
-    return values
+    """The named figures of a log, each printed exactly once as a finite number."""
+    try:
+        return logs.figures(log, names)
+    except logs.LogError as error:
+        raise ModelError(str(error)) from None
 
 
 def model_deck(parameters, vdd, temp, title, extra=""):

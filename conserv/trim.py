@@ -21,6 +21,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from conserv import logs
+
 # -----------------------------------------------------------------------------
 # Targets and limits
 # -----------------------------------------------------------------------------
@@ -129,26 +131,12 @@ def search(measure, start=START_CODE):
 # -----------------------------------------------------------------------------
 # ngspice runs
 # -----------------------------------------------------------------------------
-FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|no convergence")
-
-
 def read_log(text):
     """The figures of one trim run. A missing, repeated or garbled figure or a missing end mark fails."""
-    if failure := FAILURES.search(text):
-        raise TrimError(f"ngspice reported '{failure[0].strip()}'")
-    values = {}
-    for name, word in re.findall(rf"(?m)^\s*({'|'.join(FIGURES + (DONE_MARK,))})\s*=\s*(\S+)\s*$", text):
-        if name in values:
-            raise TrimError(f"{name} is printed twice")
-        try:
-            values[name] = float(word)
-        except ValueError:
-            raise TrimError(f"{name} = {word} is not a number") from None
-    if DONE_MARK not in values:
-        raise TrimError("the log ends before the run finished")
-    if missing := [name for name in FIGURES if name not in values]:
-        raise TrimError(f"the log has no {', '.join(missing)}")
-    return Response(**{name: values[name] for name in FIGURES})
+    try:
+        return Response(**logs.figures(text, FIGURES, DONE_MARK))
+    except logs.LogError as error:
+        raise TrimError(str(error)) from None
 
 
 def with_temperature(header, temp):

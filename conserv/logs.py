@@ -1,0 +1,34 @@
+# =============================================================================
+# logs.py                  Figures printed in ngspice logs
+# =============================================================================
+import math
+import re
+
+FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|no convergence"
+                      r"|no such (vector|plot)|is not available")
+
+
+class LogError(Exception):
+    """The log reports a failure, or does not hold each figure once as a finite number."""
+
+
+def figures(text, names, done=None):
+    """{name: value} of the figures printed as 'name = value', each exactly once, after the mark done if given."""
+    if failure := FAILURES.search(text):
+        raise LogError(f"ngspice reported '{failure[0].strip()}'")
+    wanted = tuple(names) + ((done,) if done else ())
+    values = {}
+    for name, word in re.findall(rf"(?m)^\s*({'|'.join(map(re.escape, wanted))})\s*=\s*(\S+)\s*$", text):
+        if name in values:
+            raise LogError(f"{name} is printed twice")
+        try:
+            values[name] = float(word)
+        except ValueError:
+            raise LogError(f"{name} = {word} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise LogError(f"{name} = {word} is not finite")
+    if done and done not in values:
+        raise LogError("the log ends before the run finished")
+    if missing := [name for name in names if name not in values]:
+        raise LogError(f"the log has no {', '.join(missing)}")
+    return {name: values[name] for name in names}
