@@ -330,10 +330,10 @@ def read_data(path):
 
 def with_temperature(header, temp):
     """The model header with its temperature set."""
-    text, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", header)
-    if count != 1:
-        raise ExtractError("the model header has no single .temp line")
-    return text
+    try:
+        return logs.with_temperature(header, temp)
+    except logs.LogError as error:
+        raise ExtractError(str(error)) from None
 
 
 def run_deck(name, header, netlist, folder):

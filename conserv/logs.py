@@ -1,5 +1,5 @@
 # =============================================================================
-# logs.py                  Figures printed in ngspice logs
+# logs.py                  ngspice logs and deck headers
 # =============================================================================
 import math
 import re
@@ -32,3 +32,11 @@ def figures(text, names, done=None):
     if missing := [name for name in names if name not in values]:
         raise LogError(f"the log has no {', '.join(missing)}")
     return {name: values[name] for name in names}
+
+
+def with_temperature(header, temp):
+    """The model header with its one .temp line set to temp."""
+    text, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", header)
+    if count != 1:
+        raise LogError("the model header has no single .temp line")
+    return text

@@ -141,10 +141,10 @@ def read_log(text):
 
 def with_temperature(header, temp):
     """The model header with its temperature set."""
-    text, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", header)
-    if count != 1:
-        raise TrimError("the model header has no single .temp line")
-    return text
+    try:
+        return logs.with_temperature(header, temp)
+    except logs.LogError as error:
+        raise TrimError(str(error)) from None
 
 
 def simulator(header, netlist, folder):
