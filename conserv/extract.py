@@ -328,14 +328,6 @@ def read_data(path):
         raise ExtractError(str(error)) from None
 
 
-def with_temperature(header, temp):
-    """The model header with its temperature set."""
-    try:
-        return logs.with_temperature(header, temp)
-    except logs.LogError as error:
-        raise ExtractError(str(error)) from None
-
-
 def run_deck(name, header, netlist, folder):
     """(figures, {role: vectors}) of one deck, run in its own folder."""
     place = folder / name
@@ -360,7 +352,10 @@ def run_deck(name, header, netlist, folder):
 
 def extract(header, netlist, folder, temp):
     """{parameter: value in SI} of the model at temp, from the blocks in netlist under the models of header."""
-    header = with_temperature(header, temp)
+    try:
+        header = logs.with_temperature(header, temp)
+    except logs.LogError as error:
+        raise ExtractError(str(error)) from None
     folder = Path(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         jobs = {name: pool.submit(run_deck, name, header, netlist, folder) for name in FIGURES}

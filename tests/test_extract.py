@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from conserv import extract
+from conserv import extract, logs
 from conserv.extract import ExtractError
 
 SWEEP = np.linspace(-0.4, 0.4, 401)
@@ -236,11 +236,13 @@ def test_missing_and_garbled_data_fail(tmp_path):
         extract.read_data(cut)
 
 
-def test_header_needs_one_temperature():
-    assert ".temp 70\n" in extract.with_temperature("* tt\n.temp 27\n.param vdd=1.8\n", 70)
+def test_header_needs_one_temperature(tmp_path):
+    assert ".temp 70\n" in logs.with_temperature("* tt\n.temp 27\n.param vdd=1.8\n", 70)
     for header in ("* tt\n.param vdd=1.8\n", "* tt\n.temp 27\n.temp 0\n"):
-        with pytest.raises(ExtractError):
-            extract.with_temperature(header, 27)
+        with pytest.raises(logs.LogError):
+            logs.with_temperature(header, 27)
+        with pytest.raises(ExtractError, match="single .temp"):
+            extract.extract(header, tmp_path / "cells.spice", tmp_path, 27)
 
 
 def test_every_parameter_prints_with_a_unit():
