@@ -12,7 +12,6 @@ parameters in SI units at the run's temperature.
 import argparse
 import concurrent.futures
 import math
-import os
 import re
 import subprocess
 import sys
@@ -394,12 +393,9 @@ def main(argv=None):
     parser.add_argument("--card", type=Path, help="also write the model card and channel wrapper to this file")
     args = parser.parse_args(argv)
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, OSError, ValueError) as error:
-        print(f"extract: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP ({error})", file=sys.stderr)
+        header, netlist, folder, temp, _ = logs.bench_inputs()
+    except logs.LogError as error:
+        print(f"extract: {error}", file=sys.stderr)
         return 2
     try:
         parameters = extract(header, netlist, folder, temp)

@@ -1,8 +1,10 @@
 # =============================================================================
-# logs.py                  ngspice logs and deck headers
+# logs.py                  Command bench inputs and ngspice logs
 # =============================================================================
 import math
+import os
 import re
+from pathlib import Path
 
 FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|no convergence"
                       r"|no such (vector|plot)|is not available")
@@ -40,3 +42,13 @@ def with_temperature(header, temp):
     if count != 1:
         raise LogError("the model header has no single .temp line")
     return text
+
+
+def bench_inputs():
+    """(header text, netlist path, run folder, temperature, supply) of a command bench under signoff."""
+    try:
+        return (Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, OSError, ValueError) as error:
+        raise LogError(f"needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP and SIGNOFF_VDD "
+                       f"({error})") from None

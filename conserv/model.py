@@ -13,7 +13,6 @@ over its input noise integrated from 10 Hz to 1 kHz.
 
 import argparse
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -260,14 +259,9 @@ def main(argv=None):
     parser.add_argument("--bench", action="store_true", required=True, help="the model bench at $SIGNOFF_CORNER")
     parser.parse_args(argv)
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, OSError, ValueError) as error:
-        print(f"model: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP and SIGNOFF_VDD ({error})",
-              file=sys.stderr)
+        header, netlist_path, folder, temp, vdd = logs.bench_inputs()
+    except logs.LogError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 2
     try:
         for name, value in bench(header, netlist_path, folder, temp, vdd).items():

@@ -18,13 +18,12 @@ import concurrent.futures
 import csv
 import json
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from conserv import extract, model, trim
+from conserv import extract, logs, model, trim
 
 # -----------------------------------------------------------------------------
 # Settings
@@ -46,20 +45,12 @@ class SweepError(Exception):
     """A sweep input is missing or unusable."""
 
 
-def environment():
-    try:
-        return (Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]),
-                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
-    except (KeyError, OSError, ValueError) as error:
-        raise SweepError(f"needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP and SIGNOFF_VDD ({error})")
-
-
 # -----------------------------------------------------------------------------
 # Block parameters, a command bench under signoff sim
 # -----------------------------------------------------------------------------
 def blocks(temperatures):
     """Extract the model's parameters at each temperature into parameters.json of this run."""
-    header, netlist_path, folder, _, _ = environment()
+    header, netlist_path, folder, _, _ = logs.bench_inputs()
     found = {}
     for temp in temperatures:
         found[f"{temp:g}"] = extract.extract(header, netlist_path, folder / f"blocks_t{temp:g}", temp)
@@ -97,7 +88,7 @@ def find_runs(folder, corner):
 # -----------------------------------------------------------------------------
 def thd_bench(drives=THD_DRIVES_V, frequencies=THD_FREQUENCIES):
     """Model THD over drives at each frequency, and the transistors near 300 mV peak, into thd_sweep.csv."""
-    header, netlist_path, folder, temp, vdd = environment()
+    header, netlist_path, folder, temp, vdd = logs.bench_inputs()
     parameters = extract.extract(header, netlist_path, folder / "blocks", temp)
     (folder / PARAMETERS_FILE).write_text(json.dumps({f"{temp:g}": parameters}, indent=1, sort_keys=True))
     rows = []
@@ -363,7 +354,7 @@ def main(argv=None):
         else:
             results = trim_yield(args.corners, args.mismatch, args.dies, args.doc, args.label, args.workers)
             print(f"yield = {sum(result['pass'] for result in results)} of {len(results)}")
-    except (SweepError, extract.ExtractError, model.ModelError, trim.TrimError,
+    except (SweepError, logs.LogError, extract.ExtractError, model.ModelError, trim.TrimError,
             model.measure.MeasureError) as error:
         print(f"sweeps: {error}", file=sys.stderr)
         return 1

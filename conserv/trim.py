@@ -15,7 +15,6 @@ its neighbours are simulated to pick the closest.
 import argparse
 import dataclasses
 import math
-import os
 import re
 import subprocess
 import sys
@@ -173,12 +172,9 @@ def main(argv=None):
     parser.add_argument("--codes", type=int, nargs="*", help="print fc at these codes instead of trimming")
     args = parser.parse_args(argv)
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, OSError, ValueError) as error:
-        print(f"trim: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP ({error})", file=sys.stderr)
+        header, netlist, folder, temp, _ = logs.bench_inputs()
+    except logs.LogError as error:
+        print(f"trim: {error}", file=sys.stderr)
         return 2
     measure = simulator(header, netlist, folder)
     try:
