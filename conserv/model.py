@@ -90,8 +90,9 @@ def card(parameters, name="conserv_card"):
     return "\n".join(lines) + "\n"
 
 
-def netlist(parameters, osdi=OSDI):
+def netlist(parameters, osdi=None):
     """The model as the subcircuit conserv, so that the benches' fixture takes it unchanged."""
+    osdi = OSDI if osdi is None else osdi
     if not Path(osdi).is_file():
         raise ModelError(f"no compiled model at {osdi}; run make model")
     return (f".control\npre_osdi {osdi}\n.endc\n{card(parameters)}"
