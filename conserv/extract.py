@@ -27,7 +27,6 @@ from conserv.measure import MeasureError, read_wrdata
 # -----------------------------------------------------------------------------
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-PARENTS = [ROOT / "circuits" / "integrator.sp", ROOT / "circuits" / "conserv.sp", ROOT / "benches" / "fixture.sp"]
 PROCESSES = 2
 
 # Peak of amp and out at 300 mV output, where the model's THD must match.
@@ -333,9 +332,8 @@ def run_deck(name, header, netlist, folder):
     place.mkdir(parents=True, exist_ok=True)
     for stale in place.glob("*.dat"):
         stale.unlink()
-    parents = "".join(f'.include "{path}"\n' for path in PARENTS)
     deck = place / f"{name}.sp"
-    deck.write_text(f"* model parameters, {name}\n{header}.include \"{netlist}\"\n{parents}"
+    deck.write_text(f"* model parameters, {name}\n{header}{logs.channel_includes(netlist)}"
                     f"{(DECKS / f'{name}.sp').read_text()}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=place)
     (place / f"{name}.log").write_text(done.stdout + done.stderr)

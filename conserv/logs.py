@@ -6,6 +6,9 @@ import os
 import re
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+PARENTS = [ROOT / "circuits" / "integrator.sp", ROOT / "circuits" / "conserv.sp", ROOT / "benches" / "fixture.sp"]
+
 FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|no convergence"
                       r"|no such (vector|plot)|is not available")
 
@@ -52,3 +55,8 @@ def bench_inputs():
     except (KeyError, OSError, ValueError) as error:
         raise LogError(f"needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP and SIGNOFF_VDD "
                        f"({error})") from None
+
+
+def channel_includes(netlist):
+    """.include lines of signoff's cells and of the parents and fixture that the channel benches add."""
+    return f'.include "{netlist}"\n' + "".join(f'.include "{path}"\n' for path in PARENTS)

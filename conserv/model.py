@@ -135,8 +135,14 @@ def figures(log, names):
         raise ModelError(str(error)) from None
 
 
-def model_deck(parameters, vdd, temp, title, extra=""):
-    return f"* {title}\n.param vdd={vdd:g}\n.temp {temp:g}\n{netlist(parameters)}{extra}"
+def model_head(parameters, vdd, temp):
+    """Supply, temperature and the model as the channel, ahead of a bench body."""
+    return f".param vdd={vdd:g}\n.temp {temp:g}\n{netlist(parameters)}"
+
+
+def transistor_head(header, netlist_path, temp):
+    """signoff's models at temp and the transistor channel, ahead of a bench body."""
+    return trim.with_temperature(header, temp) + logs.channel_includes(netlist_path)
 
 
 def model_measure(parameters, folder, vdd):
@@ -149,7 +155,7 @@ def model_measure(parameters, folder, vdd):
 
     def measure(code, temp=trim.TRIM_TEMP):
         name = f"trim_code{code}_t{temp:g}"
-        text = model_deck(parameters, vdd, temp, name, f".param code={code}\n{deck}")
+        text = f"* {name}\n{model_head(parameters, vdd, temp)}.param code={code}\n{deck}"
         log = run(text, Path(folder) / name)
         try:
             return trim.read_log(log)
@@ -164,7 +170,7 @@ def noise_uvrms(log):
 
 
 def model_noise(parameters, folder, vdd, temp):
-    return noise_uvrms(run(model_deck(parameters, vdd, temp, "model noise", body(NOISE_DECK)), folder / "noise"))
+    return noise_uvrms(run(f"* model noise\n{model_head(parameters, vdd, temp)}{body(NOISE_DECK)}", folder / "noise"))
 
 
 def tone_window(frequency):
@@ -174,17 +180,21 @@ def tone_window(frequency):
     return start, periods, 1 / (frequency * 200)
 
 
-def model_tone(parameters, folder, vdd, temp, drive, frequency=TONE_HZ):
-    """(output peak in V, THD in dB) of one tone of the given source amplitude on the model."""
+def tone(head, folder, drive, frequency=TONE_HZ):
+    """(output peak in V, THD in dB) of one tone of the given source amplitude, on the channel that head sets up."""
     start, periods, step = tone_window(frequency)
     stop = start + periods / frequency
     settings = (f".param code={CODE} drive={drive:.6g} freq={frequency:.6g} tstep={step:.6g} tstop={stop:.6g}\n")
-    log = run(model_deck(parameters, vdd, temp, "model tone", settings + body(TONE_DECK)), folder)
+    log = run(f"* tone\n{head}{settings}{body(TONE_DECK)}", folder)
     figures(log, ["tone_done"])
     data = measure.read_wrdata(folder / "tone.dat")
     time, out = measure.vector(data, "time"), measure.vector(data, "v(out)")
     return (measure.harmonic(time, out, frequency, start, periods),
             measure.thd_db(time, out, frequency, start, periods))
+
+
+def model_tone(parameters, folder, vdd, temp, drive, frequency=TONE_HZ):
+    return tone(model_head(parameters, vdd, temp), folder, drive, frequency)
 
 
 def limit_input(drives, thd_db, limit_db=THD_LIMIT_DB):
@@ -218,8 +228,7 @@ def error_pct(model, transistor):
 # Transistor runs
 # -----------------------------------------------------------------------------
 def transistor_noise(header, netlist_path, folder, temp):
-    parents = "".join(f'.include "{path}"\n' for path in trim.PARENTS)
-    deck = f"* transistor noise\n{trim.with_temperature(header, temp)}.include \"{netlist_path}\"\n{parents}{body(NOISE_DECK)}"
+    deck = f"* transistor noise\n{transistor_head(header, netlist_path, temp)}{body(NOISE_DECK)}"
     return noise_uvrms(run(deck, folder / "transistor_noise"))
 
 

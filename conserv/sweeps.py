@@ -100,8 +100,8 @@ def thd_bench(drives=THD_DRIVES_V, frequencies=THD_FREQUENCIES):
             rows.append(("model", frequency, drive, level, thd))
             gains.append(level / drive)
         drive = TRANSISTOR_LEVEL_V / gains[0]
-        level, thd = transistor_tone(header, netlist_path, folder / f"transistor_f{frequency:g}", temp, drive,
-                                     frequency)
+        level, thd = model.tone(model.transistor_head(header, netlist_path, temp),
+                                folder / f"transistor_f{frequency:g}", drive, frequency)
         rows.append(("transistor", frequency, drive, level, thd))
         print(f"transistor_thd_f{frequency:g}_db = {thd:.5g}")
         print(f"transistor_out_f{frequency:g}_mv = {level * 1e3:.5g}")
@@ -109,23 +109,6 @@ def thd_bench(drives=THD_DRIVES_V, frequencies=THD_FREQUENCIES):
         writer = csv.writer(handle)
         writer.writerow(["netlist", "frequency_hz", "drive_v", "out_peak_v", "thd_db"])
         writer.writerows(rows)
-
-
-def transistor_tone(header, netlist_path, folder, temp, drive, frequency):
-    """(output peak, THD) of the transistor channel for one tone, by the model's tone deck."""
-    start, periods, step = model.tone_window(frequency)
-    stop = start + periods / frequency
-    parents = "".join(f'.include "{path}"\n' for path in trim.PARENTS)
-    settings = (f".param code={model.CODE} drive={drive:.6g} freq={frequency:.6g} tstep={step:.6g} "
-                f"tstop={stop:.6g}\n")
-    deck = (f"* transistor tone\n{trim.with_temperature(header, temp)}.include \"{netlist_path}\"\n{parents}"
-            f"{settings}{model.body(model.TONE_DECK)}")
-    log = model.run(deck, folder)
-    model.figures(log, ["tone_done"])
-    data = model.measure.read_wrdata(folder / "tone.dat")
-    time, out = model.measure.vector(data, "time"), model.measure.vector(data, "v(out)")
-    return (model.measure.harmonic(time, out, frequency, start, periods),
-            model.measure.thd_db(time, out, frequency, start, periods))
 
 
 def read_thd(path):

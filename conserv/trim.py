@@ -43,7 +43,6 @@ DONE_MARK = "trim_done"
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "trim_ac.sp"
-PARENTS = [ROOT / "circuits" / "integrator.sp", ROOT / "circuits" / "conserv.sp", ROOT / "benches" / "fixture.sp"]
 
 
 class TrimError(Exception):
@@ -149,13 +148,12 @@ def with_temperature(header, temp):
 def simulator(header, netlist, folder):
     """measure(code, temp) running one ngspice .ac deck a call in folder."""
     body = DECK.read_text()
-    parents = "".join(f'.include "{path}"\n' for path in PARENTS)
+    includes = logs.channel_includes(netlist)
 
     def measure(code, temp=TRIM_TEMP):
         name = f"trim_code{code}_t{temp:g}"
         deck = folder / f"{name}.sp"
-        deck.write_text(f"* {name}\n{with_temperature(header, temp)}.include \"{netlist}\"\n{parents}"
-                        f".param code={code}\n{body}\n.end\n")
+        deck.write_text(f"* {name}\n{with_temperature(header, temp)}{includes}.param code={code}\n{body}\n.end\n")
         done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=1800)
         log = done.stdout + done.stderr
         (folder / f"{name}.log").write_text(log)
