@@ -12,7 +12,6 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
 CHANNEL = "signoff/conserv.toml"
 CORE = "signoff/gct_core.toml"
 BUILD = "build/signoff"
@@ -273,9 +272,17 @@ def limit_text(spec):
     raise TableError(f"row {spec['name']} has no limit")
 
 
-def corner_of(where):
+def corner_names(config):
+    """Corner names in the order of the configuration's [[corner]] tables."""
+    names = tuple(corner.get("name") for corner in config.get("corner", []))
+    if not names or not all(isinstance(name, str) and name for name in names):
+        raise TableError("the configuration names no corners")
+    return names
+
+
+def corner_of(where, corners):
     corner = where.replace(",", " ").split()[0]
-    if corner not in CORNERS:
+    if corner not in corners:
         raise TableError(f"unknown corner in '{where}'")
     return corner
 
@@ -299,6 +306,7 @@ def stretch_verdicts(report):
 
 
 def spec_rows(config, report, values, benches):
+    corners = corner_names(config)
     items = {item["name"]: item for item in report["checks"]["spec"].get("items", [])}
     rows = []
     for spec in config.get("spec", []):
@@ -321,10 +329,10 @@ def spec_rows(config, report, values, benches):
             status = "met" if met else "unmet"
         by_corner = {}
         for where, numbers in measured.items():
-            by_corner.setdefault(corner_of(where), []).append((where, numbers))
-        runs = spec.get("corners", ["tt"] if spec.get("samples") else list(CORNERS))
+            by_corner.setdefault(corner_of(where, corners), []).append((where, numbers))
+        runs = spec.get("corners", ["tt"] if spec.get("samples") else list(corners))
         texts = {}
-        for corner in CORNERS:
+        for corner in corners:
             if corner in by_corner:
                 texts[corner] = corner_text(spec, sorted(by_corner[corner], key=lambda entry: order(entry[0])))
             elif corner in runs:
@@ -343,11 +351,11 @@ def order(where):
     return (float(temp.group(1)) if temp else 0.0, int(sample.group(1)) if sample else 0)
 
 
-def figure_rows(directory, benches):
+def figure_rows(directory, benches, corners):
     rows = []
     for bench, figure, parameter, conditions, unit, scale in FIGURES:
         texts = {}
-        for corner in CORNERS:
+        for corner in corners:
             printed = printed_figures(directory, bench, corner)
             if printed is None:
                 texts[corner] = ""
@@ -362,6 +370,7 @@ def figure_rows(directory, benches):
 
 def core_rows(config, report, values):
     rows = spec_rows(config, report, values, {})
+    blank = {corner: "" for corner in corner_names(config)}
     for row in rows:
         row.netlist = "extracted gct_core"
     checks = report["checks"]
@@ -373,13 +382,13 @@ def core_rows(config, report, values):
         status = checks.get(check, {}).get("status")
         rows.append(Row(name, parameter, "drawn layout", "", unit, "layout",
                         "figure" if status == "pass" and value is not None else "unmet",
-                        {"tt": number(value, unit), "ss_cold": "", "ff_hot": ""}))
+                        {**blank, "tt": number(value, unit)}))
     for check, parameter in (("drc", "DRC, KLayout and Magic"), ("lvs", "LVS against the schematic")):
         item = checks.get(check, {})
         texts = "; ".join(entry.get("text", "") for entry in item.get("items", [])) or NOT_RUN
         rows.append(Row(check, parameter, "drawn layout", "clean" if check == "drc" else "match", "",
                         "layout", "met" if item.get("status") == "pass" else "unmet",
-                        {"tt": texts, "ss_cold": "", "ff_hot": ""}))
+                        {**blank, "tt": texts}))
     return rows
 
 
@@ -411,9 +420,9 @@ def rst_table(title, header, rows, widths):
     return lines + [""]
 
 
-def characteristics(run, rows, core, model):
+def characteristics(run, corners, rows, core, model):
     def corner_cells(row):
-        return [with_unit(row.values[corner], row.unit) for corner in CORNERS]
+        return [with_unit(row.values.get(corner, ""), row.unit) for corner in corners]
 
     rule = ".. " + "=" * 77
     lines = [rule, ".. characteristics.rst      Written by " + SCRIPT + ", not by hand", rule, "",
@@ -422,10 +431,10 @@ def characteristics(run, rows, core, model):
              f"``signoff run {CORE}`` on {run['core_date']}, which ended in SIGNOFF {run['core_verdict']}. "
              "A row over mismatch seeds gives the least and greatest seed at each corner. "
              "The channel's electrical characteristics are listed in the table below.", ""]
-    header = ["Parameter", "Conditions", "Limit", "tt", "ss_cold", "ff_hot", "Netlist", "Status"]
+    header = ["Parameter", "Conditions", "Limit", *corners, "Netlist", "Status"]
     body = [[row.parameter, row.conditions, row.limit, *corner_cells(row), row.netlist, row.status]
             for row in rows]
-    lines += rst_table("Electrical characteristics", header, body, [18, 18, 10, 10, 10, 10, 10, 6])
+    lines += rst_table("Electrical characteristics", header, body, [16, 16, 10, *[9] * len(corners), 10, 6])
     lines += ["The drawn GCT core has the figures in the table below.", ""]
     body = [[row.parameter, row.conditions, row.limit, with_unit(row.values["tt"], row.unit), row.netlist,
              row.status] for row in core]
@@ -438,16 +447,16 @@ def characteristics(run, rows, core, model):
     return "\n".join(lines)
 
 
-def readme_table(run, rows, core, model):
+def readme_table(run, corners, rows, core, model):
     def cells(row):
-        return " | ".join(with_unit(row.values[corner], row.unit) for corner in CORNERS)
+        return " | ".join(with_unit(row.values.get(corner, ""), row.unit) for corner in corners)
 
     lines = [BEGIN, "",
              f"The tables below are written by `{SCRIPT}` from the run of `signoff run {CHANNEL}` on "
              f"{run['date']} (signoff {run['version']}), which ended in SIGNOFF {run['verdict']}, and the run of "
              f"`signoff run {CORE}` on {run['core_date']}, which ended in SIGNOFF {run['core_verdict']}.", "",
-             "| row | conditions | limit | tt | ss_cold | ff_hot | netlist | status |",
-             "|---|---|---|---|---|---|---|---|"]
+             f"| row | conditions | limit | {' | '.join(corners)} | netlist | status |",
+             "|---|---|---|" + "---|" * len(corners) + "---|---|"]
     for row in rows + core:
         lines.append(f"| {row.parameter} | {row.conditions} | {row.limit} | {cells(row)} | {row.netlist} | "
                      f"{row.status} |")
@@ -476,10 +485,12 @@ def build(root, build_dir):
     run = {"date": run_date(channel_dir), "version": report.get("version", "unknown"),
            "verdict": report.get("verdict", "unknown"), "core_date": run_date(core_dir), "core_verdict": core_report.get("verdict", "unknown")}
     benches = netlists(root, channel_config)
-    rows = spec_rows(channel_config, report, load_values(channel_dir), benches) + figure_rows(channel_dir, benches)
+    corners = corner_names(channel_config)
+    rows = (spec_rows(channel_config, report, load_values(channel_dir), benches)
+            + figure_rows(channel_dir, benches, corners))
     core = core_rows(core_config, core_report, load_values(core_dir))
     model = model_figures(channel_dir)
-    return characteristics(run, rows, core, model), readme_table(run, rows, core, model)
+    return characteristics(run, corners, rows, core, model), readme_table(run, corners, rows, core, model)
 
 
 def main(argv=None):

@@ -46,8 +46,8 @@ def test_values_limits_and_date(project):
     assert run(project) == 0
     assert table_row(project, "Midband gain") == [
         "Midband gain", "1 kHz, 1 mV peak input", "39 to 41 dB", "40.00 dB", "38.70 dB", "40.20 dB",
-        "extracted gct_core", "unmet"]
-    assert table_row(project, "Trim code picked")[3:6] == ["13", "21", "5"]
+        "39.60 dB", "40.10 dB", "extracted gct_core", "unmet"]
+    assert table_row(project, "Trim code picked")[3:8] == ["13", "21", "5", "4", "25"]
     text = (project / "README.md").read_text()
     assert text.startswith("# CONSERV\n\nBefore.\n\n<!-- results: begin -->")
     assert text.endswith("<!-- results: end -->\n\nAfter.\n")
@@ -60,16 +60,24 @@ def test_values_limits_and_date(project):
 
 def test_temperatures_in_rising_order(project):
     assert run(project) == 0
-    assert table_row(project, "vcm level")[3:6] == [
-        "1.002 / 0.999 / 0.996 V", "1.016 / 1.012 / 1.009 V", "0.991 / 0.988 / 0.986 V"]
+    assert table_row(project, "vcm level")[3:8] == [
+        "1.002 / 0.999 / 0.996 V", "1.016 / 1.012 / 1.009 V", "0.991 / 0.988 / 0.986 V", "not run", "not run"]
 
 
 def test_netlist_follows_the_drawn_cell(project):
     assert run(project) == 0
-    assert table_row(project, "Midband gain")[6] == "extracted gct_core"
-    assert table_row(project, "Trim code picked")[6] == "extracted gct_core"
-    assert table_row(project, "vcm level")[6] == "schematic"
-    assert table_row(project, "Model corner against transistors")[6] == "model"
+    assert table_row(project, "Midband gain")[8] == "extracted gct_core"
+    assert table_row(project, "Trim code picked")[8] == "extracted gct_core"
+    assert table_row(project, "vcm level")[8] == "schematic"
+    assert table_row(project, "Model corner against transistors")[8] == "model"
+
+
+def test_columns_follow_the_configured_corners(project):
+    assert run(project) == 0
+    header = next(line for line in (project / "README.md").read_text().splitlines() if line.startswith("| row"))
+    assert header == "| row | conditions | limit | tt | ss_cold | ff_hot | ss_cold_rlow | ff_hot_rhigh | netlist | status |"
+    sheet = (project / "doc" / "characteristics.rst").read_text()
+    assert "     - ss_cold_rlow\n     - ff_hot_rhigh\n     - Netlist" in sheet
 
 
 # -----------------------------------------------------------------------------
@@ -84,7 +92,7 @@ def test_seed_range_in_both_orders(project):
     values.write_text("\n".join(swapped) + "\n")
     assert run(project) == 0
     second = table_row(project, "Output offset")
-    assert first[3:6] == second[3:6] == ["-18.8 to 8.6 mV", "-17.8 to 9.5 mV", "-3.0 to -3.0 mV"]
+    assert first[3:8] == second[3:8] == ["-18.8 to 8.6 mV", "-17.8 to 9.5 mV", "-3.0 to -3.0 mV", "", ""]
     assert first[1] == "untrimmed, 2 mismatch seeds"
 
 
@@ -94,8 +102,8 @@ def test_seed_range_in_both_orders(project):
 def test_pending_model_row_is_unmet_and_not_run(project):
     assert run(project) == 0
     row = table_row(project, "Model corner against transistors")
-    assert row[3] == "not run" and row[7] == "unmet"
-    assert table_row(project, "Dynamic range (stretch)")[7] == "stretch, unmet"
+    assert row[3] == "not run" and row[9] == "unmet"
+    assert table_row(project, "Dynamic range (stretch)")[9] == "stretch, unmet"
     model = readme_rows(project)["High-pass corner, code 16"]
     assert model == "| High-pass corner, code 16 | not run | not run |"
 
@@ -122,12 +130,12 @@ def test_stretch_row_follows_the_run_note(project, verdict, status):
     values = project / "run" / "conserv" / "spec" / "values.csv"
     values.write_text(values.read_text() + "dynamic_range,tt,44.1,dB,schematic\n")
     assert run(project) == 0
-    assert table_row(project, "Dynamic range (stretch)")[7] == status
+    assert table_row(project, "Dynamic range (stretch)")[9] == status
 
 
 def test_figure_row_read_from_the_log(project):
     assert run(project) == 0
-    assert table_row(project, "Wake-up after power-up")[3:6] == ["3.26 s", "", ""]
+    assert table_row(project, "Wake-up after power-up")[3:8] == ["3.26 s", "", "", "", ""]
 
 
 def test_figure_row_keeps_every_value_in_order(project):
@@ -135,7 +143,7 @@ def test_figure_row_keeps_every_value_in_order(project):
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("vcm_settle_us = 6.46e+01\niref_ua = 1.05\nvcm_settle_us = 8.15e+01\n")
     assert run(project) == 0
-    assert table_row(project, "vcm start-up")[3:6] == ["", "64.6 / 81.5 us", ""]
+    assert table_row(project, "vcm start-up")[3:8] == ["", "64.6 / 81.5 us", "", "", ""]
     assert table_row(project, "Supply detector trip")[3] == "not run"
 
 
@@ -173,6 +181,19 @@ def test_garbled_values_fail(project):
 def test_passed_row_without_values_fails(project):
     path = project / "run" / "conserv" / "spec" / "values.csv"
     path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("offset")))
+    assert run(project) == 1
+
+
+def test_value_at_an_unknown_corner_fails(project):
+    path = project / "run" / "conserv" / "spec" / "values.csv"
+    path.write_text(path.read_text() + "gain_1k,nokit_hot,40.1,dB,schematic\n")
+    assert run(project) == 1
+
+
+def test_configuration_without_corners_fails(project):
+    path = project / "signoff" / "conserv.limits.toml"
+    text = path.read_text()
+    path.write_text(text[text.index("[[spec]]"):])
     assert run(project) == 1
 
 

@@ -1,6 +1,26 @@
 # =============================================================================
 # conserv.limits.toml      Limits of the table tests
 # =============================================================================
+[[corner]]
+name = "tt"
+process = "tt"
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+
+[[corner]]
+name = "ff_hot"
+process = "ff"
+
+[[corner]]
+name = "ss_cold_rlow"
+process = "ss"
+
+[[corner]]
+name = "ff_hot_rhigh"
+process = "ff"
+
 [[spec]]
 name = "gain_1k"
 figure = "midband.gain_db"

@@ -1,6 +1,10 @@
 # =============================================================================
 # gct_core.toml            Small core configuration of the table tests
 # =============================================================================
+[[corner]]
+name = "tt"
+process = "tt"
+
 [[bench]]
 name = "gct"
 deck = "benches/vcm.sp"
