@@ -49,7 +49,7 @@ signoff: layout model
 # Design-review figures: block ranges at ss_cold, supply rejection and GCT spread
 review:
 	$(SIGNOFF) sim $(CONFIG) ota_range ota1_hd3 --corner ss_cold --out build/review/blocks
-	$(SIGNOFF) sim $(CONFIG) psrr vcm --corner tt,ss_cold,ff_hot --out build/review/supply
+	$(SIGNOFF) sim $(CONFIG) psrr vcm --corner tt,ss_cold,ff_hot,ss_cold_rlow,ff_hot_rhigh --out build/review/supply
 	$(SIGNOFF) sim $(CONFIG) gct --corner tt --samples 30 --out build/review/gct
 
 # Corner at the ends of the trim word (fc ratio 2.33 expected)
@@ -89,7 +89,7 @@ plots: packages layout
 	$(call plot_run,noise_density,noise_density --corner tt)
 	$(call plot_run,step,step --corner tt)
 	$(call plot_run,powerup,powerup --corner tt)
-	$(call plot_run,trim,trim --corner tt$(comma)ss_cold$(comma)ff_hot --at temp=27 -j 2)
+	$(call plot_run,trim,trim --corner tt$(comma)ss_cold$(comma)ff_hot$(comma)ss_cold_rlow$(comma)ff_hot_rhigh --at temp=27 -j 3)
 	$(PYTHON) -m conserv.plots --runs build/plots --out doc
 
 # Characteristics table and README results from the last whole sign-off run
