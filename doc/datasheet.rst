@@ -101,9 +101,45 @@ The macro ``conserv`` (circuits/conserv.sp) has the pins in the table below.
 -----------------------
 
 The macro is specified over the conditions in the table below. The
-characteristics of section 6 hold at the three corners tt (1.8 V, 27 C),
-ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff,
-1.9 V, 70 C, resistors and capacitors low).
+characteristics of section 6 hold at the five corners in the table below.
+The last two cross the passives against the transistors, because every bias
+current follows the poly resistors while the gate voltages follow the
+transistors.
+
+.. list-table:: Corners
+   :header-rows: 1
+   :widths: 20 14 14 14 38
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.7 V
+     - 0 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.9 V
+     - 70 C
+     - low
+   * - ss_cold_rlow
+     - ss
+     - 1.7 V
+     - 0 C
+     - low
+   * - ff_hot_rhigh
+     - ff
+     - 1.9 V
+     - 70 C
+     - high
 
 .. list-table:: Operating conditions
    :header-rows: 1

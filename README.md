@@ -24,7 +24,7 @@ amp - vcm = (gm0/gm1) (inp - att), and att - vcm = (gm3/gm4) (int - vcm). A unit
 
 ## 2. Results
 
-In every bench that contains the integrator, the GCT core is simulated from the netlist that Magic extracts from its layout, with wiring capacitance only (marked "extracted gct_core"). Every other block is simulated from its schematic with junction areas and estimated wire loads, so the sign-off tool reports these rows as met on the schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low). The tables list the specification's rows first and then the project's own rows, and a row that is not met or has not run is marked unmet. `make tables` writes them again after a whole sign-off run, together with the characteristics of the datasheet (doc/datasheet.rst).
+In every bench that contains the integrator, the GCT core is simulated from the netlist that Magic extracts from its layout, with wiring capacitance only (marked "extracted gct_core"). Every other block is simulated from its schematic with junction areas and estimated wire loads, so the sign-off tool reports these rows as met on the schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low), and two crossings of the passives against the transistors, ss_cold_rlow (ss, 1.7 V, 0 C, resistors and capacitors low) and ff_hot_rhigh (ff, 1.9 V, 70 C, resistors and capacitors high). Every bias current follows the poly resistors while the gate voltages follow the transistors, so the crossings bound the headroom, the vcm level and the trim range. The tables list the specification's rows first and then the project's own rows, and a row that is not met or has not run is marked unmet. `make tables` writes them again after a whole sign-off run, together with the characteristics of the datasheet (doc/datasheet.rst).
 
 <!-- results: begin -->
 
