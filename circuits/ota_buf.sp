@@ -10,7 +10,7 @@ XMB0  ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=20   l=4   ad=5.8   as=5.8  
 XMB1  vbp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=10   l=4   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ 125 nA into the pfet diode
 XMPB  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=10   l=4   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ pfet source diode, same L as the sources
 XMB2  vbc  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=5    l=4   ad=1.45  as=1.45  pd=10.58  ps=10.58  $ 62 nA, sets vbc only
-XMPC  vbc  vbc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58   ps=1.58   $ narrow diode, leaves 0.2 V on the sources
+XMPC  vbc  vbc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ diode near moderate inversion, leaves 0.2 V on the sources
 XMPB2 vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=10   l=4   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ 125 nA, sets vbn only
 XMNC  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58   ps=1.58   $ narrow diode, 0.17 V on the mirror
 

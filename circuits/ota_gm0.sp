@@ -8,11 +8,11 @@
 * -----------------------------------------------------------------------------
 XMB0  ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ ib diode, 250 nA, unit for the tail
 XMB1  vbp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 250 nA into the pfet diode
-XMPB  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=10   l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58  $ pfet source diode, wide for a true ratio
+XMPB  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=15   l=20  ad=4.35  as=4.35  pd=30.58  ps=30.58  $ pfet source diode, wide for a true ratio
 XMB2  vbc  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=20  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ about 120 nA, sets vbc only
-XMPC  vbc  vbc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58   ps=1.58   $ narrow diode, leaves 0.25 V on the sources
-XMPB2 vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=5    l=20  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ about 150 nA, sets vbn only
-XMNC  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=20  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ narrow diode, 0.17 V on the mirror
+XMPC  vbc  vbc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.9  l=20  ad=0.261 as=0.261 pd=2.38   ps=2.38   $ diode near moderate inversion, leaves vdsat + 70 to 110 mV on the sources
+XMPB2 vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=11   l=20  ad=3.19  as=3.19  pd=22.58  ps=22.58  $ about 190 nA, sets vbn only
+XMNC  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58   ps=1.58   $ narrow diode, vdsat + 0.1 V on the mirror
 
 * -----------------------------------------------------------------------------
 * Input pair, split tail
@@ -26,12 +26,12 @@ XR1   s1   s2   vss       sky130_fd_pr__res_high_po w=0.69 l=157                
 * -----------------------------------------------------------------------------
 * Folded cascode
 * -----------------------------------------------------------------------------
-XMP1  f1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=125  l=20  ad=36.25 as=36.25 pd=250.58 ps=250.58 $ 2.8 uA, long low-gm source for flicker
-XMP2  f2   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=125  l=20  ad=36.25 as=36.25 pd=250.58 ps=250.58 $ 2.8 uA, long low-gm source for flicker
+XMP1  f1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=210  l=20  ad=60.9  as=60.9  pd=420.58 ps=420.58 $ 3.2 uA, long low-gm source for flicker
+XMP2  f2   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=210  l=20  ad=60.9  as=60.9  pd=420.58 ps=420.58 $ 3.2 uA, long low-gm source for flicker
 XMC1  d1   vbc  f1   vdd  sky130_fd_pr__pfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ weak inversion cascode, small vdsat
 XMC2  out  vbc  f2   vdd  sky130_fd_pr__pfet_01v8 w=20   l=2   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ weak inversion cascode, small vdsat
 XMN3  d1   vbn  m1   vss  sky130_fd_pr__nfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ weak inversion cascode, small vdsat
 XMN4  out  vbn  m2   vss  sky130_fd_pr__nfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ weak inversion cascode, small vdsat
-XMN1  m1   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=20  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ mirror at 0.3 uA, long for flicker
-XMN2  m2   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=20  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ mirror at 0.3 uA, long for flicker
+XMN1  m1   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ mirror at 0.65 uA, long for flicker
+XMN2  m2   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ mirror at 0.65 uA, long for flicker
 .ends ota_gm0
