@@ -25,45 +25,53 @@ XMcb   ibb   pcas  pob   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0
 * -----------------------------------------------------------------------------
 * vcm generator
 * -----------------------------------------------------------------------------
-XMv0   pv0   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, four give 1 uA
+XMv0   pv0   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, two give vcm its 0.5 uA
 XMvc0  vcm   pcas  pv0   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, supply rejection
-XMv1   pv1   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, four give 1 uA
-XMvc1  vcm   pcas  pv1   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, supply rejection
-XMv2   pv2   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, four give 1 uA
-XMvc2  vcm   pcas  pv2   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, supply rejection
-XMv3   pv3   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, four give 1 uA
-XMvc3  vcm   pcas  pv3   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, supply rejection
+XMv1   pv1   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit
+XMvc1  vcm   pcas  pv1   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit
+XMv2   pv2   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, three give the pfet its 0.75 uA
+XMvc2  vsp   pcas  pv2   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit
+XMv3   pv3   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit
+XMvc3  vsp   pcas  pv3   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit
+XMv4   pv4   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit
+XMvc4  vsp   pcas  pv4   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit
 
-* vcm = k VGS + PTAT drop. The VGS multiplier (k = 1 + Ra/Rb = 1.46) scales
-* the CTAT part up, so the slope cancels at 1.0 V rather than near 0.75 V.
-* Every resistor is the reference's own res_high_po, so process spread of
-* the sheet cancels in the ratios and in the PTAT drop.
-XRp1   vcm   rp1   vss  sky130_fd_pr__res_high_po w=0.35 l=40   $ PTAT drop segment, six give about 0.23 V
-XRp2   rp1   rp2   vss  sky130_fd_pr__res_high_po w=0.35 l=40   $ PTAT drop segment
-XRp3   rp2   rp3   vss  sky130_fd_pr__res_high_po w=0.35 l=40   $ PTAT drop segment
-XRp4   rp3   rp4   vss  sky130_fd_pr__res_high_po w=0.35 l=40   $ PTAT drop segment
-XRp5   rp4   rp5   vss  sky130_fd_pr__res_high_po w=0.35 l=40   $ PTAT drop segment
-XRp6   rp5   vg    vss  sky130_fd_pr__res_high_po w=0.35 l=40   $ PTAT drop segment
-XRa1   vg    ra1   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Ra unit, six against Rb's thirteen
-XRa2   ra1   ra2   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Ra unit
-XRa3   ra2   ra3   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Ra unit
-XRa4   ra3   ra4   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Ra unit
-XRa5   ra4   ra5   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Ra unit
-XRa6   ra5   vt    vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Ra unit
-XRb1   vt    rb1   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit, 1.8 MOhm in all keeps the divider near 0.3 uA
-XRb2   rb1   rb2   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
-XRb3   rb2   rb3   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
-XRb4   rb3   rb4   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
-XRb5   rb4   rb5   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
-XRb6   rb5   rb6   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
-XRb7   rb6   rb7   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
-XRb8   rb7   rb8   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
-XRb9   rb8   rb9   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
-XRb10  rb9   rb10  vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
-XRb11  rb10  rb11  vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
-XRb12  rb11  rb12  vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
-XRb13  rb12  vss   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ Rb unit
-XMd    vg    vt    vss   vss  sky130_fd_pr__nfet_01v8 w=36   l=8   ad=10.44 as=10.44 pd=72.58 ps=72.58 $ multiplier device in weak inversion, sets the CTAT part
+* vcm = a VSG + a I Ra, with a = Rb / (Ra + Rb) and I the 0.5 uA into vcm.
+* The pfet's VSG is the CTAT part. At a PTAT current it extrapolates to
+* about 1.5 V at 0 K, so a = 15/22 of it plus the PTAT drop a I Ra, 0.22 V,
+* cancels the slope near 1.0 V. Over process the pfet's VSG moves 12 mV
+* either way on those 1.5 V, where the nfet of the former VGS multiplier
+* moved 16 mV on 0.7 V and needed k = 1.46, so the process term of vcm falls
+* from 23 to 8 mV either way. The resistor corner still moves vcm 9 mV either
+* way: every current here follows 1/R, none the pfet's own specific current,
+* so the VSG term moves by a S ln(R ratio), and the reference's PTAT voltage
+* grows a little with its current. vcm is the top node and the pfet source
+* stays below 1.17 V, so the cascodes keep their headroom. The pfet has its
+* own 0.75 uA and runs in moderate inversion, so its VSG carries more of vcm
+* and the PTAT drop, which carries the reference's noise one to one, less.
+XRa1   vcm   ra1   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Ra unit, seven against Rb's fifteen set a = 15/22
+XRa2   ra1   ra2   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Ra unit
+XRa3   ra2   ra3   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Ra unit
+XRa4   ra3   ra4   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Ra unit
+XRa5   ra4   ra5   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Ra unit
+XRa6   ra5   ra6   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Ra unit
+XRa7   ra6   vsp   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Ra unit
+XRb1   vcm   rb1   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Rb unit, 1.4 MOhm from vcm to vss
+XRb2   rb1   rb2   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Rb unit
+XRb3   rb2   rb3   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Rb unit
+XRb4   rb3   rb4   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Rb unit
+XRb5   rb4   rb5   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Rb unit
+XRb6   rb5   rb6   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Rb unit
+XRb7   rb6   rb7   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Rb unit
+XRb8   rb7   rb8   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Rb unit
+XRb9   rb8   rb9   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Rb unit
+XRb10  rb9   rb10  vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Rb unit
+XRb11  rb10  rb11  vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Rb unit
+XRb12  rb11  rb12  vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Rb unit
+XRb13  rb12  rb13  vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Rb unit
+XRb14  rb13  rb14  vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Rb unit
+XRb15  rb14  vss   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Rb unit
+XMd    vss   vss   vsp   vsp  sky130_fd_pr__pfet_01v8 w=32   l=16  ad=9.28  as=9.28  pd=64.58 ps=64.58 $ CTAT diode, n-well on its source, W/L 2 for moderate inversion
 XCv    vcm   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, holds vcm against gate kickback
 
 * -----------------------------------------------------------------------------
