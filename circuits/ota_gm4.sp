@@ -28,7 +28,7 @@ XMT2  s2   ib   nt2  vss  sky130_fd_pr__nfet_01v8 w=58   l=20  ad=16.82 as=16.82
 XRT2  nt2  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=117                                     $ XRB0 scaled by the 7.25 ratio
 XM1   f1   inp  s1   vss  sky130_fd_pr__nfet_01v8 w=400  l=1   ad=116   as=116   pd=800.58 ps=800.58 $ 4.5 nA per square, large gate against flicker
 XM2   f2   inn  s2   vss  sky130_fd_pr__nfet_01v8 w=400  l=1   ad=116   as=116   pd=800.58 ps=800.58 $ 4.5 nA per square, large gate against flicker
-XR1   s1   s2   vss       sky130_fd_pr__res_high_po w=0.69 l=500                                     $ about 235 kOhm, sets gm4 = 6 uS
+XR1   s1   s2   vss       sky130_fd_pr__res_high_po w=0.35 l=236.2                                   $ about 235 kOhm, sets gm4 = 6 uS; as narrow as gm3's, so G2 ignores the poly width
 
 * -----------------------------------------------------------------------------
 * Folded cascode
