@@ -21,7 +21,7 @@ XMT1  s1   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=80   l=20  ad=23.2  as=23.2 
 XMT2  s2   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=80   l=20  ad=23.2  as=23.2  pd=160.58 ps=160.58 $ 2.5 uA half tail, long and low gm for flicker
 XM1   f1   inp  s1   vss  sky130_fd_pr__nfet_01v8 w=600  l=1.2 ad=174   as=174   pd=1200.6 ps=1200.6 $ 5 nA per square, large gate against flicker
 XM2   f2   inn  s2   vss  sky130_fd_pr__nfet_01v8 w=600  l=1.2 ad=174   as=174   pd=1200.6 ps=1200.6 $ 5 nA per square, large gate against flicker
-XR1   s1   s2   vss       sky130_fd_pr__res_high_po w=2.85 l=652.5                                    $ about 74 kOhm, sets gm0 = 16 uS
+XR1   s1   s2   vss       sky130_fd_pr__res_high_po w=2.85 l=652.5                                    $ about 74 kOhm, sets gm0 = 16 uS; wide, so G1 follows the poly width of gm1's 0.35 um resistor against Rsd
 
 * -----------------------------------------------------------------------------
 * Folded cascode
