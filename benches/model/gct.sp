@@ -59,7 +59,7 @@ ac lin 1 1m 1m
 let gm_mid = real(i(vm))
 print gm_mid
 
-* r2 is read at 1 mHz, where the 30 pF is 5 TOhm and leaves the real part clear
+* r2 is read at 1 mHz, where the 31 pF is 5 TOhm and leaves the real part clear
 alter @vd[acmag] = 0
 alter @vo[acmag] = 1
 ac lin 1 1m 1m
