@@ -18,7 +18,7 @@ XM2g n2    nb    ns    vss  sky130_fd_pr__nfet_01v8 w=20   l=8   ad=5.8   as=5.8
 XM2h n2    nb    ns    vss  sky130_fd_pr__nfet_01v8 w=20   l=8   ad=5.8   as=5.8   pd=40.58 ps=40.58 $ ratio 8, unit 8
 XM7  pbias ncas  n2    vss  sky130_fd_pr__nfet_01v8 w=5    l=2   ad=1.45  as=1.45  pd=10.58 ps=10.58 $ cascode, holds XM2 off the supply
 
-* PTAT resistor, the same unit segment as the vcm generator
+* PTAT resistor, the same 0.35 um res_high_po as the vcm generator
 XR1  ns    r1    vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment, seven set 250 nA
 XR2  r1    r2    vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
 XR3  r2    r3    vss  sky130_fd_pr__res_high_po w=0.35 l=37.5 $ unit segment
