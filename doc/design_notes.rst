@@ -404,3 +404,108 @@ run of the Verilog-A model on parameters from such a run.
      - The track and reset edges were written as 10 us, not 10 ns.
      - 10 ns edges from two PULSE sources, whose edges are breakpoints
        (6.6 us at tt).
+
+4. Failures met in the five corners and the band limit
+------------------------------------------------------
+
+Each failure below was seen in a `signoff sim` run of the schematic, with the
+GCT core extracted in the benches that contain it. The two crossing corners
+(ss_cold_rlow, ff_hot_rhigh) are those of section 5 of the datasheet.
+
+4.1 vcm generator
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - vcm read 1.034 to 1.038 V at ss_cold_rlow and 0.961 to 0.970 V at
+       ff_hot_rhigh, outside 0.97 to 1.03 V.
+     - vcm was k VGS + PTAT drop with k = 1.46. The nfet's 16 mV process
+       shift and its slope on a current that follows 1/R were both scaled by
+       k (about 24 mV and 12 mV either way).
+     - A pfet diode as the CTAT part: vcm = a (VSG + I Ra), a = 15/22. The
+       pfet's VSG extrapolates to about 1.5 V at 0 K, so a is below 1, and
+       the terms fall to 8.5 mV (process) and 8.6 mV (resistors).
+   * - Deeper weak inversion of the nfet did not lower k (1.35 to 1.43 for
+       one to sixteen units of w36 l8).
+     - A weak-inversion VGS at a PTAT current extrapolates to about 0.70 V
+       at 0 K at any inversion level.
+     - The pfet above.
+   * - The first pfet version left the cascoded mirrors 0.4 V at 1.7 V, and
+       vcm/vdd at 100 Hz fell to -57 dB at ss_cold_rlow.
+     - The pfet's source sat at 1.26 to 1.29 V, above vcm.
+     - vcm is the top node of the generator.
+   * - With the pfet fed only through Ra, vcm carried 47 to 50 uVrms against
+       33 to 38 uVrms before.
+     - The pfet's current was the small difference of two currents, which
+       raised the reference's noise.
+     - The pfet has its own three mirror units (0.75 uA).
+   * - A pfet deep in weak inversion (eight units of w36 l8) gave no better
+       spread and 25 % more noise.
+     - Its slope factor is about 2.2, and it needed a 0.34 V PTAT drop.
+     - One w32 l16 pfet in moderate inversion with a 0.22 V drop.
+
+4.2 Trim range
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The procedure picked code 3 at ss_cold_rlow (24 at ff_hot_rhigh),
+       outside 4 to 26.
+     - The corner goes as 1/(R C), so the crossings of low and high passives
+       span 1.83 in servo current against 1.86 for the codes that round to
+       4 to 26. ff needed 7 % more current than ss at the same passives.
+     - The 7 % came from the poly width, which the ss and ff corners shift
+       by 11 nm either way (one w0.35 l300 resistor reads 329.8 kOhm at ss
+       and 352.8 kOhm at ff, res high). gm4's resistor now has gm3's width
+       and gm0's is wide, so G1 offsets most of Rsd (2.2 % left). The
+       integrating capacitor is 31 pF, which centres the word.
+   * - Lowering the GCT load-diode current widened the ss to ff spread from
+       5.4 to 6.7 %.
+     - The GCT's own gain is the same at ss and ff.
+     - Dropped.
+   * - Fifteen leg-diode units in place of fourteen put ff_hot_rhigh at
+       code 26.5.
+     - One unit is a 6.7 % step.
+     - The capacitor above, a 3.3 % step.
+   * - The planted fault gm0_degeneration_long no longer applied.
+     - Its patch named OTA0's former resistor line.
+     - The patch follows the new line, and gain_1k still fails under it.
+
+4.3 Headroom at ss_cold_rlow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - THD at 300 mV, 70 C and 1.7 V read -32.7 dB at ss_cold_rlow.
+     - OTA0's output cascode XMC2 sat 20 mV inside triode at the positive
+       peak (vds 48.9 mV, vdsat 68.6 mV). The narrow cascode-bias diode XMPC
+       ran in strong inversion at high current and gave the folding source
+       0.2 V more than it needed.
+     - XMPC near moderate inversion in OTA0, OTA1 and the buffer, so the
+       folding source keeps 72 to 110 mV above vdsat over the corners and
+       temperatures.
+   * - The first fix cost gain: 39.30 dB at ss_cold_rlow and 0 C, and
+       38.95 dB with a wider diode.
+     - Near vdsat the L = 20 um folding source has only about 1 MOhm,
+       which shares the signal current with the cascode's 78 kOhm.
+     - OTA0's folding current is doubled (3.2 uA a side), which doubles
+       the cascode's gm.
+   * - A wider folding source alone left gm0 1.7 to 2.1 % low.
+     - Its output resistance levels off near 3 to 5 MOhm whatever the
+       width.
+     - The doubled current above.
