@@ -18,14 +18,15 @@ Xref   vdd 0 pbias pcas iref
 Xbias  vdd 0 pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb bias
 
 Xgm0   vdd 0 inp att amp ib0 ota_gm0
-Xgm1   vdd 0 vcm load amp ib1 ota_gm1
-Xbuf   vdd 0 amp buf out ibb ota_buf
+Xgm1   vdd 0 vcm load amp ampf ib1 ota_gm1
+Xbuf   vdd 0 ampf buf out ibb ota_buf
 
 Xint   vdd 0 out vcm int ibg ibt trim4 trim3 trim2 trim1 trim0 integrator
 Xgm3   vdd 0 int vcmq att ib3 ota_gm3
 Xgm4   vdd 0 vcmq atten att ib4 ota_gm4
 
 Cwamp  amp  0 40f
+Cwampf ampf 0 40f
 Cwout  out  0 80f
 Cwatt  att  0 40f
 Cwint  int  0 40f

@@ -12,9 +12,11 @@ Xbias vdd vss pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb bias
 * -----------------------------------------------------------------------------
 * Signal path: amp - vcm = (gm0 / gm1) (inp - att), buffered to out
 * -----------------------------------------------------------------------------
+* OTA1 hands the buffer ampf, a copy of amp low-passed by a pole pair near
+* 4.6 kHz inside OTA1, so that a 20 kS/s sampler folds little noise.
 Xgm0 vdd vss inp att amp ib0 ota_gm0
-Xgm1 vdd vss vcm amp amp ib1 ota_gm1
-Xbuf vdd vss amp out out ibb ota_buf
+Xgm1 vdd vss vcm amp amp ampf ib1 ota_gm1
+Xbuf vdd vss ampf out out ibb ota_buf
 
 * -----------------------------------------------------------------------------
 * Servo: integrator on out, attenuator gm3 / gm4 back into att
@@ -32,6 +34,7 @@ Xgm4 vdd vss vcmq att att ib4 ota_gm4
 * The loops bench carries a copy of this netlist with its loop probes, so any
 * change here must be made there too.
 Cwamp  amp vss 40f
+Cwampf ampf vss 40f
 Cwout  out vss 80f
 Cwatt  att vss 40f
 Cwint  int vss 40f

@@ -1,7 +1,7 @@
 * =============================================================================
-* ota_gm1.sp               Gain-setting load OTA, heavily degenerated
+* ota_gm1.sp               Gain-setting load OTA, heavily degenerated, and band limit
 * =============================================================================
-.subckt ota_gm1 vdd vss inp inn out ib
+.subckt ota_gm1 vdd vss inp inn out flt ib
 
 * -----------------------------------------------------------------------------
 * Bias from ib
@@ -20,7 +20,7 @@ XMNC  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=20  ad=0.145 as=0.145
 XMT1  s1   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=12   l=8   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 75 nA half tail in weak inversion
 XMT2  s2   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=12   l=8   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 75 nA half tail in weak inversion
 XM1   f1   inp  s1   vss  sky130_fd_pr__nfet_01v8 w=30   l=2   ad=8.7   as=8.7   pd=60.58  ps=60.58  $ 5 nA per square, vgs near 0.5 V
-XM2   f2   inn  s2   vss  sky130_fd_pr__nfet_01v8 w=30   l=2   ad=8.7   as=8.7   pd=60.58  ps=60.58  $ 5 nA per square, vgs near 0.5 V
+XM2   f2   flt  s2   vss  sky130_fd_pr__nfet_01v8 w=30   l=2   ad=8.7   as=8.7   pd=60.58  ps=60.58  $ 5 nA per square, vgs near 0.5 V
 XR1   s1   s2   vss       sky130_fd_pr__res_high_po w=0.35 l=9800                                    $ about 9 MOhm, Itail R near 1.3 V for linearity
 
 * -----------------------------------------------------------------------------
@@ -34,4 +34,17 @@ XMN3  d1   vbn  m1   vss  sky130_fd_pr__nfet_01v8 w=5    l=1   ad=1.45  as=1.45 
 XMN4  out  vbn  m2   vss  sky130_fd_pr__nfet_01v8 w=5    l=1   ad=1.45  as=1.45  pd=10.58  ps=10.58  $ weak inversion cascode, small vdsat
 XMN1  m1   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=7    l=20  ad=2.03  as=2.03  pd=14.58  ps=14.58  $ mirror at 100 nA
 XMN2  m2   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=7    l=20  ad=2.03  as=2.03  pd=14.58  ps=14.58  $ mirror at 100 nA
+
+* -----------------------------------------------------------------------------
+* Band limit
+* -----------------------------------------------------------------------------
+* The pair senses out through XRF onto XCF, so the load loop is a second-order
+* section: flt / i = 1 / (gm1 + s (Ca + Cf) + s^2 Ca R Cf) for a current i into
+* out. flt is the band-limited copy of out that the buffer takes. Equal
+* capacitors give the highest Q, sqrt(gm1 R) / 2, and gm1 R is a ratio of two
+* identical strips, so Q stays near 0.62 and the loop near 70 deg at every
+* corner. f0 is 4.6 kHz at tt and follows 1 / (R C) over the corners.
+XRF   inn  flt  vss       sky130_fd_pr__res_high_po w=0.35 l=9800                                    $ the strip of XR1, so gm1 R sets Q
+XCA   out  vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=45                                   $ 4 pF, pole pair near 4.6 kHz with XRF
+XCF   flt  vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=45                                   $ equal to XCA, where Q peaks
 .ends ota_gm1

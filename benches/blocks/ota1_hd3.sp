@@ -17,7 +17,7 @@ Vsig  sig   vcm   dc 0 sin(0 0.3 1k)
 Rs    sig   drv   100
 Vm    out   drv   0
 Rp    vcm   inp   1k
-X1    vdd 0 inp out out ib1 ota_gm1
+X1    vdd 0 inp out out flt ib1 ota_gm1
 Cl    drv   0     2p
 
 * -----------------------------------------------------------------------------

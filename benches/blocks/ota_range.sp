@@ -27,7 +27,7 @@ Vm0   out0  hold0 0
 Vh0   hold0 0     1.0
 X0    vdd 0 inp0 att0 out0 ib0 ota_gm0
 Cl0   hold0 0     2p
-X01   vdd 0 vcm hold0 hold0 ib01 ota_gm1
+X01   vdd 0 vcm hold0 hold0 flt01 ib01 ota_gm1
 
 * -----------------------------------------------------------------------------
 * OTA1: inn and out driven together, inp at vcm
@@ -36,7 +36,7 @@ Vd1   vcm   sig1  0
 Rs1   sig1  drv1  100
 Vm1   out1  drv1  0
 Rp1   vcm   inp1  1k
-X1    vdd 0 inp1 out1 out1 ib1 ota_gm1
+X1    vdd 0 inp1 out1 out1 flt1 ib1 ota_gm1
 Cl1   drv1  0     2p
 
 * -----------------------------------------------------------------------------

@@ -29,7 +29,7 @@ Cref   ref    0      1p
 * OTA1: inp = ref + vd, inn tied to amp, amp held at ref + vo
 * -----------------------------------------------------------------------------
 Vd     inp    ref    dc 0 ac 1
-X1     vdd 0 inp inn amp ib1 ota_gm1
+X1     vdd 0 inp inn amp flt ib1 ota_gm1
 Rtie   inn    amp    1m
 Rapart inn    apart  1T
 Vn     apart  ref    0
