@@ -13,7 +13,7 @@ Xbias vdd vss pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb bias
 * Signal path: amp - vcm = (gm0 / gm1) (inp - att), buffered to out
 * -----------------------------------------------------------------------------
 * OTA1 hands the buffer ampf, a copy of amp low-passed by a pole pair near
-* 4.6 kHz inside OTA1, so that a 20 kS/s sampler folds little noise.
+* 4.3 kHz inside OTA1, so that a 20 kS/s sampler folds little noise.
 Xgm0 vdd vss inp att amp ib0 ota_gm0
 Xgm1 vdd vss vcm amp amp ampf ib1 ota_gm1
 Xbuf vdd vss ampf out out ibb ota_buf

@@ -38,13 +38,19 @@ XMN2  m2   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=7    l=20  ad=2.03  as=2.03 
 * -----------------------------------------------------------------------------
 * Band limit
 * -----------------------------------------------------------------------------
-* The pair senses out through XRF onto XCF, so the load loop is a second-order
-* section: flt / i = 1 / (gm1 + s (Ca + Cf) + s^2 Ca R Cf) for a current i into
-* out. flt is the band-limited copy of out that the buffer takes. Equal
-* capacitors give the highest Q, sqrt(gm1 R) / 2, and gm1 R is a ratio of two
-* identical strips, so Q stays near 0.62 and the loop near 70 deg at every
-* corner. f0 is 4.6 kHz at tt and follows 1 / (R C) over the corners.
-XRF   inn  flt  vss       sky130_fd_pr__res_high_po w=0.35 l=9800                                    $ the strip of XR1, so gm1 R sets Q
-XCA   out  vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=45                                   $ 4 pF, pole pair near 4.6 kHz with XRF
-XCF   flt  vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=45                                   $ equal to XCA, where Q peaks
+* The pair senses out through XRF1 and XRF2 onto XCF, so the load loop is a
+* second-order low-pass: flt / i = 1 / (gm1 + s (Ca + Cf) + s^2 Ca R Cf) for a
+* current i into out, with Q = sqrt(gm1 R Ca Cf) / (Ca + Cf). flt is the
+* band-limited copy of out that the buffer takes. R is two strips of XR1, so
+* gm1 R is a ratio of identical strips, and Ca is five units of Cf, so Q stays
+* near 0.72, flat to 1 kHz, and the loop near 65 deg at every corner. f0 is
+* about 4.3 kHz at tt and follows 1 / (R C) over the corners.
+XRF1  inn  fm   vss       sky130_fd_pr__res_high_po w=0.35 l=9800                                    $ the strip of XR1, two set gm1 R near 3.1
+XRF2  fm   flt  vss       sky130_fd_pr__res_high_po w=0.35 l=9800                                    $ matches XRF1
+XCA1  out  vss            sky130_fd_pr__cap_mim_m3_1 w=25  l=25                                   $ 1.25 pF unit, five on out set f0
+XCA2  out  vss            sky130_fd_pr__cap_mim_m3_1 w=25  l=25                                   $ 1.25 pF unit, five on out set f0
+XCA3  out  vss            sky130_fd_pr__cap_mim_m3_1 w=25  l=25                                   $ 1.25 pF unit, five on out set f0
+XCA4  out  vss            sky130_fd_pr__cap_mim_m3_1 w=25  l=25                                   $ 1.25 pF unit, five on out set f0
+XCA5  out  vss            sky130_fd_pr__cap_mim_m3_1 w=25  l=25                                   $ 1.25 pF unit, five on out set f0
+XCF   flt  vss            sky130_fd_pr__cap_mim_m3_1 w=25  l=25                                   $ one unit, Ca / Cf near 5 puts Q near 0.72
 .ends ota_gm1
