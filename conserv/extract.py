@@ -47,7 +47,7 @@ DONE_MARK = "done"
 PARAMETERS = (
     "vcm0", "rvcm", "swvcm", "sfvcm",
     "gm0", "vl0", "a20", "go0", "co0", "sw0", "sf0",
-    "gm1", "vl1", "a21", "go1", "co1", "sw1", "sf1",
+    "gm1", "vl1", "a21", "go1", "co1", "sw1", "sf1", "rf1", "cf1",
     "gm2lo", "gm2hi", "vl2", "a22", "r2", "cint", "sw2", "sf2",
     "gm3", "vl3", "a23", "go3", "co3", "sw3", "sf3",
     "gm4", "vl4", "a24", "go4", "co4", "sw4", "sf4",
@@ -59,12 +59,13 @@ UNITS = {
     "vcm0": ("v", 1.0), "rvcm": ("kohm", 1e-3), "r2": ("gohm", 1e-9), "cint": ("pf", 1e12),
     "gm": ("ns", 1e9), "vl": ("mv", 1e3), "go": ("ns", 1e9), "co": ("ff", 1e15), "cb": ("ff", 1e15),
     "sw": ("v2_hz", 1.0), "sf": ("v2", 1.0), "a2": ("per_v", 1.0),
+    "rf": ("mohm", 1e-6), "cf": ("pf", 1e12),
 }
 
 # Figures that each deck prints
 FIGURES = {
     "ota_gm0": ("gm", "co"),
-    "ota_gm1": ("gm", "co"),
+    "ota_gm1": ("gm", "co", "rf", "cf"),
     "ota_gm3": ("gm", "co"),
     "ota_gm4": ("gm", "co"),
     "gct": ("gm_mid", "r2", "cint", "gm_low", "gm_high"),
@@ -251,7 +252,11 @@ def agreeing(name, value, reference):
 # Block parameters from one deck's results
 # -----------------------------------------------------------------------------
 def ota_parameters(index, figures, data, tied):
-    """gm, vl, go, co, sw, sf of one OTA. A tied OTA has inn on out, as OTA1 and OTA4."""
+    """gm, vl, go, co, sw, sf of one OTA. A tied OTA has inn on out, as OTA1 and OTA4.
+
+    An OTA whose deck prints rf and cf senses inn through that RC section, as
+    OTA1 does for the band limit, and gets them as rf and cf of its index.
+    """
     gm = positive(f"gm{index}", figures["gm"])
     go = output_conductance(data["output"]["vout"], data["output"]["iout"])
     sweep = data["sweep"]
@@ -262,9 +267,13 @@ def ota_parameters(index, figures, data, tied):
     slope, vl, a2 = fit_tanh(vin, iout)
     agreeing(f"gm{index}", slope, gm)
     sw, sf = fit_noise(data["noise"]["frequency"], data["noise"]["density"])
-    return {f"gm{index}": gm, f"vl{index}": vl, f"a2{index}": a2, f"go{index}": go,
-            f"co{index}": positive(f"co{index}", figures["co"]),
-            f"sw{index}": sw, f"sf{index}": sf}
+    found = {f"gm{index}": gm, f"vl{index}": vl, f"a2{index}": a2, f"go{index}": go,
+             f"co{index}": positive(f"co{index}", figures["co"]),
+             f"sw{index}": sw, f"sf{index}": sf}
+    if "rf" in figures:
+        found[f"rf{index}"] = positive(f"rf{index}", figures["rf"])
+        found[f"cf{index}"] = positive(f"cf{index}", figures["cf"])
+    return found
 
 
 def gct_parameters(figures, data):

@@ -7,7 +7,7 @@
 module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
     inout vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0;
     electrical vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0;
-    electrical amp, att, int;
+    electrical amp, flt, att, int;
 
     // -------------------------------------------------------------------------
     // Parameters, at tnom, from the block benches
@@ -34,6 +34,8 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
     parameter real co1    = 0.1e-12 from [0:inf);
     parameter real sw1    = 0       from [0:inf);
     parameter real sf1    = 0       from [0:inf);
+    parameter real rf1    = 1       from (0:inf);    // band limit: OTA1 senses amp through rf1
+    parameter real cf1    = 0       from [0:inf);    // onto cf1 at flt, which the buffer takes
 
     parameter real gm2lo  = 0.17e-9 from (0:inf);    // GCT at code 0
     parameter real gm2hi  = 0.40e-9 from (0:inf);    // GCT at code 31
@@ -142,17 +144,21 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
         // ---------------------------------------------------------------------
         // Gain stage: amp - vcm = (gm0 / gm1) (inp - att)
         // ---------------------------------------------------------------------
+        // OTA1 senses amp through rf1 onto cf1, which makes the load loop a
+        // second-order low-pass at flt. The defaults leave flt equal to amp.
         I(vss, amp) <+ limited(V(inp, att), g0, vl0, a20);
-        I(vss, amp) <+ limited(V(vcm, amp), g1, vl1, a21);
+        I(vss, amp) <+ limited(V(vcm, flt), g1, vl1, a21);
+        I(amp, flt) <+ V(amp, flt) / rf1;
+        I(flt, vss) <+ ddt(cf1 * V(flt, vss));
         I(amp, vss) <+ (go0 + go1) * (V(amp, vss) - vref) + ddt((co0 + co1) * V(amp, vss));
         I(amp, vss) <+ rail(V(amp, vss), 0.05, V(vdd, vss) - 0.05);
         I(vss, amp) <+ white_noise(g0 * g0 * sw0, "gm0_white") + flicker_noise(g0 * g0 * sf0, 1, "gm0_flicker");
         I(vss, amp) <+ white_noise(g1 * g1 * sw1, "gm1_white") + flicker_noise(g1 * g1 * sf1, 1, "gm1_flicker");
 
         // ---------------------------------------------------------------------
-        // Output buffer: unity gain, pole at gmb over its load
+        // Output buffer: unity gain from flt, pole at gmb over its load
         // ---------------------------------------------------------------------
-        I(vss, out) <+ gmb * vlb * tanh(V(amp, out) / vlb);
+        I(vss, out) <+ gmb * vlb * tanh(V(flt, out) / vlb);
         I(out, vss) <+ ddt(cb * V(out, vss)) + rail(V(out, vss), 0.05, V(vdd, vss) - 0.05);
         I(vss, out) <+ white_noise(gmb * gmb * swb, "buf_white") + flicker_noise(gmb * gmb * sfb, 1, "buf_flicker");
 

@@ -127,6 +127,20 @@ def test_tied_ota_takes_go_out_of_the_sweep():
     assert found["gm1"] == gm
 
 
+def test_band_limited_ota_takes_its_rc_section():
+    gm, vl, go = 160e-9, 0.5, 20e-9
+    out = np.linspace(-0.35, 0.35, 351)
+    data = {
+        "sweep": {"vin": SWEEP, "iout": tanh_sweep(gm, vl) + go * SWEEP},
+        "output": {"vout": out, "iout": -go * out},
+        "noise": {"frequency": FREQUENCY, "density": 1e-14 + 1e-12 / FREQUENCY},
+    }
+    found = extract.ota_parameters(1, {"gm": gm, "co": 6e-12, "rf": 19e6, "cf": 1.7e-12}, data, tied=True)
+    assert (found["rf1"], found["cf1"]) == (19e6, 1.7e-12)
+    with pytest.raises(ExtractError, match="cf1"):
+        extract.ota_parameters(1, {"gm": gm, "co": 6e-12, "rf": 19e6, "cf": -1e-12}, data, tied=True)
+
+
 def test_sweep_that_disagrees_with_ac_fails():
     data = {
         "sweep": {"vin": SWEEP, "iout": tanh_sweep(2e-6, 0.5)},

@@ -89,12 +89,24 @@ alter @vo[acmag] = 1
 ac lin 1 10k 10k
 let cout = -imag(i(vm)) / (2 * pi * 10k)
 set cout = $&cout
+
+* The band limit: inn reaches the pair's gate flt through rf onto cf. With
+* inn driven alone, i = s cp + s cf h for h = v(flt) / v(inn), so the real
+* part of i gives cf, the rest cp, the capacitance of inn itself, which sits
+* on out in the channel, and h the time constant rf cf. 3 kHz lies near the
+* section's pole, where h is well away from both 1 and 0.
 alter @vo[acmag] = 0
 alter @vn[acmag] = 1
-ac lin 1 10k 10k
-let cinn = -imag(i(vn)) / (2 * pi * 10k)
-let co = $cout + cinn
-print co
+ac lin 1 3k 3k
+let w = 2 * pi * 3k
+let iinn = -i(vn) / v(inn)
+let h = v(flt) / v(inn)
+let cf = -real(iinn) / (w * imag(h))
+let cp = (imag(iinn) - w * cf * real(h)) / w
+let tau = imag(1 / h) / w
+let rf = tau / cf
+let co = $cout + cp
+print co rf cf
 
 echo done = 1
 .endc
