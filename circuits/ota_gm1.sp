@@ -1,7 +1,7 @@
 * =============================================================================
-* ota_gm1.sp               Gain-setting load OTA, heavily degenerated
+* ota_gm1.sp               Gain-setting load OTA, heavily degenerated, and band limit
 * =============================================================================
-.subckt ota_gm1 vdd vss inp inn out ib
+.subckt ota_gm1 vdd vss inp inn out flt ib
 
 * -----------------------------------------------------------------------------
 * Bias from ib
@@ -20,7 +20,7 @@ XMNC  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=20  ad=0.145 as=0.145
 XMT1  s1   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=12   l=8   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 75 nA half tail in weak inversion
 XMT2  s2   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=12   l=8   ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 75 nA half tail in weak inversion
 XM1   f1   inp  s1   vss  sky130_fd_pr__nfet_01v8 w=30   l=2   ad=8.7   as=8.7   pd=60.58  ps=60.58  $ 5 nA per square, vgs near 0.5 V
-XM2   f2   inn  s2   vss  sky130_fd_pr__nfet_01v8 w=30   l=2   ad=8.7   as=8.7   pd=60.58  ps=60.58  $ 5 nA per square, vgs near 0.5 V
+XM2   f2   flt  s2   vss  sky130_fd_pr__nfet_01v8 w=30   l=2   ad=8.7   as=8.7   pd=60.58  ps=60.58  $ 5 nA per square, vgs near 0.5 V
 XR1   s1   s2   vss       sky130_fd_pr__res_high_po w=0.35 l=9800                                    $ about 9 MOhm, Itail R near 1.3 V for linearity
 
 * -----------------------------------------------------------------------------
@@ -34,4 +34,23 @@ XMN3  d1   vbn  m1   vss  sky130_fd_pr__nfet_01v8 w=5    l=1   ad=1.45  as=1.45 
 XMN4  out  vbn  m2   vss  sky130_fd_pr__nfet_01v8 w=5    l=1   ad=1.45  as=1.45  pd=10.58  ps=10.58  $ weak inversion cascode, small vdsat
 XMN1  m1   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=7    l=20  ad=2.03  as=2.03  pd=14.58  ps=14.58  $ mirror at 100 nA
 XMN2  m2   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=7    l=20  ad=2.03  as=2.03  pd=14.58  ps=14.58  $ mirror at 100 nA
+
+* -----------------------------------------------------------------------------
+* Band limit
+* -----------------------------------------------------------------------------
+* The pair senses out through XRF1 and XRF2 onto XCF, so the load loop is a
+* second-order low-pass: flt / i = 1 / (gm1 + s (Ca + Cf) + s^2 Ca R Cf) for a
+* current i into out, with Q = sqrt(gm1 R Ca Cf) / (Ca + Cf). flt is the
+* band-limited copy of out that the buffer takes. R is two strips of XR1, so
+* gm1 R is a ratio of identical strips, and Ca is five units of Cf, so Q stays
+* near 0.72, flat to 1 kHz, and the loop near 65 deg at every corner. f0 is
+* about 4.3 kHz at tt and follows 1 / (R C) over the corners.
+XRF1  inn  fm   vss       sky130_fd_pr__res_high_po w=0.35 l=9800                                    $ the strip of XR1, two set gm1 R near 3.1
+XRF2  fm   flt  vss       sky130_fd_pr__res_high_po w=0.35 l=9800                                    $ matches XRF1
+XCA1  out  vss            sky130_fd_pr__cap_mim_m3_1 w=25  l=25                                   $ 1.25 pF unit, five on out set f0
+XCA2  out  vss            sky130_fd_pr__cap_mim_m3_1 w=25  l=25                                   $ 1.25 pF unit, five on out set f0
+XCA3  out  vss            sky130_fd_pr__cap_mim_m3_1 w=25  l=25                                   $ 1.25 pF unit, five on out set f0
+XCA4  out  vss            sky130_fd_pr__cap_mim_m3_1 w=25  l=25                                   $ 1.25 pF unit, five on out set f0
+XCA5  out  vss            sky130_fd_pr__cap_mim_m3_1 w=25  l=25                                   $ 1.25 pF unit, five on out set f0
+XCF   flt  vss            sky130_fd_pr__cap_mim_m3_1 w=25  l=25                                   $ one unit, Ca / Cf near 5 puts Q near 0.72
 .ends ota_gm1
