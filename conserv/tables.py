@@ -55,6 +55,7 @@ LABELS = {
     "adc_gain":             ("Gain on held samples", "2 pF at 20 kS/s, reset to vss"),
     "buf_loop_pm":          ("Output buffer loop phase margin", "2 pF load"),
     "buf_sampled_shift":    ("Buffer shift into sampled 2 pF", "buffer alone, 1.35 V"),
+    "out_noise_wide":       ("Output noise, wide band", "10 Hz to 10 MHz, 1 nF sensor"),
     "gct_offset_sigma":     ("GCT offset, sigma", "{samples} mismatch seeds"),
 }
 
@@ -64,6 +65,7 @@ FIGURES = [
     ("startup", "vcm_settle_us", "vcm start-up",                "10 us / 1 ms ramp, from 90%", "us", 1.0),
     ("ramp",    "trip_v",        "Supply detector trip",        "1 s supply ramp",           "V",  1.0),
     ("ramp",    "hold_ms",       "vcmq switch hold after trip", "1 s supply ramp",           "ms", 1.0),
+    ("noise_wide", "f3db_khz",   "Upper -3 dB corner",          "against the 1 kHz gain",    "kHz", 1.0),
 ]
 
 # Model against transistors at tt: (model figure, transistor figure, label, unit)
@@ -76,7 +78,7 @@ MODEL = [
     ("dr_db",        None,                    "Dynamic range, input rms over noise", "dB"),
 ]
 
-DECIMALS = {"dB": 2, "Hz": 2, "mV": 1, "uVrms": 1, "uA": 1, "ms": 1, "%": 2, "deg": 1,
+DECIMALS = {"dB": 2, "Hz": 2, "kHz": 2, "mV": 1, "mVrms": 2, "uVrms": 1, "uA": 1, "ms": 1, "%": 2, "deg": 1,
             "us": 1, "V": 3, "s": 2, "": 0, "um2": 0, "fF": 0}
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
