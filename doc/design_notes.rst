@@ -509,3 +509,42 @@ GCT core extracted in the benches that contain it. The two crossing corners
      - Its output resistance levels off near 3 to 5 MOhm whatever the
        width.
      - The doubled current above.
+
+4.4 Band limit
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Output noise from 10 Hz to 10 MHz read 8.0 to 10.6 mVrms, all of it
+       folded by a 20 kS/s sampler.
+     - The buffer left amp unloaded, so the upper corner was 74 to 110 kHz.
+     - A second-order low-pass inside OTA1's load loop (section 4.5 of the
+       datasheet), 1.97 to 2.61 mVrms.
+   * - A MIM capacitor on amp with an RC at the buffer's input put the
+       corner at 2.8 kHz and the gain at 39.36 dB at tt.
+     - The RC loads the 6 MOhm node, so the two poles split (Q at most
+       0.35) and act as one.
+     - The RC moved inside OTA1's feedback: the pair senses out through two
+       res_high_po strips onto Cf, with Ca on out.
+   * - The first sizing gave Q = 0.55 (corner 3.17 kHz, -0.33 dB at 1 kHz).
+     - Cf's current also loads amp, so the damping term is (Ca + Cf) / gm1
+       and Q is at most sqrt(gm1 R) / 2, at Ca = Cf.
+     - R of two strips and Ca of five units of Cf.
+   * - With Q = 0.62 every row was met, but the procedure picked code 27 at
+       ff_hot_rhigh.
+     - The 1 kHz gain fell 0.12 to 0.24 dB, and the procedure takes it as
+       the passband, so its corner read up to 7 % low.
+     - Q = 0.72, flat to 1 kHz within 0.03 dB.
+   * - model_corner rose from 1.0 to 7.3 %.
+     - OTA1's fitted output capacitance took in the new capacitors as one
+       pole at 3.7 kHz.
+     - The model has the node flt with rf1 and cf1, fitted from OTA1's
+       block bench driven at inn alone (19.3 MOhm and 1.72 pF at tt).
+   * - The noise_wide deck stopped with "no data saved for Noise analysis".
+     - A save before .noise leaves the noise analysis no vectors.
+     - The save comes after the .noise, before the .ac.
