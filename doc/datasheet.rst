@@ -18,10 +18,11 @@ The input is taken as a voltage at the gain OTA and the servo correction
 returns as a current into the same node, so the channel needs no subtractor.
 
 The gain is the ratio gm0/gm1 of two source-degenerated folded-cascode OTAs.
-A Gilbert-cell transconductor (GCT) integrates the output onto 30 pF of MIM
+A Gilbert-cell transconductor (GCT) integrates the output onto 31 pF of MIM
 capacitance, and an OTA attenuator (gm3/gm4 = 1/15) scales the result back
-into the negative input of the gain OTA. A unity-gain buffer drives the ADC
-input. The macro holds no logic, because the 5-bit trim word is a set of
+into the negative input of the gain OTA. A second-order low-pass inside the
+load OTA's loop limits the band near 4.3 kHz, ahead of a 20 kS/s sampler, and
+a unity-gain buffer drives the ADC input. The macro holds no logic, because the 5-bit trim word is a set of
 static pins.
 
 2. Features
@@ -33,6 +34,8 @@ static pins.
 * Corner trimmed by a static 5-bit word that scales only the servo current,
   over plus or minus 40 % in 32 steps
 * Drives a 2 pF ADC input, static or sampled at up to 20 kS/s
+* Second-order output low-pass between 3 and 6 kHz, so a 20 kS/s sampler
+  folds in about 2 mVrms of noise
 * On-chip current reference with start-up, 1.0 V common-mode output for the
   sensor bias, and a filtered copy of it for the servo attenuator
 * Restarts by itself after a brown-out of the supply
@@ -46,16 +49,15 @@ The signal path and the servo loop are shown below.
 
 ::
 
-               +---------+  amp   +-----+           out (to ADC, 2 pF)
-    inp ------>| OTA0 gm0|--+---->| BUF |--------------+------->
-    (sensor) +-|-        |  |     +-----+              |
-             | +---------+  |   +---------+            |
-             |              +---| OTA1 gm1|<- vcm      |
-             |                  +---------+            |
-             | att   +---------+    int    +---------+ |
-             +-------| OTA4 gm4|<--+-------| GCT gm2 |<+
+               +---------+ amp  +------------+ ampf  +-----+        out (to ADC, 2 pF)
+    inp ------>| OTA0 gm0|----->| OTA1 gm1   |------>| BUF |----------+------->
+    (sensor) +-|-        |      | load and   |       +-----+          |
+             | +---------+ vcm->| low-pass   |                        |
+             |                  +------------+                        |
+             | att   +---------+    int    +---------+                |
+             +-------| OTA4 gm4|<--+-------| GCT gm2 |<---------------+
              |  +----|  load   |   |       +---------+
-             |  |    +---------+   30 pF        ^ trim4..0
+             |  |    +---------+   31 pF        ^ trim4..0
              +--+----| OTA3 gm3|<--+
                      +---------+
       iref -> bias -> every block's bias current, vcm, and vcmq for OTA3 and OTA4
@@ -64,6 +66,14 @@ The output follows amp - vcm = (gm0/gm1) (inp - att), and the attenuator
 gives att - vcm = (gm3/gm4) (int - vcm). The GCT senses the buffered output,
 so the buffer offset is inside the servo loop. The corner is
 fc = G1 gm2 / (2 pi G2 C), with G1 = gm0/gm1 and G2 = gm4/gm3.
+
+OTA1 senses amp through two res_high_po strips (R, each the strip of its own
+degeneration) onto Cf, and Ca sits on amp. For a current into amp the node
+ampf then follows 1 / (gm1 + s (Ca + Cf) + s^2 Ca R Cf), a second-order
+low-pass with Q = sqrt(gm1 R Ca Cf) / (Ca + Cf). gm1 R is a ratio of
+identical strips and Ca is five units of Cf, so Q stays near 0.72 at every
+corner while the corner frequency follows 1 / (R C). The buffer copies ampf
+to out.
 
 4. Pins
 -------
@@ -402,8 +412,9 @@ and 70 C, as the high-pass corner row of section 6 shows.
 model/conserv.va is a Verilog-A model of the macro with the same pins, for
 OpenVAF (``make model`` compiles it for ngspice's OSDI loader). It holds the
 five transconductors, each gm (u + a2 u^2) with u = vl tanh(v / vl), their
-output conductances and capacitances, the output buffer, the 30 pF and R2 on
-int, the trim factor 0.6 + 0.8 code / 31 read from the trim pins, the vcm
+output conductances and capacitances, the load OTA's low-pass (rf1 from amp
+to a node flt with cf1, the buffer taking flt), the output buffer, the 31 pF
+and R2 on int, the trim factor 0.6 + 0.8 code / 31 read from the trim pins, the vcm
 level with its output resistance, and white and flicker noise at each
 block. Its parameters are extracted by ``python3 -m conserv.extract`` from
 block benches run at the same corner (the ``model_blocks`` bench prints

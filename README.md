@@ -1,26 +1,25 @@
 # CONSERV
 
-CONSERV is an AC-coupled amplifier for a piezoelectric vibration sensor, built as a hard macro on SKY130 that sits between the sensor and an ADC. It gives 40 dB of gain above a 10 Hz high-pass corner and runs from 1.7 to 1.9 V over 0 to 70 C. The corner is made by a hybrid-mode DC servo after *Research on Offset Reduction Technique Using Hybrid Mode Servo Method for Amplifiers* (Miyata, Tanno, Tamura and Toyama, 2016), sections 3.1 and 3.2. The input is handled as a voltage at the gain OTA, and the servo's correction returns as a current into the same node, so the channel needs no subtractor. The gain is the ratio gm0/gm1 of two source-degenerated folded-cascode OTAs. A Gilbert-cell transconductor (GCT) integrates the output onto 30 pF of MIM capacitance, and an OTA attenuator (gm3/gm4 = 1/15) scales the result into the input OTA's negative input. A 5-bit trim word scales only the servo current, over plus or minus 40 % in 32 steps.
+CONSERV is an AC-coupled amplifier for a piezoelectric vibration sensor, built as a hard macro on SKY130 that sits between the sensor and an ADC. It gives 40 dB of gain above a 10 Hz high-pass corner and runs from 1.7 to 1.9 V over 0 to 70 C. The corner is made by a hybrid-mode DC servo after *Research on Offset Reduction Technique Using Hybrid Mode Servo Method for Amplifiers* (Miyata, Tanno, Tamura and Toyama, 2016), sections 3.1 and 3.2. The input is handled as a voltage at the gain OTA, and the servo's correction returns as a current into the same node, so the channel needs no subtractor. The gain is the ratio gm0/gm1 of two source-degenerated folded-cascode OTAs. A Gilbert-cell transconductor (GCT) integrates the output onto 31 pF of MIM capacitance, and an OTA attenuator (gm3/gm4 = 1/15) scales the result into the input OTA's negative input. A 5-bit trim word scales only the servo current, over plus or minus 40 % in 32 steps.
 
 ## 1. Block diagram
 
 ```
-            +---------+  amp   +-----+           out (to ADC, 2 pF)
- inp ------>| OTA0 gm0|--+---->| BUF |--------------+------->
- (sensor) +-|-        |  |     +-----+              |
-          | +---------+  |   +---------+            |
-          |              +---| OTA1 gm1|<- vcm      |
-          |                  +---------+            |
-          | att   +---------+    int    +---------+ |
-          +-------| OTA4 gm4|<--+-------| GCT gm2 |<+
+            +---------+ amp  +------------+ ampf  +-----+        out (to ADC, 2 pF)
+ inp ------>| OTA0 gm0|----->| OTA1 gm1   |------>| BUF |----------+------->
+ (sensor) +-|-        |      | load and   |       +-----+          |
+          | +---------+ vcm->| low-pass   |                        |
+          |                  +------------+                        |
+          | att   +---------+    int    +---------+                |
+          +-------| OTA4 gm4|<--+-------| GCT gm2 |<---------------+
           |  +----|  load   |   |       +---------+
-          |  |    +---------+   30 pF        ^ trim4..0
+          |  |    +---------+   31 pF        ^ trim4..0
           +--+----| OTA3 gm3|<--+
                   +---------+
    iref -> bias -> every block's 250 nA, vcm, and vcmq for OTA3 and OTA4
 ```
 
-amp - vcm = (gm0/gm1) (inp - att), and att - vcm = (gm3/gm4) (int - vcm). A unity-gain folded-cascode buffer (ota_buf) copies amp to out, because amp has about 6 MOhm of source resistance and a sampled ADC input would load it. The GCT senses the buffered out, so the buffer's offset is inside the servo loop. The servo's corner is fc = G1 gm2 / (2 pi G2 C). The attenuator is referred to vcmq, a copy of vcm filtered below 1 Hz, because att reaches the input one to one.
+amp - vcm = (gm0/gm1) (inp - att), and att - vcm = (gm3/gm4) (int - vcm). OTA1 senses amp through two poly strips onto a small capacitor, and a larger capacitor sits on amp, so the load loop is a second-order low-pass (Q near 0.72, about 4.3 kHz at tt) whose output ampf carries the band-limited signal. A 20 kS/s sampler folds the whole output noise into its band, and the low-pass keeps that noise near 2 mVrms. A unity-gain folded-cascode buffer (ota_buf) copies ampf to out, because ampf has megaohms of source resistance and a sampled ADC input would load it. The GCT senses the buffered out, so the buffer's offset is inside the servo loop. The servo's corner is fc = G1 gm2 / (2 pi G2 C). The attenuator is referred to vcmq, a copy of vcm filtered below 1 Hz, because att reaches the input one to one.
 
 ## 2. Results
 
