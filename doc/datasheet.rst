@@ -95,7 +95,8 @@ The macro ``conserv`` (circuits/conserv.sp) has the pins in the table below.
      - Ground
    * - inp
      - analog input
-     - Sensor input, biased externally through 1 GOhm to vcm
+     - Sensor input, biased externally through 1 GOhm to vcm, sensor
+       returned to vss
    * - vcm
      - analog output
      - 1.0 V common-mode level for the sensor bias resistor only, no DC load
@@ -166,7 +167,7 @@ transistors.
      -
    * - Sensor
      - 1 nF piezo
-     - biased through 1 GOhm to vcm
+     - returned to vss, biased through 1 GOhm to vcm
    * - Leakage at inp
      - at most 20 pA
      - either direction, at 70 C
@@ -223,7 +224,7 @@ its command, the date of the run and its netlist under the plot.
 .. figure:: trim_corners.png
 
    Corner at 27 C of each code that the trim procedure simulates, at the
-   three corners, with the picked code boxed.
+   five corners, with the picked code boxed.
 
 THD against output amplitude (``make thd-sweep``, doc/thd_sweep.png and
 doc/thd_sweep.csv) and the trim yield over many model dies
@@ -244,18 +245,56 @@ of the Verilog-A model.
 8.1 Sensor connection
 ~~~~~~~~~~~~~~~~~~~~~
 
-The sensor is connected between inp and either vss or vcm, and inp is biased
-to vcm through an external 1 GOhm resistor. A sensor returned to vcm holds no
-DC voltage. A sensor returned to vss holds 1.0 V across its insulation, so at
-70 C its insulation resistance must stay above 50 GOhm to keep the leakage at
-inp within 20 pA. The output offset with 20 pA flowing out of and into inp is
-given in section 6. Larger leakage shifts inp by its product with the bias resistor, and the
-servo corrects the shift only within its correction range of about 20 mV at
-the input. The figure-only bench ``leak_range`` sets 30, 40, 50 and 100 pA
-out of and into inp. The table below gives the output offset in mV at 70 C
-(``signoff sim signoff/conserv.toml leak_range``, 2026-12-25, schematic with
-the extracted gct_core; ff_hot at its own 70 C, tt and ss with
-``--at temp=70``).
+The sensor is connected between inp and vss, and inp is biased to vcm
+through an external 1 GOhm resistor. The sensor must not be returned to
+vcm. vcm is a bias level with 32 to 37 uVrms of its own noise from 10 Hz to
+1 kHz, and a sensor returned to it carries that noise to inp one to one,
+while the attenuator is referred to the quiet copy vcmq. The figure-only
+bench ``sensor_vcm`` returns the sensor to vcm, and the table below gives
+what it read (``signoff sim signoff/conserv.toml sensor_vcm``, 2026-12-25,
+schematic with the extracted gct_core). Both figures miss the limits that
+the channel meets with the sensor returned to vss (input noise at most
+20 uVrms, out/vdd at most -30 dB).
+
+.. list-table:: Sensor returned to vcm (not supported)
+   :header-rows: 1
+   :widths: 28 14 14 14 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_rlow
+     - ff_hot_rhigh
+   * - Input noise, 10 Hz to 1 kHz
+     - 37.0 uVrms
+     - 36.8 uVrms
+     - 37.7 uVrms
+     - 34.5 uVrms
+     - 40.5 uVrms
+   * - out/vdd at 100 Hz
+     - -28.1 dB
+     - -27.0 dB
+     - -28.8 dB
+     - -29.9 dB
+     - -26.2 dB
+   * - out/vdd at 1 kHz
+     - -16.6 dB
+     - -15.7 dB
+     - -17.6 dB
+     - -18.3 dB
+     - -15.1 dB
+
+A sensor returned to vss holds 1.0 V across its insulation, so at 70 C its
+insulation resistance must stay above 50 GOhm to keep the leakage at inp
+within 20 pA. The output offset with 20 pA flowing out of and into inp is
+given in section 6. Larger leakage shifts inp by its product with the bias
+resistor, and the servo corrects the shift only within its correction range
+of about 20 mV at the input. The figure-only bench ``leak_range`` sets 30,
+40, 50 and 100 pA out of and into inp. The table below gives the output
+offset in mV at 70 C (``signoff sim signoff/conserv.toml leak_range``,
+2026-12-25, schematic with the extracted gct_core; ff_hot and ff_hot_rhigh
+at their own 70 C, the other corners with ``--at temp=70``).
 
 .. list-table:: Output offset against leakage at inp, 70 C
    :header-rows: 1
@@ -267,24 +306,35 @@ the extracted gct_core; ff_hot at its own 70 C, tt and ss with
      - 50 pA out / in
      - 100 pA out / in
    * - tt
-     - -4.5 / +1.8
-     - -11.2 / +3.1
-     - -235 / +229
-     - -799 / +716
-   * - ss
-     - -3.9 / +2.8
-     - -9.2 / +14.3
-     - -163 / +415
-     - -807 / +605
+     - -4.4 / +1.8
+     - -11.0 / +3.1
+     - -230 / +234
+     - -801 / +718
+   * - ss_cold
+     - -4.1 / +2.7
+     - -10.9 / +14.1
+     - -233 / +456
+     - -796 / +623
    * - ff_hot
-     - -4.7 / +0.9
-     - -13.5 / +1.9
-     - -307 / +162
-     - -793 / +822
+     - -4.6 / +1.0
+     - -10.7 / +1.9
+     - -224 / +110
+     - -806 / +812
+   * - ss_cold_rlow
+     - -3.0 / +2.3
+     - -8.2 / +22.7
+     - -186 / +457
+     - -801 / +597
+   * - ff_hot_rhigh
+     - -6.1 / +1.0
+     - -14.3 / +2.2
+     - -277 / +156
+     - -800 / +838
 
-At ss_cold, 0 C, 40 pA into inp already leaves +345 mV at the output, while
-30 pA leaves +3.8 mV. The largest leakage that the servo corrects at every
-corner and temperature is therefore 30 pA, and 50 pA fails everywhere.
+At 0 C, 40 pA into inp already leaves +380 mV at the output at ss_cold and
++342 mV at ss_cold_rlow, while 30 pA leaves at most +3.8 mV. The largest
+leakage that the servo corrects at every corner and temperature is therefore
+30 pA, and 50 pA fails everywhere.
 
 8.2 Power-up
 ~~~~~~~~~~~~
@@ -296,8 +346,8 @@ every supply ramp from 10 ms to 1 s. The trip level and the hold time of the
 switch are listed in section 6. With the sensor returned to vss and
 uncharged, inp charges toward vcm through the 1 GOhm bias with a time
 constant of 1 s, and the output settles only once inp is within the servo's
-correction range of vcm. The wake-up time is given in section 6 and in the power-up curve of
-section 7. A sensor returned to vcm does not have this delay.
+correction range of vcm. The wake-up time is given in section 6 and in the
+power-up curve of section 7.
 
 8.3 Overload and brown-out recovery
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -325,14 +375,20 @@ schematic with the extracted gct_core).
      - Recovery
      - Rail reached (up / down)
    * - tt
-     - 1.56 s
-     - 1.72 V / 0.22 V
+     - 1.59 s
+     - 1.73 V / 0.22 V
    * - ss_cold
-     - 1.77 s
-     - 1.62 V / 0.25 V
+     - 1.82 s
+     - 1.65 V / 0.26 V
    * - ff_hot
-     - 1.35 s
+     - 1.37 s
      - 1.80 V / 0.19 V
+   * - ss_cold_rlow
+     - 1.31 s
+     - 1.64 V / 0.26 V
+   * - ff_hot_rhigh
+     - 1.92 s
+     - 1.82 V / 0.18 V
 
 8.4 Driving an ADC
 ~~~~~~~~~~~~~~~~~~
@@ -354,35 +410,83 @@ of the two is given. The upper level is the slower one at every corner.
 
 .. list-table:: ADC interface
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 30 14 14 14 14 14
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - ss_cold_rlow
+     - ff_hot_rhigh
    * - Output impedance of out at 1 kHz
-     - 87 kOhm
-     - 96 kOhm
-     - 78 kOhm
-   * - Output impedance of out at 20 kHz
      - 88 kOhm
      - 97 kOhm
      - 78 kOhm
+     - 73 kOhm
+     - 104 kOhm
+   * - Output impedance of out at 20 kHz
+     - 91 kOhm
+     - 100 kOhm
+     - 81 kOhm
+     - 75 kOhm
+     - 107 kOhm
    * - Track time, 10-bit settling of 2 pF
-     - 6.6 us
-     - 10.8 us
-     - 4.0 us
+     - 2.5 us
+     - 3.7 us
+     - 1.5 us
+     - 3.2 us
+     - 2.1 us
    * - Track time, 12-bit settling of 2 pF
-     - 8.6 us
-     - 13.4 us
-     - 5.6 us
+     - 2.8 us
+     - 5.1 us
+     - 1.8 us
+     - 17.7 us
+     - 2.6 us
 
 The 25 us track phase of a 20 kS/s converter therefore leaves room at
-12 bits over the three corners. A resistive load on out must be large
-against 100 kOhm. At ss_cold the buffer overshoots by about 23 mV some 4 us
-after connection at the upper level, which sets the 12-bit time there.
+12 bits over the five corners. A resistive load on out must be large
+against 100 kOhm. At ss_cold_rlow the buffer rings after connection at the
+upper level, which sets the 12-bit time there (3.2 us at 10 bits).
 
-8.5 Trim
+8.5 Output bandwidth and noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A sampling converter folds every part of the output noise into its band, so
+the channel is band-limited by the second-order low-pass of section 3,
+flat within 0.03 dB to 1 kHz. Its corner follows the product of the poly
+resistors and the MIM capacitors, and the output noise from 10 Hz to 10 MHz
+is a row of section 6 (``out_noise_wide``). The table below gives both from
+the noise_wide bench of the sign-off run of 2026-12-25 (schematic with the
+extracted gct_core).
+
+.. list-table:: Output bandwidth and wide-band noise
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_rlow
+     - ff_hot_rhigh
+   * - Upper -3 dB corner
+     - 4.30 kHz
+     - 3.51 kHz
+     - 5.41 kHz
+     - 5.96 kHz
+     - 3.19 kHz
+   * - Output noise, 10 Hz to 10 MHz
+     - 2.30 mVrms
+     - 2.00 mVrms
+     - 2.71 mVrms
+     - 2.22 mVrms
+     - 2.46 mVrms
+
+At 20 kS/s the samples therefore carry at most 2.7 mVrms of noise, against
+about 300 mV peak of signal. A converter sampling faster than 20 kS/s sees
+the same noise, and one sampling slower folds it into a narrower band.
+
+8.6 Trim
 ~~~~~~~~
 
 The corner moves with the MIM capacitance and the resistor sheet value, so
@@ -406,7 +510,7 @@ a code, so the same code serves a measurement on a real die. The picked code
 is held on trim4 to trim0, and the corner then stays within the limit at 0
 and 70 C, as the high-pass corner row of section 6 shows.
 
-8.6 Behavioural model
+8.7 Behavioural model
 ~~~~~~~~~~~~~~~~~~~~~
 
 model/conserv.va is a Verilog-A model of the macro with the same pins, for

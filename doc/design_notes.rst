@@ -523,8 +523,8 @@ GCT core extracted in the benches that contain it. The two crossing corners
    * - Output noise from 10 Hz to 10 MHz read 8.0 to 10.6 mVrms, all of it
        folded by a 20 kS/s sampler.
      - The buffer left amp unloaded, so the upper corner was 74 to 110 kHz.
-     - A second-order low-pass inside OTA1's load loop (section 4.5 of the
-       datasheet), 1.97 to 2.61 mVrms.
+     - A second-order low-pass inside OTA1's load loop (section 3 of the
+       datasheet), 2.00 to 2.71 mVrms in the sign-off run.
    * - A MIM capacitor on amp with an RC at the buffer's input put the
        corner at 2.8 kHz and the gain at 39.36 dB at tt.
      - The RC loads the 6 MOhm node, so the two poles split (Q at most

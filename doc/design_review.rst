@@ -250,3 +250,73 @@ failing cases were run on the channel before the repairs.
      - minor
      - The note says W of at least 0.5 um and the comment 5 nA per square.
      - Read against the netlists. Not a simulated figure.
+
+5. Review of the drawn core and the model
+-----------------------------------------
+
+The channel that met every row with the drawn GCT core and the model was read
+again and run at the three corners and at two new crossings of the passives
+against the transistors. The cases below are the faults found that no row
+caught, and each has a row of the project's own configuration or a stated
+connection. Every figure in the last column comes from the sign-off run of
+2026-12-25 (signoff 1.6c) at the five corners tt / ss_cold / ff_hot /
+ss_cold_rlow / ff_hot_rhigh, with the GCT core simulated from its extracted
+layout and every other block from its schematic, unless the cell names
+another run. The failing cases were run on the channel before the repairs.
+The fast-restore case F9 is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F8
+     - Wideband noise folded into the ADC. With the buffer in place the
+       upper -3 dB corner was 89 kHz at tt (74 kHz ss_cold, 110 kHz
+       ff_hot), and the output noise from 10 Hz to 10 MHz was 9.17 mVrms
+       at tt (10.6 mVrms ff_hot), all of which a 20 kS/s sampler folds into
+       its band.
+     - serious
+     - A second-order low-pass inside OTA1's load loop: the pair senses
+       amp through two strips of its own degeneration resistor onto 1.25 pF,
+       with 6.25 pF on amp, so Q stays near 0.72 and the buffer copies the
+       filtered node. The 1 kHz gain moves by at most 0.03 dB.
+     - Bench noise_wide. Row out_noise_wide: 2.30 / 2.00 / 2.71 / 2.22 /
+       2.46 mVrms against at most 3.0 mVrms. Upper corner 4.30 / 3.51 /
+       5.41 / 5.96 / 3.19 kHz. Row gain_1k: 40.00 / 39.71 / 40.30 / 39.88 /
+       40.15 dB. Row load_loop_pm: 65.1 to 65.5 deg.
+   * - F10
+     - A sensor returned to vcm failed the noise row. vcm carries 33 to
+       38 uVrms from 10 Hz to 1 kHz and reaches inp one to one, while att
+       is referred to the quiet vcmq: input noise 38.1 uVrms at tt, and
+       out/vdd at 1 kHz -19.6 dB.
+     - serious
+     - The sensor returns to vss only. The datasheet and the README state
+       it with the reason and the figures of the vcm return.
+     - Figure-only bench sensor_vcm (``signoff sim``, 2026-12-25): with the
+       vcm return, input noise 37.0 / 36.8 / 37.7 / 34.5 / 40.5 uVrms and
+       out/vdd at 1 kHz -16.6 / -15.7 / -17.6 / -18.3 / -15.1 dB. The rows
+       noise_in and psrr_1k run with the return on vss: 14.2 / 13.6 / 15.0
+       / 12.7 / 16.2 uVrms and -33.2 / -32.3 / -33.7 / -33.9 / -31.3 dB.
+   * - F11
+     - The sign-off never crossed the passives against the transistors.
+       With the crossings as corners, three rows failed: THD at 300 mV,
+       70 C and 1.7 V -32.7 dB at ss_cold_rlow; vcm 1.034 to 1.038 V at
+       ss_cold_rlow and 0.961 to 0.970 V at ff_hot_rhigh; trim code 3 at
+       ss_cold_rlow.
+     - moderate
+     - ss_cold_rlow and ff_hot_rhigh are locked corners of every row. vcm is
+       made from a pfet's VSG, whose process spread is smaller and which is
+       scaled by 15/22 rather than multiplied by 1.46. The cascode-bias
+       diodes of OTA0, OTA1 and the buffer run near moderate inversion, and
+       OTA0's folding current is doubled. gm4's and gm0's resistors follow
+       the poly width of gm3 and gm1, and the integrating capacitor is
+       31 pF, which centres the trim word.
+     - Row vcm_level: 0.981 to 1.018 V over the five corners and 0, 27 and
+       70 C. Row thd_300mv_70c_1v7: -44.38 / -44.36 / -44.51 / -43.81 /
+       -44.67 dB. Row trim_code: 14 / 24 / 5 / 4 / 25. Row hp_corner: 9.87
+       to 10.21 Hz. Every other row is met at the five corners.

@@ -101,14 +101,14 @@ The macro `conserv` (circuits/conserv.sp) has the ports below.
 |---|---|---|
 | vdd | supply | 1.7 to 1.9 V |
 | vss | supply | ground |
-| inp | input | sensor input, biased externally through 1 GOhm to vcm; at most 20 pA of leakage in either direction |
+| inp | input | sensor input, sensor returned to vss, biased externally through 1 GOhm to vcm; at most 20 pA of leakage in either direction |
 | vcm | output | 1.0 V within 30 mV, for the sensor bias resistor only; no DC load |
 | out | output | vcm plus or minus 0.35 V into 2 pF, static or a sampling capacitor reset to vss between samples at up to 20 kS/s |
 | trim4 to trim0 | input | static servo trim word, CMOS levels; servo current factor 0.6 + 0.8 code / 31 |
 
-A sensor returned to vss holds 1.0 V across its insulation, so at 70 C its insulation must stay above 50 GOhm to keep the leakage at inp within 20 pA. A sensor returned to vcm holds no DC voltage. After power-up with the sensor returned to vss and uncharged, the output is back within 50 mV of vcm after 3.26 s at tt (the power-up bench of the sign-off run, code 16, extracted gct_core), because inp charges through the 1 GOhm bias.
+The sensor returns to vss. vcm carries 32 to 37 uVrms of its own noise from 10 Hz to 1 kHz, and a sensor returned to vcm would carry it to inp one to one, while the attenuator is referred to the quiet vcmq. The figure-only bench `sensor_vcm` reads 34.5 to 40.5 uVrms of input noise and out/vdd of -15.1 to -18.3 dB at 1 kHz with that return over the five corners (`signoff sim signoff/conserv.toml sensor_vcm`, 2026-12-25, schematic with the extracted gct_core), against the 20 uVrms and -30 dB that the channel meets with the return on vss. A sensor returned to vss holds 1.0 V across its insulation, so at 70 C its insulation must stay above 50 GOhm to keep the leakage at inp within 20 pA. After power-up with the sensor uncharged, the output is back within 50 mV of vcm after 3.27 s at tt (the power-up bench of the sign-off run, code 16, extracted gct_core), because inp charges through the 1 GOhm bias.
 
-The quiet reference vcmq is tied to vcm by a switch from the time a supply detector trips until a timer runs out, and section 2 gives the trip level and the hold time at each corner. The detector clears the timer whenever the supply falls, and a fast rise of the supply clears it too, so the channel restarts after a dip of 10 us as after one of 1 ms, the two lengths that the dip bench runs. With the sensor charged, out is back within 30 mV of vcm at most 70 ms after a 1 ms dip to 0.6 V (section 2).
+The quiet reference vcmq is tied to vcm by a switch from the time a supply detector trips until a timer runs out, and section 2 gives the trip level and the hold time at each corner. The detector clears the timer whenever the supply falls, and a fast rise of the supply clears it too, so the channel restarts after a dip of 10 us as after one of 1 ms, the two lengths that the dip bench runs. With the sensor charged, out is back within 30 mV of vcm at most 72 ms after a 1 ms dip to 0.6 V (section 2).
 
 The trim code is chosen once at 27 C by the trim procedure (`python3 -m conserv.trim`, run by the trim bench under `signoff`), which measures the gain at 1 kHz, 10 Hz and 5 Hz and picks the code nearest 10 Hz.
 
