@@ -113,14 +113,18 @@ def test_negative_output_conductance_fails():
         extract.output_conductance(v, 1.5e-10 * v)
 
 
-def test_tied_ota_takes_go_out_of_the_sweep():
-    gm, vl, go = 160e-9, 0.5, 20e-9
+def tied_ota_data(gm, vl, go):
     out = np.linspace(-0.35, 0.35, 351)
-    data = {
+    return {
         "sweep": {"vin": SWEEP, "iout": tanh_sweep(gm, vl) + go * SWEEP},
         "output": {"vout": out, "iout": -go * out},
         "noise": {"frequency": FREQUENCY, "density": 1e-14 + 1e-12 / FREQUENCY},
     }
+
+
+def test_tied_ota_takes_go_out_of_the_sweep():
+    gm, vl, go = 160e-9, 0.5, 20e-9
+    data = tied_ota_data(gm, vl, go)
     found = extract.ota_parameters(1, {"gm": gm, "co": 1e-13}, data, tied=True)
     assert found["go1"] == pytest.approx(go, rel=1e-9)
     assert found["vl1"] == pytest.approx(vl, rel=0.01)
@@ -129,12 +133,7 @@ def test_tied_ota_takes_go_out_of_the_sweep():
 
 def test_band_limited_ota_takes_its_rc_section():
     gm, vl, go = 160e-9, 0.5, 20e-9
-    out = np.linspace(-0.35, 0.35, 351)
-    data = {
-        "sweep": {"vin": SWEEP, "iout": tanh_sweep(gm, vl) + go * SWEEP},
-        "output": {"vout": out, "iout": -go * out},
-        "noise": {"frequency": FREQUENCY, "density": 1e-14 + 1e-12 / FREQUENCY},
-    }
+    data = tied_ota_data(gm, vl, go)
     found = extract.ota_parameters(1, {"gm": gm, "co": 6e-12, "rf": 19e6, "cf": 1.7e-12}, data, tied=True)
     assert (found["rf1"], found["cf1"]) == (19e6, 1.7e-12)
     with pytest.raises(ExtractError, match="cf1"):
