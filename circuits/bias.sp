@@ -36,19 +36,13 @@ XMvc3  vsp   pcas  pv3   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0
 XMv4   pv4   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit
 XMvc4  vsp   pcas  pv4   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit
 
-* vcm = a VSG + a I Ra, with a = Rb / (Ra + Rb) and I the 0.5 uA into vcm.
-* The pfet's VSG is the CTAT part. At a PTAT current it extrapolates to
-* about 1.5 V at 0 K, so a = 15/22 of it plus the PTAT drop a I Ra, 0.22 V,
-* cancels the slope near 1.0 V. Over process the pfet's VSG moves 12 mV
-* either way on those 1.5 V, where the nfet of the former VGS multiplier
-* moved 16 mV on 0.7 V and needed k = 1.46, so the process term of vcm falls
-* from 23 to 8 mV either way. The resistor corner still moves vcm 9 mV either
-* way: every current here follows 1/R, none the pfet's own specific current,
-* so the VSG term moves by a S ln(R ratio), and the reference's PTAT voltage
-* grows a little with its current. vcm is the top node and the pfet source
-* stays below 1.17 V, so the cascodes keep their headroom. The pfet has its
-* own 0.75 uA and runs in moderate inversion, so its VSG carries more of vcm
-* and the PTAT drop, which carries the reference's noise one to one, less.
+* vcm = a (VSG + I Ra), with a = Rb / (Ra + Rb) = 15/22 and I the 0.5 uA
+* into vcm. A pfet's VSG at a PTAT current extrapolates to about 1.5 V at
+* 0 K, so the 0.22 V PTAT drop cancels its slope near 1.0 V with a below one,
+* and its 12 mV process spread is scaled down. Every current here follows
+* 1/R, so the resistor corner still moves vcm about 9 mV either way. The pfet
+* has its own 0.75 uA to keep the PTAT drop, which carries the reference's
+* noise, small.
 XRa1   vcm   ra1   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Ra unit, seven against Rb's fifteen set a = 15/22
 XRa2   ra1   ra2   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Ra unit
 XRa3   ra2   ra3   vss   sky130_fd_pr__res_high_po w=0.35 l=100  $ Ra unit
