@@ -372,7 +372,6 @@ def figure_rows(directory, benches, corners):
 
 def core_rows(config, report, values):
     rows = spec_rows(config, report, values, {})
-    blank = {corner: "" for corner in corner_names(config)}
     for row in rows:
         row.netlist = "extracted gct_core"
     checks = report["checks"]
@@ -384,13 +383,13 @@ def core_rows(config, report, values):
         status = checks.get(check, {}).get("status")
         rows.append(Row(name, parameter, "drawn layout", "", unit, "layout",
                         "figure" if status == "pass" and value is not None else "unmet",
-                        {**blank, "tt": number(value, unit)}))
+                        {"tt": number(value, unit)}))
     for check, parameter in (("drc", "DRC, KLayout and Magic"), ("lvs", "LVS against the schematic")):
         item = checks.get(check, {})
         texts = "; ".join(entry.get("text", "") for entry in item.get("items", [])) or NOT_RUN
         rows.append(Row(check, parameter, "drawn layout", "clean" if check == "drc" else "match", "",
                         "layout", "met" if item.get("status") == "pass" else "unmet",
-                        {**blank, "tt": texts}))
+                        {"tt": texts}))
     return rows
 
 
