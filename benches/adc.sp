@@ -8,7 +8,9 @@
 Vdd    vdd    0 {vdd}
 Vsig   source 0 dc 0 SIN(0 1m 1k)
 Xsens  source inp vcm sensor
-Xdut   vdd 0 inp vcm out trim4 trim3 trim2 trim1 trim0 conserv
+Xdut   vdd 0 inp vcm out fr ovl trim4 trim3 trim2 trim1 trim0 conserv
+Rfr    fr vdd 1k
+Covl   ovl 0 50f
 Xtrim  vdd 0 trim4 trim3 trim2 trim1 trim0 trim_drive code={code}
 
 * -----------------------------------------------------------------------------

@@ -8,6 +8,7 @@
 .include ../circuits/ota_gm3.sp
 .include ../circuits/ota_gm4.sp
 .include ../circuits/ota_buf.sp
+.include ../circuits/detector.sp
 .include ../circuits/gct_core.sp
 .include ../circuits/gct_output.sp
 .include ../circuits/trim_dac.sp

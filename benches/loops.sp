@@ -7,6 +7,7 @@ Vdd    vdd    0 {vdd}
 Vsig   source 0 dc 0
 Xsens  source inp vcm sensor
 Xtrim  vdd 0 trim4 trim3 trim2 trim1 trim0 trim_drive code=16
+Rfr    fr vdd 1k
 Cadc   out 0 2p
 
 * -----------------------------------------------------------------------------
@@ -15,15 +16,17 @@ Cadc   out 0 2p
 * This copy holds every element of the conserv subcircuit apart from the
 * probes, so a change to the macro must be repeated here.
 Xref   vdd 0 pbias pcas iref
-Xbias  vdd 0 pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb bias
+Xbias  vdd 0 pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb ibd bias
 
 Xgm0   vdd 0 inp att amp ib0 ota_gm0
 Xgm1   vdd 0 vcm load amp ampf ib1 ota_gm1
 Xbuf   vdd 0 ampf buf out ibb ota_buf
 
-Xint   vdd 0 out vcm int ibg ibt trim4 trim3 trim2 trim1 trim0 integrator
+Xint   vdd 0 out vcm int ibg ibt trim4 trim3 trim2 trim1 trim0 fast integrator
 Xgm3   vdd 0 int vcmq att ib3 ota_gm3
 Xgm4   vdd 0 vcmq atten att ib4 ota_gm4
+
+Xdet   vdd 0 amp vcm inp fr ibd ovl fast detector
 
 Cwamp  amp  0 40f
 Cwampf ampf 0 40f
@@ -40,6 +43,8 @@ Cwib4  ib4  0 20f
 Cwibg  ibg  0 20f
 Cwibt  ibt  0 20f
 Cwibb  ibb  0 20f
+Cwibd  ibd  0 20f
+Cwfast fast 0 20f
 
 * -----------------------------------------------------------------------------
 * Probes

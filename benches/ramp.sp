@@ -10,7 +10,7 @@
 * sits once the channel has settled, and gm4 closes its own loop on att.
 .subckt vcmq_load vdd vss vcm vcmq
 Xref   vdd  vss  pbias pcas iref
-Xbias  vdd  vss  pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb bias
+Xbias  vdd  vss  pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb ibd bias
 Xgm3   vdd  vss  vcm vcmq att ib3 ota_gm3
 Xgm4   vdd  vss  vcmq att att ib4 ota_gm4
 XL0    ib0  ib0  vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA0 bias diode

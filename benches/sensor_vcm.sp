@@ -12,7 +12,9 @@ Vdd    vdd    0      dc {vdd} ac 1
 Vsig   source vcm    dc 0
 Cpiezo source inp    1n
 Rbias  inp    vcm    1G
-Xdut   vdd 0 inp vcm out trim4 trim3 trim2 trim1 trim0 conserv
+Xdut   vdd 0 inp vcm out fr ovl trim4 trim3 trim2 trim1 trim0 conserv
+Rfr    fr vdd 1k
+Covl   ovl 0 50f
 Xtrim  vdd 0 trim4 trim3 trim2 trim1 trim0 trim_drive code={code}
 Cadc   out    0      2p
 

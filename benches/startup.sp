@@ -16,7 +16,7 @@ Vref1m    vslow   refslow 0
 * Reference and bias on the 10 us ramp
 * -----------------------------------------------------------------------------
 Xreffast  reffast 0 pbfast pcfast iref
-Xbiasfast vfast   0 pbfast pcfast vcmfast vqfast b0fast b1fast b3fast b4fast bgfast btfast bbfast bias
+Xbiasfast vfast   0 pbfast pcfast vcmfast vqfast b0fast b1fast b3fast b4fast bgfast btfast bbfast bdfast bias
 XLb0fast  b0fast  b0fast  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA0 bias diode
 XLb1fast  b1fast  b1fast  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA1 bias diode
 XLb3fast  b3fast  b3fast  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA3 bias diode
@@ -24,6 +24,7 @@ XLb4fast  b4fast  b4fast  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd
 XLbgfast  bgfast  bgfast  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ GCT bias diode
 XLbtfast  btfast  btfast  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC bias diode
 XLbbfast  bbfast  bbfast  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer bias diode
+XLbdfast  bdfast  bdfast  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector bias diode
 Cwfast    vcmfast 0       0.5p $ wire load estimate
 Cwqfast   vqfast  0       0.2p $ wire load estimate
 
@@ -31,7 +32,7 @@ Cwqfast   vqfast  0       0.2p $ wire load estimate
 * Reference and bias on the 1 ms ramp
 * -----------------------------------------------------------------------------
 Xrefslow  refslow 0 pbslow pcslow iref
-Xbiasslow vslow   0 pbslow pcslow vcmslow vqslow b0slow b1slow b3slow b4slow bgslow btslow bbslow bias
+Xbiasslow vslow   0 pbslow pcslow vcmslow vqslow b0slow b1slow b3slow b4slow bgslow btslow bbslow bdslow bias
 XLb0slow  b0slow  b0slow  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA0 bias diode
 XLb1slow  b1slow  b1slow  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA1 bias diode
 XLb3slow  b3slow  b3slow  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA3 bias diode
@@ -39,6 +40,7 @@ XLb4slow  b4slow  b4slow  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd
 XLbgslow  bgslow  bgslow  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ GCT bias diode
 XLbtslow  btslow  btslow  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC bias diode
 XLbbslow  bbslow  bbslow  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer bias diode
+XLbdslow  bdslow  bdslow  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector bias diode
 Cwslow    vcmslow 0       0.5p $ wire load estimate
 Cwqslow   vqslow  0       0.2p $ wire load estimate
 

@@ -2,7 +2,7 @@
 * bias.sp                  Bias mirrors, vcm and its quiet copy vcmq
 * =============================================================================
 
-.subckt bias vdd vss pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb
+.subckt bias vdd vss pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb ibd
 
 * -----------------------------------------------------------------------------
 * Block bias outputs, 250 nA each
@@ -21,6 +21,8 @@ XMot   pot   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2
 XMct   ibt   pcas  pot   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, flat from 0.3 to 0.8 V
 XMob   pob   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, matches the reference
 XMcb   ibb   pcas  pob   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, flat from 0.3 to 0.8 V
+XMod   pod   pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8    l=16  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror unit, matches the reference
+XMcd   ibd   pcas  pod   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ cascode unit, flat from 0.3 to 0.8 V
 
 * -----------------------------------------------------------------------------
 * vcm generator

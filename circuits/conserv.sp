@@ -1,13 +1,13 @@
 * =============================================================================
 * conserv.sp               CONSERV channel, hybrid-mode servo amplifier
 * =============================================================================
-.subckt conserv vdd vss inp vcm out trim4 trim3 trim2 trim1 trim0
+.subckt conserv vdd vss inp vcm out fr ovl trim4 trim3 trim2 trim1 trim0
 
 * -----------------------------------------------------------------------------
 * Reference and bias distribution
 * -----------------------------------------------------------------------------
 Xref  vdd vss pbias pcas iref
-Xbias vdd vss pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb bias
+Xbias vdd vss pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb ibd bias
 
 * -----------------------------------------------------------------------------
 * Signal path: amp - vcm = (gm0 / gm1) (inp - att), buffered to out
@@ -24,9 +24,16 @@ Xbuf vdd vss ampf out out ibb ota_buf
 * out with the rest. The attenuator takes the filtered vcmq, because att
 * reaches the input one to one.
 * -----------------------------------------------------------------------------
-Xint vdd vss out vcm int ibg ibt trim4 trim3 trim2 trim1 trim0 integrator
+Xint vdd vss out vcm int ibg ibt trim4 trim3 trim2 trim1 trim0 fast integrator
 Xgm3 vdd vss int vcmq att ib3 ota_gm3
 Xgm4 vdd vss vcmq att att ib4 ota_gm4
+
+* -----------------------------------------------------------------------------
+* Overload detector
+* -----------------------------------------------------------------------------
+* ovl follows every overload of amp. With fr high, fast also pulls inp
+* toward vcm and speeds the servo until the hold time runs out.
+Xdet vdd vss amp vcm inp fr ibd ovl fast detector
 
 * -----------------------------------------------------------------------------
 * Wire load estimates
@@ -48,4 +55,6 @@ Cwib4  ib4 vss 20f
 Cwibg  ibg vss 20f
 Cwibt  ibt vss 20f
 Cwibb  ibb vss 20f
+Cwibd  ibd vss 20f
+Cwfast fast vss 20f
 .ends conserv

@@ -15,11 +15,24 @@ XMPB2 vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=11   l=20  ad=3.19  as=3.19 
 XMNC  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58   ps=1.58   $ narrow diode, vdsat + 0.1 V on the mirror
 
 * -----------------------------------------------------------------------------
+* Input pole
+* -----------------------------------------------------------------------------
+* A tone near the sensor's resonance reaches amp above the band limit almost
+* unfiltered, so a pole near 5 kHz ahead of the gate cuts it first. XRP is as
+* large as the noise row allows, and XCP loses 1.6 % of the signal against
+* the 1 nF sensor.
+XRP   inp  g    vss       sky130_fd_pr__res_high_po w=0.35 l=2154                                    $ 2.0 MOhm, 0.18 uV/rtHz
+XCP1  g    vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=44                                   $ 4 pF tile of four, 15.8 pF with XRP put the pole at 5 kHz
+XCP2  g    vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=44                                   $ 4 pF tile
+XCP3  g    vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=44                                   $ 4 pF tile
+XCP4  g    vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=44                                   $ 4 pF tile
+
+* -----------------------------------------------------------------------------
 * Input pair, split tail
 * -----------------------------------------------------------------------------
 XMT1  s1   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=80   l=20  ad=23.2  as=23.2  pd=160.58 ps=160.58 $ 2.5 uA half tail, long and low gm for flicker
 XMT2  s2   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=80   l=20  ad=23.2  as=23.2  pd=160.58 ps=160.58 $ 2.5 uA half tail, long and low gm for flicker
-XM1   f1   inp  s1   vss  sky130_fd_pr__nfet_01v8 w=600  l=1.2 ad=174   as=174   pd=1200.6 ps=1200.6 $ 5 nA per square, large gate against flicker
+XM1   f1   g    s1   vss  sky130_fd_pr__nfet_01v8 w=600  l=1.2 ad=174   as=174   pd=1200.6 ps=1200.6 $ 5 nA per square, large gate against flicker
 XM2   f2   inn  s2   vss  sky130_fd_pr__nfet_01v8 w=600  l=1.2 ad=174   as=174   pd=1200.6 ps=1200.6 $ 5 nA per square, large gate against flicker
 XR1   s1   s2   vss       sky130_fd_pr__res_high_po w=2.85 l=652.5                                    $ about 74 kOhm, sets gm0 = 16 uS; wide, so G1 follows the poly width of gm1's 0.35 um resistor against Rsd
 

@@ -2,7 +2,7 @@
 * trim_dac.sp              Servo trim DAC and quad tail
 * =============================================================================
 
-.subckt trim_dac vdd vss ibt trim4 trim3 trim2 trim1 trim0 tail
+.subckt trim_dac vdd vss ibt trim4 trim3 trim2 trim1 trim0 fast tail
 
 * -----------------------------------------------------------------------------
 * Leg bias from ibt
@@ -147,5 +147,13 @@ XMQ7   t6   sum   t7   vss sky130_fd_pr__nfet_01v8 w=2     l=20   ad=0.58   as=0
 XMQ8   t7   sum   t8   vss sky130_fd_pr__nfet_01v8 w=2     l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ tail series unit
 XMQ9   t8   sum   t9   vss sky130_fd_pr__nfet_01v8 w=2     l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ tail series unit
 XMQ10  t9   sum   vss  vss sky130_fd_pr__nfet_01v8 w=2     l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ tail series unit
+
+* -----------------------------------------------------------------------------
+* Fast-restore leg
+* -----------------------------------------------------------------------------
+* One unit takes a tenth of sum, ten times the tail, so the servo runs about
+* eleven times faster while fast is high and keeps the trim's ratio.
+XMQF   tail fast  tf   vss sky130_fd_pr__nfet_01v8 w=1     l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ leg switch, as the trim switches
+XMQF1  tf   sum   vss  vss sky130_fd_pr__nfet_01v8 w=2     l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ unit of the sum diode, ten times the tail
 
 .ends trim_dac

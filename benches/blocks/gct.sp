@@ -48,7 +48,7 @@ Rt1   st1   trim1 1k
 Vt0   st0   0     {bit0*vdd}
 Rt0   st0   trim0 1k
 
-Xdut  vdd 0 inp inn int ibg ibt trim4 trim3 trim2 trim1 trim0 integrator
+Xdut  vdd 0 inp inn int ibg ibt trim4 trim3 trim2 trim1 trim0 0 integrator
 
 .control
 set num_threads=1

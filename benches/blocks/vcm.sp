@@ -10,7 +10,7 @@
 Vdd    vdd     0       {vdd} ac 1
 Vref   vdd     vddref  0
 Xref   vddref  0       pbias pcas iref
-Xbias  vdd     0       pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb bias
+Xbias  vdd     0       pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb ibd bias
 
 * -----------------------------------------------------------------------------
 * Loads as in the channel
@@ -22,6 +22,7 @@ XL4    ib4     ib4     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.5
 XLg    ibg     ibg     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ GCT bias diode
 XLt    ibt     ibt     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC bias diode
 XLb    ibb     ibb     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer bias diode
+XLd    ibd     ibd     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector bias diode
 Cwvcm  vcm     0       0.5p $ wire load estimate, vcm to the OTA gates and the pad
 Cwvcmq vcmq    0       0.2p $ wire load estimate, vcmq to the OTA3 and OTA4 gates
 
@@ -35,7 +36,7 @@ Csens  inp     0       1n
 Vramp  vramp   0       pwl(0 0 1m {vdd})
 Vrefr  vramp   refr    0
 Xrefr  refr    0       pbr pcr iref
-Xbiasr vramp   0       pbr pcr vcmr vcmqr b0r b1r b3r b4r bgr btr bbr bias
+Xbiasr vramp   0       pbr pcr vcmr vcmqr b0r b1r b3r b4r bgr btr bbr bdr bias
 XLb0r  b0r     b0r     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA0 bias diode
 XLb1r  b1r     b1r     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA1 bias diode
 XLb3r  b3r     b3r     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA3 bias diode
@@ -43,6 +44,7 @@ XLb4r  b4r     b4r     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.5
 XLbgr  bgr     bgr     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ GCT bias diode
 XLbtr  btr     btr     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim DAC bias diode
 XLbbr  bbr     bbr     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer bias diode
+XLbdr  bdr     bdr     0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector bias diode
 Cwvcmr  vcmr   0       0.5p $ wire load estimate
 Cwvcmqr vcmqr  0       0.2p $ wire load estimate
 

@@ -13,7 +13,7 @@
 * -----------------------------------------------------------------------------
 Vdd    vdd    0      {vdd}
 Xref   vdd    0      pbias pcas iref
-Xbias  vdd    0      pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb bias
+Xbias  vdd    0      pbias pcas vcm vcmq ib0 ib1 ib3 ib4 ibg ibt ibb ibd bias
 XL0    ib0    ib0    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA0 bias diode
 XL1    ib1    ib1    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA1 bias diode
 XL4    ib4    ib4    0     0    sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA4 bias diode
@@ -35,7 +35,7 @@ Crefq  refq   0      1p
 * Integrator: inp = ref + vd, inn at ref, int held at ref + vo
 * -----------------------------------------------------------------------------
 Vd     inp    ref    dc 0 ac 1 pwl(0 0 1 0)
-Xint   vdd 0 inp ref int ibg ibt trim4 trim3 trim2 trim1 trim0 integrator
+Xint   vdd 0 inp ref int ibg ibt trim4 trim3 trim2 trim1 trim0 0 integrator
 Xtrim  vdd 0 trim4 trim3 trim2 trim1 trim0 trim_drive code={code}
 Vm     int    hold   0
 Vo     hold   ref    dc 0

@@ -1,0 +1,118 @@
+* =============================================================================
+* detector.sp              Overload detector, hold timer and fast restore
+* =============================================================================
+.subckt detector vdd vss amp vcm inp fr ib ovl fast
+
+* -----------------------------------------------------------------------------
+* Bias from ib
+* -----------------------------------------------------------------------------
+XMB0  ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ ib diode, 250 nA, unit of the sinks below
+XMB1  pb   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=20  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 125 nA into the pfet diode
+XMPB  pb   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=8   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ pfet diode, unit of the sources below
+
+* -----------------------------------------------------------------------------
+* Window
+* -----------------------------------------------------------------------------
+* amp clips within about 50 mV of vdd, so the upper threshold hangs from vdd.
+* A tone near the resonance that costs gain compresses amp's upper swing,
+* which pushes its lower excursions down, so the lower threshold is held
+* below vcm, outside the in-range swing. Each drop is a current that
+* follows 1/R across a resistor of the same poly, so both are PTAT and
+* tightest at 0 C, where the supply is lowest. XMLP puts back into vcm the
+* current that XRL takes out.
+XRH   vdd  vhi  vss       sky130_fd_pr__res_high_po w=0.35 l=1723                                    $ 1.6 MOhm, 62 nA set vhi 100 mV below vdd
+XMH   vhi  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 62 nA threshold sink
+XMLP  vcm  pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=8   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 125 nA into vcm
+XRL1  vcm  vlo1 vss       sky130_fd_pr__res_high_po w=0.35 l=2047                                    $ 1.9 MOhm unit, three set vlo 0.69 V below vcm
+XRL2  vlo1 vlo2 vss       sky130_fd_pr__res_high_po w=0.35 l=2047                                    $ unit
+XRL3  vlo2 vlo  vss       sky130_fd_pr__res_high_po w=0.35 l=2047                                    $ unit
+XML   vlo  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=20  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 125 nA out of vcm
+
+* -----------------------------------------------------------------------------
+* Upper comparator
+* -----------------------------------------------------------------------------
+* Matched followers shift amp and vhi down by one VGS, so an nfet pair
+* with a pfet mirror still has drain room on a 1.7 V supply.
+XMFA  vdd  amp  fa   vss  sky130_fd_pr__nfet_01v8 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ follower on amp, gate only on the high-impedance node
+XMFH  vdd  vhi  fh   vss  sky130_fd_pr__nfet_01v8 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ follower on vhi, matches XMFA
+XMSA  fa   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 62 nA follower sink
+XMSH  fh   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 62 nA follower sink
+
+XMTU  tu   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=20  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 125 nA tail
+XMU1  du   fh   tu   vss  sky130_fd_pr__nfet_01v8 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ pair, 8 um2 for a few mV of offset
+XMU2  cu   fa   tu   vss  sky130_fd_pr__nfet_01v8 w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ pair
+XMU3  du   du   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ mirror diode
+XMU4  cu   du   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ mirror output, cu falls when amp rises past vhi
+
+XMU5  tripu cu  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ gain stage, on while amp is above vhi
+XMU6  tripu ib  vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 62 nA load
+
+* -----------------------------------------------------------------------------
+* Lower comparator
+* -----------------------------------------------------------------------------
+XMTL  tl   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=8   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 125 nA tail
+XML1  dl   amp  tl   vdd  sky130_fd_pr__pfet_01v8 w=8    l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ pair, 16 um2 for a few mV of offset
+XML2  cl   vlo  tl   vdd  sky130_fd_pr__pfet_01v8 w=8    l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ pair
+XML3  dl   dl   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ mirror diode
+XML4  cl   dl   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ mirror output, cl falls when amp falls past vlo
+
+XML5  tripl cl  vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ gain stage, off while amp is below vlo
+XML6  tripl pb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=8   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 62 nA load, tripl high while amp is below vlo
+
+* -----------------------------------------------------------------------------
+* Hold timer
+* -----------------------------------------------------------------------------
+* Either trip fills Ch at once, and 1.25 nA empties it, so ovl stays high for
+* a few ms after the last trip and a tone's short trips merge into one. Ch
+* rests at vss, the state that gmin stepping pulls a weak node towards, so
+* the operating point converges to the idle state.
+XMK2  tn   tripl  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
+XMK3  tn   tripu  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
+XMK4  tn   tripl  kn  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
+XMK5  kn   tripu  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
+XMK6  hold tn     vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ fills Ch within a us of a trip
+
+XMQ0  qd   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=8   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 62 nA into the divider diode
+XMD0  qd   qd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ divider diode, one of ten units
+XMD1  qd   qd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ diode unit
+XMD2  qd   qd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ diode unit
+XMD3  qd   qd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ diode unit
+XMD4  qd   qd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ diode unit
+XMD5  qd   qd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ diode unit
+XMD6  qd   qd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ diode unit
+XMD7  qd   qd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ diode unit
+XMD8  qd   qd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ diode unit
+XMD9  qd   qd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ diode unit
+XMR1  hold qd   r1   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 1.25 nA drain, one of five series units
+XMR2  r1   qd   r2   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
+XMR3  r2   qd   r3   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
+XMR4  r3   qd   r4   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
+XMR5  r4   qd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
+XCH   hold vss            sky130_fd_pr__cap_mim_m3_1 w=50  l=50                                    $ 5 pF, about 3 ms of hold
+
+* -----------------------------------------------------------------------------
+* Flag and mode
+* -----------------------------------------------------------------------------
+XMI1  hn   hold vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=4   ad=0.145 as=0.145 pd=1.58   ps=1.58   $ long inverter, small current through the slow ramp
+XMI2  hn   hold vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4   ad=0.145 as=0.145 pd=1.58   ps=1.58   $ long inverter
+XMI3  ovl  hn   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16  pd=8.58   ps=8.58   $ output driver
+XMI4  ovl  hn   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58  pd=4.58   ps=4.58   $ output driver
+
+XMA1  fastn ovl vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand of ovl and fr
+XMA2  fastn fr  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand
+XMA3  fastn ovl na   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand
+XMA4  na   fr   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand
+XMA5  fast fastn vdd vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ inverter, fast high in the mode
+XMA6  fast fastn vss vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ inverter
+
+* -----------------------------------------------------------------------------
+* Restore switch
+* -----------------------------------------------------------------------------
+* The switch sits in an isolated p-well (deep n-well to vdd) tied to vcm, as
+* the vcmq start-up switch does, so its gate has 0.7 V of drive at 1.7 V and
+* its junction on inp sits at zero bias when it is open. With the 1 nF
+* sensor, XRS sets about 1 ms, slow against a tone near the resonance.
+XMSW  inp  fast rs   vcm  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ restore switch, small drain on inp
+XRS   rs   vcm  vss       sky130_fd_pr__res_high_po w=0.35 l=1100                                    $ about 1 MOhm into vcm
+
+.ends detector
