@@ -3,7 +3,9 @@
 # =============================================================================
 """Figures that ngspice's own .meas cannot give: tone amplitude and THD over
 whole periods, the tone on a sampled ADC input, Tian loop gain and phase
-margin, servo step settling, and the track time of a sampling capacitor.
+margin, servo step settling, the track time of a sampling capacitor, the gain
+and level lost to a tone near the sensor's resonance beside the overload
+flag, and the release of the gain and the flag after such a tone stops.
 
 Each bench writes its vectors with `set wr_singlescale` and `set wr_vecnames`,
 and `python3 -m conserv.measure KIND` prints `name = value` lines from them.
@@ -115,7 +117,7 @@ def fit_tone(instants, values, frequency):
     A straight line is fitted beside the sine, so a servo still drifting
     slowly does not leak into the amplitude.
     """
-    if len(instants) < 8 or frequency * (instants[-1] - instants[0]) < 1:
+    if len(instants) < 8 or frequency * (instants[-1] - instants[0]) < 1 - 1e-9:
         raise MeasureError(f"{len(instants)} samples do not span one period of {frequency:g} Hz")
     if frequency * np.max(np.diff(instants)) >= 0.25:
         raise MeasureError(f"fewer than four samples a period of {frequency:g} Hz")
@@ -259,11 +261,167 @@ def worst_track_time(time, signal, connects, window, band):
 
 
 # -----------------------------------------------------------------------------
+# Resonance tones
+# -----------------------------------------------------------------------------
+def flag_level(flag, supply):
+    """The overload flag against half the supply, sample by sample (positive when asserted)."""
+    return flag - supply / 2
+
+
+def check_cases(reference, cases):
+    if not cases or reference in cases or len(set(cases)) != len(cases):
+        listed = ", ".join(cases) or "(none)"
+        raise MeasureError(f"the cases {listed} must be distinct and differ from the reference {reference}")
+
+
+def tone_gain_db(time, out, ref, frequency, start, periods):
+    """Gain in dB of the tone's fundamental from ref to out over whole periods."""
+    drive = harmonic(time, ref, frequency, start, periods)
+    if drive <= 0:
+        raise MeasureError("the input carries no tone")
+    level = harmonic(time, out, frequency, start, periods)
+    if level <= 0:
+        raise MeasureError("the output carries no tone")
+    return 20 * math.log10(level / drive)
+
+
+def window_mean(time, signal, frequency, start, periods):
+    grid, values = _window(time, signal, frequency, start, periods)
+    return np.trapezoid(values, grid) / (grid[-1] - grid[0])
+
+
+def tone_figures(data, ref, reference, cases, frequency, start, periods, loss_db):
+    """[(name, value)] of the tones kind: gain, loss, level shift and flag of each case.
+
+    A case counts as a silent loss when it loses more than loss_db against
+    the reference while its overload flag stays low through the window.
+    """
+    check_cases(reference, cases)
+    time = vector(data, "time")
+    sig, supply = vector(data, ref), vector(data, "v(vdd)")
+    stop = start + periods / frequency
+    inside = (time >= start) & (time <= stop)
+    gains, shifts, flags = {}, {}, {}
+    for name in [reference] + cases:
+        out = vector(data, f"v(out_{name})")
+        gains[name] = tone_gain_db(time, out, sig, frequency, start, periods)
+        shifts[name] = window_mean(time, out - vector(data, f"v(vcm_{name})"), frequency, start, periods)
+        flag = flag_level(vector(data, f"v(ovl_{name})"), supply)[inside]
+        if not len(flag):
+            raise MeasureError(f"no sample of v(ovl_{name}) lies between {start:g} and {stop:g} s")
+        flags[name] = int(np.any(flag > 0))
+
+    figures = [(f"gain_{reference}_db", gains[reference])]
+    silent = 0
+    for name in cases:
+        loss = gains[reference] - gains[name]
+        figures += [(f"gain_{name}_db", gains[name]),
+                    (f"loss_{name}_db", loss),
+                    (f"shift_{name}_mv", (shifts[name] - shifts[reference]) * 1e3),
+                    (f"ovl_{name}", flags[name])]
+        if loss > loss_db and not flags[name]:
+            silent += 1
+    figures.append(("silent_loss", silent))
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# Release after a tone
+# -----------------------------------------------------------------------------
+def period_gain(time, out, ref, frequency, start):
+    """Gain (a ratio) of the tone from ref to out, fitted over exactly one period from start."""
+    grid = np.linspace(start, start + 1 / frequency, 257)
+    level, _, _ = fit_tone(grid, np.interp(grid, time, out), frequency)
+    drive, _, _ = fit_tone(grid, np.interp(grid, time, ref), frequency)
+    if drive <= 0:
+        raise MeasureError(f"the input carries no tone in the period from {start:g} s")
+    return level / drive
+
+
+def release_time(time, out, reference_out, ref, frequency, tone_stop, step, tolerance_db):
+    """Time from tone_stop to the first window start from which the gain stays within tolerance.
+
+    One-period windows start at tone_stop and every step after it. Each
+    window's gain is compared with the reference's over the same window.
+    An output still outside at the last window is given the whole span to
+    the end of the run plus one step, so it fails any limit the run can test.
+    """
+    if step <= 0 or tolerance_db <= 0:
+        raise MeasureError("the step and the tolerance must be positive")
+    period = 1 / frequency
+    if not time[0] <= tone_stop or tone_stop + period > time[-1] * (1 + 1e-12):
+        raise MeasureError(f"the run from {time[0]:g} to {time[-1]:g} s does not hold one period after {tone_stop:g} s")
+    starts = tone_stop + step * np.arange(int((time[-1] - tone_stop - period) / step * (1 + 1e-9)) + 1)
+    within = []
+    for start in starts:
+        reference = period_gain(time, reference_out, ref, frequency, start)
+        if reference <= 0:
+            raise MeasureError(f"the reference output carries no tone in the period from {start:g} s")
+        gain = period_gain(time, out, ref, frequency, start)
+        within.append(gain > 0 and abs(20 * math.log10(gain / reference)) <= tolerance_db)
+    if not within[-1]:
+        return time[-1] - tone_stop + step
+    outside = np.nonzero(~np.array(within))[0]
+    return starts[outside[-1] + 1] - tone_stop if len(outside) else 0.0
+
+
+def flag_rises(time, flag, supply, start, stop):
+    """Rising crossings of half the supply by the flag between start and stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the run from {time[0]:g} to {time[-1]:g} s does not hold {start:g} to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    high = np.interp(grid, time, flag_level(flag, supply)) > 0
+    return int(np.count_nonzero(~high[:-1] & high[1:]))
+
+
+def flag_end(time, flag, supply, stop):
+    """Time from stop to the last fall of the flag below half the supply.
+
+    A flag that is still asserted at the end of the run is given the whole
+    span to the end.
+    """
+    if not time[0] <= stop < time[-1]:
+        raise MeasureError(f"the run from {time[0]:g} to {time[-1]:g} s does not hold {stop:g} s")
+    after = time > stop
+    grid = np.concatenate([[stop], time[after]])
+    level = np.interp(grid, time, flag_level(flag, supply))
+    if level[-1] > 0:
+        return time[-1] - stop
+    falls = np.nonzero((level[:-1] > 0) & (level[1:] <= 0))[0]
+    if not len(falls):
+        return 0.0
+    k = falls[-1]
+    share = level[k] / (level[k] - level[k + 1])
+    return grid[k] + share * (grid[k + 1] - grid[k]) - stop
+
+
+def release_figures(data, ref, reference, cases, frequency, tone_start, tone_stop, step, tolerance_db):
+    """[(name, value)] of the release kind: release time, flag rises and flag end of each case."""
+    check_cases(reference, cases)
+    if not tone_start < tone_stop:
+        raise MeasureError(f"the tone cannot stop at {tone_stop:g} s before it starts at {tone_start:g} s")
+    time = vector(data, "time")
+    sig, supply = vector(data, ref), vector(data, "v(vdd)")
+    reference_out = vector(data, f"v(out_{reference})")
+    figures, release = [], {}
+    for name in cases:
+        out, flag = vector(data, f"v(out_{name})"), vector(data, f"v(ovl_{name})")
+        release[name] = release_time(time, out, reference_out, sig, frequency, tone_stop, step, tolerance_db) * 1e3
+        figures += [(f"{name}_release_ms", release[name]),
+                    (f"{name}_rises", flag_rises(time, flag, supply, tone_start, tone_stop)),
+                    (f"{name}_ovl_end_ms", flag_end(time, flag, supply, tone_stop) * 1e3)]
+    if sorted(cases) == ["high", "low"]:
+        figures.append(("release_lag_ms", release["high"] - release["low"]))
+    return figures
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("kind", choices=["tone", "held", "loops", "step", "track"])
+    parser.add_argument("kind", choices=["tone", "held", "loops", "step", "track", "tones", "release"])
     parser.add_argument("--file", required=True, help="wrdata file, relative to $SIGNOFF_DIR")
     parser.add_argument("--out", default="v(out)", help="output vector")
     parser.add_argument("--ref", default="v(source)", help="tone input vector")
@@ -282,6 +440,13 @@ def main(argv=None):
     parser.add_argument("--window", type=float, help="track window after each connection, s")
     parser.add_argument("--full-scale", type=float, help="converter full scale, V")
     parser.add_argument("--bits", type=int, action="append", default=[], help="converter resolution")
+    parser.add_argument("--reference", help="case name of the reference amplifier, which sees no tone")
+    parser.add_argument("--case", action="append", default=[], help="case name of an amplifier under a tone")
+    parser.add_argument("--loss-db", type=float, default=1.0, help="gain loss above which a case has lost gain, dB")
+    parser.add_argument("--tone-start", type=float, help="start of the resonance tone, s")
+    parser.add_argument("--tone-stop", type=float, help="end of the resonance tone, s")
+    parser.add_argument("--step", type=float, help="step between release windows, s")
+    parser.add_argument("--tolerance-db", type=float, default=1.0, help="gain band around the reference's, dB")
     args = parser.parse_args(argv)
     try:
         data = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / args.file)
@@ -334,6 +499,18 @@ def main(argv=None):
                     print(f"{args.prefix}t{bits}_{label}_us = {settle * 1e6:.6g}")
                 _, worst = worst_track_time(time, held, connects, args.window, band)
                 print(f"{args.prefix}t{bits}_us = {worst * 1e6:.6g}")
+        elif args.kind == "tones":
+            if args.start is None or args.reference is None or not args.case:
+                raise MeasureError("tones needs --start, --reference and --case")
+            for name, value in tone_figures(data, args.ref, args.reference, args.case, args.frequency,
+                                            args.start, args.periods, args.loss_db):
+                print(f"{args.prefix}{name} = {value:.6g}")
+        elif args.kind == "release":
+            if None in (args.reference, args.tone_start, args.tone_stop, args.step) or not args.case:
+                raise MeasureError("release needs --reference, --case, --tone-start, --tone-stop and --step")
+            for name, value in release_figures(data, args.ref, args.reference, args.case, args.frequency,
+                                               args.tone_start, args.tone_stop, args.step, args.tolerance_db):
+                print(f"{args.prefix}{name} = {value:.6g}")
         else:
             if args.step_time is None:
                 raise MeasureError("step needs --step-time")

@@ -319,6 +319,157 @@ def test_track_command_on_a_missing_cut_or_garbled_file_fails(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Resonance tones
+# -----------------------------------------------------------------------------
+def printed(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def resonance(path, cases, stop=5e-3, drive=1e-3):
+    """A 1 kHz input and, for each case, an output of a given gain and shift on a 20 kHz tone, with its flag."""
+    time = np.arange(0, stop + 0.5e-6, 1e-6)
+    sig = drive * np.sin(2 * np.pi * 1e3 * time)
+    names, columns = ["time", "v(sig)", "v(vdd)"], [time, sig, np.full_like(time, 1.8)]
+    for name, (gain, shift, flag) in cases.items():
+        high = np.zeros_like(time, dtype=bool)
+        for rise, fall in flag:
+            high |= (time >= rise) & (time < fall)
+        names += [f"v(out_{name})", f"v(vcm_{name})", f"v(ovl_{name})"]
+        columns += [0.9 + shift + gain * sig + 0.2 * np.sin(2 * np.pi * 20e3 * time),
+                    np.full_like(time, 0.9), np.where(high, 1.8, 0.0)]
+    write(path, names, columns)
+
+
+def tones_command(path, cases):
+    command = ["tones", "--file", str(path), "--ref", "v(sig)", "--start", "1e-3", "--periods", "4", "--reference", "r"]
+    for name in cases:
+        command += ["--case", name]
+    return command
+
+
+def test_tones_gain_loss_and_shift(tmp_path, capsys):
+    resonance(tmp_path / "tone.dat", {"r": (100, 0.0, []), "a": (50, -20e-3, []), "b": (100, 15e-3, [])})
+    assert measure.main(tones_command(tmp_path / "tone.dat", ["a", "b"])) == 0
+    figures = printed(capsys)
+    assert figures["gain_r_db"] == pytest.approx(40.0, abs=0.01)
+    assert figures["gain_a_db"] == pytest.approx(33.98, abs=0.01)
+    assert figures["loss_a_db"] == pytest.approx(6.02, abs=0.01)
+    assert figures["loss_b_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["shift_a_mv"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["shift_b_mv"] == pytest.approx(15.0, abs=0.01)
+    assert figures["ovl_a"] == 0 and figures["ovl_b"] == 0
+    assert figures["silent_loss"] == 1
+
+
+def test_silent_loss_counts_only_lossy_cases_with_the_flag_low(tmp_path, capsys):
+    slight = 100 * 10 ** (-0.5 / 20)
+    flagged, quiet = [(2e-3, 2.1e-3)], [(0.2e-3, 0.8e-3), (5.1e-3, 5.5e-3)]
+    for lossy, caught in (("a", "b"), ("b", "a")):
+        cases = {"r": (100, 0.0, []), lossy: (50, 0.0, quiet), caught: (40, 0.0, flagged),
+                 "c": (100, 0.0, []), "d": (slight, 0.0, [])}
+        resonance(tmp_path / "tone.dat", cases, stop=6e-3)
+        for order in (["a", "b", "c", "d"], ["d", "c", "b", "a"]):
+            assert measure.main(tones_command(tmp_path / "tone.dat", order)) == 0
+            figures = printed(capsys)
+            assert figures[f"ovl_{lossy}"] == 0 and figures[f"ovl_{caught}"] == 1
+            assert figures[f"loss_{lossy}_db"] == pytest.approx(6.02, abs=0.01)
+            assert figures[f"loss_{caught}_db"] == pytest.approx(7.96, abs=0.01)
+            assert figures["silent_loss"] == 1
+
+
+def test_tones_command_on_bad_data_fails(tmp_path):
+    cases = {"r": (100, 0.0, []), "a": (50, 0.0, [])}
+    resonance(tmp_path / "tone.dat", cases)
+    assert measure.main(tones_command(tmp_path / "tone.dat", ["a", "b"])) == 1
+    assert measure.main(tones_command(tmp_path / "tone.dat", ["a"])[:-4] + ["--periods", "5"]) == 1
+    assert measure.main(tones_command(tmp_path / "tone.dat", ["a"])[:-2]) == 1
+    resonance(tmp_path / "short.dat", cases, stop=4e-3)
+    assert measure.main(tones_command(tmp_path / "short.dat", ["a"])) == 1
+    resonance(tmp_path / "silent.dat", cases, drive=0.0)
+    assert measure.main(tones_command(tmp_path / "silent.dat", ["a"])) == 1
+    (tmp_path / "garbled.dat").write_text("time v(sig) v(vdd)\n0 0 1.8\n1e-6 1.0x3 1.8\n")
+    assert measure.main(tones_command(tmp_path / "garbled.dat", ["a"])) == 1
+
+
+# -----------------------------------------------------------------------------
+# Release after a tone
+# -----------------------------------------------------------------------------
+def hold(path, cases, stop=20e-3):
+    """A 1 kHz input under a tone from 1 to 11 ms, and per case a gain held at 30 dB until its release after the tone."""
+    time = np.arange(0, stop + 0.5e-6, 1e-6)
+    sig = 1e-3 * np.sin(2 * np.pi * 1e3 * time)
+    names, columns = ["time", "v(sig)", "v(vdd)", "v(out_r)"], [time, sig, np.full_like(time, 1.8), 0.9 + 100 * sig]
+    for name, (release, flag) in cases.items():
+        held = (time >= 1e-3) & (time < 11e-3 + release)
+        high = np.zeros_like(time, dtype=bool)
+        for rise, fall in flag:
+            high |= (time >= rise) & (time < fall)
+        names += [f"v(out_{name})", f"v(ovl_{name})"]
+        columns += [0.9 + np.where(held, 10 ** 1.5, 100) * sig, np.where(high, 1.8, 0.0)]
+    write(path, names, columns)
+
+
+def release_command(path, cases):
+    command = ["release", "--file", str(path), "--ref", "v(sig)", "--reference", "r", "--tone-start", "1e-3",
+               "--tone-stop", "11e-3", "--step", "0.25e-3"]
+    for name in cases:
+        command += ["--case", name]
+    return command
+
+
+def test_release_time_and_lag_in_both_orders(tmp_path, capsys):
+    for high, low in ((3e-3, 1e-3), (1e-3, 3e-3)):
+        hold(tmp_path / "hold.dat", {"high": (high, []), "low": (low, [])})
+        assert measure.main(release_command(tmp_path / "hold.dat", ["high", "low"])) == 0
+        figures = printed(capsys)
+        assert figures["high_release_ms"] == pytest.approx(high * 1e3, abs=0.25)
+        assert figures["low_release_ms"] == pytest.approx(low * 1e3, abs=0.25)
+        assert figures["release_lag_ms"] == figures["high_release_ms"] - figures["low_release_ms"]
+        assert figures["release_lag_ms"] == pytest.approx((high - low) * 1e3, abs=0.25)
+
+
+def test_release_that_never_comes_is_the_whole_span_plus_one_step(tmp_path, capsys):
+    hold(tmp_path / "hold.dat", {"high": (math.inf, []), "low": (0.0, [])})
+    assert measure.main(release_command(tmp_path / "hold.dat", ["high", "low"])) == 0
+    figures = printed(capsys)
+    assert figures["high_release_ms"] == pytest.approx(9.25, abs=1e-6)
+    assert figures["low_release_ms"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_release_lag_needs_exactly_high_and_low(tmp_path, capsys):
+    hold(tmp_path / "hold.dat", {"high": (3e-3, []), "mid": (1e-3, [])})
+    assert measure.main(release_command(tmp_path / "hold.dat", ["high", "mid"])) == 0
+    figures = printed(capsys)
+    assert "release_lag_ms" not in figures
+    assert figures["mid_release_ms"] == pytest.approx(1.0, abs=0.25)
+
+
+def test_flag_rises_and_end(tmp_path, capsys):
+    cases = {"twice": (0.0, [(2e-3, 4e-3), (6e-3, 12e-3)]), "held": (0.0, [(0.5e-3, 11.5e-3)]),
+             "stuck": (0.0, [(2e-3, math.inf)]), "quiet": (0.0, [])}
+    hold(tmp_path / "hold.dat", cases)
+    assert measure.main(release_command(tmp_path / "hold.dat", cases)) == 0
+    figures = printed(capsys)
+    assert [figures[f"{name}_rises"] for name in cases] == [2, 0, 1, 0]
+    assert figures["twice_ovl_end_ms"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["held_ovl_end_ms"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["stuck_ovl_end_ms"] == pytest.approx(9.0, abs=1e-3)
+    assert figures["quiet_ovl_end_ms"] == 0
+
+
+def test_release_command_on_bad_data_fails(tmp_path):
+    hold(tmp_path / "hold.dat", {"high": (3e-3, []), "low": (1e-3, [])})
+    assert measure.main(release_command(tmp_path / "hold.dat", ["high", "mid"])) == 1
+    assert measure.main(release_command(tmp_path / "hold.dat", ["high", "r"])) == 1
+    assert measure.main(release_command(tmp_path / "hold.dat", ["high"])[:-4]) == 1
+    assert measure.main(release_command(tmp_path / "hold.dat", ["high"]) + ["--tone-stop", "25e-3"]) == 1
+    hold(tmp_path / "short.dat", {"high": (3e-3, [])}, stop=11.5e-3)
+    assert measure.main(release_command(tmp_path / "short.dat", ["high"])) == 1
+    (tmp_path / "garbled.dat").write_text("time v(sig) v(vdd)\n0 0 1.8\n1e-6 1.0x3 1.8\n")
+    assert measure.main(release_command(tmp_path / "garbled.dat", ["high"])) == 1
+
+
+# -----------------------------------------------------------------------------
 # wrdata files
 # -----------------------------------------------------------------------------
 def test_wrdata_complex_columns(tmp_path):
