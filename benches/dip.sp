@@ -24,7 +24,7 @@ Xch06s vdd06s 0 source inp06s vcm06s out06s channel_fixture code={code}
 * -----------------------------------------------------------------------------
 .control
 set num_threads=1
-save vcm06 vcm12 vcm06s out06 out12 out06s xch06.xdut.vcmq xch12.xdut.vcmq xch06s.xdut.vcmq
+save vcm06 vcm12 vcm06s out06 out12 out06s xch06.xflag.xdut.vcmq xch12.xflag.xdut.vcmq xch06s.xflag.xdut.vcmq
 tran 0.2m 411.02m 0 0.5m
 
 * An output that never comes back reports the whole 400 ms after the return.
@@ -39,9 +39,9 @@ let back  = 10.03m
 let away  = abs(v(out06s) - v(vcm06s))
 let tlast = vecmax(time * (away gt 30m))
 let recover_06_short_ms = abs(1e3 * (tlast - back) * (tlast gt back))
-let vcmq_06_mv = 1e3 * (v(xch06.xdut.vcmq)[length(time) - 1] - v(vcm06)[length(time) - 1])
-let vcmq_12_mv = 1e3 * (v(xch12.xdut.vcmq)[length(time) - 1] - v(vcm12)[length(time) - 1])
-let vcmq_06_short_mv = 1e3 * (v(xch06s.xdut.vcmq)[length(time) - 1] - v(vcm06s)[length(time) - 1])
+let vcmq_06_mv = 1e3 * (v(xch06.xflag.xdut.vcmq)[length(time) - 1] - v(vcm06)[length(time) - 1])
+let vcmq_12_mv = 1e3 * (v(xch12.xflag.xdut.vcmq)[length(time) - 1] - v(vcm12)[length(time) - 1])
+let vcmq_06_short_mv = 1e3 * (v(xch06s.xflag.xdut.vcmq)[length(time) - 1] - v(vcm06s)[length(time) - 1])
 print recover_06_ms recover_12_ms recover_06_short_ms
 print vcmq_06_mv vcmq_12_mv vcmq_06_short_mv
 .endc

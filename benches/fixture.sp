@@ -35,11 +35,10 @@ Rlow0  trim0 vss {bit0 > 0.5 ? 1T : 1k}
 * Channel with its sensor, trim word, 2 pF ADC load and fast restore on
 * -----------------------------------------------------------------------------
 * fr is pulled to vdd through 1 kOhm from 1 us unless fr=0, and ovl drives one
-* digital input.
-* Benches read the flag as v(xbench.ovl). The operating point is solved with
-* fr low, because gmin stepping through the mode's logic does not converge;
-* with ovl low the channel is the same circuit either way.
-.subckt channel_fixture vdd vss source inp vcm out code=16 fr=1
+* digital input. The operating point is thus solved with fr low, because gmin
+* stepping through the mode's logic does not converge. With ovl low the
+* channel is the same circuit either way.
+.subckt channel_flag vdd vss source inp vcm out ovl code=16 fr=1
 Xsensor source inp vcm sensor
 Xdut    vdd vss inp vcm out frpin ovl trim4 trim3 trim2 trim1 trim0 conserv
 Xtrim   vdd vss trim4 trim3 trim2 trim1 trim0 trim_drive code={code}
@@ -49,4 +48,9 @@ Rfr     frpin vss 1meg
 .model  fr_switch sw(vt=0.5 vh=0.1 ron=1k roff=1e12)
 Covl    ovl vss 50f
 Cadc    out vss 2p
+.ends channel_flag
+
+* The same channel for benches that do not read the flag
+.subckt channel_fixture vdd vss source inp vcm out code=16 fr=1
+Xflag   vdd vss source inp vcm out ovl channel_flag code={code} fr={fr}
 .ends channel_fixture

@@ -15,6 +15,10 @@ ac dec 10 10 10k
 let rejection = vdb(out)
 meas ac out_vdd_100_db find rejection at=100
 meas ac out_vdd_1k_db find rejection at=1k
+meas ac out_vdd_2k_db find rejection at=2k
+meas ac out_vdd_5k_db find rejection at=5k
+meas ac out_vdd_10k_db find rejection at=10k
+meas ac out_vdd_peak_db max rejection from=1k to=10k
 save v(out) v(vcm)
 tran 50u 120m 0 50u
 let away = (v(out) - v(vcm)) * 1e3

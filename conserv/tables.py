@@ -57,6 +57,16 @@ LABELS = {
     "buf_sampled_shift":    ("Buffer shift into sampled 2 pF", "buffer alone, 1.35 V"),
     "out_noise_wide":       ("Output noise, wide band", "10 Hz to 10 MHz, 1 nF sensor"),
     "gct_offset_sigma":     ("GCT offset, sigma", "{samples} mismatch seeds"),
+    "tone_silent_loss":     ("Tone losses with ovl low", "1 mV at 1 kHz beside 20 / 40 / 80 mV at 20 kHz, 80 mV at 30 kHz"),
+    "ovl_in_range":         ("ovl trips in range", "550 mV peak output, 1 kHz and 10 Hz"),
+    "shock_50mv":           ("Shock recovery, fr high", "50 mV step, to 30 mV of vcm"),
+    "shock_200mv":          ("Shock recovery, fr high", "200 mV step, to 30 mV of vcm"),
+    "shock_after_burst":    ("Shock recovery, fr high", "50 mV step ending a 10 mV burst"),
+    "wake_fr":              ("Wake-up, fr high", "uncharged sensor, to 50 mV of vcm"),
+    "wake_shock":           ("Wake-up, fr high", "50 mV step 50 ms into power-up"),
+    "gain_1k_fr_low":       ("Midband gain, fr low", "1 kHz, 1 mV peak input"),
+    "tone_fr_cycles":       ("Fast-restore entries, fr high", "3 ms of 500 mV at 20 kHz"),
+    "tone_release_lag":     ("Gain release after a tone", "fr high less fr low"),
 }
 
 # Figure-only rows: (bench, figure, parameter, conditions, unit, scale)
@@ -66,6 +76,28 @@ FIGURES = [
     ("ramp",    "trip_v",        "Supply detector trip",        "1 s supply ramp",           "V",  1.0),
     ("ramp",    "hold_ms",       "vcmq switch hold after trip", "1 s supply ramp",           "ms", 1.0),
     ("noise_wide", "f3db_khz",   "Upper -3 dB corner",          "against the 1 kHz gain",    "kHz", 1.0),
+    ("psrr",    "out_vdd_2k_db",  "out/vdd",                    "2 kHz ripple",              "dB", 1.0),
+    ("psrr",    "out_vdd_5k_db",  "out/vdd",                    "5 kHz ripple",              "dB", 1.0),
+    ("psrr",    "out_vdd_10k_db", "out/vdd",                    "10 kHz ripple",             "dB", 1.0),
+    ("psrr",    "out_vdd_peak_db", "out/vdd, highest",          "1 to 10 kHz ripple",        "dB", 1.0),
+    ("tone",    "gain_a_db",     "Gain at 1 kHz beside a tone", "20 mV at 20 kHz",           "dB", 1.0),
+    ("tone",    "gain_b_db",     "Gain at 1 kHz beside a tone", "40 mV at 20 kHz",           "dB", 1.0),
+    ("tone",    "gain_c_db",     "Gain at 1 kHz beside a tone", "80 mV at 20 kHz",           "dB", 1.0),
+    ("tone",    "gain_d_db",     "Gain at 1 kHz beside a tone", "80 mV at 30 kHz",           "dB", 1.0),
+    ("tone",    "shift_a_mv",    "Shift of out's mean",         "20 mV at 20 kHz",           "mV", 1.0),
+    ("tone",    "shift_b_mv",    "Shift of out's mean",         "40 mV at 20 kHz",           "mV", 1.0),
+    ("tone",    "shift_c_mv",    "Shift of out's mean",         "80 mV at 20 kHz",           "mV", 1.0),
+    ("tone",    "shift_d_mv",    "Shift of out's mean",         "80 mV at 30 kHz",           "mV", 1.0),
+    ("tone",    "ovl_c",         "ovl raised",                  "80 mV at 20 kHz",           "",   1.0),
+    ("restore_slow", "shock_50_s",  "Shock recovery, fr low",   "50 mV step",                "s",  1.0),
+    ("restore_slow", "shock_200_s", "Shock recovery, fr low",   "200 mV step",               "s",  1.0),
+    ("restore_slow", "wake_s",      "Wake-up, fr low",          "uncharged sensor",          "s",  1.0),
+    ("tone_hold", "high_release_ms", "Gain release after a tone", "fr high",                 "ms", 1.0),
+    ("tone_hold", "low_release_ms",  "Gain release after a tone", "fr low",                  "ms", 1.0),
+    ("detector", "upper_mv",     "Upper trip level",            "against vdd (block)",       "mV", 1.0),
+    ("detector", "lower_mv",     "Lower trip level",            "against vcm (block)",       "mV", 1.0),
+    ("detector", "hold_upper_ms", "ovl hold time",              "after a 20 us trip (block)", "ms", 1.0),
+    ("detector", "switch_kohm",  "Restore switch resistance",   "inp to vcm (block)",        "kOhm", 1.0),
 ]
 
 # Model against transistors at tt: (model figure, transistor figure, label, unit)
@@ -79,7 +111,7 @@ MODEL = [
 ]
 
 DECIMALS = {"dB": 2, "Hz": 2, "kHz": 2, "mV": 1, "mVrms": 2, "uVrms": 1, "uA": 1, "ms": 1, "%": 2, "deg": 1,
-            "us": 1, "V": 3, "s": 2, "": 0, "um2": 0, "fF": 0}
+            "us": 1, "V": 3, "s": 2, "": 0, "um2": 0, "fF": 0, "kOhm": 0}
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 

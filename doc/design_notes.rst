@@ -548,3 +548,89 @@ GCT core extracted in the benches that contain it. The two crossing corners
    * - The noise_wide deck stopped with "no data saved for Noise analysis".
      - A save before .noise leaves the noise analysis no vectors.
      - The save comes after the .noise, before the .ac.
+
+5. Failures met in the overload flag and fast restore
+-----------------------------------------------------
+
+Each failure below was seen in a `signoff sim` run of the schematic with the
+GCT core extracted, at the corner named.
+
+5.1 Window and input pole
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Before any change, 20 mV at 20 kHz beside 1 mV at 1 kHz cost 3.3 dB
+       of gain at ss_cold_rlow with amp between -0.64 and +0.55 V of vcm,
+       inside any window that a 550 mV output passes.
+     - At 1.7 V and 0 C amp's upper swing compresses from about vdd -
+       0.14 V, where a 550 mV output already sits. No threshold can lie
+       both above the in-range swing and below that compression.
+     - The input pole ahead of OTA0 (2 MOhm, 15.8 pF, near 4 kHz with the
+       gate): amp carries a third to a quarter of the tone, and every case
+       of the tone row but 80 mV at 20 kHz at ss_cold_rlow now costs under
+       0.04 dB. That case costs 8.8 dB and trips ovl.
+   * - A window of vdd - 93 mV and vss + 0.25 V left a tone that clipped amp
+       at the top undetected, and vcm - 0.64 V put the lower trip 25 mV from
+       a 550 mV output at 0 C.
+     - Compression on top pushes amp's mean down, so the lower excursion
+       shows the overload first. Both drops are PTAT, so the lower one is
+       tightest at 0 C.
+     - The lower threshold hangs from vcm, 0.69 V below it at 27 C (0.62 V at
+       0 C), with XMLP returning to vcm the current that the string takes.
+   * - The input pole costs 0.37 to 0.48 dB of 1 kHz gain (39.23 dB at
+       ss_cold), and 1.6 % of the signal against the 1 nF sensor.
+     - The pole sits near 3.3 kHz at ss_cold (high resistors and
+       capacitors) and adds to the band limit's roll-off.
+     - Kept, because XRP is as large as the noise row's 2 uVrms margin
+       allows at ff_hot_rhigh, and a higher pole lets 40 mV at 20 kHz
+       compress amp at ss_cold_rlow again.
+
+5.2 Operating point and servo speed-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With fr high, every channel bench lost its operating point: gmin and
+       source stepping failed, and the transient start left vcm at 0.67 V
+       and inp at 0 V.
+     - Gmin stepping pulls the weak hold node and the logic through the
+       mode part of the way, and the eleven- or twenty-one-fold quad tail
+       breaks the continuation. A three-and-a-half-fold tail converged at
+       tt and failed at ff_hot.
+     - The hold node rests at vss, where gmin pulls it, and the benches'
+       fixture raises fr 1 us into each run, so the operating point is
+       solved with fr low. With ovl low both states are the same circuit.
+   * - The first hold timer emptied Ch on a trip and refilled it, so ovl
+       and fast rested high under gmin.
+     - An idle-high weak node is pulled low by gmin stepping.
+     - Ch fills on a trip through a NOR and a pfet, and 1.25 nA empties it.
+
+5.3 Benches
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The burst and tone that were meant to stop never stopped, and the
+       shock after a burst read 190 ms.
+     - A switch across a voltage source cannot stop it.
+     - The burst and the tone are behavioural sources gated by unit steps.
+   * - The 550 mV bursts ran at the source's default amplitude.
+     - A one-point .ac gives a scalar, which cannot be indexed, so the
+       scale vector was never made and alter took an empty value.
+     - The scale is taken from the scalar.

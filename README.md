@@ -6,7 +6,7 @@ CONSERV is an AC-coupled amplifier for a piezoelectric vibration sensor, built a
 
 ```
             +---------+ amp  +------------+ ampf  +-----+        out (to ADC, 2 pF)
- inp ------>| OTA0 gm0|----->| OTA1 gm1   |------>| BUF |----------+------->
+ inp -RC--->| OTA0 gm0|----->| OTA1 gm1   |------>| BUF |----------+------->
  (sensor) +-|-        |      | load and   |       +-----+          |
           | +---------+ vcm->| low-pass   |                        |
           |                  +------------+                        |
@@ -16,10 +16,13 @@ CONSERV is an AC-coupled amplifier for a piezoelectric vibration sensor, built a
           |  |    +---------+   31 pF        ^ trim4..0
           +--+----| OTA3 gm3|<--+
                   +---------+
+   amp -> detector -> ovl; with fr high, fast: inp to vcm, GCT current x11
    iref -> bias -> every block's 250 nA, vcm, and vcmq for OTA3 and OTA4
 ```
 
-amp - vcm = (gm0/gm1) (inp - att), and att - vcm = (gm3/gm4) (int - vcm). OTA1 senses amp through two poly strips onto a small capacitor, and a larger capacitor sits on amp, so the load loop is a second-order low-pass (Q near 0.72, about 4.3 kHz at tt) whose output ampf carries the band-limited signal. A 20 kS/s sampler folds the whole output noise into its band, and the low-pass keeps that noise near 2 mVrms. A unity-gain folded-cascode buffer (ota_buf) copies ampf to out, because ampf has megaohms of source resistance and a sampled ADC input would load it. The GCT senses the buffered out, so the buffer's offset is inside the servo loop. The servo's corner is fc = G1 gm2 / (2 pi G2 C). The attenuator is referred to vcmq, a copy of vcm filtered below 1 Hz, because att reaches the input one to one.
+amp - vcm = (gm0/gm1) (inp - att), and att - vcm = (gm3/gm4) (int - vcm). OTA1 senses amp through two poly strips onto a small capacitor, and a larger capacitor sits on amp, so the load loop is a second-order low-pass (Q near 0.72, about 4.3 kHz at tt) whose output ampf carries the band-limited signal. A 20 kS/s sampler folds the whole output noise into its band, and the low-pass keeps that noise near 2 mVrms. A unity-gain folded-cascode buffer (ota_buf) copies ampf to out, because ampf has megaohms of source resistance and a sampled ADC input would load it. The GCT senses the buffered out, so the buffer's offset is inside the servo loop. The servo's corner is fc = G1 gm2 / (2 pi G2 C). The attenuator is referred to vcmq, a copy of vcm filtered below 1 Hz, because att reaches the input one to one. A pole near 4 kHz ahead of OTA0's gate (2 MOhm and 15.8 pF) cuts tones near the sensor's mounted resonance (20 to 30 kHz) before any stage, because amp carries them above the band limit almost unfiltered.
+
+An overload detector watches amp, where overload first shows, with a window from vdd - 93 mV to vcm - 0.69 V at tt. Each trip holds the flag ovl high for about 3 ms, so the ADC's controller can discard those samples. With fr high the detector also starts fast restore for as long as ovl is high: a switch of about 1.1 MOhm pulls inp toward vcm, and the servo runs eleven times faster. A shock or a power-up then takes tens of milliseconds in place of about a second. A user holds fr low where the sensor's charge must not be disturbed, for example when the channel shares its sensor with another instrument or when a shock itself is the measurement.
 
 ## 2. Results
 
@@ -91,7 +94,7 @@ The GCT core's own configuration, signoff/gct_core.toml, ends in SIGNOFF PASS (s
 
 The two sweeps of the Verilog-A model are make targets outside CI, and their results are committed in doc/ with the run that made them. `make thd-sweep` (2026-12-25, tt, code 16) gives the model's THD against output amplitude at 20 Hz, 100 Hz and 1 kHz in doc/thd_sweep.csv and doc/thd_sweep.png, beside the transistor channel near 300 mV (schematic with the extracted gct_core). `make trim-yield` (2026-12-25) trims 1000 model dies with the procedure of conserv.trim, and doc/trim_yield.csv gives the yield within 8 to 12 Hz at 0, 27 and 70 C, the worst die and the histogram of codes. The dies draw their process from the tt, ss_cold and ff_hot extractions, taken as the centre and plus or minus 3 sigma, and their mismatch from 30 samples at tt.
 
-The macro holds no logic, because the trim word is a set of static pins. It therefore has no logic testbench and goes through no OpenROAD flow.
+The macro holds no synthesised logic. The trim word is a set of static pins, and the detector's hold timer and its four gates are transistors of its analog leaf, simulated with the channel in every bench. It therefore has no logic testbench and goes through no OpenROAD flow.
 
 ## 3. Ports
 
@@ -104,9 +107,11 @@ The macro `conserv` (circuits/conserv.sp) has the ports below.
 | inp | input | sensor input, sensor returned to vss, biased externally through 1 GOhm to vcm; at most 20 pA of leakage in either direction |
 | vcm | output | 1.0 V within 30 mV, for the sensor bias resistor only; no DC load |
 | out | output | vcm plus or minus 0.35 V into 2 pF, static or a sampling capacitor reset to vss between samples at up to 20 kS/s |
+| fr | input | fast restore, CMOS level: high speeds the recovery from an overload and from power-up |
+| ovl | output | overload flag, CMOS level into a digital input: high while the detector trips and about 3 ms after, whatever fr is |
 | trim4 to trim0 | input | static servo trim word, CMOS levels; servo current factor 0.6 + 0.8 code / 31 |
 
-The sensor returns to vss. vcm carries 32 to 37 uVrms of its own noise from 10 Hz to 1 kHz, and a sensor returned to vcm would carry it to inp one to one, while the attenuator is referred to the quiet vcmq. The figure-only bench `sensor_vcm` reads 34.5 to 40.5 uVrms of input noise and out/vdd of -15.1 to -18.3 dB at 1 kHz with that return over the five corners (`signoff sim signoff/conserv.toml sensor_vcm`, 2026-12-25, schematic with the extracted gct_core), against the 20 uVrms and -30 dB that the channel meets with the return on vss. A sensor returned to vss holds 1.0 V across its insulation, so at 70 C its insulation must stay above 50 GOhm to keep the leakage at inp within 20 pA. After power-up with the sensor uncharged, the output is back within 50 mV of vcm after 3.27 s at tt (the power-up bench of the sign-off run, code 16, extracted gct_core), because inp charges through the 1 GOhm bias.
+The sensor returns to vss. vcm carries 32 to 37 uVrms of its own noise from 10 Hz to 1 kHz, and a sensor returned to vcm would carry it to inp one to one, while the attenuator is referred to the quiet vcmq. The figure-only bench `sensor_vcm` reads 34.5 to 40.5 uVrms of input noise and out/vdd of -15.1 to -18.3 dB at 1 kHz with that return over the five corners (`signoff sim signoff/conserv.toml sensor_vcm`, 2026-12-25, schematic with the extracted gct_core), against the 20 uVrms and -30 dB that the channel meets with the return on vss. A sensor returned to vss holds 1.0 V across its insulation, so at 70 C its insulation must stay above 50 GOhm to keep the leakage at inp within 20 pA. After power-up with the sensor uncharged and fr low, the output is back within 50 mV of vcm only after about 3 s, because inp charges through the 1 GOhm bias. With fr high it is back within 200 ms (section 2).
 
 The quiet reference vcmq is tied to vcm by a switch from the time a supply detector trips until a timer runs out, and section 2 gives the trip level and the hold time at each corner. The detector clears the timer whenever the supply falls, and a fast rise of the supply clears it too, so the channel restarts after a dip of 10 us as after one of 1 ms, the two lengths that the dip bench runs. With the sensor charged, out is back within 30 mV of vcm at most 72 ms after a 1 ms dip to 0.6 V (section 2).
 
@@ -135,7 +140,7 @@ The sign-off plants three faults, each a patch applied to a copy of the project,
 
 | folder | contents |
 |---|---|
-| circuits/ | one hand-written subcircuit a block: iref, bias, ota_gm0, ota_gm1, ota_gm3, ota_gm4, ota_buf, gct_core, gct_output, trim_dac, and the parents integrator and conserv |
+| circuits/ | one hand-written subcircuit a block: iref, bias, ota_gm0, ota_gm1, ota_gm3, ota_gm4, ota_buf, detector, gct_core, gct_output, trim_dac, and the parents integrator and conserv |
 | benches/ | ngspice benches of the rows, the design-review benches (benches/blocks/), the application benches of the datasheet and the bench fixture |
 | conserv/ | the trim procedure, the bench measurements, the model bench and sweeps, and the datasheet's tables and plots |
 | model/ | the Verilog-A model of the channel |
