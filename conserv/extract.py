@@ -43,15 +43,21 @@ SLOPE_TOLERANCE = 0.10
 SMALLEST_INPUT = 1e-4
 ADC_LOAD = 2e-12
 DONE_MARK = "done"
+BOLTZMANN = 1.380649e-23
+
+# The hold times after an upper and a lower trip share one capacitor and drain
+HOLD_SPREAD = 0.25
 
 PARAMETERS = (
     "vcm0", "rvcm", "swvcm", "sfvcm",
+    "rp", "cp",
     "gm0", "vl0", "a20", "go0", "co0", "sw0", "sf0",
     "gm1", "vl1", "a21", "go1", "co1", "sw1", "sf1", "rf1", "cf1",
     "gm2lo", "gm2hi", "vl2", "a22", "r2", "cint", "sw2", "sf2",
     "gm3", "vl3", "a23", "go3", "co3", "sw3", "sf3",
     "gm4", "vl4", "a24", "go4", "co4", "sw4", "sf4",
     "gmb", "vlb", "cb", "swb", "sfb",
+    "vh", "vl", "thold", "rsw", "kfast",
 )
 
 # Printed name suffix and scale of each kind of parameter
@@ -59,7 +65,8 @@ UNITS = {
     "vcm0": ("v", 1.0), "rvcm": ("kohm", 1e-3), "r2": ("gohm", 1e-9), "cint": ("pf", 1e12),
     "gm": ("ns", 1e9), "vl": ("mv", 1e3), "go": ("ns", 1e9), "co": ("ff", 1e15), "cb": ("ff", 1e15),
     "sw": ("v2_hz", 1.0), "sf": ("v2", 1.0), "a2": ("per_v", 1.0),
-    "rf": ("mohm", 1e-6), "cf": ("pf", 1e12),
+    "rf": ("mohm", 1e-6), "cf": ("pf", 1e12), "rp": ("mohm", 1e-6), "cp": ("pf", 1e12),
+    "vh": ("mv", 1e3), "thold": ("ms", 1e3), "rsw": ("kohm", 1e-3), "kfast": ("times", 1.0),
 }
 
 # Figures that each deck prints
@@ -68,9 +75,10 @@ FIGURES = {
     "ota_gm1": ("gm", "co", "rf", "cf"),
     "ota_gm3": ("gm", "co"),
     "ota_gm4": ("gm", "co"),
-    "gct": ("gm_mid", "r2", "cint", "gm_low", "gm_high"),
+    "gct": ("gm_mid", "gm_fast", "r2", "cint", "gm_low", "gm_high"),
     "ota_buf": ("rout",),
     "vcm": ("level", "rout"),
+    "detector": ("upper_mv", "lower_mv", "hold_upper_ms", "hold_lower_ms", "switch_kohm"),
 }
 
 
@@ -224,6 +232,32 @@ def corner_frequency(frequency, gain):
     return math.exp(math.log(frequency[k - 1]) + share * math.log(frequency[k] / frequency[k - 1]))
 
 
+def input_pole(frequency, gain, impedance):
+    """(rp, cp) of the RC section ahead of OTA0's gate.
+
+    The pole is the -3 dB frequency of the transconductance. rp is the real
+    part of the impedance at inp at that frequency, and cp gives the pole
+    with it, the gate capacitance of the pair included.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    pole = corner_frequency(frequency, gain)
+    resistance = float(np.interp(math.log(pole), np.log(frequency), np.real(np.asarray(impedance))))
+    rp = positive("rp", resistance)
+    return rp, 1 / (2 * math.pi * rp * pole)
+
+
+def gate_noise(frequency, density, rp, cp, temp):
+    """The input-referred density of OTA0 at its gate, from the density at inp.
+
+    The thermal noise of rp is taken out, because the model puts it in rp,
+    and the rest is divided by the pole's gain so that it rises above the
+    pole again in the model as it does at inp.
+    """
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    thermal = 4 * BOLTZMANN * (temp + 273.15) * rp
+    return (density - thermal) / (1 + (2 * math.pi * frequency * rp * cp) ** 2)
+
+
 def output_limit(source, sink):
     """The larger of the currents that the buffer can source and sink.
 
@@ -283,8 +317,14 @@ def gct_parameters(figures, data):
     slope, vl, a2 = fit_tanh(data["sweep"]["vin"], data["sweep"]["iout"])
     agreeing("gm2", slope, figures["gm_mid"])
     sw, sf = fit_noise(data["noise"]["frequency"], data["noise"]["density"], GCT_NOISE_BAND)
+    # The fast leg is drawn as ten times the tail, for a factor of 11. The
+    # measured factor is taken, and the model scales the limit by it too.
+    kfast = figures["gm_fast"] / figures["gm_mid"]
+    if not kfast > 1:
+        raise ExtractError(f"gm2 is {figures['gm_fast']:.4g} S with fast high against {figures['gm_mid']:.4g} S, "
+                           "no faster")
     return {"gm2lo": low, "gm2hi": high, "vl2": vl, "a22": a2, "r2": positive("r2", figures["r2"]),
-            "cint": positive("cint", figures["cint"]), "sw2": sw, "sf2": sf}
+            "cint": positive("cint", figures["cint"]), "sw2": sw, "sf2": sf, "kfast": kfast}
 
 
 def buffer_parameters(figures, data):
@@ -299,6 +339,33 @@ def buffer_parameters(figures, data):
     return {"gmb": gmb, "vlb": vlb, "cb": cb, "swb": sw, "sfb": sf}
 
 
+def ota0_parameters(figures, data, temp):
+    """OTA0 with rp and cp ahead of it, its noise referred to the gate."""
+    pole = data["pole"]
+    rp, cp = input_pole(pole["frequency"], pole["gain"], pole["zin"])
+    noise = data["noise"]
+    density = gate_noise(noise["frequency"], noise["density"], rp, cp, temp)
+    inside = (noise["frequency"] >= NOISE_BAND[0]) & (noise["frequency"] <= NOISE_BAND[1])
+    if not np.all(density[inside] > 0):
+        raise ExtractError(f"the density at inp falls to the thermal noise of rp = {rp:.4g} Ohm")
+    found = ota_parameters(0, figures, dict(data, noise={"frequency": noise["frequency"], "density": density}),
+                           tied=False)
+    return dict(found, rp=rp, cp=cp)
+
+
+def detector_parameters(figures):
+    """vh, vl, thold and rsw of the overload detector."""
+    vh = positive("vh", -figures["upper_mv"] * 1e-3)
+    vl = positive("vl", -figures["lower_mv"] * 1e-3)
+    upper = positive("hold after an upper trip", figures["hold_upper_ms"] * 1e-3)
+    lower = positive("hold after a lower trip", figures["hold_lower_ms"] * 1e-3)
+    if abs(upper - lower) > HOLD_SPREAD * min(upper, lower):
+        raise ExtractError(f"the hold is {upper * 1e3:.4g} ms after an upper trip and {lower * 1e3:.4g} ms "
+                           f"after a lower one, more than {HOLD_SPREAD:.0%} apart")
+    return {"vh": vh, "vl": vl, "thold": (upper + lower) / 2,
+            "rsw": positive("rsw", figures["switch_kohm"] * 1e3)}
+
+
 def vcm_parameters(figures, data):
     sw, sf = fit_noise(data["noise"]["frequency"], data["noise"]["density"])
     return {"vcm0": positive("vcm0", figures["level"]), "rvcm": positive("rvcm", figures["rout"]),
@@ -310,13 +377,14 @@ def vcm_parameters(figures, data):
 # -----------------------------------------------------------------------------
 # Data files that each deck writes, by role
 DATA = {
-    "ota_gm0": ("sweep", "output", "noise"),
+    "ota_gm0": ("sweep", "output", "noise", "pole"),
     "ota_gm1": ("sweep", "output", "noise"),
     "ota_gm3": ("sweep", "output", "noise"),
     "ota_gm4": ("sweep", "output", "noise"),
     "gct": ("sweep", "noise"),
     "ota_buf": ("ac", "sweep", "noise"),
     "vcm": ("noise",),
+    "detector": (),
 }
 
 
@@ -368,10 +436,12 @@ def extract(header, netlist, folder, temp):
         results = {name: job.result() for name, job in jobs.items()}
     parameters = {}
     parameters.update(vcm_parameters(*results["vcm"]))
-    for index in (0, 1, 3, 4):
+    parameters.update(ota0_parameters(*results["ota_gm0"], temp))
+    for index in (1, 3, 4):
         parameters.update(ota_parameters(index, *results[f"ota_gm{index}"], tied=index in (1, 4)))
     parameters.update(gct_parameters(*results["gct"]))
     parameters.update(buffer_parameters(*results["ota_buf"]))
+    parameters.update(detector_parameters(results["detector"][0]))
     if sorted(parameters) != sorted(PARAMETERS):
         raise ExtractError(f"the parameters {sorted(set(parameters) ^ set(PARAMETERS))} are missing or extra")
     return {name: parameters[name] for name in PARAMETERS}
@@ -382,8 +452,8 @@ def card(parameters):
     values = " ".join(f"{name}={parameters[name]:.6g}" for name in PARAMETERS)
     return (f".control\npre_osdi {ROOT / 'build' / 'model' / 'conserv.osdi'}\n.endc\n"
             f".model card conserv_va {values}\n"
-            ".subckt conserv vdd vss inp vcm out trim4 trim3 trim2 trim1 trim0\n"
-            "N1 vdd vss inp vcm out trim4 trim3 trim2 trim1 trim0 card\n"
+            ".subckt conserv vdd vss inp vcm out fr ovl trim4 trim3 trim2 trim1 trim0\n"
+            "N1 vdd vss inp vcm out fr ovl trim4 trim3 trim2 trim1 trim0 card\n"
             ".ends conserv\n")
 
 

@@ -8,7 +8,9 @@ the corner it runs at, writes them into a model card, and runs the model and
 the transistor channel side by side at code 16: the corner and midband gain
 by the trim procedure's .ac deck, and the input noise by the noise bench.
 The dynamic range is the model's input at 1% THD at 1 kHz, as an rms value,
-over its input noise integrated from 10 Hz to 1 kHz.
+over its input noise integrated from 10 Hz to 1 kHz. Fast restore is
+compared on a 50 mV step at the sensor with fr high, by the time that out
+takes to return within 30 mV of vcm and the time that ovl stays high.
 """
 
 import argparse
@@ -29,12 +31,14 @@ OSDI = ROOT / "build" / "model" / "conserv.osdi"
 FIXTURE = ROOT / "benches" / "fixture.sp"
 NOISE_DECK = ROOT / "benches" / "noise.sp"
 TONE_DECK = ROOT / "benches" / "model_tone.sp"
+RECOVERY_DECK = ROOT / "benches" / "model_recovery.sp"
 
 CODE = 16
 THD_LIMIT_DB = -40.0
 TONE_HZ = 1000.0
 DRIVES_V = tuple(float(value) for value in np.geomspace(1e-3, 12e-3, 13))
 TEMPERATURES = (0.0, 27.0, 70.0)
+RECOVERY_STOP_S = 60e-3
 
 # Model parameters that carry tc1 and tc2, and the extracted values behind them
 TEMPERATURE_LAWS = {
@@ -46,6 +50,8 @@ TEMPERATURE_LAWS = {
     "gm4": ("gm4",),
     "r2": ("r2",),
     "c": ("cint",),
+    "vh": ("vh",),
+    "vl": ("vl",),
 }
 
 
@@ -96,8 +102,8 @@ def netlist(parameters, osdi=None):
     if not Path(osdi).is_file():
         raise ModelError(f"no compiled model at {osdi}; run make model")
     return (f".control\npre_osdi {osdi}\n.endc\n{card(parameters)}"
-            ".subckt conserv vdd vss inp vcm out trim4 trim3 trim2 trim1 trim0\n"
-            "N1 vdd vss inp vcm out trim4 trim3 trim2 trim1 trim0 conserv_card\n"
+            ".subckt conserv vdd vss inp vcm out fr ovl trim4 trim3 trim2 trim1 trim0\n"
+            "N1 vdd vss inp vcm out fr ovl trim4 trim3 trim2 trim1 trim0 conserv_card\n"
             f".ends conserv\n.include \"{FIXTURE}\"\n")
 
 
@@ -197,6 +203,21 @@ def model_tone(parameters, folder, vdd, temp, drive, frequency=TONE_HZ):
     return tone(model_head(parameters, vdd, temp), folder, drive, frequency)
 
 
+def recovery(head, folder, fr=1, stop=RECOVERY_STOP_S):
+    """(recovery, flag) in ms after a 50 mV step at the source: out back within 30 mV of vcm, and ovl low.
+
+    A time that reaches the end of the run means that the channel never
+    came back, and fails.
+    """
+    settings = f".param code={CODE} fr={fr:g} tstop={stop:.6g}\n"
+    log = run(f"* recovery\n{head}{settings}{body(RECOVERY_DECK)}", folder)
+    found = figures(log, ["recover_ms", "ovl_ms", "window_ms", "recovery_done"])
+    for name in ("recover_ms", "ovl_ms"):
+        if not 0 < found[name] < found["window_ms"] - 1:
+            raise ModelError(f"{name} is {found[name]:.4g} in a {found['window_ms']:.4g} ms run on {folder}")
+    return found["recover_ms"], found["ovl_ms"]
+
+
 def limit_input(drives, thd_db, limit_db=THD_LIMIT_DB):
     """Drive at which THD first rises through limit_db, interpolated in log drive, over drives in any order."""
     pairs = sorted(zip(drives, thd_db))
@@ -247,6 +268,10 @@ def bench(header, netlist_path, folder, temp, vdd):
     noise_transistor = transistor_noise(header, netlist_path, folder, temp)
     noise_model = model_noise(parameters, folder / "model", vdd, temp)
 
+    recover_transistor, ovl_transistor = recovery(transistor_head(header, netlist_path, temp),
+                                                  folder / "transistor_recovery")
+    recover_model, ovl_model = recovery(model_head(parameters, vdd, temp), folder / "model" / "recovery")
+
     sweep = [model_tone(parameters, folder / "model" / f"tone{index}", vdd, temp, drive)
              for index, drive in enumerate(DRIVES_V)]
     limit = limit_input(DRIVES_V, [thd for _, thd in sweep])
@@ -259,6 +284,10 @@ def bench(header, netlist_path, folder, temp, vdd):
         "gain_transistor_db": 20 * math.log10(transistor.h1k),
         "noise_uvrms": noise_model,
         "noise_transistor_uvrms": noise_transistor,
+        "recover_ms": recover_model,
+        "recover_transistor_ms": recover_transistor,
+        "ovl_ms": ovl_model,
+        "ovl_transistor_ms": ovl_transistor,
         "vin_1pct_mv": limit * 1e3,
         "dr_db": dynamic_range_db(limit, noise_model * 1e-6),
     }

@@ -4,10 +4,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
-    inout vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0;
-    electrical vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0;
-    electrical amp, flt, att, int;
+module conserv_va(vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, trim0);
+    inout vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, trim0;
+    electrical vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, trim0;
+    electrical gate, amp, flt, att, int, hold;
 
     // -------------------------------------------------------------------------
     // Parameters, at tnom, from the block benches
@@ -18,6 +18,9 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
     parameter real rvcm   = 1e5     from (0:inf);    // vcm output resistance
     parameter real swvcm  = 0       from [0:inf);    // vcm white noise, V^2/Hz
     parameter real sfvcm  = 0       from [0:inf);    // vcm flicker noise, V^2 at 1 Hz
+
+    parameter real rp     = 1       from (0:inf);    // input pole: rp from inp to the gate
+    parameter real cp     = 0       from [0:inf);    // and cp on it, which OTA0 takes
 
     parameter real gm0    = 16e-6   from (0:inf);    // OTA0, input
     parameter real vl0    = 0.3     from (0:inf);
@@ -68,6 +71,12 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
     parameter real swb    = 0       from [0:inf);
     parameter real sfb    = 0       from [0:inf);
 
+    parameter real vh     = 0.093   from (0:inf);    // detector: trips above vdd - vh
+    parameter real vl     = 0.69    from (0:inf);    // and below vcm - vl
+    parameter real thold  = 3e-3    from (0:inf);    // ovl held after the last trip
+    parameter real rsw    = 1.1e6   from (0:inf);    // restore switch from inp to vcm
+    parameter real kfast  = 11      from [1:inf);    // servo current factor while fast
+
     // Temperature: p (1 + tc1 dt + tc2 dt^2)
     parameter real tc1vcm = 0;   parameter real tc2vcm = 0;
     parameter real tc1gm0 = 0;   parameter real tc2gm0 = 0;
@@ -77,9 +86,12 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
     parameter real tc1gm4 = 0;   parameter real tc2gm4 = 0;
     parameter real tc1r2  = 0;   parameter real tc2r2  = 0;
     parameter real tc1c   = 0;   parameter real tc2c   = 0;
+    parameter real tc1vh  = 0;   parameter real tc2vh  = 0;
+    parameter real tc1vl  = 0;   parameter real tc2vl  = 0;
 
     real dt, vref, code, factor;
     real g0, g1, g2, g3, g4, r2t, ct;
+    real vht, vlt, trip, fast, boost;
 
     // Limited transconductor with a second-order term: gm (u + a2 u^2), u = vl tanh(v / vl)
     analog function real limited;
@@ -104,6 +116,13 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
         bit = 0.5 * (1 + tanh((level - 0.5 * supply) / 0.02));
     endfunction
 
+    // 0 to 1 as level rises through threshold, over about 1 mV
+    analog function real rising;
+        input level, threshold;
+        real level, threshold;
+        rising = 0.5 * (1 + tanh((level - threshold) / 0.5e-3));
+    endfunction
+
     // Nodes stop near the rails as the real output stages do, through a
     // conductance that a smooth ramp turns on past the edge
     analog function real rail;
@@ -124,6 +143,8 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
         g4   = scaled(gm4,  tc1gm4, tc2gm4, dt);
         r2t  = scaled(r2,   tc1r2,  tc2r2,  dt);
         ct   = scaled(cint, tc1c,   tc2c,   dt);
+        vht  = scaled(vh,   tc1vh,  tc2vh,  dt);
+        vlt  = scaled(vl,   tc1vl,  tc2vl,  dt);
 
         // ---------------------------------------------------------------------
         // Trim word: servo current factor 0.6 + 0.8 code / 31
@@ -135,6 +156,24 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
         g2 = scaled(gm2lo + (gm2hi - gm2lo) * (factor - 0.6) / 0.8, tc1gm2, tc2gm2, dt);
 
         // ---------------------------------------------------------------------
+        // Overload detector and fast restore
+        // ---------------------------------------------------------------------
+        // hold runs from 0 to 1 V whatever the supply. A trip fills it within
+        // a microsecond, and a constant current empties it from 1 V to the
+        // 0.5 V threshold of ovl in thold. The tanh on the drain parks hold at 0.
+        // The 0.1 nS leak keeps the operating point from a singular matrix
+        // where both terms are flat, and moves thold by under 0.1 %.
+        trip = rising(V(amp, vss), V(vdd, vss) - vht) + rising(V(vcm, vss) - vlt, V(amp, vss));
+        I(vss, hold) <+ trip * (1 - V(hold, vss)) / 1e3;
+        I(hold, vss) <+ 0.5e-9 / thold * tanh(V(hold, vss) / 0.02) + ddt(1e-9 * V(hold, vss));
+        I(hold, vss) <+ 1e-10 * V(hold, vss);
+        I(ovl, vss) <+ (V(ovl, vss) - V(vdd, vss) * rising(V(hold, vss), 0.5)) / 1e3;
+
+        fast  = bit(V(fr, vss), V(vdd, vss)) * bit(V(ovl, vss), V(vdd, vss));
+        boost = 1 + (kfast - 1) * fast;
+        I(inp, vcm) <+ fast * V(inp, vcm) / rsw;
+
+        // ---------------------------------------------------------------------
         // vcm
         // ---------------------------------------------------------------------
         I(vcm, vss) <+ (V(vcm, vss) - vref) / rvcm;
@@ -142,11 +181,17 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
         I(vcm, vss) <+ flicker_noise(sfvcm / (rvcm * rvcm), 1, "vcm_flicker");
 
         // ---------------------------------------------------------------------
-        // Gain stage: amp - vcm = (gm0 / gm1) (inp - att)
+        // Input pole
+        // ---------------------------------------------------------------------
+        I(inp, gate) <+ V(inp, gate) / rp + white_noise(4 * `P_K * $temperature / rp, "rp_thermal");
+        I(gate, vss) <+ ddt(cp * V(gate, vss));
+
+        // ---------------------------------------------------------------------
+        // Gain stage: amp - vcm = (gm0 / gm1) (gate - att)
         // ---------------------------------------------------------------------
         // OTA1 senses amp through rf1 onto cf1, which makes the load loop a
         // second-order low-pass at flt. The defaults leave flt equal to amp.
-        I(vss, amp) <+ limited(V(inp, att), g0, vl0, a20);
+        I(vss, amp) <+ limited(V(gate, att), g0, vl0, a20);
         I(vss, amp) <+ limited(V(vcm, flt), g1, vl1, a21);
         I(amp, flt) <+ V(amp, flt) / rf1;
         I(flt, vss) <+ ddt(cf1 * V(flt, vss));
@@ -163,9 +208,9 @@ module conserv_va(vdd, vss, inp, vcm, out, trim4, trim3, trim2, trim1, trim0);
         I(vss, out) <+ white_noise(gmb * gmb * swb, "buf_white") + flicker_noise(gmb * gmb * sfb, 1, "buf_flicker");
 
         // ---------------------------------------------------------------------
-        // Integrator: gm2 from out onto C and R2
+        // Integrator: gm2 from out onto C and R2, kfast times gm2 and its limit while fast
         // ---------------------------------------------------------------------
-        I(vss, int) <+ limited(V(out, vcm), g2, vl2, a22);
+        I(vss, int) <+ boost * limited(V(out, vcm), g2, vl2, a22);
         I(int, vss) <+ (V(int, vss) - vref) / r2t + ddt(ct * V(int, vss));
         I(int, vss) <+ rail(V(int, vss), 0.05, V(vdd, vss) - 0.05);
         I(vss, int) <+ white_noise(g2 * g2 * sw2, "gct_white") + flicker_noise(g2 * g2 * sf2, 1, "gct_flicker");

@@ -183,6 +183,130 @@ def test_noise_with_a_bad_point_fails():
 
 
 # -----------------------------------------------------------------------------
+# Input pole
+# -----------------------------------------------------------------------------
+RP, CP = 2.14e6, 18.6e-12
+POLE_FREQUENCY = np.logspace(1, 6, 101)
+
+
+def pole_data(rp=RP, cp=CP, gm=16e-6):
+    omega = 2 * math.pi * POLE_FREQUENCY
+    return {"frequency": POLE_FREQUENCY, "gain": gm / (1 + 1j * omega * rp * cp),
+            "zin": rp + 1 / (1j * omega * cp)}
+
+
+def test_input_pole_recovers_rp_and_cp():
+    data = pole_data()
+    rp, cp = extract.input_pole(data["frequency"], data["gain"], data["zin"])
+    assert rp == pytest.approx(RP, rel=1e-6)
+    assert cp == pytest.approx(CP, rel=0.01)
+
+
+def test_input_pole_needs_a_pole_and_a_resistance():
+    data = pole_data()
+    with pytest.raises(ExtractError, match="never falls"):
+        extract.input_pole(data["frequency"], np.full(POLE_FREQUENCY.size, 16e-6), data["zin"])
+    with pytest.raises(ExtractError, match="rp"):
+        extract.input_pole(data["frequency"], data["gain"], -np.conj(data["zin"]))
+
+
+def test_gate_noise_takes_out_rp_and_the_pole():
+    temp, gate = 27.0, 1.6e-14 + 1e-11 / FREQUENCY
+    thermal = 4 * extract.BOLTZMANN * 300.15 * RP
+    at_inp = thermal + gate * (1 + (2 * math.pi * FREQUENCY * RP * CP) ** 2)
+    assert extract.gate_noise(FREQUENCY, at_inp, RP, CP, temp) == pytest.approx(gate, rel=1e-9)
+
+
+def ota0_data(rp=RP, density_scale=1.0):
+    data = tied_ota_data(16e-6, 0.05, 1e-9)
+    data["sweep"]["iout"] = tanh_sweep(16e-6, 0.05)
+    thermal = 4 * extract.BOLTZMANN * 300.15 * rp
+    gate = 1.6e-14 + 1e-11 / FREQUENCY
+    data["noise"]["density"] = (thermal + gate * (1 + (2 * math.pi * FREQUENCY * rp * CP) ** 2)) * density_scale
+    data["pole"] = pole_data(rp)
+    return data
+
+
+def test_ota0_noise_is_read_at_its_gate():
+    found = extract.ota0_parameters({"gm": 16e-6, "co": 1e-13}, ota0_data(), 27.0)
+    assert found["rp"] == pytest.approx(RP, rel=1e-6)
+    assert found["cp"] == pytest.approx(CP, rel=0.01)
+    assert found["sw0"] == pytest.approx(1.6e-14, rel=0.05)
+    assert found["sf0"] == pytest.approx(1e-11, rel=0.05)
+
+
+def test_ota0_quieter_than_rp_fails():
+    with pytest.raises(ExtractError, match="thermal noise"):
+        extract.ota0_parameters({"gm": 16e-6, "co": 1e-13}, ota0_data(density_scale=0.5), 27.0)
+
+
+# -----------------------------------------------------------------------------
+# GCT and its fast-restore factor
+# -----------------------------------------------------------------------------
+GCT = {"gm_mid": 0.31e-9, "gm_fast": 2.7e-9, "r2": 4.8e11, "cint": 31e-12, "gm_low": 0.19e-9, "gm_high": 0.43e-9}
+
+
+def gct_data():
+    return {"sweep": {"vin": SWEEP, "iout": tanh_sweep(0.31e-9, 0.9)},
+            "noise": {"frequency": FREQUENCY, "density": 1.7e-9 + 5e-10 / FREQUENCY}}
+
+
+def test_gct_fast_factor_is_measured():
+    assert extract.gct_parameters(GCT, gct_data())["kfast"] == pytest.approx(2.7 / 0.31)
+
+
+def test_gct_that_is_not_faster_fails():
+    with pytest.raises(ExtractError, match="no faster"):
+        extract.gct_parameters(dict(GCT, gm_fast=0.2e-9), gct_data())
+
+
+# -----------------------------------------------------------------------------
+# Detector
+# -----------------------------------------------------------------------------
+DETECTOR = {"upper_mv": -93.0, "lower_mv": -690.0, "hold_upper_ms": 3.1, "hold_lower_ms": 2.9,
+            "switch_kohm": 1100.0}
+
+
+def test_detector_known_figures():
+    found = extract.detector_parameters(DETECTOR)
+    assert found["vh"] == pytest.approx(0.093)
+    assert found["vl"] == pytest.approx(0.69)
+    assert found["thold"] == pytest.approx(3.0e-3)
+    assert found["rsw"] == pytest.approx(1.1e6)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"upper_mv": 93.0}, "vh"),
+    ({"lower_mv": 690.0}, "vl"),
+    ({"hold_lower_ms": 6.0}, "apart"),
+    ({"hold_upper_ms": -3.0}, "upper trip"),
+    ({"switch_kohm": math.nan}, "rsw"),
+])
+def test_detector_wrong_figures_fail(change, message):
+    with pytest.raises(ExtractError, match=message):
+        extract.detector_parameters(dict(DETECTOR, **change))
+
+
+DETECTOR_LOG = """Circuit: * model parameters, detector
+switch_kohm = 1.102e+03
+upper_mv = -9.31e+01
+lower_mv = -6.92e+02
+hold_upper_ms = 3.02e+00
+hold_lower_ms = 2.98e+00
+done = 1
+"""
+
+
+def test_detector_log_gives_its_figures():
+    figures = extract.read_log(DETECTOR_LOG, extract.FIGURES["detector"])
+    assert extract.detector_parameters(figures)["vh"] == pytest.approx(0.0931)
+    with pytest.raises(ExtractError, match="no hold_lower_ms"):
+        extract.read_log(DETECTOR_LOG.replace("hold_lower_ms = 2.98e+00\n", ""), extract.FIGURES["detector"])
+    with pytest.raises(ExtractError, match="not a number"):
+        extract.read_log(DETECTOR_LOG.replace("-9.31e+01", "-9.31e+0l"), extract.FIGURES["detector"])
+
+
+# -----------------------------------------------------------------------------
 # Buffer
 # -----------------------------------------------------------------------------
 def test_corner_of_one_pole():
@@ -272,4 +396,14 @@ def test_card_holds_every_parameter_once():
     given = dict(word.split("=") for word in model.split()[3:])
     assert list(given) == list(extract.PARAMETERS)
     assert float(given["gm2hi"]) == 1.0 + extract.PARAMETERS.index("gm2hi")
-    assert "N1 vdd vss inp vcm out trim4 trim3 trim2 trim1 trim0 card" in text
+    assert "N1 vdd vss inp vcm out fr ovl trim4 trim3 trim2 trim1 trim0 card" in text
+
+
+def test_card_ports_follow_the_macro():
+    macro = (extract.ROOT / "circuits" / "conserv.sp").read_text()
+    ports = next(line for line in macro.split("\n") if line.startswith(".subckt conserv ")).split()[2:]
+    text = extract.card({name: 1.0 for name in extract.PARAMETERS})
+    wrapper = next(line for line in text.split("\n") if line.startswith(".subckt conserv ")).split()[2:]
+    instance = next(line for line in text.split("\n") if line.startswith("N1 ")).split()[1:-1]
+    assert wrapper == ports
+    assert instance == ports

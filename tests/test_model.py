@@ -2,6 +2,7 @@
 # test_model.py            Model bench figures and the compiled model
 # =============================================================================
 import math
+import re
 import shutil
 import subprocess
 
@@ -41,11 +42,14 @@ def test_gm2_law_from_both_trim_ends():
     for temp in (0.0, 27.0, 70.0):
         scale = 1 + 1e-3 * (temp - 27)
         by_temperature[temp] = {"vcm0": 1.0, "gm0": 16e-6, "gm1": 160e-9, "gm3": 400e-9, "gm4": 6e-6,
-                                "r2": 1e11, "cint": 30e-12, "gm2lo": 0.2e-9 * scale, "gm2hi": 0.4e-9 * scale}
+                                "r2": 1e11, "cint": 30e-12, "gm2lo": 0.2e-9 * scale, "gm2hi": 0.4e-9 * scale,
+                                "vh": 0.093 * (273.15 + temp) / 300.15, "vl": 0.69}
     parameters = model.with_temperature_laws(by_temperature)
     assert parameters["tc1gm2"] == pytest.approx(1e-3, rel=1e-6)
     assert parameters["tc1gm0"] == pytest.approx(0, abs=1e-12)
     assert parameters["gm2lo"] == pytest.approx(0.2e-9)
+    assert parameters["tc1vh"] == pytest.approx(1 / 300.15, rel=1e-6)
+    assert parameters["tc2vh"] == pytest.approx(0, abs=1e-12)
 
 
 # -----------------------------------------------------------------------------
@@ -108,6 +112,19 @@ def test_netlist_needs_the_compiled_model(tmp_path):
         model.netlist({}, osdi=tmp_path / "missing.osdi")
 
 
+def test_model_ports_follow_the_macro(tmp_path):
+    macro = (model.ROOT / "circuits" / "conserv.sp").read_text().split("\n")
+    ports = next(line for line in macro if line.startswith(".subckt conserv ")).split()[2:]
+    source = (model.ROOT / "model" / "conserv.va").read_text()
+    module = re.search(r"module conserv_va\(([^)]*)\)", source)[1]
+    osdi = tmp_path / "conserv.osdi"
+    osdi.write_text("")
+    lines = model.netlist({}, osdi=osdi).split("\n")
+    assert next(line for line in lines if line.startswith(".subckt conserv ")).split()[2:] == ports
+    assert next(line for line in lines if line.startswith("N1 ")).split()[1:-1] == ports
+    assert [word.strip() for word in module.split(",")] == ports
+
+
 # -----------------------------------------------------------------------------
 # The compiled model against its own equations
 # -----------------------------------------------------------------------------
@@ -121,7 +138,8 @@ def compiled(tmp_path_factory):
 
 
 PLAIN = {"gm0": 16e-6, "vl0": 10.0, "gm1": 160e-9, "vl1": 1.2, "gm2lo": 0.15e-9, "gm2hi": 0.35e-9,
-         "gm3": 400e-9, "gm4": 6e-6, "cint": 30e-12, "r2": 1e11, "gmb": 10e-6, "vlb": 1.0}
+         "gm3": 400e-9, "gm4": 6e-6, "cint": 30e-12, "r2": 1e11, "gmb": 10e-6, "vlb": 1.0,
+         "vh": 0.093, "vl": 0.69}
 
 
 def test_model_corner_follows_its_equation(compiled, tmp_path, monkeypatch):
@@ -172,3 +190,22 @@ def test_relative_run_folder(compiled, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     measure = model.model_measure(PLAIN, model.Path("relative") / "die", 1.8)
     assert trim.check(measure(16)) > 0
+
+
+# -----------------------------------------------------------------------------
+# Overload flag and fast restore
+# -----------------------------------------------------------------------------
+def test_model_flag_holds_for_thold(compiled, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    flags = [model.recovery(model.model_head(dict(PLAIN, thold=thold), 1.8, 27.0), tmp_path / f"hold{index}")[1]
+             for index, thold in enumerate((3e-3, 6e-3))]
+    assert flags[1] - flags[0] == pytest.approx(3.0, abs=0.1)
+
+
+def test_model_fast_restore_needs_fr(compiled, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    head = model.model_head(PLAIN, 1.8, 27.0)
+    recover, _ = model.recovery(head, tmp_path / "fast")
+    assert recover < 50
+    with pytest.raises(model.ModelError, match="recover_ms"):
+        model.recovery(head, tmp_path / "slow", fr=0)

@@ -35,7 +35,9 @@ Crefq  refq   0      1p
 * Integrator: inp = ref + vd, inn at ref, int held at ref + vo
 * -----------------------------------------------------------------------------
 Vd     inp    ref    dc 0 ac 1 pwl(0 0 1 0)
-Xint   vdd 0 inp ref int ibg ibt trim4 trim3 trim2 trim1 trim0 0 integrator
+Xint   vdd 0 inp ref int ibg ibt trim4 trim3 trim2 trim1 trim0 fast integrator
+Rfastl fast   0      1k
+Rfasth fast   vdd    1e12
 Xtrim  vdd 0 trim4 trim3 trim2 trim1 trim0 trim_drive code={code}
 Vm     int    hold   0
 Vo     hold   ref    dc 0
@@ -58,6 +60,15 @@ op
 ac lin 1 1m 1m
 let gm_mid = real(i(vm))
 print gm_mid
+
+* gm2 with the fast-restore leg on
+alter rfastl = 1e12
+alter rfasth = 1k
+ac lin 1 1m 1m
+let gm_fast = real(i(vm))
+print gm_fast
+alter rfastl = 1k
+alter rfasth = 1e12
 
 * r2 is read at 1 mHz, where the 31 pF is 5 TOhm and leaves the real part clear
 alter @vd[acmag] = 0

@@ -51,6 +51,12 @@ ac lin 1 1 1
 let gm = real(i(vm))
 print gm
 
+* Input pole: the transconductance and the impedance at inp over frequency
+ac dec 20 10 1meg
+let gain = i(vm)
+let zin = -1 / i(vd)
+wrdata ota_gm0_pole.dat gain zin
+
 alter @vd[acmag] = 0
 alter @vo[acmag] = 1
 ac lin 1 10k 10k
