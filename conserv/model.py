@@ -78,6 +78,9 @@ def temperature_coefficients(values):
 def with_temperature_laws(by_temperature):
     """The 27 C parameters with the tc1 and tc2 that the 0 and 70 C extractions give."""
     parameters = dict(by_temperature[27.0])
+    for temp, values in by_temperature.items():
+        if missing := sorted({name for names in TEMPERATURE_LAWS.values() for name in names} - set(values)):
+            raise ModelError(f"the {temp:g} C parameters have no {', '.join(missing)}")
     for law, names in TEMPERATURE_LAWS.items():
         # gm2 keeps one law for both ends of the trim word, from their sum
         values = {temp: sum(by_temperature[temp][name] for name in names) for temp in TEMPERATURES}

@@ -50,6 +50,9 @@ def test_gm2_law_from_both_trim_ends():
     assert parameters["gm2lo"] == pytest.approx(0.2e-9)
     assert parameters["tc1vh"] == pytest.approx(1 / 300.15, rel=1e-6)
     assert parameters["tc2vh"] == pytest.approx(0, abs=1e-12)
+    del by_temperature[70.0]["vh"]
+    with pytest.raises(model.ModelError, match="70 C parameters have no vh"):
+        model.with_temperature_laws(by_temperature)
 
 
 # -----------------------------------------------------------------------------
