@@ -83,12 +83,13 @@ define plot_run
 	$(SIGNOFF) sim $(CONFIG) $(2) --out build/plots/$(1)
 endef
 
-# Typical curves, one bench at a time; powerup is a 5.1 s transient of about 2 minutes
+# Typical curves, one bench at a time; powerup (5.1 s) and shock_plot (1.5 s) are the long transients
 plots: packages layout
 	$(call plot_run,bode,bode --corner tt --at code=0$(comma)16$(comma)31)
 	$(call plot_run,noise_density,noise_density --corner tt)
 	$(call plot_run,step,step --corner tt)
 	$(call plot_run,powerup,powerup --corner tt)
+	$(call plot_run,shock_plot,shock_plot --corner tt)
 	$(call plot_run,trim,trim --corner tt$(comma)ss_cold$(comma)ff_hot$(comma)ss_cold_rlow$(comma)ff_hot_rhigh --at temp=27 -j 3)
 	$(PYTHON) -m conserv.plots --runs build/plots --out doc
 

@@ -30,19 +30,25 @@ alter @vk[sin] = [ 0 $amp_1k 1k 1m ]
 alter @vl[sin] = [ 0 $amp_10 10 1m ]
 save vdd vcmk outk ovlk vcml outl ovll
 
-* Ten periods at 1 kHz, then a longer run for two and a half at 10 Hz
+* Ten periods at 1 kHz, then a longer run for two and a half at 10 Hz. Each
+* run's figures are kept as variables, because a measure lives in its own plot.
 tran 20u 11m 0 20u
 let half = 0.5 * v(vdd)
 let awayk = abs(v(outk) - v(vcmk))
 meas tran peak_1k max awayk from=1m to=11m
 meas tran flag_1k max v(ovlk) from=1m to=11m
+let peak_1k_mv = 1e3 * peak_1k
+let trip_1k = flag_1k gt half[0]
+set peak_1k_mv = "$&peak_1k_mv"
+set trip_1k = "$&trip_1k"
 tran 250u 251m 0 250u
+let half = 0.5 * v(vdd)
 let awayl = abs(v(outl) - v(vcml))
 meas tran peak_10 max awayl from=1m to=251m
 meas tran flag_10 max v(ovll) from=1m to=251m
-let peak_1k_mv = 1e3 * peak_1k
 let peak_10_mv = 1e3 * peak_10
-let trips = (flag_1k gt half[0]) + (flag_10 gt half[0])
+let peak_1k_mv = $peak_1k_mv
+let trips = $trip_1k + (flag_10 gt half[0])
 print peak_1k_mv peak_10_mv trips
 .endc
 .end

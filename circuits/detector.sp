@@ -91,19 +91,57 @@ XMR5  r4   qd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58 
 XCH   hold vss            sky130_fd_pr__cap_mim_m3_1 w=50  l=50                                    $ 5 pF, about 3 ms of hold
 
 * -----------------------------------------------------------------------------
-* Flag and mode
+* Flag
 * -----------------------------------------------------------------------------
 XMI1  hn   hold vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=4   ad=0.145 as=0.145 pd=1.58   ps=1.58   $ long inverter, small current through the slow ramp
 XMI2  hn   hold vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4   ad=0.145 as=0.145 pd=1.58   ps=1.58   $ long inverter
 XMI3  ovl  hn   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16  pd=8.58   ps=8.58   $ output driver
 XMI4  ovl  hn   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58  pd=4.58   ps=4.58   $ output driver
 
-XMA1  fastn ovl vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand of ovl and fr
-XMA2  fastn fr  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand
-XMA3  fastn ovl na   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand
+* -----------------------------------------------------------------------------
+* Saturation timer and mode latch
+* -----------------------------------------------------------------------------
+* Fast restore is for an overload that holds amp beyond the window, as a
+* shock or a power-up does. A tone near the resonance trips for under 25 us
+* a half period, and the mode would only integrate its rectified mean into
+* the servo. 16 nA charges Cs while a trip lasts and any gap in the trips
+* empties it at once, so sat reaches the latch's threshold only after about
+* 80 us of one unbroken trip. The latch then holds the mode until ovl falls
+* (hn high resets it), and rests reset at the operating point.
+XMS0  sv   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 16 nA, an eighth of the pfet diode
+XMS1  sat  tn   sv   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ on while a trip lasts
+XMS2  sat  tn   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ empties Cs within ns of the end of a trip
+XCS   sat  vss            sky130_fd_pr__cap_mim_m3_1 w=30  l=30                                    $ 1.9 pF, 80 us to the latch threshold
+
+XMN1  q    hn   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor of hn and qb: q high once set, until ovl falls
+XMN2  q    qb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
+XMN3  qp   hn   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
+XMN4  q    qb   qp   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
+XMN5  qb   sat  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor of sat and q
+XMN6  qb   q    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
+XMN7  qbp  q    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
+XMN8  qb   sat  qbp  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
+
+* -----------------------------------------------------------------------------
+* Mode
+* -----------------------------------------------------------------------------
+* With fr high the set latch closes the restore switch (sw) for as long as
+* ovl is high. The servo runs fast (fast) only between trips: while amp is
+* at a rail the servo would integrate the rail, and that wind-up would
+* reappear as an offset once the switch has brought inp back.
+XMA1  swn  q    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand of q and fr
+XMA2  swn  fr   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand
+XMA3  swn  q    na   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand
 XMA4  na   fr   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand
-XMA5  fast fastn vdd vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ inverter, fast high in the mode
-XMA6  fast fastn vss vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ inverter
+XMA5  sw   swn  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ inverter, sw high in the mode
+XMA6  sw   swn  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ inverter
+
+XMB2  fastn sw  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand of sw and tn
+XMB3  fastn tn  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand
+XMB4  fastn sw  nb   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand
+XMB5  nb   tn   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand
+XMB6  fast fastn vdd vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ inverter, fast high between trips in the mode
+XMB7  fast fastn vss vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ inverter
 
 * -----------------------------------------------------------------------------
 * Restore switch
@@ -112,7 +150,7 @@ XMA6  fast fastn vss vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145
 * the vcmq start-up switch does, so its gate has 0.7 V of drive at 1.7 V and
 * its junction on inp sits at zero bias when it is open. With the 1 nF
 * sensor, XRS sets about 1 ms, slow against a tone near the resonance.
-XMSW  inp  fast rs   vcm  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ restore switch, small drain on inp
+XMSW  inp  sw   rs   vcm  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ restore switch, small drain on inp
 XRS   rs   vcm  vss       sky130_fd_pr__res_high_po w=0.35 l=1100                                    $ about 1 MOhm into vcm
 
 .ends detector

@@ -161,6 +161,23 @@ def trim(run):
     return figure
 
 
+def shock(run):
+    figure, axes = new_axes()
+    data, path = run.data("tt", "shock_plot.dat")
+    since = (vector(data, "time") - 10.01e-3) * 1e3
+    after = since > 0.01
+    for mode, label in (("high", "fr high"), ("low", "fr low")):
+        back = run.figure("tt", f"{mode}_ms")
+        axes.semilogx(since[after], vector(data, f"{mode}_away")[after] * 1e3, linewidth=1,
+                      label=f"{label}: within 30 mV of vcm from {back:.0f} ms")
+    axes.axhspan(-30, 30, color="tab:green", alpha=0.12, label="30 mV of vcm")
+    axes.set(xlabel="time after the step (ms)", ylabel="out - vcm (mV)",
+             title="Recovery from a 50 mV step at the sensor, tt, code 16")
+    axes.legend(fontsize=8, loc="lower left")
+    run.caption(axes, path)
+    return figure
+
+
 # Output name: (run folder, bench, curve)
 PLOTS = {
     "gain_codes":    ("bode",          "bode",          gain),
@@ -168,6 +185,7 @@ PLOTS = {
     "servo_step":    ("step",          "step",          step),
     "powerup":       ("powerup",       "powerup",       powerup),
     "trim_corners":  ("trim",          "trim",          trim),
+    "shock":         ("shock_plot",    "shock_plot",    shock),
 }
 
 

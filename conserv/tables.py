@@ -105,6 +105,8 @@ MODEL = [
     ("fc_hz",       "fc_transistor_hz",       "High-pass corner, code 16", "Hz"),
     ("gain_db",     "gain_transistor_db",     "Midband gain",              "dB"),
     ("noise_uvrms", "noise_transistor_uvrms", "Input noise, 10 Hz to 1 kHz", "uVrms"),
+    ("recover_ms",  "recover_transistor_ms",  "Recovery from a 50 mV shock, fr high", "ms"),
+    ("ovl_ms",      "ovl_transistor_ms",      "ovl high after that shock", "ms"),
     ("fc_error_pct", None,                    "Corner error, model against transistors", "%"),
     ("vin_1pct_mv",  None,                    "Input at 1% THD, 1 kHz, peak","mV"),
     ("dr_db",        None,                    "Dynamic range, input rms over noise", "dB"),

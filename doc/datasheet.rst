@@ -21,9 +21,14 @@ The gain is the ratio gm0/gm1 of two source-degenerated folded-cascode OTAs.
 A Gilbert-cell transconductor (GCT) integrates the output onto 31 pF of MIM
 capacitance, and an OTA attenuator (gm3/gm4 = 1/15) scales the result back
 into the negative input of the gain OTA. A second-order low-pass inside the
-load OTA's loop limits the band near 4.3 kHz, ahead of a 20 kS/s sampler, and
-a unity-gain buffer drives the ADC input. The macro holds no logic, because the 5-bit trim word is a set of
-static pins.
+load OTA's loop limits the band near 4 kHz, ahead of a 20 kS/s sampler, and
+a unity-gain buffer drives the ADC input. A pole ahead of the gain OTA cuts
+tones near the sensor's mounted resonance. An overload detector on the gain
+OTA's output raises the flag ovl, so the ADC's controller can discard the
+samples of an overload, and with the pin fr high it also speeds up the
+recovery from a shock or a power-up (fast restore, after the fast-restore
+section of the AD8232 datasheet). The 5-bit trim word is a set of static
+pins, and the detector's few gates are the macro's only logic.
 
 2. Features
 -----------
@@ -38,6 +43,10 @@ static pins.
   folds in about 2 mVrms of noise
 * On-chip current reference with start-up, 1.0 V common-mode output for the
   sensor bias, and a filtered copy of it for the servo attenuator
+* Overload flag ovl, CMOS level, high while the gain OTA's output leaves its
+  window and for about 3 ms after
+* Fast restore (pin fr): a shock or a power-up recovers in tens of
+  milliseconds in place of about a second
 * Restarts by itself after a brown-out of the supply
 * 1.7 to 1.9 V supply, 0 to 70 C
 * Devices nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 only
@@ -50,7 +59,7 @@ The signal path and the servo loop are shown below.
 ::
 
                +---------+ amp  +------------+ ampf  +-----+        out (to ADC, 2 pF)
-    inp ------>| OTA0 gm0|----->| OTA1 gm1   |------>| BUF |----------+------->
+    inp --RC-->| OTA0 gm0|----->| OTA1 gm1   |------>| BUF |----------+------->
     (sensor) +-|-        |      | load and   |       +-----+          |
              | +---------+ vcm->| low-pass   |                        |
              |                  +------------+                        |
@@ -60,6 +69,7 @@ The signal path and the servo loop are shown below.
              |  |    +---------+   31 pF        ^ trim4..0
              +--+----| OTA3 gm3|<--+
                      +---------+
+      amp -> detector -> ovl; with fr high, fast: inp to vcm, GCT current x11
       iref -> bias -> every block's bias current, vcm, and vcmq for OTA3 and OTA4
 
 The output follows amp - vcm = (gm0/gm1) (inp - att), and the attenuator
@@ -75,6 +85,20 @@ identical strips and Ca is five units of Cf, so Q stays near 0.72 at every
 corner while the corner frequency follows 1 / (R C). The buffer copies ampf
 to out.
 
+Above that corner amp still carries gm0 vin / (j w Ca), so a tone near the
+sensor's mounted resonance (20 to 30 kHz) swings amp far more than out. A
+2 MOhm res_high_po strip and 15.8 pF of cap_mim_m3_1 ahead of OTA0's gate
+(RC in the diagram) put a pole near 3 kHz that cuts such a tone before any
+stage.
+
+The detector (circuits/detector.sp) compares amp with two thresholds, vdd -
+93 mV and vcm - 0.69 V at tt, each a resistor drop carried by a bias current.
+A trip fills a 5 pF hold capacitor, which a 1.25 nA sink empties in about
+3 ms, and ovl follows the hold node through two inverters. While ovl and fr
+are both high the signal fast turns on a 1.1 MOhm switch from inp to vcm and
+a leg of the trim DAC that raises the GCT's current about elevenfold, so the
+servo settles the input and its own state together. With ovl low the channel
+is the same circuit whatever fr is.
 4. Pins
 -------
 
@@ -103,6 +127,15 @@ The macro ``conserv`` (circuits/conserv.sp) has the pins in the table below.
    * - out
      - analog output
      - Amplified signal about vcm, into the ADC input
+   * - fr
+     - digital input
+     - Fast restore, CMOS level: high speeds the recovery from an overload
+       and from power-up while ovl is high; low leaves the channel as a
+       plain servo amplifier
+   * - ovl
+     - digital output
+     - Overload flag, CMOS level into one digital input: high while the
+       detector trips and about 3 ms after, whatever fr is
    * - trim4 to trim0
      - digital input
      - Static servo trim word, CMOS levels, servo current factor
@@ -220,6 +253,11 @@ its command, the date of the run and its netlist under the plot.
 
    Output after a supply ramp from 0 V with the sensor uncharged, tt. The
    1 kHz, 1 mV tone starts at 5.0 s.
+
+.. figure:: shock.png
+
+   Output after a 50 mV step at the sensor's source, with fr high and with
+   fr low, tt, against the time after the step on a log scale.
 
 .. figure:: trim_corners.png
 
@@ -346,8 +384,11 @@ every supply ramp from 10 ms to 1 s. The trip level and the hold time of the
 switch are listed in section 6. With the sensor returned to vss and
 uncharged, inp charges toward vcm through the 1 GOhm bias with a time
 constant of 1 s, and the output settles only once inp is within the servo's
-correction range of vcm. The wake-up time is given in section 6 and in the
-power-up curve of section 7.
+correction range of vcm. With fr high the detector sees amp at a rail during
+the wake, and fast restore pulls inp to vcm through its switch, so the
+wake-up takes under 200 ms in place of about 3 s. The wake-up times with fr
+high and fr low are given in section 6, and the power-up curve of section 7
+is taken with fr high.
 
 8.3 Overload and brown-out recovery
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -358,37 +399,33 @@ recovery times after dips to 0.6 V and 1.2 V, with the sensor charged, are
 given in section 6 as the time from the return of the supply until out is
 within 30 mV of vcm.
 
-A large shock at the sensor drives out to a rail, and the output stays
-there until inp has returned through the 1 GOhm bias to within the servo's
-correction range of vcm, then recovers in the servo's own time. The
-figure-only bench ``overload`` steps the sensor source by +100 mV and by
--100 mV with 10 us edges, and reads the time from the end of the step until
-out stays within 30 mV of vcm. The table below gives the longer of the two
-polarities (``signoff sim signoff/conserv.toml overload``, 2026-12-25,
-schematic with the extracted gct_core).
+A large shock at the sensor drives amp and out to a rail, and ovl rises.
+With fr low the output stays there until inp has returned through the
+1 GOhm bias to within the servo's correction range of vcm, then recovers in
+the servo's own time: about a second after a 50 mV step. With fr high the
+restore switch and the faster servo bring out back within 30 mV of vcm in
+tens of milliseconds. Section 6 gives both, as the rows shock_50mv,
+shock_200mv, shock_after_burst and wake_shock with fr high and the figures
+of the bench restore_slow with fr low, and section 7 draws the 50 mV case.
 
-.. list-table:: Recovery from a 100 mV sensor step
-   :header-rows: 1
-   :widths: 30 35 35
+ovl is high while amp leaves its window and for about 3 ms after, whatever
+fr is. The window lies outside every in-range signal: a 550 mV peak output
+at 10 Hz or at 1 kHz does not raise ovl (row ovl_in_range). A tone near the
+sensor's mounted resonance that compresses amp costs in-band gain while out
+may still look in range, and the row tone_silent_loss counts the cases, of
+20 to 80 mV at 20 kHz and 80 mV at 30 kHz at the source, that cost more than
+1 dB of 1 kHz gain with ovl low. The ADC's controller discards the samples
+taken while ovl is high. A tone that keeps tripping the detector keeps ovl
+high and fast restore on without cycling, and once it stops the gain is
+back as fast as with fr low or faster (rows tone_fr_cycles and
+tone_release_lag).
 
-   * - Corner
-     - Recovery
-     - Rail reached (up / down)
-   * - tt
-     - 1.59 s
-     - 1.73 V / 0.22 V
-   * - ss_cold
-     - 1.82 s
-     - 1.65 V / 0.26 V
-   * - ff_hot
-     - 1.37 s
-     - 1.80 V / 0.19 V
-   * - ss_cold_rlow
-     - 1.31 s
-     - 1.64 V / 0.26 V
-   * - ff_hot_rhigh
-     - 1.92 s
-     - 1.82 V / 0.18 V
+Hold fr low where the sensor's charge must not be disturbed: when the
+channel shares its sensor with another instrument, when the shock itself is
+the measurement (fast restore pulls the signal toward vcm through 1.1 MOhm,
+a high-pass near 145 Hz with the 1 nF sensor, while ovl is high), or when
+samples must not be lost for 3 ms after each overload. fr may be tied to vdd
+or driven by the ADC's controller; it is read only while ovl is high.
 
 8.4 Driving an ADC
 ~~~~~~~~~~~~~~~~~~
