@@ -104,14 +104,17 @@ XMI4  ovl  hn   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 
 * Fast restore is for an overload that holds amp beyond the window, as a
 * shock or a power-up does. A tone near the resonance trips for under 25 us
 * a half period, and the mode would only integrate its rectified mean into
-* the servo. 16 nA charges Cs while a trip lasts and any gap in the trips
-* empties it at once, so sat reaches the latch's threshold only after about
-* 80 us of one unbroken trip. The latch then holds the mode until ovl falls
+* the servo. About 5 nA charges Cs while a trip lasts and any gap in the
+* trips empties it at once, so sat reaches the latch's threshold (about
+* 0.5 V) only after about 100 us of one unbroken trip. The latch then holds the mode until ovl falls
 * (hn high resets it), and rests reset at the operating point.
-XMS0  sv   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 16 nA, an eighth of the pfet diode
+XMS0  s1   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ about 5 nA, one of four series units of an eighth of the pfet diode
+XMS3  s2   pb   s1   vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ series unit
+XMS4  s3   pb   s2   vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ series unit
+XMS5  sv   pb   s3   vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ series unit
 XMS1  sat  tn   sv   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ on while a trip lasts
 XMS2  sat  tn   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ empties Cs within ns of the end of a trip
-XCS   sat  vss            sky130_fd_pr__cap_mim_m3_1 w=30  l=30                                    $ 1.9 pF, 80 us to the latch threshold
+XCS   sat  vss            sky130_fd_pr__cap_mim_m3_1 w=30  l=30                                    $ 1.9 pF
 
 XMN1  q    hn   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor of hn and qb: q high once set, until ovl falls
 XMN2  q    qb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
