@@ -556,8 +556,10 @@ five transconductors, each gm (u + a2 u^2) with u = vl tanh(v / vl), their
 output conductances and capacitances, the load OTA's low-pass (rf1 from amp
 to a node flt with cf1, the buffer taking flt), the output buffer, the 31 pF
 and R2 on int, the trim factor 0.6 + 0.8 code / 31 read from the trim pins, the vcm
-level with its output resistance, and white and flicker noise at each
-block. Its parameters are extracted by ``python3 -m conserv.extract`` from
+level with its output resistance, white and flicker noise at each block,
+and the overload detector (its window, the hold of ovl, the saturation timer
+and latch that set fast restore, the restore switch and the faster servo
+between trips). Its parameters are extracted by ``python3 -m conserv.extract`` from
 block benches run at the same corner (the ``model_blocks`` bench prints
 them), and the ``model`` bench compares it with the transistors at code 16.
 Its figures stand in section 6 beside the transistors'.

@@ -7,7 +7,7 @@
 module conserv_va(vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, trim0);
     inout vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, trim0;
     electrical vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, trim0;
-    electrical gate, amp, flt, att, int, hold;
+    electrical gate, amp, flt, att, int, hold, sat, latch;
 
     // -------------------------------------------------------------------------
     // Parameters, at tnom, from the block benches
@@ -74,6 +74,7 @@ module conserv_va(vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, 
     parameter real vh     = 0.093   from (0:inf);    // detector: trips above vdd - vh
     parameter real vl     = 0.69    from (0:inf);    // and below vcm - vl
     parameter real thold  = 3e-3    from (0:inf);    // ovl held after the last trip
+    parameter real tsat   = 80e-6   from (0:inf);    // unbroken trip that sets fast restore
     parameter real rsw    = 1.1e6   from (0:inf);    // restore switch from inp to vcm
     parameter real kfast  = 11      from [1:inf);    // servo current factor while fast
 
@@ -91,7 +92,7 @@ module conserv_va(vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, 
 
     real dt, vref, code, factor;
     real g0, g1, g2, g3, g4, r2t, ct;
-    real vht, vlt, trip, fast, boost;
+    real vht, vlt, trip, setting, clearing, restore, boost;
 
     // Limited transconductor with a second-order term: gm (u + a2 u^2), u = vl tanh(v / vl)
     analog function real limited;
@@ -162,16 +163,39 @@ module conserv_va(vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, 
         // a microsecond, and a constant current empties it from 1 V to the
         // 0.5 V threshold of ovl in thold. The tanh on the drain parks hold at 0.
         // The 0.1 nS leak keeps the operating point from a singular matrix
-        // where both terms are flat, and moves thold by under 0.1 %.
-        trip = rising(V(amp, vss), V(vdd, vss) - vht) + rising(V(vcm, vss) - vlt, V(amp, vss));
+        // where both terms are flat, and moves thold by under 0.1 %. trip is
+        // the OR of the two edges and never exceeds 1, because source stepping
+        // at a low supply puts both on and sat must not see a negative drain.
+        trip = 1 - (1 - rising(V(amp, vss), V(vdd, vss) - vht)) * (1 - rising(V(vcm, vss) - vlt, V(amp, vss)));
         I(vss, hold) <+ trip * (1 - V(hold, vss)) / 1e3;
         I(hold, vss) <+ 0.5e-9 / thold * tanh(V(hold, vss) / 0.02) + ddt(1e-9 * V(hold, vss));
         I(hold, vss) <+ 1e-10 * V(hold, vss);
         I(ovl, vss) <+ (V(ovl, vss) - V(vdd, vss) * rising(V(hold, vss), 0.5)) / 1e3;
 
-        fast  = bit(V(fr, vss), V(vdd, vss)) * bit(V(ovl, vss), V(vdd, vss));
-        boost = 1 + (kfast - 1) * fast;
-        I(inp, vcm) <+ fast * V(inp, vcm) / rsw;
+        // sat runs from 0 to 1 V like hold. While a trip lasts it charges
+        // towards 1 V with a time constant of tsat / ln 2, so it crosses the
+        // 0.5 V threshold exactly tsat after the trip starts, and 1 kOhm
+        // empties it within a microsecond once the trip stops. A constant
+        // current, as in the circuit, would leave sat with no conductance
+        // while tripped, and Newton steps at the operating point then throw
+        // it to kilovolts.
+        I(vss, sat) <+ trip * (1 - V(sat, vss)) * 1e-9 * ln(2) / tsat;
+        I(sat, vss) <+ (1 - trip) * V(sat, vss) / 1e3 + ddt(1e-9 * V(sat, vss));
+        I(sat, vss) <+ 1e-10 * V(sat, vss);
+
+        // latch is set once sat passes its threshold and reset while ovl is
+        // low. Between the two it keeps its charge, and the 0.1 nS leak that
+        // fixes it at the operating point decays it only over seconds.
+        setting  = rising(V(sat, vss), 0.5);
+        clearing = 1 - bit(V(ovl, vss), V(vdd, vss));
+        I(vss, latch) <+ setting * (1 - V(latch, vss)) / 1e3;
+        I(latch, vss) <+ clearing * V(latch, vss) / 1e3 + ddt(1e-9 * V(latch, vss));
+        I(latch, vss) <+ 1e-10 * V(latch, vss);
+
+        // The servo stays slow while amp sits at a rail, to avoid winding up
+        restore = bit(V(fr, vss), V(vdd, vss)) * V(latch, vss);
+        boost   = 1 + (kfast - 1) * restore * (1 - trip);
+        I(inp, vcm) <+ restore * V(inp, vcm) / rsw;
 
         // ---------------------------------------------------------------------
         // vcm

@@ -264,7 +264,7 @@ def test_gct_that_is_not_faster_fails():
 # Detector
 # -----------------------------------------------------------------------------
 DETECTOR = {"upper_mv": -93.0, "lower_mv": -690.0, "hold_upper_ms": 3.1, "hold_lower_ms": 2.9,
-            "switch_kohm": 1100.0}
+            "switch_kohm": 1100.0, "sat_us": 81.5, "fast_during": 0.0, "fast_between": 1.0}
 
 
 def test_detector_known_figures():
@@ -272,6 +272,7 @@ def test_detector_known_figures():
     assert found["vh"] == pytest.approx(0.093)
     assert found["vl"] == pytest.approx(0.69)
     assert found["thold"] == pytest.approx(3.0e-3)
+    assert found["tsat"] == pytest.approx(81.5e-6)
     assert found["rsw"] == pytest.approx(1.1e6)
 
 
@@ -281,10 +282,22 @@ def test_detector_known_figures():
     ({"hold_lower_ms": 6.0}, "apart"),
     ({"hold_upper_ms": -3.0}, "upper trip"),
     ({"switch_kohm": math.nan}, "rsw"),
+    ({"sat_us": 0.0}, "tsat"),
+    ({"sat_us": -12.0}, "tsat"),
+    ({"sat_us": math.nan}, "tsat"),
+    ({"fast_during": 1.0}, "not 0 and 1"),
+    ({"fast_between": 0.0}, "not 0 and 1"),
 ])
 def test_detector_wrong_figures_fail(change, message):
     with pytest.raises(ExtractError, match=message):
         extract.detector_parameters(dict(DETECTOR, **change))
+
+
+@pytest.mark.parametrize("name", ["sat_us", "fast_during", "fast_between"])
+def test_detector_without_mode_figures_fails(name):
+    figures = {key: value for key, value in DETECTOR.items() if key != name}
+    with pytest.raises(ExtractError, match=f"no {name}"):
+        extract.detector_parameters(figures)
 
 
 DETECTOR_LOG = """Circuit: * model parameters, detector
@@ -293,15 +306,22 @@ upper_mv = -9.31e+01
 lower_mv = -6.92e+02
 hold_upper_ms = 3.02e+00
 hold_lower_ms = 2.98e+00
+sat_us = 8.17e+01
+fast_during = 0.00000e+00
+fast_between = 1.00000e+00
 done = 1
 """
 
 
 def test_detector_log_gives_its_figures():
     figures = extract.read_log(DETECTOR_LOG, extract.FIGURES["detector"])
-    assert extract.detector_parameters(figures)["vh"] == pytest.approx(0.0931)
+    found = extract.detector_parameters(figures)
+    assert found["vh"] == pytest.approx(0.0931)
+    assert found["tsat"] == pytest.approx(81.7e-6)
     with pytest.raises(ExtractError, match="no hold_lower_ms"):
         extract.read_log(DETECTOR_LOG.replace("hold_lower_ms = 2.98e+00\n", ""), extract.FIGURES["detector"])
+    with pytest.raises(ExtractError, match="no sat_us"):
+        extract.read_log(DETECTOR_LOG.replace("sat_us = 8.17e+01\n", ""), extract.FIGURES["detector"])
     with pytest.raises(ExtractError, match="not a number"):
         extract.read_log(DETECTOR_LOG.replace("-9.31e+01", "-9.31e+0l"), extract.FIGURES["detector"])
 
@@ -387,6 +407,7 @@ def test_every_parameter_prints_with_a_unit():
     assert len(set(lines)) == len(extract.PARAMETERS)
     assert extract.printed("gm0", 16.0123e-6) == "gm0_ns = 16012.3"
     assert extract.printed("cint", 30.3e-12) == "cint_pf = 30.3"
+    assert extract.printed("tsat", 81.5e-6) == "tsat_us = 81.5"
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)
 
 

@@ -212,3 +212,51 @@ def test_model_fast_restore_needs_fr(compiled, tmp_path, monkeypatch):
     assert recover < 50
     with pytest.raises(model.ModelError, match="recover_ms"):
         model.recovery(head, tmp_path / "slow", fr=0)
+
+
+# Trips of a set length at inp, 50 mV over vcm and every 100 us, with the
+# switch current read at the pin
+SWITCH_DECK = """
+Vdd    vdd    0      {vdd}
+Vfr    fr     0      {fr}
+Xdut   vdd 0 inp vcm out fr ovl trim4 trim3 trim2 trim1 trim0 conserv
+Xtrim  vdd 0 trim4 trim3 trim2 trim1 trim0 trim_drive code=16
+Ebase  base   0      vcm 0 1
+Vtrip  base   inp    pulse(0 -50m 1m 1n 1n {width} 100u)
+
+.control
+set num_threads=1
+tran 1u 2m 0 1u
+let current = abs(i(vtrip))
+let closed = current gt 22n
+let switch_us = (vecmin(time * closed + 1 - closed) - 1m) * 1e6
+let peak_na = vecmax(current) * 1e9
+print switch_us peak_na
+echo switch_done = 1
+.endc
+"""
+
+
+def restore_switch(parameters, folder, width, fr=1.8):
+    """(us from the first trip to half the switch current, peak switch current in nA)."""
+    head = model.model_head(parameters, 1.8, 27.0)
+    log = model.run(f"* restore switch\n{head}.param fr={fr:g} width={width:g}\n{SWITCH_DECK}", folder)
+    found = model.figures(log, ["switch_us", "peak_na", "switch_done"])
+    return found["switch_us"], found["peak_na"]
+
+
+def test_model_switch_closes_after_tsat(compiled, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    delays = [restore_switch(dict(PLAIN, tsat=tsat), tmp_path / f"sat{index}", 1.0)
+              for index, tsat in enumerate((80e-6, 160e-6))]
+    assert delays[0][0] == pytest.approx(80.0, abs=3.0)
+    assert delays[1][0] - delays[0][0] == pytest.approx(80.0, abs=1.0)
+    assert delays[0][1] == pytest.approx(50e-3 / 1.1e6 * 1e9, rel=0.02)
+
+
+@pytest.mark.parametrize("width, fr", [(40e-6, 1.8), (1.0, 0.0)])
+def test_model_switch_needs_an_unbroken_trip_and_fr(compiled, tmp_path, monkeypatch, width, fr):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    delay, peak = restore_switch(dict(PLAIN, tsat=80e-6), tmp_path, width, fr)
+    assert delay > 900
+    assert peak < 1.0
