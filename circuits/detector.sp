@@ -65,7 +65,10 @@ XML6  tripl pb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=8   ad=1.16  as=1.16 
 * Either trip fills Ch at once, and 1.25 nA empties it, so ovl stays high for
 * a few ms after the last trip and a tone's short trips merge into one. Ch
 * rests at vss, the state that gmin stepping pulls a weak node towards, so
-* the operating point converges to the idle state.
+* the operating point converges to the idle state. In the fast-restore mode
+* ten more series units cut the drain to 0.42 nA, and the mode and ovl last
+* about 10 ms after the last trip, time for the faster servo to settle the
+* error that it inherits from the switch.
 XMK2  tn   tripl  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
 XMK3  tn   tripu  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
 XMK4  tn   tripl  kn  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
@@ -87,8 +90,19 @@ XMR1  hold qd   r1   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58 
 XMR2  r1   qd   r2   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
 XMR3  r2   qd   r3   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
 XMR4  r3   qd   r4   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
-XMR5  r4   qd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
-XCH   hold vss            sky130_fd_pr__cap_mim_m3_1 w=50  l=50                                    $ 5 pF, about 3 ms of hold
+XMR5  r4   qd   r5   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
+XMRB  r5   swn  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ shorts the ten units below outside the mode
+XMR6  r5   qd   r6   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
+XMR7  r6   qd   r7   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
+XMR8  r7   qd   r8   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
+XMR9  r8   qd   r9   vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
+XMR10 r9   qd   r10  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
+XMR11 r10  qd   r11  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
+XMR12 r11  qd   r12  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
+XMR13 r12  qd   r13  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
+XMR14 r13  qd   r14  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
+XMR15 r14  qd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=10  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ series unit
+XCH   hold vss            sky130_fd_pr__cap_mim_m3_1 w=50  l=50                                    $ 5 pF, about 3 ms of hold, 10 ms in the mode
 
 * -----------------------------------------------------------------------------
 * Flag
@@ -101,29 +115,46 @@ XMI4  ovl  hn   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 
 * -----------------------------------------------------------------------------
 * Saturation timer and mode latch
 * -----------------------------------------------------------------------------
-* Fast restore is for an overload that holds amp beyond the window, as a
-* shock or a power-up does. A tone near the resonance trips for under 25 us
-* a half period, and the mode would only integrate its rectified mean into
-* the servo. About 5 nA charges Cs while a trip lasts and any gap in the
-* trips empties it at once, so sat reaches the latch's threshold (about
-* 0.5 V) only after about 100 us of one unbroken trip. The latch then holds the mode until ovl falls
-* (hn high resets it), and rests reset at the operating point.
-XMS0  s1   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ about 5 nA, one of four series units of an eighth of the pfet diode
-XMS3  s2   pb   s1   vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ series unit
-XMS4  s3   pb   s2   vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ series unit
-XMS5  sv   pb   s3   vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ series unit
-XMS1  sat  tn   sv   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ on while a trip lasts
-XMS2  sat  tn   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ empties Cs within ns of the end of a trip
-XCS   sat  vss            sky130_fd_pr__cap_mim_m3_1 w=30  l=30                                    $ 1.9 pF
+* Fast restore is for an overload that holds amp beyond one side of the
+* window, as a shock or a power-up does. A tone near the resonance holds
+* amp past one side for under 25 us a half period, and the mode would only
+* integrate its rectified mean into the servo. Each side has its own timer,
+* because a large tone swings amp from one rail to the other so fast that
+* the two trips together leave no gap. About 5 nA charges a side's 1.9 pF
+* while its trip lasts, and the end of that trip empties it at once, so it
+* reaches the latch's threshold only after about 100 us of one unbroken
+* trip. The latch then holds the mode until ovl falls (hn high resets it),
+* and rests reset at the operating point.
+XMSuI1 tun   tripu vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ inverter, tun low while amp is above vhi
+XMSuI2 tun   tripu vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ inverter
+XMSu0  su1   pb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ about 5 nA, one of four series units of an eighth of the pfet diode
+XMSu1  su2   pb    su1   vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ series unit
+XMSu2  su3   pb    su2   vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ series unit
+XMSu3  suv   pb    su3   vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ series unit
+XMSu4  satu  tun   suv   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ charges while amp is above vhi
+XMSu5  satu  tun   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ empties within ns of the end of that trip
+XCSu   satu vss            sky130_fd_pr__cap_mim_m3_1 w=30  l=30                                    $ 1.9 pF
 
-XMN1  q    hn   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor of hn and qb: q high once set, until ovl falls
-XMN2  q    qb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
-XMN3  qp   hn   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
-XMN4  q    qb   qp   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
-XMN5  qb   sat  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor of sat and q
-XMN6  qb   q    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
-XMN7  qbp  q    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
-XMN8  qb   sat  qbp  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
+XMSlI1 tln   tripl vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ inverter, tln low while amp is below vlo
+XMSlI2 tln   tripl vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ inverter
+XMSl0  sl1   pb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ about 5 nA, one of four series units of an eighth of the pfet diode
+XMSl1  sl2   pb    sl1   vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ series unit
+XMSl2  sl3   pb    sl2   vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ series unit
+XMSl3  slv   pb    sl3   vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ series unit
+XMSl4  satl  tln   slv   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ charges while amp is below vlo
+XMSl5  satl  tln   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ empties within ns of the end of that trip
+XCSl   satl vss            sky130_fd_pr__cap_mim_m3_1 w=30  l=30                                    $ 1.9 pF
+
+XMN1   q     hn    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor of hn and qb: q high once set, until ovl falls
+XMN2   q     qb    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
+XMN3   qp    hn    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
+XMN4   q     qb    qp    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
+XMN5   qb    satu  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor of satu, satl and q
+XMN9   qb    satl  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
+XMN6   qb    q     vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
+XMN7   qbp   q     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
+XMN10  qbq   satl  qbp   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
+XMN8   qb    satu  qbq   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
 
 * -----------------------------------------------------------------------------
 * Mode

@@ -57,7 +57,7 @@ PARAMETERS = (
     "gm3", "vl3", "a23", "go3", "co3", "sw3", "sf3",
     "gm4", "vl4", "a24", "go4", "co4", "sw4", "sf4",
     "gmb", "vlb", "cb", "swb", "sfb",
-    "vh", "vl", "thold", "tsat", "rsw", "kfast",
+    "vh", "vl", "thold", "tmode", "tsat", "rsw", "kfast",
 )
 
 # Printed name suffix and scale of each kind of parameter
@@ -66,7 +66,7 @@ UNITS = {
     "gm": ("ns", 1e9), "vl": ("mv", 1e3), "go": ("ns", 1e9), "co": ("ff", 1e15), "cb": ("ff", 1e15),
     "sw": ("v2_hz", 1.0), "sf": ("v2", 1.0), "a2": ("per_v", 1.0),
     "rf": ("mohm", 1e-6), "cf": ("pf", 1e12), "rp": ("mohm", 1e-6), "cp": ("pf", 1e12),
-    "vh": ("mv", 1e3), "thold": ("ms", 1e3), "tsat": ("us", 1e6), "rsw": ("kohm", 1e-3), "kfast": ("times", 1.0),
+    "vh": ("mv", 1e3), "thold": ("ms", 1e3), "tmode": ("ms", 1e3), "tsat": ("us", 1e6), "rsw": ("kohm", 1e-3), "kfast": ("times", 1.0),
 }
 
 # Figures that each deck prints
@@ -79,7 +79,7 @@ FIGURES = {
     "ota_buf": ("rout",),
     "vcm": ("level", "rout"),
     "detector": ("upper_mv", "lower_mv", "hold_upper_ms", "hold_lower_ms", "switch_kohm",
-                 "sat_us", "fast_during", "fast_between"),
+                 "sat_us", "fast_during", "fast_between", "hold_mode_ms"),
 }
 
 
@@ -355,10 +355,11 @@ def ota0_parameters(figures, data, temp):
 
 
 def detector_parameters(figures):
-    """vh, vl, thold, tsat and rsw of the overload detector.
+    """vh, vl, thold, tmode, tsat and rsw of the overload detector.
 
     The mode flags come from the 1 ms trip: the servo must be slow during
-    it (fast_during 0) and fast once it ends (fast_between 1).
+    it (fast_during 0) and fast once it ends (fast_between 1), and the hold
+    after it, in the mode, must be longer than the plain one.
     """
     vh = positive("vh", -figures["upper_mv"] * 1e-3)
     vl = positive("vl", -figures["lower_mv"] * 1e-3)
@@ -368,13 +369,18 @@ def detector_parameters(figures):
         raise ExtractError(f"the hold is {upper * 1e3:.4g} ms after an upper trip and {lower * 1e3:.4g} ms "
                            f"after a lower one, more than {HOLD_SPREAD:.0%} apart")
 
-    if missing := [name for name in ("sat_us", "fast_during", "fast_between") if name not in figures]:
+    if missing := [name for name in ("sat_us", "fast_during", "fast_between", "hold_mode_ms") if name not in figures]:
         raise ExtractError(f"the detector gives no {', '.join(missing)}, so the restore mode is unknown")
     tsat = positive("tsat", figures["sat_us"] * 1e-6)
     if figures["fast_during"] != 0 or figures["fast_between"] != 1:
         raise ExtractError(f"the servo is fast {figures['fast_during']:g} during a held trip and "
                            f"{figures['fast_between']:g} after it, not 0 and 1")
-    return {"vh": vh, "vl": vl, "thold": (upper + lower) / 2, "tsat": tsat,
+    thold = (upper + lower) / 2
+    tmode = positive("tmode", figures["hold_mode_ms"] * 1e-3)
+    if not tmode > thold:
+        raise ExtractError(f"the hold in the mode, {tmode * 1e3:.4g} ms, is no longer than the plain "
+                           f"{thold * 1e3:.4g} ms")
+    return {"vh": vh, "vl": vl, "thold": thold, "tmode": tmode, "tsat": tsat,
             "rsw": positive("rsw", figures["switch_kohm"] * 1e3)}
 
 

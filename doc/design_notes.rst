@@ -615,6 +615,31 @@ GCT core extracted, at the corner named.
        and fast rested high under gmin.
      - An idle-high weak node is pulled low by gmin stepping.
      - Ch fills on a trip through a NOR and a pfet, and 1.25 nA empties it.
+   * - A 50 mV step up at tt was not back within 30 mV of vcm 120 ms
+       later, with fast restore on for the whole overload.
+     - The servo ran eleven times faster while amp sat at the rail and
+       integrated the rail. int rose 0.11 V while the switch brought inp
+       back, so out came off the rail 300 mV below vcm, inside the window.
+       ovl then fell and the servo removed the rest at its normal speed.
+     - The servo runs fast only between trips, while the switch stays
+       closed for the whole mode. shock_50mv read 37.6 ms at tt.
+   * - A 500 mV tone at 20 kHz with fr high took 6.25 ms after it stopped
+       to give back the 1 kHz gain, against 0.25 ms with fr low, and out
+       sat at the upper rail for 3 ms after the tone.
+     - Each trip of the tone started the mode, and the faster servo
+       integrated the tone's rectified mean during the 3 ms of the tone.
+     - The mode is set only by a trip that lasts about 100 us without a
+       break, which a shock or a power-up holds and a tone near the
+       resonance (under 25 us a half period) does not. A latch keeps it
+       until ovl falls. The AD8232 datasheet, section on fast restore,
+       likewise starts its timer on a saturated output.
+   * - The first saturation timer set the mode after 25 us at tt, which a
+       tone's half period nearly reaches.
+     - The w = 1 um, l = 8 um pfet source carried about 48 nA, not an
+       eighth of the 125 nA of the w = 8 um diode, because of the narrow
+       width.
+     - Four such units in series. The block bench reads 106 us at tt,
+       89 us at ss_cold_rlow and 124 us at ff_hot_rhigh.
 
 5.3 Benches
 ~~~~~~~~~~~
@@ -630,6 +655,11 @@ GCT core extracted, at the corner named.
        shock after a burst read 190 ms.
      - A switch across a voltage source cannot stop it.
      - The burst and the tone are behavioural sources gated by unit steps.
+   * - The in-range bench stopped with an invalid expression after its
+       second transient.
+     - Each analysis makes a plot of its own, and the first transient's
+       measures were no longer in the current plot.
+     - Each run's figures are kept as variables.
    * - The 550 mV bursts ran at the source's default amplitude.
      - A one-point .ac gives a scalar, which cannot be indexed, so the
        scale vector was never made and alter took an empty value.

@@ -7,7 +7,7 @@
 module conserv_va(vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, trim0);
     inout vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, trim0;
     electrical vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, trim0;
-    electrical gate, amp, flt, att, int, hold, sat, latch;
+    electrical gate, amp, flt, att, int, hold, satu, satl, latch;
 
     // -------------------------------------------------------------------------
     // Parameters, at tnom, from the block benches
@@ -74,7 +74,8 @@ module conserv_va(vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, 
     parameter real vh     = 0.093   from (0:inf);    // detector: trips above vdd - vh
     parameter real vl     = 0.69    from (0:inf);    // and below vcm - vl
     parameter real thold  = 3e-3    from (0:inf);    // ovl held after the last trip
-    parameter real tsat   = 80e-6   from (0:inf);    // unbroken trip that sets fast restore
+    parameter real tmode  = 10e-3   from (0:inf);    // and after the last trip in fast restore
+    parameter real tsat   = 100e-6  from (0:inf);    // unbroken trip on one side that sets fast restore
     parameter real rsw    = 1.1e6   from (0:inf);    // restore switch from inp to vcm
     parameter real kfast  = 11      from [1:inf);    // servo current factor while fast
 
@@ -92,7 +93,7 @@ module conserv_va(vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, 
 
     real dt, vref, code, factor;
     real g0, g1, g2, g3, g4, r2t, ct;
-    real vht, vlt, trip, setting, clearing, restore, boost;
+    real vht, vlt, upper, lower, trip, setting, clearing, restore, boost;
 
     // Limited transconductor with a second-order term: gm (u + a2 u^2), u = vl tanh(v / vl)
     analog function real limited;
@@ -165,35 +166,42 @@ module conserv_va(vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, 
         // The 0.1 nS leak keeps the operating point from a singular matrix
         // where both terms are flat, and moves thold by under 0.1 %. trip is
         // the OR of the two edges and never exceeds 1, because source stepping
-        // at a low supply puts both on and sat must not see a negative drain.
-        trip = 1 - (1 - rising(V(amp, vss), V(vdd, vss) - vht)) * (1 - rising(V(vcm, vss) - vlt, V(amp, vss)));
+        // at a low supply puts both on. The drain falls to tmode's in the mode.
+        upper = rising(V(amp, vss), V(vdd, vss) - vht);
+        lower = rising(V(vcm, vss) - vlt, V(amp, vss));
+        trip  = 1 - (1 - upper) * (1 - lower);
+        restore = bit(V(fr, vss), V(vdd, vss)) * V(latch, vss);
         I(vss, hold) <+ trip * (1 - V(hold, vss)) / 1e3;
-        I(hold, vss) <+ 0.5e-9 / thold * tanh(V(hold, vss) / 0.02) + ddt(1e-9 * V(hold, vss));
+        I(hold, vss) <+ 0.5e-9 * ((1 - restore) / thold + restore / tmode) * tanh(V(hold, vss) / 0.02)
+                        + ddt(1e-9 * V(hold, vss));
         I(hold, vss) <+ 1e-10 * V(hold, vss);
         I(ovl, vss) <+ (V(ovl, vss) - V(vdd, vss) * rising(V(hold, vss), 0.5)) / 1e3;
 
-        // sat runs from 0 to 1 V like hold. While a trip lasts it charges
-        // towards 1 V with a time constant of tsat / ln 2, so it crosses the
-        // 0.5 V threshold exactly tsat after the trip starts, and 1 kOhm
-        // empties it within a microsecond once the trip stops. A constant
+        // satu and satl, one for each side of the window, run from 0 to 1 V
+        // like hold. While that side trips, each charges towards 1 V with a
+        // time constant of tsat / ln 2, so it crosses the 0.5 V threshold
+        // exactly tsat after the trip starts, and 1 kOhm empties it within a
+        // microsecond once the trip stops. A constant
         // current, as in the circuit, would leave sat with no conductance
         // while tripped, and Newton steps at the operating point then throw
         // it to kilovolts.
-        I(vss, sat) <+ trip * (1 - V(sat, vss)) * 1e-9 * ln(2) / tsat;
-        I(sat, vss) <+ (1 - trip) * V(sat, vss) / 1e3 + ddt(1e-9 * V(sat, vss));
-        I(sat, vss) <+ 1e-10 * V(sat, vss);
+        I(vss, satu) <+ upper * (1 - V(satu, vss)) * 1e-9 * ln(2) / tsat;
+        I(satu, vss) <+ (1 - upper) * V(satu, vss) / 1e3 + ddt(1e-9 * V(satu, vss));
+        I(satu, vss) <+ 1e-10 * V(satu, vss);
+        I(vss, satl) <+ lower * (1 - V(satl, vss)) * 1e-9 * ln(2) / tsat;
+        I(satl, vss) <+ (1 - lower) * V(satl, vss) / 1e3 + ddt(1e-9 * V(satl, vss));
+        I(satl, vss) <+ 1e-10 * V(satl, vss);
 
-        // latch is set once sat passes its threshold and reset while ovl is
+        // latch is set once either passes its threshold and reset while ovl is
         // low. Between the two it keeps its charge, and the 0.1 nS leak that
         // fixes it at the operating point decays it only over seconds.
-        setting  = rising(V(sat, vss), 0.5);
+        setting  = 1 - (1 - rising(V(satu, vss), 0.5)) * (1 - rising(V(satl, vss), 0.5));
         clearing = 1 - bit(V(ovl, vss), V(vdd, vss));
         I(vss, latch) <+ setting * (1 - V(latch, vss)) / 1e3;
         I(latch, vss) <+ clearing * V(latch, vss) / 1e3 + ddt(1e-9 * V(latch, vss));
         I(latch, vss) <+ 1e-10 * V(latch, vss);
 
         // The servo stays slow while amp sits at a rail, to avoid winding up
-        restore = bit(V(fr, vss), V(vdd, vss)) * V(latch, vss);
         boost   = 1 + (kfast - 1) * restore * (1 - trip);
         I(inp, vcm) <+ restore * V(inp, vcm) / rsw;
 

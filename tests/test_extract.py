@@ -264,7 +264,8 @@ def test_gct_that_is_not_faster_fails():
 # Detector
 # -----------------------------------------------------------------------------
 DETECTOR = {"upper_mv": -93.0, "lower_mv": -690.0, "hold_upper_ms": 3.1, "hold_lower_ms": 2.9,
-            "switch_kohm": 1100.0, "sat_us": 81.5, "fast_during": 0.0, "fast_between": 1.0}
+            "switch_kohm": 1100.0, "sat_us": 81.5, "fast_during": 0.0, "fast_between": 1.0,
+            "hold_mode_ms": 9.6}
 
 
 def test_detector_known_figures():
@@ -273,6 +274,7 @@ def test_detector_known_figures():
     assert found["vl"] == pytest.approx(0.69)
     assert found["thold"] == pytest.approx(3.0e-3)
     assert found["tsat"] == pytest.approx(81.5e-6)
+    assert found["tmode"] == pytest.approx(9.6e-3)
     assert found["rsw"] == pytest.approx(1.1e6)
 
 
@@ -287,13 +289,15 @@ def test_detector_known_figures():
     ({"sat_us": math.nan}, "tsat"),
     ({"fast_during": 1.0}, "not 0 and 1"),
     ({"fast_between": 0.0}, "not 0 and 1"),
+    ({"hold_mode_ms": 2.9}, "no longer"),
+    ({"hold_mode_ms": -9.6}, "tmode"),
 ])
 def test_detector_wrong_figures_fail(change, message):
     with pytest.raises(ExtractError, match=message):
         extract.detector_parameters(dict(DETECTOR, **change))
 
 
-@pytest.mark.parametrize("name", ["sat_us", "fast_during", "fast_between"])
+@pytest.mark.parametrize("name", ["sat_us", "fast_during", "fast_between", "hold_mode_ms"])
 def test_detector_without_mode_figures_fails(name):
     figures = {key: value for key, value in DETECTOR.items() if key != name}
     with pytest.raises(ExtractError, match=f"no {name}"):
@@ -309,6 +313,7 @@ hold_lower_ms = 2.98e+00
 sat_us = 8.17e+01
 fast_during = 0.00000e+00
 fast_between = 1.00000e+00
+hold_mode_ms = 9.71e+00
 done = 1
 """
 
@@ -318,6 +323,7 @@ def test_detector_log_gives_its_figures():
     found = extract.detector_parameters(figures)
     assert found["vh"] == pytest.approx(0.0931)
     assert found["tsat"] == pytest.approx(81.7e-6)
+    assert found["tmode"] == pytest.approx(9.71e-3)
     with pytest.raises(ExtractError, match="no hold_lower_ms"):
         extract.read_log(DETECTOR_LOG.replace("hold_lower_ms = 2.98e+00\n", ""), extract.FIGURES["detector"])
     with pytest.raises(ExtractError, match="no sat_us"):

@@ -198,10 +198,10 @@ def test_relative_run_folder(compiled, tmp_path, monkeypatch):
 # -----------------------------------------------------------------------------
 # Overload flag and fast restore
 # -----------------------------------------------------------------------------
-def test_model_flag_holds_for_thold(compiled, tmp_path, monkeypatch):
+def test_model_flag_holds_for_tmode_after_a_shock(compiled, tmp_path, monkeypatch):
     monkeypatch.setattr(model, "OSDI", compiled)
-    flags = [model.recovery(model.model_head(dict(PLAIN, thold=thold), 1.8, 27.0), tmp_path / f"hold{index}")[1]
-             for index, thold in enumerate((3e-3, 6e-3))]
+    flags = [model.recovery(model.model_head(dict(PLAIN, tmode=tmode), 1.8, 27.0), tmp_path / f"hold{index}")[1]
+             for index, tmode in enumerate((10e-3, 13e-3))]
     assert flags[1] - flags[0] == pytest.approx(3.0, abs=0.1)
 
 

@@ -25,13 +25,22 @@ Cwibd  ibd     0       20f
 * Detector on a driven amp, fr high, inp on a 1 nF sensor
 * -----------------------------------------------------------------------------
 * amp leaves vcm for 20 us, to vdd at 1 ms and to 0.1 V at 10 ms, then for
-* 1 ms to vdd at 15 ms, which sets the mode.
+* 1 ms to vdd at 15 ms, which sets the mode and lengthens the hold.
 Vamp   amp     0       dc 1.0 PWL(0 1.0 1m 1.0 1.001m {vdd} 1.02m {vdd} 1.021m 1.0 10m 1.0 10.001m 0.1 10.02m 0.1 10.021m 1.0 15m 1.0 15.001m {vdd} 16m {vdd} 16.001m 1.0)
 Vfr    fr      0       {vdd}
 Rbias  vcm     inp     1g
 Csens  inp     0       1n
 Covl   ovl     0       50f
 Xdut   vdd 0 amp vcm inp fr ibd ovl fast detector
+
+* A detector whose amp swings rail to rail at 20 kHz from 1 ms to 2 ms, as
+* a large tone near the resonance drives it
+Vtone  ampt    0       PULSE(0.1 {vdd} 1m 1u 1u 24u 50u 20)
+Covlt  ovlt    0       50f
+Xtone  vdd 0 ampt vcm inpt fr ibdt ovlt fastt detector
+Ibdt   vdd     ibdt    250n
+Rbiast vcm     inpt    1g
+Csenst inpt    0       1n
 
 * A second detector held tripped, its inp 50 mV above vcm through an ammeter
 Esw    insw    0       vcm   0    1
@@ -59,7 +68,7 @@ print upper_mv lower_mv
 op
 let switch_kohm = -50m / i(vsw) / 1000
 print switch_kohm
-tran 1u 22m 0 5u
+tran 1u 32m 0 5u
 let half = 0.5 * v(vdd)
 meas tran upper_end when v(ovl)=half fall=1
 meas tran lower_end when v(ovl)=half fall=2
@@ -76,5 +85,17 @@ meas tran fast_after find v(fast) at=16.5m
 let fast_during = fast_in gt half[0]
 let fast_between = fast_after gt half[0]
 print sat_us fast_during fast_between
+
+* The tone: ovl high, the mode never set
+meas tran tone_ovl find v(ovlt) at=1.9m
+meas tran tone_sw max v(xtone.sw) from=1m to=3m
+let tone_flag = tone_ovl gt half[0]
+let tone_mode = tone_sw gt half[0]
+print tone_flag tone_mode
+
+* Hold after the 1 ms trip, with the mode set
+meas tran mode_end when v(ovl)=half fall=3
+let hold_mode_ms = (mode_end - 16.001m) * 1000
+print hold_mode_ms
 .endc
 .end

@@ -23,7 +23,7 @@ Cwvcmq vcmq   0      40f   $ wire load as in the channel
 * Detector on a driven amp, fr high, inp on the 1 nF sensor
 * -----------------------------------------------------------------------------
 * amp leaves vcm for 20 us, to vdd at 1 ms and to 0.1 V at 10 ms, then for
-* 1 ms to vdd at 15 ms, which sets the mode.
+* 1 ms to vdd at 15 ms, which sets the mode and lengthens the hold.
 Vamp   amp    0      dc 1.0 pwl(0 1.0 1m 1.0 1.001m {vdd} 1.02m {vdd} 1.021m 1.0 10m 1.0 10.001m 0.1 10.02m 0.1 10.021m 1.0 15m 1.0 15.001m {vdd} 16m {vdd} 16.001m 1.0)
 Vfr    fr     0      {vdd}
 Rbias  vcm    inp    1g
@@ -60,7 +60,7 @@ let lower_mv = (lower_v - vcm0) * 1000
 print upper_mv lower_mv
 
 * Hold after each 20 us trip
-tran 1u 22m 0 5u
+tran 1u 32m 0 5u
 let half = 0.5 * v(vdd)
 meas tran upper_end when v(ovl)=half fall=1
 meas tran lower_end when v(ovl)=half fall=2
@@ -77,6 +77,11 @@ meas tran fast_after find v(fast) at=16.5m
 let fast_during = fast_in gt half[0]
 let fast_between = fast_after gt half[0]
 print sat_us fast_during fast_between
+
+* Hold after the 1 ms trip, with the mode set
+meas tran mode_end when v(ovl)=half fall=3
+let hold_mode_ms = (mode_end - 16.001m) * 1000
+print hold_mode_ms
 
 echo done = 1
 .endc
