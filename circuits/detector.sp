@@ -183,8 +183,9 @@ XMB7  fast fastn vss vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145
 * The switch sits in an isolated p-well (deep n-well to vdd) tied to vcm, as
 * the vcmq start-up switch does, so its gate has 0.7 V of drive at 1.7 V and
 * its junction on inp sits at zero bias when it is open. With the 1 nF
-* sensor, XRS sets about 1 ms, slow against a tone near the resonance.
+* sensor the switch and XRS settle inp within about 0.5 ms, well before the
+* servo, so the servo never chases a moving inp.
 XMSW  inp  sw   rs   vcm  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ restore switch, small drain on inp
-XRS   rs   vcm  vss       sky130_fd_pr__res_high_po w=0.35 l=1100                                    $ about 1 MOhm into vcm
+XRS   rs   vcm  vss       sky130_fd_pr__res_high_po w=0.35 l=110                                     $ about 100 kOhm into vcm
 
 .ends detector

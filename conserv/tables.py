@@ -65,7 +65,7 @@ LABELS = {
     "wake_fr":              ("Wake-up, fr high", "uncharged sensor, to 50 mV of vcm"),
     "wake_shock":           ("Wake-up, fr high", "50 mV step 50 ms into power-up"),
     "gain_1k_fr_low":       ("Midband gain, fr low", "1 kHz, 1 mV peak input"),
-    "tone_fr_cycles":       ("Fast-restore entries, fr high", "3 ms of 500 mV at 20 kHz"),
+    "tone_fr_cycles":       ("ovl rises during a tone, fr high", "3 ms of 500 mV at 20 kHz"),
     "tone_release_lag":     ("Gain release after a tone", "fr high less fr low"),
 }
 
@@ -97,6 +97,8 @@ FIGURES = [
     ("detector", "upper_mv",     "Upper trip level",            "against vdd (block)",       "mV", 1.0),
     ("detector", "lower_mv",     "Lower trip level",            "against vcm (block)",       "mV", 1.0),
     ("detector", "hold_upper_ms", "ovl hold time",              "after a 20 us trip (block)", "ms", 1.0),
+    ("detector", "hold_mode_ms", "ovl hold time, fast restore", "after a 1 ms trip (block)", "ms", 1.0),
+    ("detector", "sat_us",       "Trip that sets fast restore", "one side, unbroken (block)", "us", 1.0),
     ("detector", "switch_kohm",  "Restore switch resistance",   "inp to vcm (block)",        "kOhm", 1.0),
 ]
 

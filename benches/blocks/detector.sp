@@ -35,7 +35,8 @@ Xdut   vdd 0 amp vcm inp fr ibd ovl fast detector
 
 * A detector whose amp swings rail to rail at 20 kHz from 1 ms to 2 ms, as
 * a large tone near the resonance drives it
-Vtone  ampt    0       PULSE(0.1 {vdd} 1m 1u 1u 24u 50u 20)
+Vsq    sq      0       PULSE(-0.9 {vdd - 1.0} 0 1u 1u 24u 50u)
+Btone  ampt    0       V = 1.0 + v(sq) * u(time - 1e-3) * u(2e-3 - time)
 Covlt  ovlt    0       50f
 Xtone  vdd 0 ampt vcm inpt fr ibdt ovlt fastt detector
 Ibdt   vdd     ibdt    250n
@@ -54,7 +55,7 @@ set num_threads=1
 op
 let supply = v(vdd)
 print v(vcm) v(xdut.vhi) v(xdut.vlo) v(ovl) v(xdut.hold) i(vdd)
-dc vamp 0 $&supply 1m
+dc vamp 0 $&supply 2m
 let supply = v(vdd)[0]
 let vcm0 = v(vcm)[0]
 let up = v(ovl) - 0.5 * v(vdd)
@@ -68,7 +69,7 @@ print upper_mv lower_mv
 op
 let switch_kohm = -50m / i(vsw) / 1000
 print switch_kohm
-tran 1u 32m 0 5u
+tran 1u 40m 0 5u
 let half = 0.5 * v(vdd)
 meas tran upper_end when v(ovl)=half fall=1
 meas tran lower_end when v(ovl)=half fall=2

@@ -60,7 +60,7 @@ let lower_mv = (lower_v - vcm0) * 1000
 print upper_mv lower_mv
 
 * Hold after each 20 us trip
-tran 1u 32m 0 5u
+tran 1u 40m 0 5u
 let half = 0.5 * v(vdd)
 meas tran upper_end when v(ovl)=half fall=1
 meas tran lower_end when v(ovl)=half fall=2
