@@ -178,14 +178,21 @@ XMB6  fast fastn vdd vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29 
 XMB7  fast fastn vss vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ inverter
 
 * -----------------------------------------------------------------------------
-* Restore switch
+* Restore follower
 * -----------------------------------------------------------------------------
-* The switch sits in an isolated p-well (deep n-well to vdd) tied to vcm, as
-* the vcmq start-up switch does, so its gate has 0.7 V of drive at 1.7 V and
-* its junction on inp sits at zero bias when it is open. With the 1 nF
-* sensor the switch and XRS settle inp within about 0.5 ms, well before the
-* servo, so the servo never chases a moving inp.
-XMSW  inp  sw   rs   vcm  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ restore switch, small drain on inp
-XRS   rs   vcm  vss       sky130_fd_pr__res_high_po w=0.35 l=110                                     $ about 100 kOhm into vcm
+* inp is pulled to vcm by a follower that runs only in the mode, because
+* vcm itself has about 0.5 MOhm of output resistance and a switch into it
+* would drag vcm along with inp. XMFN's gate and drain are both on inp, the
+* usual unity-gain connection of a five-transistor OTA. With about 7 uS
+* against the 1 nF sensor, inp settles within about 0.5 ms, well before the
+* servo, so the servo never chases a moving inp. Outside the mode the tail
+* is open and XMFU holds the mirror off, so only two small drains sit on inp.
+XMFT  ft   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=16   l=20  ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 500 nA tail, twice the ib diode
+XMFE  fs   sw   ft   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ tail switch, closed in the mode
+XMFP  fd   vcm  fs   vss  sky130_fd_pr__nfet_01v8 w=4    l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ pair on vcm, gate only
+XMFN  inp  inp  fs   vss  sky130_fd_pr__nfet_01v8 w=4    l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ pair on inp, 16 um2 for about 1 mV of offset
+XMFD  fd   fd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ mirror diode
+XMFO  inp  fd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ mirror output into inp
+XMFU  fd   sw   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ holds the mirror off outside the mode
 
 .ends detector

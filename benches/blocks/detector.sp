@@ -43,9 +43,9 @@ Ibdt   vdd     ibdt    250n
 Rbiast vcm     inpt    1g
 Csenst inpt    0       1n
 
-* A second detector held tripped, its inp 50 mV above vcm through an ammeter
+* A second detector held tripped, its inp 10 mV above vcm through an ammeter
 Esw    insw    0       vcm   0    1
-Vsw    insw    inpsw   50m
+Vsw    insw    inpsw   10m
 Covls  ovls    0       50f
 Xsw    vdd 0 vdd vcm inpsw fr ibds ovls fasts detector
 Ibds   vdd     ibds    250n
@@ -67,9 +67,9 @@ print upper_mv lower_mv
 
 * Hold time after a 20 us trip above vhi at 1 ms and below vlo at 10 ms
 op
-let switch_kohm = -50m / i(vsw) / 1000
+let switch_kohm = -10m / i(vsw) / 1000
 print switch_kohm
-tran 1u 40m 0 5u
+tran 1u 40m 0 1u
 let half = 0.5 * v(vdd)
 meas tran upper_end when v(ovl)=half fall=1
 meas tran lower_end when v(ovl)=half fall=2

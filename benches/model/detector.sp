@@ -31,9 +31,9 @@ Csens  inp    0      1n
 Covl   ovl    0      50f
 Xdut   vdd 0 amp vcm inp fr ibd ovl fast detector
 
-* A second detector held tripped, its inp 50 mV above vcm through an ammeter
+* A second detector held tripped, its inp 10 mV above vcm through an ammeter
 Esw    insw   0      vcm   0    1
-Vsw    insw   inpsw  50m
+Vsw    insw   inpsw  10m
 Covls  ovls   0      50f
 Xsw    vdd 0 vdd vcm inpsw fr ibds ovls fasts detector
 Ibds   vdd    ibds   250n
@@ -44,7 +44,7 @@ Ibds   vdd    ibds   250n
 .control
 set num_threads=1
 op
-let switch_kohm = -50m / i(vsw) / 1000
+let switch_kohm = -10m / i(vsw) / 1000
 let supply = v(vdd)
 print switch_kohm
 
@@ -60,7 +60,7 @@ let lower_mv = (lower_v - vcm0) * 1000
 print upper_mv lower_mv
 
 * Hold after each 20 us trip
-tran 1u 40m 0 5u
+tran 1u 40m 0 1u
 let half = 0.5 * v(vdd)
 meas tran upper_end when v(ovl)=half fall=1
 meas tran lower_end when v(ovl)=half fall=2
