@@ -113,7 +113,7 @@ XMI3  ovl  hn   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 
 XMI4  ovl  hn   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58  pd=4.58   ps=4.58   $ output driver
 
 * -----------------------------------------------------------------------------
-* Saturation timer and mode latch
+* Saturation timers and mode store
 * -----------------------------------------------------------------------------
 * Fast restore is for an overload that holds amp beyond one side of the
 * window, as a shock or a power-up does. A tone near the resonance holds
@@ -122,9 +122,11 @@ XMI4  ovl  hn   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 
 * because a large tone swings amp from one rail to the other so fast that
 * the two trips together leave no gap. About 5 nA charges a side's 1.9 pF
 * while its trip lasts, and the end of that trip empties it at once, so it
-* reaches the latch's threshold only after about 100 us of one unbroken
-* trip. The latch then holds the mode until ovl falls (hn high resets it),
-* and rests reset at the operating point.
+* sets the mode only after about 100 us of one unbroken
+* trip. A capacitor then holds the mode until ovl falls (hn high clears it).
+* It is not a latch, because the simulator's long steps through a tone let a
+* latch with femtofarad nodes jump to its other state, and because the
+* cleared state is the only one at the operating point.
 XMSuI1 tun   tripu vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ inverter, tun low while amp is above vhi
 XMSuI2 tun   tripu vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ inverter
 XMSu0  su1   pb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29  as=0.29  pd=2.58   ps=2.58   $ about 5 nA, one of four series units of an eighth of the pfet diode
@@ -145,16 +147,13 @@ XMSl4  satl  tln   slv   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0
 XMSl5  satl  tln   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ empties within ns of the end of that trip
 XCSl   satl vss            sky130_fd_pr__cap_mim_m3_1 w=30  l=30                                    $ 1.9 pF
 
-XMN1   q     hn    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor of hn and qb: q high once set, until ovl falls
-XMN2   q     qb    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
-XMN3   qp    hn    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
-XMN4   q     qb    qp    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
-XMN5   qb    satu  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor of satu, satl and q
-XMN9   qb    satl  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
-XMN6   qb    q     vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
-XMN7   qbp   q     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
-XMN10  qbq   satl  qbp   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
-XMN8   qb    satu  qbq   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
+XMN1   sn    satu  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor of satu and satl, sn low once either side has lasted
+XMN2   sn    satl  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
+XMN3   snp   satu  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
+XMN4   sn    satl  snp   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
+XMN5   q     sn    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ sets the mode
+XMN6   q     hn    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ clears it while ovl is low
+XCQ    q     vss               sky130_fd_pr__cap_mim_m3_1 w=15  l=15                                    $ 0.45 pF, holds the mode between set and clear
 
 * -----------------------------------------------------------------------------
 * Mode
