@@ -44,7 +44,7 @@ pins, and the detector's few gates are the macro's only logic.
 * On-chip current reference with start-up, 1.0 V common-mode output for the
   sensor bias, and a filtered copy of it for the servo attenuator
 * Overload flag ovl, CMOS level, high while the gain OTA's output leaves its
-  window and for about 3 ms after
+  window and for about 3 ms after (about 10 ms in fast restore)
 * Fast restore (pin fr): a shock or a power-up recovers in tens of
   milliseconds in place of about a second
 * Restarts by itself after a brown-out of the supply
@@ -94,11 +94,16 @@ stage.
 The detector (circuits/detector.sp) compares amp with two thresholds, vdd -
 93 mV and vcm - 0.69 V at tt, each a resistor drop carried by a bias current.
 A trip fills a 5 pF hold capacitor, which a 1.25 nA sink empties in about
-3 ms, and ovl follows the hold node through two inverters. While ovl and fr
-are both high the signal fast turns on a 1.1 MOhm switch from inp to vcm and
-a leg of the trim DAC that raises the GCT's current about elevenfold, so the
-servo settles the input and its own state together. With ovl low the channel
-is the same circuit whatever fr is.
+3 ms, and ovl follows the hold node through two inverters. Each side of the
+window also has a timer that runs only while that side trips without a
+break. A trip of about 100 us on one side, which a shock or a power-up
+holds and a tone near the resonance never does, sets the fast-restore mode
+if fr is high. The mode lasts until ovl falls, and in the mode the hold
+sink drops to 0.42 nA, so ovl stays high about 10 ms after the last trip. In
+the mode a follower of about 5 uS, off at all other times, pulls inp to
+vcm, and between trips a leg of the trim DAC raises the GCT's current about
+elevenfold, so the servo settles its own state once inp has settled. With
+the mode off the channel is the same circuit whatever fr is.
 4. Pins
 -------
 
@@ -385,7 +390,7 @@ switch are listed in section 6. With the sensor returned to vss and
 uncharged, inp charges toward vcm through the 1 GOhm bias with a time
 constant of 1 s, and the output settles only once inp is within the servo's
 correction range of vcm. With fr high the detector sees amp at a rail during
-the wake, and fast restore pulls inp to vcm through its switch, so the
+the wake, and fast restore pulls inp to vcm through its follower, so the
 wake-up takes under 200 ms in place of about 3 s. The wake-up times with fr
 high and fr low are given in section 6, and the power-up curve of section 7
 is taken with fr high.
@@ -403,13 +408,13 @@ A large shock at the sensor drives amp and out to a rail, and ovl rises.
 With fr low the output stays there until inp has returned through the
 1 GOhm bias to within the servo's correction range of vcm, then recovers in
 the servo's own time: about a second after a 50 mV step. With fr high the
-restore switch and the faster servo bring out back within 30 mV of vcm in
+restore follower and the faster servo bring out back within 30 mV of vcm in
 tens of milliseconds. Section 6 gives both, as the rows shock_50mv,
 shock_200mv, shock_after_burst and wake_shock with fr high and the figures
 of the bench restore_slow with fr low, and section 7 draws the 50 mV case.
 
-ovl is high while amp leaves its window and for about 3 ms after, whatever
-fr is. The window lies outside every in-range signal: a 550 mV peak output
+ovl is high while amp leaves its window and for about 3 ms after (about
+10 ms after a fast restore), whatever fr is. The window lies outside every in-range signal: a 550 mV peak output
 at 10 Hz or at 1 kHz does not raise ovl (row ovl_in_range). A tone near the
 sensor's mounted resonance that compresses amp costs in-band gain while out
 may still look in range, and the row tone_silent_loss counts the cases, of
@@ -422,10 +427,10 @@ tone_release_lag).
 
 Hold fr low where the sensor's charge must not be disturbed: when the
 channel shares its sensor with another instrument, when the shock itself is
-the measurement (fast restore pulls the signal toward vcm through 1.1 MOhm,
-a high-pass near 145 Hz with the 1 nF sensor, while ovl is high), or when
-samples must not be lost for 3 ms after each overload. fr may be tied to vdd
-or driven by the ADC's controller; it is read only while ovl is high.
+the measurement (fast restore pulls the signal toward vcm, a high-pass near
+0.8 kHz with the 1 nF sensor, while the mode lasts), or when samples must not
+be lost for 10 ms after each shock. fr may be tied to vdd or driven by the
+ADC's controller, and it has no effect while the mode is off.
 
 8.4 Driving an ADC
 ~~~~~~~~~~~~~~~~~~
@@ -558,7 +563,7 @@ to a node flt with cf1, the buffer taking flt), the output buffer, the 31 pF
 and R2 on int, the trim factor 0.6 + 0.8 code / 31 read from the trim pins, the vcm
 level with its output resistance, white and flicker noise at each block,
 and the overload detector (its window, the hold of ovl, the saturation timer
-and latch that set fast restore, the restore switch and the faster servo
+that set fast restore and hold it on a capacitor, the restore follower and the faster servo
 between trips). Its parameters are extracted by ``python3 -m conserv.extract`` from
 block benches run at the same corner (the ``model_blocks`` bench prints
 them), and the ``model`` bench compares it with the transistors at code 16.

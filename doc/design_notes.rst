@@ -640,6 +640,28 @@ GCT core extracted, at the corner named.
        width.
      - Four such units in series. The block bench reads 106 us at tt,
        89 us at ss_cold_rlow and 124 us at ff_hot_rhigh.
+   * - With the servo fast only between trips, shock_50mv still read 86 ms
+       at tt and 62 ms at ff_hot_rhigh, and the figures moved from run to
+       run. out came off the rail 260 mV below vcm and the mode ended with
+       out 50 mV away.
+     - The 1.1 MOhm switch settled inp with about the servo's own time
+       constant, so the faster servo chased a moving inp and overshot. The
+       switch also drew its current from vcm, whose output resistance is
+       about 0.5 MOhm, so vcm moved by a third of inp's error.
+     - The mode and ovl last about 10 ms after the last trip (a second
+       sink of ten series units), and inp is pulled to vcm by a follower of
+       about 5 uS that runs only in the mode and loads vcm with a gate only.
+       A 100 kOhm switch into vcm, tried first, moved vcm by 0.2 V in the
+       block bench.
+   * - A sustained 500 mV tone at 20 kHz still set the mode in the channel
+       and in the block bench, with neither side's timer past 0.12 V.
+     - The mode was held in a NOR latch whose nodes carry femtofarads. With
+       steps of 1 us or more through the tone, the simulator let the latch
+       jump to its other state, which is as valid a solution while ovl is
+       high. With 0.5 us steps the block bench never set it.
+     - The mode is held on 0.45 pF, set through a pfet once a timer passes
+       the threshold of a NOR and cleared while ovl is low. The cleared
+       state is the only one at the operating point.
 
 5.3 Benches
 ~~~~~~~~~~~

@@ -22,7 +22,7 @@ CONSERV is an AC-coupled amplifier for a piezoelectric vibration sensor, built a
 
 amp - vcm = (gm0/gm1) (inp - att), and att - vcm = (gm3/gm4) (int - vcm). OTA1 senses amp through two poly strips onto a small capacitor, and a larger capacitor sits on amp, so the load loop is a second-order low-pass (Q near 0.72, about 4.3 kHz at tt) whose output ampf carries the band-limited signal. A 20 kS/s sampler folds the whole output noise into its band, and the low-pass keeps that noise near 2 mVrms. A unity-gain folded-cascode buffer (ota_buf) copies ampf to out, because ampf has megaohms of source resistance and a sampled ADC input would load it. The GCT senses the buffered out, so the buffer's offset is inside the servo loop. The servo's corner is fc = G1 gm2 / (2 pi G2 C). The attenuator is referred to vcmq, a copy of vcm filtered below 1 Hz, because att reaches the input one to one. A pole near 4 kHz ahead of OTA0's gate (2 MOhm and 15.8 pF) cuts tones near the sensor's mounted resonance (20 to 30 kHz) before any stage, because amp carries them above the band limit almost unfiltered.
 
-An overload detector watches amp, where overload first shows, with a window from vdd - 93 mV to vcm - 0.69 V at tt. Each trip holds the flag ovl high for about 3 ms, so the ADC's controller can discard those samples. With fr high the detector also starts fast restore for as long as ovl is high: a switch of about 1.1 MOhm pulls inp toward vcm, and the servo runs eleven times faster. A shock or a power-up then takes tens of milliseconds in place of about a second. A user holds fr low where the sensor's charge must not be disturbed, for example when the channel shares its sensor with another instrument or when a shock itself is the measurement.
+An overload detector watches amp, where overload first shows, with a window from vdd - 93 mV to vcm - 0.69 V at tt. Each trip holds the flag ovl high for about 3 ms, so the ADC's controller can discard those samples. With fr high, an overload that holds amp beyond one side of the window for about 100 us (a shock or a power-up, never a tone near the resonance) starts fast restore: a follower that runs only in the mode pulls inp to vcm, the servo runs eleven times faster between trips, and ovl and the mode last about 10 ms after the last trip. A shock or a power-up then takes tens of milliseconds in place of about a second. A user holds fr low where the sensor's charge must not be disturbed, for example when the channel shares its sensor with another instrument or when a shock itself is the measurement.
 
 ## 2. Results
 
@@ -108,7 +108,7 @@ The macro `conserv` (circuits/conserv.sp) has the ports below.
 | vcm | output | 1.0 V within 30 mV, for the sensor bias resistor only; no DC load |
 | out | output | vcm plus or minus 0.35 V into 2 pF, static or a sampling capacitor reset to vss between samples at up to 20 kS/s |
 | fr | input | fast restore, CMOS level: high speeds the recovery from an overload and from power-up |
-| ovl | output | overload flag, CMOS level into a digital input: high while the detector trips and about 3 ms after, whatever fr is |
+| ovl | output | overload flag, CMOS level into a digital input: high while the detector trips and about 3 ms after (about 10 ms in fast restore), whatever fr is |
 | trim4 to trim0 | input | static servo trim word, CMOS levels; servo current factor 0.6 + 0.8 code / 31 |
 
 The sensor returns to vss. vcm carries 32 to 37 uVrms of its own noise from 10 Hz to 1 kHz, and a sensor returned to vcm would carry it to inp one to one, while the attenuator is referred to the quiet vcmq. The figure-only bench `sensor_vcm` reads 34.5 to 40.5 uVrms of input noise and out/vdd of -15.1 to -18.3 dB at 1 kHz with that return over the five corners (`signoff sim signoff/conserv.toml sensor_vcm`, 2026-12-25, schematic with the extracted gct_core), against the 20 uVrms and -30 dB that the channel meets with the return on vss. A sensor returned to vss holds 1.0 V across its insulation, so at 70 C its insulation must stay above 50 GOhm to keep the leakage at inp within 20 pA. After power-up with the sensor uncharged and fr low, the output is back within 50 mV of vcm only after about 3 s, because inp charges through the 1 GOhm bias. With fr high it is back within 200 ms (section 2).
