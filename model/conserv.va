@@ -201,9 +201,9 @@ module conserv_va(vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, 
         I(latch, vss) <+ clearing * V(latch, vss) / 1e3 + ddt(1e-9 * V(latch, vss));
         I(latch, vss) <+ 1e-10 * V(latch, vss);
 
-        // The follower pulls inp to vcm during trips from the supply, not from
-        // vcm, and the servo runs fast
-        // only between them, to avoid winding up at a rail
+        // The follower pulls inp to vcm during trips, from the supply and not
+        // from vcm, and the servo runs fast only between them, to avoid
+        // winding up at a rail
         boost   = 1 + (kfast - 1) * restore * (1 - trip);
         I(inp, vss) <+ restore * trip * V(inp, vcm) / rsw;
 
