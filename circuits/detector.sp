@@ -151,19 +151,21 @@ XMN1   sn    satu  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0
 XMN2   sn    satl  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
 XMN3   snp   satu  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
 XMN4   sn    satl  snp   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
-XMN5   q     sn    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ sets the mode
+XMN5   q     sb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ sets the mode
+XMN7   sa    sn    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ two inverters, so a timer below the threshold leaves the set device off
+XMN8   sa    sn    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ inverter
+XMN9   sb    sa    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ inverter
+XMN10  sb    sa    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ inverter
 XMN6   q     hn    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ clears it while ovl is low
 XCQ    q     vss               sky130_fd_pr__cap_mim_m3_1 w=15  l=15                                    $ 0.45 pF, holds the mode between set and clear
 
 * -----------------------------------------------------------------------------
 * Mode
 * -----------------------------------------------------------------------------
-* With fr high the stored mode (sw) lasts for as long as ovl is high. The
-* restore follower runs (fol) only during trips, and the servo runs fast
-* (fast) only between them. At a rail the servo would integrate the rail,
-* and that wind-up would reappear as an offset once inp is back. Between
-* trips inp stays where the follower left it, so the servo never chases a
-* moving inp, and the 1 kHz gain is whole again as soon as a tone stops.
+* With fr high the stored mode (sw) runs the restore follower for as long as
+* ovl is high. The servo runs fast (fast) only between trips, because at a
+* rail it would integrate the rail, and that wind-up would reappear as an
+* offset once inp is back.
 XMA1  swn  q    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand of q and fr
 XMA2  swn  fr   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand
 XMA3  swn  q    na   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nand
@@ -178,27 +180,22 @@ XMB5  nb   tn   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29 
 XMB6  fast fastn vdd vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ inverter, fast high between trips in the mode
 XMB7  fast fastn vss vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ inverter
 
-XMG1  fol  swn  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor of swn and tn, fol high during trips in the mode
-XMG2  fol  tn   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
-XMG3  folp swn  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
-XMG4  fol  tn   folp vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor
-
 * -----------------------------------------------------------------------------
 * Restore follower
 * -----------------------------------------------------------------------------
-* inp is pulled to vcm by a follower that runs only during trips in the
-* mode, because vcm itself has about 0.5 MOhm of output resistance and a
-* switch into it would drag vcm along with inp. XMFN's gate and drain are both on inp, the
+* inp is pulled to vcm by a follower that runs only in the mode, because
+* vcm itself has about 0.5 MOhm of output resistance and a switch into it
+* would drag vcm along with inp. XMFN's gate and drain are both on inp, the
 * usual unity-gain connection of a five-transistor OTA. With about 5 uS
 * against the 1 nF sensor, inp settles within about 0.6 ms. At all other
 * times the tail is open and XMFU holds the mirror off, so only two small
 * drains sit on inp.
 XMFT  ft   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=16   l=20  ad=4.64  as=4.64  pd=32.58  ps=32.58  $ 500 nA tail, twice the ib diode
-XMFE  fs   fol  ft   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ tail switch, closed during trips in the mode
+XMFE  fs   sw   ft   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ tail switch, closed in the mode
 XMFP  fd   vcm  fs   vss  sky130_fd_pr__nfet_01v8 w=4    l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ pair on vcm, gate only
 XMFN  inp  inp  fs   vss  sky130_fd_pr__nfet_01v8 w=4    l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ pair on inp, 16 um2 for about 1 mV of offset
 XMFD  fd   fd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ mirror diode
 XMFO  inp  fd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58   $ mirror output into inp
-XMFU  fd   fol  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ holds the mirror off at all other times
+XMFU  fd   sw   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ holds the mirror off at all other times
 
 .ends detector

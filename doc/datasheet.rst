@@ -97,13 +97,14 @@ A trip fills a 5 pF hold capacitor, which a 1.25 nA sink empties in about
 3 ms, and ovl follows the hold node through two inverters. Each side of the
 window also has a timer that runs only while that side trips without a
 break. A trip of about 100 us on one side, which a shock or a power-up
-holds and a tone near the resonance never does, sets the fast-restore mode
-if fr is high. The mode lasts until ovl falls, and in the mode the hold
-sink drops to 0.42 nA, so ovl stays high about 10 ms after the last trip. In
-the mode a follower of about 5 uS, off at all other times, pulls inp to
-vcm, and between trips a leg of the trim DAC raises the GCT's current about
-elevenfold, so the servo settles its own state once inp has settled. With
-the mode off the channel is the same circuit whatever fr is.
+holds and a tone near the resonance holds only when it is very large, sets
+the fast-restore mode if fr is high. The mode lasts until ovl falls, and in
+the mode the hold sink drops to 0.42 nA, so ovl stays high about 10 ms after
+the last trip. During trips in the mode a follower of about 5 uS, off at all
+other times, pulls inp to vcm. Between trips a leg of the trim DAC raises
+the GCT's current about elevenfold, so the servo settles its own state while
+inp stays where the follower left it. With the mode off the channel is the
+same circuit whatever fr is.
 4. Pins
 -------
 
@@ -427,8 +428,8 @@ tone_release_lag).
 
 Hold fr low where the sensor's charge must not be disturbed: when the
 channel shares its sensor with another instrument, when the shock itself is
-the measurement (fast restore pulls the signal toward vcm, a high-pass near
-0.8 kHz with the 1 nF sensor, while the mode lasts), or when samples must not
+the measurement (during trips fast restore pulls the signal toward vcm, a
+high-pass near 0.8 kHz with the 1 nF sensor), or when samples must not
 be lost for 10 ms after each shock. fr may be tied to vdd or driven by the
 ADC's controller, and it has no effect while the mode is off.
 

@@ -662,6 +662,17 @@ GCT core extracted, at the corner named.
      - The mode is held on 0.45 pF, set through a pfet once a timer passes
        the threshold of a NOR and cleared while ovl is low. The cleared
        state is the only one at the operating point.
+   * - With the follower on for the whole mode, the sustained tone still set
+       the mode at tt and ss_cold_rlow, and the 1 kHz gain came back 6.25 ms
+       after the tone stopped against 0.25 ms with fr low. shock_50mv read
+       80 ms at tt for a step up and under 10 ms in every other case.
+     - During the 10 ms tail the follower high-passes the input near
+       0.8 kHz, so a mode that a tone sets costs the in-band gain after the
+       tone has gone.
+     - The follower runs only during trips and the faster servo only
+       between them. Between trips inp stays where the follower left it,
+       and the servo removes the remaining error of up to about 7 mV at the
+       input.
 
 5.3 Benches
 ~~~~~~~~~~~

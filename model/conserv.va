@@ -201,11 +201,11 @@ module conserv_va(vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, 
         I(latch, vss) <+ clearing * V(latch, vss) / 1e3 + ddt(1e-9 * V(latch, vss));
         I(latch, vss) <+ 1e-10 * V(latch, vss);
 
-        // The follower pulls inp to vcm during trips, from the supply and not
-        // from vcm, and the servo runs fast only between them, to avoid
+        // The follower pulls inp to vcm in the mode, from the supply and not
+        // from vcm, and the servo runs fast only between trips, to avoid
         // winding up at a rail
         boost   = 1 + (kfast - 1) * restore * (1 - trip);
-        I(inp, vss) <+ restore * trip * V(inp, vcm) / rsw;
+        I(inp, vss) <+ restore * V(inp, vcm) / rsw;
 
         // ---------------------------------------------------------------------
         // vcm
