@@ -669,10 +669,18 @@ GCT core extracted, at the corner named.
      - During the 10 ms tail the follower high-passes the input near
        0.8 kHz, so a mode that a tone sets costs the in-band gain after the
        tone has gone.
-     - The follower runs only during trips and the faster servo only
-       between them. Between trips inp stays where the follower left it,
-       and the servo removes the remaining error of up to about 7 mV at the
-       input.
+     - Tried: the follower only during trips and the faster servo only
+       between them. tone_release_lag then read 0 ms at tt, ss_cold_rlow
+       and ff_hot_rhigh, but the shocks never settled (120 ms at
+       ff_hot_rhigh, and no end within 30 minutes of simulation at tt),
+       because the fast servo overshot into the other side of the window
+       and the follower then pulled inp the wrong way. The follower runs
+       for the whole mode again, and the set path takes two inverters, so
+       a timer below the threshold of the NOR cannot charge the store
+       little by little. shock_50mv then read 3.5 / 9.6 / 6.3 ms at tt /
+       ss_cold_rlow / ff_hot_rhigh. The 500 mV tone still sets the mode at
+       tt and ss_cold_rlow, and tone_release_lag stays at 6 ms there after
+       four attempts: it stands in signoff/pending.
 
 5.3 Benches
 ~~~~~~~~~~~
@@ -697,3 +705,39 @@ GCT core extracted, at the corner named.
      - A one-point .ac gives a scalar, which cannot be indexed, so the
        scale vector was never made and alter took an empty value.
      - The scale is taken from the scalar.
+
+5.4 Supply rejection across the band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows hold out/vdd at 100 Hz and 1 kHz only, and above 1 kHz out/vdd
+rises towards the band limit's corner. The characteristics give it at 2, 5
+and 10 kHz and its highest value from 1 to 10 kHz at the five corners. Two
+paths carry the ripple, and both are left for the next revision of OTA0 and
+OTA4:
+
+* OTA3's and OTA4's supply reaches att, and att reaches OTA0's negative
+  input one to one, so the whole of that ripple is amplified by the gain of
+  40 dB. A cascode on the tails of OTA3 and OTA4, or a supply of their own
+  filtered from vdd, could cut it.
+* XM1's drain overlap couples OTA0's folding node, which follows vdd, onto
+  the gate, which sees the 1 nF sensor through the 2 MOhm of the input pole.
+  A cascode on XM1's drain could cut it.
+
+5.5 Model
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model kept ovl high 43 % longer than the transistors after a
+       50 mV step (6.2 ms against 4.3 ms, before the longer hold in the
+       mode), while the recovery time was within 12 %.
+     - The model holds amp at vdd - 50 mV, while OTA0 and OTA1 sag to about
+       vdd - 72 mV and below the upper trip level while inp is still 26 mV
+       away. The model's amp therefore trips 1.85 ms longer.
+     - Left as it is, because the ovl time is a figure and not a row. A
+       rail taken from a block bench of amp's swing would fit it.

@@ -263,7 +263,7 @@ connection. Every figure in the last column comes from the sign-off run of
 ss_cold_rlow / ff_hot_rhigh, with the GCT core simulated from its extracted
 layout and every other block from its schematic, unless the cell names
 another run. The failing cases were run on the channel before the repairs.
-The fast-restore case F9 is not built yet and stands in signoff/pending.
+The fast-restore case F9 is repaired with the overload flag in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -320,3 +320,68 @@ The fast-restore case F9 is not built yet and stands in signoff/pending.
        70 C. Row thd_300mv_70c_1v7: -44.38 / -44.36 / -44.51 / -43.81 /
        -44.67 dB. Row trim_code: 14 / 24 / 5 / 4 / 25. Row hp_corner: 9.87
        to 10.21 Hz. Every other row is met at the five corners.
+
+6. Review of the band limit and the five corners
+------------------------------------------------
+
+The channel with the band limit and the five corners was run again with
+tones near the sensor's mounted resonance, supply ripple across the band,
+and a shock and a power-up with the sensor returned to vss. The cases below
+were found, together with F9 of the previous review, and each now has rows
+of the project's own configuration or a figure of the datasheet. Every
+figure in the last column comes from the sign-off run @RUN@ at the five
+corners tt / ss_cold / ff_hot / ss_cold_rlow / ff_hot_rhigh, with the GCT
+core simulated from its extracted layout and every other block from its
+schematic, unless the cell names another run. The failing cases were run
+on the channel before the repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F9
+     - A 50 mV step at the sensor's source railed out, and out was back
+       within 30 mV of vcm 0.86 s later at tt (0.54 to 1.22 s over the five
+       corners). Power-up with the sensor uncharged and returned to vss
+       waited 3.27 s, because inp returns only through the 1 GOhm bias.
+     - serious
+     - The pin fr and an overload detector on amp. With fr high, a trip
+       that holds one side of the window for about 100 us sets the mode.
+       In the mode a follower that runs only then pulls inp to vcm, the
+       servo runs about eleven times faster between trips, and the mode
+       and ovl last about 10 ms after the last trip. With fr low the
+       channel is the plain servo amplifier.
+     - @F9@
+   * - F12
+     - With 1 mV at 1 kHz and a 40 mV tone at 20 kHz at the source, the
+       1 kHz gain fell to 31.5 dB at tt with out between 0.72 and 1.15 V,
+       inside its range, so the ADC could not tell the bad samples. 80 mV
+       at 30 kHz gave 19.8 dB.
+     - serious
+     - A pole ahead of OTA0 (2 MOhm res_high_po, 15.8 pF cap_mim_m3_1, near
+       3 kHz with the gate) cuts the tone before any stage, within the
+       noise row's margin. The detector raises ovl while amp leaves a
+       window from vdd - 93 mV to vcm - 0.69 V (tt), which lies outside
+       every in-range signal, and holds it about 3 ms.
+     - @F12@
+   * - F13
+     - out/vdd was held at 100 Hz and 1 kHz only, while the band runs to
+       3 to 6 kHz: -27.6 dB at 2 kHz at tt, and a peak of -21.9 dB near
+       5 kHz at ss_cold_rlow.
+     - minor
+     - No row. The psrr bench reports out/vdd at 2, 5 and 10 kHz and its
+       highest value from 1 to 10 kHz, the datasheet gives them at the five
+       corners, and the design notes name the two paths for the next
+       revision.
+     - @F13@
+   * - F14
+     - The locked offset row named tt, ss_cold and ff_hot only. 30 seeds
+       at the crossings read -23.1 to +15.6 mV, inside 50 mV, with no gate.
+     - moderate
+     - The locked offset row runs at all five corners, 30 seeds each.
+     - @F14@
