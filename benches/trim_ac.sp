@@ -13,13 +13,13 @@ op
 let vos_mv = (v(out) - v(vcm)) * 1e3
 print vos_mv
 ac dec 100 2 2k
-meas ac gain_1k find vm(out) at=1k
+meas ac gain_mid find vm(out) at=200
 meas ac gain_10 find vm(out) at=10
 meas ac gain_5 find vm(out) at=5
-let h1k = gain_1k
+let hmid = gain_mid
 let h10 = gain_10
 let h5 = gain_5
-print h1k
+print hmid
 print h10
 print h5
 echo trim_done = 1

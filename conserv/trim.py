@@ -34,11 +34,11 @@ GAIN_TOLERANCE_DB = 2.0
 OFFSET_LIMIT_V = 0.050
 TRIM_TEMP = 27.0
 
-MIDBAND_HZ = 1000.0
+MIDBAND_HZ = 200.0    # below the input pole and the band limit, which take 0.3 to 0.8 dB at 1 kHz
 LOW_HZ = 10.0
 SHAPE_HZ = 5.0
 SHAPE_TOLERANCE = 0.15
-FIGURES = ("vos_mv", "h1k", "h10", "h5")
+FIGURES = ("vos_mv", "hmid", "h10", "h5")
 DONE_MARK = "trim_done"
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,7 +54,7 @@ class Response:
     """One simulated operating point and .ac response of the channel."""
 
     vos_mv: float
-    h1k: float
+    hmid: float
     h10: float
     h5: float
 
@@ -89,11 +89,11 @@ def check(response):
         raise TrimError(f"the response holds a value that is not finite: {response}")
     if abs(response.vos_mv) > OFFSET_LIMIT_V * 1e3:
         raise TrimError(f"out sits {response.vos_mv:.1f} mV from vcm, so the servo is not in its linear range")
-    gain_db = 20 * math.log10(response.h1k) if response.h1k > 0 else -math.inf
+    gain_db = 20 * math.log10(response.hmid) if response.hmid > 0 else -math.inf
     if abs(gain_db - GAIN_DB) > GAIN_TOLERANCE_DB:
         raise TrimError(f"midband gain is {gain_db:.2f} dB, not {GAIN_DB:g} dB within {GAIN_TOLERANCE_DB:g} dB")
-    low = corner_hz(LOW_HZ, response.h10, response.h1k)
-    shape = corner_hz(SHAPE_HZ, response.h5, response.h1k)
+    low = corner_hz(LOW_HZ, response.h10, response.hmid)
+    shape = corner_hz(SHAPE_HZ, response.h5, response.hmid)
     if abs(low - shape) > SHAPE_TOLERANCE * max(low, shape):
         raise TrimError(f"the corner reads {low:.3g} Hz at {LOW_HZ:g} Hz and {shape:.3g} Hz at {SHAPE_HZ:g} Hz, "
                         "so the response is not a first-order high-pass")

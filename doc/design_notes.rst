@@ -701,6 +701,14 @@ GCT core extracted, at the corner named.
      - Each analysis makes a plot of its own, and the first transient's
        measures were no longer in the current plot.
      - Each run's figures are kept as variables.
+   * - With the input pole in place the trim procedure picked codes 16 /
+       28 / 6 / 5 / 30, outside the trim_code row's 4 to 26 at ss_cold and
+       ff_hot_rhigh, and hp_corner still read 10 Hz.
+     - The procedure took its midband gain at 1 kHz, where the input pole
+       and the band limit now take 0.3 to 0.8 dB. The corner computed from
+       it read about 10 % low, so the procedure raised the code.
+     - The midband gain is taken at 200 Hz, below both. The codes are 13 /
+       23 / 4 / 4 / 24.
    * - The 550 mV bursts ran at the source's default amplitude.
      - A one-point .ac gives a scalar, which cannot be indexed, so the
        scale vector was never made and alter took an empty value.

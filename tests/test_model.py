@@ -152,7 +152,7 @@ def test_model_corner_follows_its_equation(compiled, tmp_path, monkeypatch):
         gm2 = PLAIN["gm2lo"] + (PLAIN["gm2hi"] - PLAIN["gm2lo"]) * code / 31
         expected = (PLAIN["gm0"] / PLAIN["gm1"]) * gm2 / (2 * math.pi * (PLAIN["gm4"] / PLAIN["gm3"]) * PLAIN["cint"])
         assert trim.check(measure(code)) == pytest.approx(expected, rel=0.03)
-    assert 20 * math.log10(measure(16).h1k) == pytest.approx(40.0, abs=0.05)
+    assert 20 * math.log10(measure(16).hmid) == pytest.approx(40.0, abs=0.05)
 
 
 def test_model_distortion_follows_its_load_tanh(compiled, tmp_path, monkeypatch):

@@ -47,7 +47,7 @@ def test_known_corner():
 
 def test_swapped_frequencies_give_another_corner():
     response = high_pass(10.0)(16)
-    swapped = trim.corner_hz(trim.LOW_HZ, response.h5, response.h1k)
+    swapped = trim.corner_hz(trim.LOW_HZ, response.h5, response.hmid)
     assert not swapped == pytest.approx(10.0, rel=0.2)
 
 

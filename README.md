@@ -115,7 +115,7 @@ The sensor returns to vss. vcm carries 32 to 37 uVrms of its own noise from 10 H
 
 The quiet reference vcmq is tied to vcm by a switch from the time a supply detector trips until a timer runs out, and section 2 gives the trip level and the hold time at each corner. The detector clears the timer whenever the supply falls, and a fast rise of the supply clears it too, so the channel restarts after a dip of 10 us as after one of 1 ms, the two lengths that the dip bench runs. With the sensor charged, out is back within 30 mV of vcm at most 72 ms after a 1 ms dip to 0.6 V (section 2).
 
-The trim code is chosen once at 27 C by the trim procedure (`python3 -m conserv.trim`, run by the trim bench under `signoff`), which measures the gain at 1 kHz, 10 Hz and 5 Hz and picks the code nearest 10 Hz.
+The trim code is chosen once at 27 C by the trim procedure (`python3 -m conserv.trim`, run by the trim bench under `signoff`), which measures the gain at 200 Hz, 10 Hz and 5 Hz and picks the code nearest 10 Hz.
 
 ## 4. Setting up and testing
 
