@@ -257,8 +257,8 @@ its command, the date of the run and its netlist under the plot.
 
 .. figure:: powerup.png
 
-   Output after a supply ramp from 0 V with the sensor uncharged, tt. The
-   1 kHz, 1 mV tone starts at 5.0 s.
+   Output after a supply ramp from 0 V with the sensor uncharged, tt, fr
+   high. The 1 kHz, 1 mV tone starts at 5.0 s.
 
 .. figure:: shock.png
 
@@ -534,11 +534,13 @@ the same noise, and one sampling slower folds it into a narrower band.
 
 The corner moves with the MIM capacitance and the resistor sheet value, so
 each die is trimmed once at 27 C. The trim procedure (``conserv.trim``)
-measures the gain at 1 kHz, 10 Hz and 5 Hz at code 16, computes the corner of
+measures the gain at 200 Hz, 10 Hz and 5 Hz at code 16, computes the corner of
 a first-order high-pass, predicts the code that brings it to 10 Hz, and
 picks whichever of that code and its two neighbours lies nearest 10 Hz. It
 also checks that out sits within 50 mV of vcm, so a channel whose servo is
-out of its linear range is refused and not trimmed.
+out of its linear range is refused and not trimmed. The midband gain is
+taken at 200 Hz because the input pole and the band limit already take 0.3
+to 0.8 dB at 1 kHz, which would read as a corner about 10 % low.
 
 On the simulated channel the procedure is the trim bench of the sign-off
 configuration, which runs ``python3 -m conserv.trim --bench`` under signoff,

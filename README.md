@@ -126,7 +126,7 @@ make sim
 make test
 ```
 
-`make sim` simulates the whole channel at tt and prints its gain, corner, offset and supply current. `make test` runs the project's own tests. Both install the Python packages of requirements.txt first. `make layout` draws the GCT core into build/gds/gct_core.gds, which every sign-off of the channel needs. `make model` compiles the Verilog-A model (model/conserv.va) into build/model/conserv.osdi, which the model bench and the sweeps load. `make signoff` draws it and runs the sign-off of every configuration, and `make review` and `make trim-codes` print the design-review figures. `make plots` runs the benches of the typical curves one at a time at tt (about 4 minutes, half of it the 5.1 s power-up transient) and draws them into doc/, and `make tables` writes the results tables from the last whole sign-off run. `make thd-sweep` (about 1 minute) and `make trim-yield` (about 3 minutes) run the model sweeps and rewrite their results in doc/. CI (`.ci/run`) installs the packages, runs `make test`, `make model` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
+`make sim` simulates the whole channel at tt and prints its gain, corner, offset and supply current. `make test` runs the project's own tests. Both install the Python packages of requirements.txt first. `make layout` draws the GCT core into build/gds/gct_core.gds, which every sign-off of the channel needs. `make model` compiles the Verilog-A model (model/conserv.va) into build/model/conserv.osdi, which the model bench and the sweeps load. `make signoff` draws it and runs the sign-off of every configuration, and `make review` and `make trim-codes` print the design-review figures. `make plots` runs the benches of the typical curves one at a time at tt (about 15 minutes beside a sign-off run, most of it the 5.1 s power-up and the 1.5 s shock transients) and draws them into doc/, and `make tables` writes the results tables from the last whole sign-off run. `make thd-sweep` (about 1 minute) and `make trim-yield` (about 3 minutes) run the model sweeps and rewrite their results in doc/. CI (`.ci/run`) installs the packages, runs `make test`, `make model` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
 
 The sign-off plants three faults, each a patch applied to a copy of the project, and each must turn a passing item into a failing one. They are listed below.
 
