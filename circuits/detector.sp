@@ -68,7 +68,7 @@ XML6  tripl pb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=8   ad=1.16  as=1.16 
 * the operating point converges to the idle state. In the fast-restore mode
 * ten more series units cut the drain to 0.42 nA, and the mode and ovl last
 * about 10 ms after the last trip, time for the faster servo to settle the
-* error that it inherits from the switch.
+* error that it inherits from the follower.
 XMK2  tn   tripl  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
 XMK3  tn   tripu  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ nor
 XMK4  tn   tripl  kn  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nor

@@ -89,17 +89,8 @@ FIGURES = [
     ("tone",    "shift_c_mv",    "Shift of out's mean",         "80 mV at 20 kHz",           "mV", 1.0),
     ("tone",    "shift_d_mv",    "Shift of out's mean",         "80 mV at 30 kHz",           "mV", 1.0),
     ("tone",    "ovl_c",         "ovl raised",                  "80 mV at 20 kHz",           "",   1.0),
-    ("restore_slow", "shock_50_s",  "Shock recovery, fr low",   "50 mV step",                "s",  1.0),
-    ("restore_slow", "shock_200_s", "Shock recovery, fr low",   "200 mV step",               "s",  1.0),
-    ("restore_slow", "wake_s",      "Wake-up, fr low",          "uncharged sensor",          "s",  1.0),
     ("tone_hold", "high_release_ms", "Gain release after a tone", "fr high",                 "ms", 1.0),
     ("tone_hold", "low_release_ms",  "Gain release after a tone", "fr low",                  "ms", 1.0),
-    ("detector", "upper_mv",     "Upper trip level",            "against vdd (block)",       "mV", 1.0),
-    ("detector", "lower_mv",     "Lower trip level",            "against vcm (block)",       "mV", 1.0),
-    ("detector", "hold_upper_ms", "ovl hold time",              "after a 20 us trip (block)", "ms", 1.0),
-    ("detector", "hold_mode_ms", "ovl hold time, fast restore", "after a 1 ms trip (block)", "ms", 1.0),
-    ("detector", "sat_us",       "Trip that sets fast restore", "one side, unbroken (block)", "us", 1.0),
-    ("detector", "switch_kohm",  "Restore switch resistance",   "inp to vcm (block)",        "kOhm", 1.0),
 ]
 
 # Model against transistors at tt: (model figure, transistor figure, label, unit)

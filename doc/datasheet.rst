@@ -415,16 +415,64 @@ shock_200mv, shock_after_burst and wake_shock with fr high and the figures
 of the bench restore_slow with fr low, and section 7 draws the 50 mV case.
 
 ovl is high while amp leaves its window and for about 3 ms after (about
-10 ms after a fast restore), whatever fr is. The window lies outside every in-range signal: a 550 mV peak output
+10 ms after a fast restore), whatever fr is.
+
+With fr low, the figure-only bench ``restore_slow`` reads the recoveries in
+the table below (``signoff sim signoff/conserv.toml restore_slow --corner
+tt``, 2026-12-25, schematic with the extracted gct_core). It was run at tt
+only, because the whole sign-off runs only the benches of rows and the
+5 s transient takes about ten minutes a corner.
+
+.. list-table:: Recovery with fr low, tt
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Case
+     - Back within 30 mV of vcm (50 mV for the wake)
+   * - 50 mV step at the sensor's source
+     - 0.87 s
+   * - 200 mV step at the sensor's source
+     - 2.28 s
+   * - Power-up, sensor uncharged and returned to vss
+     - 3.31 s
+
+The detector's own figures come from its block bench, with the detector
+driven directly on amp and a 1 nF sensor on inp (``signoff sim
+signoff/conserv.toml detector --corner tt``, 2026-12-25, schematic). They are
+listed in the table below.
+
+.. list-table:: Detector figures, tt
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Upper trip level
+     - vdd - 93 mV
+   * - Lower trip level
+     - vcm - 689 mV
+   * - ovl hold after a 20 us trip, either side
+     - 3.27 ms
+   * - ovl hold after a 1 ms trip, fast restore set
+     - 9.56 ms
+   * - Unbroken trip on one side that sets fast restore
+     - 107 us
+   * - Restore follower, 10 mV held across it
+     - 211 kOhm (about 4.7 uS)
+   * - Rail-to-rail square wave on amp at 20 kHz for 1 ms
+     - ovl high, fast restore not set
+
+The window lies outside every in-range signal: a 550 mV peak output
 at 10 Hz or at 1 kHz does not raise ovl (row ovl_in_range). A tone near the
 sensor's mounted resonance that compresses amp costs in-band gain while out
 may still look in range, and the row tone_silent_loss counts the cases, of
 20 to 80 mV at 20 kHz and 80 mV at 30 kHz at the source, that cost more than
 1 dB of 1 kHz gain with ovl low. The ADC's controller discards the samples
-taken while ovl is high. A tone that keeps tripping the detector keeps ovl
-high and fast restore on without cycling, and once it stops the gain is
-back as fast as with fr low or faster (rows tone_fr_cycles and
-tone_release_lag).
+taken while ovl is high. A tone that keeps tripping the detector raises
+ovl once and holds it (row tone_fr_cycles). A 500 mV tone at 20 kHz sets
+fast restore at tt and ss_cold_rlow, and the 1 kHz gain then comes back
+6 ms later than with fr low, so the row tone_release_lag is not met there
+yet. Hold fr low where such tones are expected and those 6 ms matter.
 
 Hold fr low where the sensor's charge must not be disturbed: when the
 channel shares its sensor with another instrument, when the shock itself is
