@@ -717,6 +717,22 @@ GCT core extracted, at the corner named.
 5.4 Supply rejection across the band
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The input pole broke the locked row psrr_1k, and this is not repaired yet.
+The CI run on a clean clone of commit da70dc1 (2026-12-25, schematic with
+the extracted gct_core) read out/vdd at 1 kHz of -14.8 / -15.0 / -14.9 /
+-17.2 / -12.9 dB at tt / ss_cold / ff_hot / ss_cold_rlow / ff_hot_rhigh,
+against at most -30 dB (-33.2 dB at tt before the pole), and out/vdd at
+100 Hz of -33.1 / -33.7 / -32.5 / -32.5 / -30.9 dB. XM1 is 600 um wide,
+and its drain overlap couples OTA0's folding node, which follows vdd, onto
+its gate. Before the pole the gate sat on the 1 nF sensor. Now it sits
+behind the 2 MOhm of XRP, so the same charge moves the gate about 20 dB
+more at 1 kHz. The same run read the input noise at 18.07 uVrms at
+ff_hot_rhigh, under the 2 uVrms margin that the pole was to keep. The pole
+must become a lower resistance with a larger capacitor, move behind a
+cascode on XM1's drain, or go. No attempt has been made yet, and psrr_1k
+stands in signoff/pending.
+
+
 The rows hold out/vdd at 100 Hz and 1 kHz only, and above 1 kHz out/vdd
 rises towards the band limit's corner. The characteristics give it at 2, 5
 and 10 kHz and its highest value from 1 to 10 kHz at the five corners. Two
