@@ -7,7 +7,7 @@
 module conserv_va(vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, trim0);
     inout vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, trim0;
     electrical vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, trim0;
-    electrical gate, amp, flt, att, int, hold, satu, satl, latch;
+    electrical gate, amp, flt, att, int, hold, satu, satl, store;
 
     // -------------------------------------------------------------------------
     // Parameters, at tnom, from the block benches
@@ -76,7 +76,7 @@ module conserv_va(vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, 
     parameter real thold  = 3e-3    from (0:inf);    // ovl held after the last trip
     parameter real tmode  = 10e-3   from (0:inf);    // and after the last trip in fast restore
     parameter real tsat   = 100e-6  from (0:inf);    // unbroken trip on one side that sets fast restore
-    parameter real rsw    = 1.1e6   from (0:inf);    // restore switch from inp to vcm
+    parameter real rsw    = 1.1e6   from (0:inf);    // restore follower, 1/gm from inp to vcm
     parameter real kfast  = 11      from [1:inf);    // servo current factor while fast
 
     // Temperature: p (1 + tc1 dt + tc2 dt^2)
@@ -170,7 +170,7 @@ module conserv_va(vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, 
         upper = rising(V(amp, vss), V(vdd, vss) - vht);
         lower = rising(V(vcm, vss) - vlt, V(amp, vss));
         trip  = 1 - (1 - upper) * (1 - lower);
-        restore = bit(V(fr, vss), V(vdd, vss)) * V(latch, vss);
+        restore = bit(V(fr, vss), V(vdd, vss)) * V(store, vss);
         I(vss, hold) <+ trip * (1 - V(hold, vss)) / 1e3;
         I(hold, vss) <+ 0.5e-9 * ((1 - restore) / thold + restore / tmode) * tanh(V(hold, vss) / 0.02)
                         + ddt(1e-9 * V(hold, vss));
@@ -181,10 +181,9 @@ module conserv_va(vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, 
         // like hold. While that side trips, each charges towards 1 V with a
         // time constant of tsat / ln 2, so it crosses the 0.5 V threshold
         // exactly tsat after the trip starts, and 1 kOhm empties it within a
-        // microsecond once the trip stops. A constant
-        // current, as in the circuit, would leave sat with no conductance
-        // while tripped, and Newton steps at the operating point then throw
-        // it to kilovolts.
+        // microsecond once the trip stops. A constant current, as in the
+        // circuit, would leave them with no conductance while tripped, and
+        // Newton steps at the operating point then throw them to kilovolts.
         I(vss, satu) <+ upper * (1 - V(satu, vss)) * 1e-9 * ln(2) / tsat;
         I(satu, vss) <+ (1 - upper) * V(satu, vss) / 1e3 + ddt(1e-9 * V(satu, vss));
         I(satu, vss) <+ 1e-10 * V(satu, vss);
@@ -192,14 +191,15 @@ module conserv_va(vdd, vss, inp, vcm, out, fr, ovl, trim4, trim3, trim2, trim1, 
         I(satl, vss) <+ (1 - lower) * V(satl, vss) / 1e3 + ddt(1e-9 * V(satl, vss));
         I(satl, vss) <+ 1e-10 * V(satl, vss);
 
-        // latch is set once either passes its threshold and reset while ovl is
-        // low. Between the two it keeps its charge, and the 0.1 nS leak that
-        // fixes it at the operating point decays it only over seconds.
+        // store is set once either passes its threshold and cleared while ovl
+        // is low, as the circuit's mode capacitor. Between the two it keeps
+        // its charge, and the 0.1 nS leak that fixes it at the operating point
+        // decays it only over seconds.
         setting  = 1 - (1 - rising(V(satu, vss), 0.5)) * (1 - rising(V(satl, vss), 0.5));
         clearing = 1 - bit(V(ovl, vss), V(vdd, vss));
-        I(vss, latch) <+ setting * (1 - V(latch, vss)) / 1e3;
-        I(latch, vss) <+ clearing * V(latch, vss) / 1e3 + ddt(1e-9 * V(latch, vss));
-        I(latch, vss) <+ 1e-10 * V(latch, vss);
+        I(vss, store) <+ setting * (1 - V(store, vss)) / 1e3;
+        I(store, vss) <+ clearing * V(store, vss) / 1e3 + ddt(1e-9 * V(store, vss));
+        I(store, vss) <+ 1e-10 * V(store, vss);
 
         // The follower pulls inp to vcm in the mode, from the supply and not
         // from vcm, and the servo runs fast only between trips, to avoid
