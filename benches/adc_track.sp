@@ -16,7 +16,7 @@ Vdd    vdd    0 {vdd}
 Vsig   source 0 dc 0 SIN(0 3.57m 50)
 Xsens  source inp vcm sensor
 Xdut   vdd 0 inp vcm out fr ovl trim4 trim3 trim2 trim1 trim0 conserv
-Rfr    fr vdd 1k
+Xfr    vdd 0 fr fr_drive
 Covl   ovl 0 50f
 Xtrim  vdd 0 trim4 trim3 trim2 trim1 trim0 trim_drive code={code}
 

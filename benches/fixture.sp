@@ -32,20 +32,28 @@ Rlow0  trim0 vss {bit0 > 0.5 ? 1T : 1k}
 .ends trim_drive
 
 * -----------------------------------------------------------------------------
-* Channel with its sensor, trim word, 2 pF ADC load and fast restore on
+* The fr pin, raised after the operating point
 * -----------------------------------------------------------------------------
-* fr is pulled to vdd through 1 kOhm from 1 us unless fr=0, and ovl drives one
-* digital input. The operating point is thus solved with fr low, because gmin
-* stepping through the mode's logic does not converge. With ovl low the
-* channel is the same circuit either way.
-.subckt channel_flag vdd vss source inp vcm out ovl code=16 fr=1
-Xsensor source inp vcm sensor
-Xdut    vdd vss inp vcm out frpin ovl trim4 trim3 trim2 trim1 trim0 conserv
-Xtrim   vdd vss trim4 trim3 trim2 trim1 trim0 trim_drive code={code}
+* fr is pulled to vdd through 1 kOhm from 1 us unless fr=0. The operating
+* point is thus solved with fr low, because gmin stepping through the mode's
+* logic does not converge and the transient fallback can settle on a railed
+* servo. With the mode clear the channel is the same circuit either way.
+.subckt fr_drive vdd vss frpin fr=1
 Vfrset  frset vss PWL(0 0 1u {fr})
 Sfr     frpin vdd frset vss fr_switch
 Rfr     frpin vss 1meg
 .model  fr_switch sw(vt=0.5 vh=0.1 ron=1k roff=1e12)
+.ends fr_drive
+
+* -----------------------------------------------------------------------------
+* Channel with its sensor, trim word, 2 pF ADC load and fast restore on
+* -----------------------------------------------------------------------------
+* ovl drives one digital input.
+.subckt channel_flag vdd vss source inp vcm out ovl code=16 fr=1
+Xsensor source inp vcm sensor
+Xdut    vdd vss inp vcm out frpin ovl trim4 trim3 trim2 trim1 trim0 conserv
+Xtrim   vdd vss trim4 trim3 trim2 trim1 trim0 trim_drive code={code}
+Xfr     vdd vss frpin fr_drive fr={fr}
 Covl    ovl vss 50f
 Cadc    out vss 2p
 .ends channel_flag

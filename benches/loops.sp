@@ -7,7 +7,10 @@ Vdd    vdd    0 {vdd}
 Vsig   source 0 dc 0
 Xsens  source inp vcm sensor
 Xtrim  vdd 0 trim4 trim3 trim2 trim1 trim0 trim_drive code=16
-Rfr    fr vdd 1k
+* fr low: sw = AND(mode, fr) is low in the quiet channel with fr high too, so
+* the small-signal circuit is the same, and the operating point converges.
+* With fr high gmin stepping fails and the transient fallback railed the servo.
+Rfr    fr 0 1k
 Cadc   out 0 2p
 
 * -----------------------------------------------------------------------------

@@ -13,7 +13,7 @@ Vsig   source vcm    dc 0
 Cpiezo source inp    1n
 Rbias  inp    vcm    1G
 Xdut   vdd 0 inp vcm out fr ovl trim4 trim3 trim2 trim1 trim0 conserv
-Rfr    fr vdd 1k
+Xfr    vdd 0 fr fr_drive
 Covl   ovl 0 50f
 Xtrim  vdd 0 trim4 trim3 trim2 trim1 trim0 trim_drive code={code}
 Cadc   out    0      2p

@@ -13,6 +13,12 @@ XMB2  vbc  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=20  ad=1.16  as=1.16 
 XMPC  vbc  vbc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.9  l=20  ad=0.261 as=0.261 pd=2.38   ps=2.38   $ diode near moderate inversion, leaves vdsat + 70 to 110 mV on the sources
 XMPB2 vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=11   l=20  ad=3.19  as=3.19  pd=22.58  ps=22.58  $ about 190 nA, sets vbn only
 XMNC  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=20  ad=0.145 as=0.145 pd=1.58   ps=1.58   $ narrow diode, vdsat + 0.1 V on the mirror
+* vk, two nfet diodes on vss, holds the input pair's drain cascodes. It must
+* stay off vdd: the folding nodes follow vdd, and a cascode gate on a supply
+* referenced bias would carry it back onto the drains of XM1 and XM2.
+XMPK  vk   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=15   l=20  ad=4.35  as=4.35  pd=30.58  ps=30.58  $ 250 nA as XMPB, vsd 0.25 V left at ss_cold_rlow
+XMDK  vk   vk   vk1  vss  sky130_fd_pr__nfet_01v8 w=4    l=20  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ upper diode, vk near 1.37 V at tt
+XMDL  vk1  vk1  vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=20  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ lower diode
 
 * -----------------------------------------------------------------------------
 * Input pole
@@ -32,8 +38,13 @@ XCP4  g    vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=44                 
 * -----------------------------------------------------------------------------
 XMT1  s1   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=80   l=20  ad=23.2  as=23.2  pd=160.58 ps=160.58 $ 2.5 uA half tail, long and low gm for flicker
 XMT2  s2   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=80   l=20  ad=23.2  as=23.2  pd=160.58 ps=160.58 $ 2.5 uA half tail, long and low gm for flicker
-XM1   f1   g    s1   vss  sky130_fd_pr__nfet_01v8 w=600  l=1.2 ad=174   as=174   pd=1200.6 ps=1200.6 $ 5 nA per square, large gate against flicker
-XM2   f2   inn  s2   vss  sky130_fd_pr__nfet_01v8 w=600  l=1.2 ad=174   as=174   pd=1200.6 ps=1200.6 $ 5 nA per square, large gate against flicker
+XM1   x1   g    s1   vss  sky130_fd_pr__nfet_01v8 w=600  l=1.2 ad=174   as=174   pd=1200.6 ps=1200.6 $ 5 nA per square, large gate against flicker
+XM2   x2   inn  s2   vss  sky130_fd_pr__nfet_01v8 w=600  l=1.2 ad=174   as=174   pd=1200.6 ps=1200.6 $ 5 nA per square, large gate against flicker
+* Drain cascodes: XM1's drain overlap would otherwise couple the folding node,
+* which follows vdd, onto g behind the 2 MOhm of XRP, and the pair's output
+* conductance would carry it onto s1 and through the 6 pF of XM1's gate.
+XMK1  f1   vk   x1   vss  sky130_fd_pr__nfet_01v8 w=80   l=0.5 ad=23.2  as=23.2  pd=160.58 ps=160.58 $ weak inversion, x1 0.2 V or more above s1 at every corner
+XMK2  f2   vk   x2   vss  sky130_fd_pr__nfet_01v8 w=80   l=0.5 ad=23.2  as=23.2  pd=160.58 ps=160.58 $ matches XMK1
 XR1   s1   s2   vss       sky130_fd_pr__res_high_po w=2.85 l=652.5                                    $ about 74 kOhm, sets gm0 = 16 uS; wide, so G1 follows the poly width of gm1's 0.35 um resistor against Rsd
 
 * -----------------------------------------------------------------------------

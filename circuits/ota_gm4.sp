@@ -13,10 +13,10 @@ XMB0  ib   ib   nb0  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32 
 XRB0  nb0  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=849                                     $ 400 kOhm, 0.1 V, degenerates the unit
 XMB1  vbp  ib   nb1  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 250 nA into the pfet diode
 XRB1  nb1  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=849                                     $ matches XRB0
-XMPB  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=10   l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58  $ pfet source diode, wide for a true ratio
-XMPB2 vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=5    l=20  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ about 150 nA, sets vbn only
+XMPB  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=20   l=20  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ pfet source diode, wide for a true ratio
+XMPB2 vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=10   l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58  $ about 150 nA, sets vbn only
 XMNC  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=20  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ narrow diode, 0.17 V on the mirror
-XMB2  vbc  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=20  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 25 nA, sets vbc only
+XMB2  vbc  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 25 nA, sets vbc only
 XMNB  vbc  vbc  vss  vss  sky130_fd_pr__nfet_01v8 w=20   l=1   ad=5.8   as=5.8   pd=40.58  ps=40.58  $ wide diode, vbc near 0.4 V leaves XMP1 0.35 V at ss_cold
 
 * -----------------------------------------------------------------------------
@@ -33,8 +33,8 @@ XR1   s1   s2   vss       sky130_fd_pr__res_high_po w=0.35 l=236.2              
 * -----------------------------------------------------------------------------
 * Folded cascode
 * -----------------------------------------------------------------------------
-XMP1  f1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=90   l=20  ad=26.1  as=26.1  pd=180.58 ps=180.58 $ 2.0 uA, long low-gm source for flicker
-XMP2  f2   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=90   l=20  ad=26.1  as=26.1  pd=180.58 ps=180.58 $ 2.0 uA, long low-gm source for flicker
+XMP1  f1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=180  l=20  ad=52.2  as=52.2  pd=360.58 ps=360.58 $ 2.0 uA, long for flicker; wide for a small vdsat, so it stays out of triode at ss_cold_rlow
+XMP2  f2   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=180  l=20  ad=52.2  as=52.2  pd=360.58 ps=360.58 $ 2.0 uA, long for flicker; wide for a small vdsat, so it stays out of triode at ss_cold_rlow
 * The cascode gates sit on vbc, a diode on vss, and each well on its own
 * source, so f1 and f2 follow vss rather than vdd. A cascode biased from vdd
 * carries the supply onto f1, and the 0.1 pF overlap of XM1 then couples it

@@ -713,39 +713,81 @@ GCT core extracted, at the corner named.
      - A one-point .ac gives a scalar, which cannot be indexed, so the
        scale vector was never made and alter took an empty value.
      - The scale is taken from the scalar.
+   * - The loops bench found no 0 dB crossing in any of the three loops,
+       and the adc bench lost the tone at ff_hot, in the CI run of commit
+       da70dc1.
+     - Both benches tied fr to vdd through 1 kOhm. Gmin stepping failed
+       through the mode's logic, and ngspice's transient fallback settled
+       on a servo with int at 0.06 V and amp at 0.31 V, which the AC
+       analysis then linearised.
+     - The fixture's fr_drive raises fr 1 us into a transient, so adc,
+       adc_track and sensor_vcm solve their operating point with fr low as
+       the channel benches do. The loops bench ties fr low: with the mode
+       clear, sw is low with fr high too, so the small-signal circuit is the
+       same. Phase margins at tt then read 65.3 / 66.8 / 78.2 deg.
+   * - wake_fr and wake_shock gave no value at two corners: ngspice had not
+       finished after 30 minutes.
+     - One deck held two whole channels for 400 ms with 200 us steps.
+     - Two benches of one channel each, run for 250 ms, past the 200 ms
+       limit, so a channel that never settles reads 250 ms and fails. At tt
+       they took 268 s and 383 s.
 
 5.4 Supply rejection across the band
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The input pole broke the locked row psrr_1k, and this is not repaired yet.
-The CI run on a clean clone of commit da70dc1 (2026-12-25, schematic with
-the extracted gct_core) read out/vdd at 1 kHz of -14.8 / -15.0 / -14.9 /
--17.2 / -12.9 dB at tt / ss_cold / ff_hot / ss_cold_rlow / ff_hot_rhigh,
-against at most -30 dB (-33.2 dB at tt before the pole), and out/vdd at
-100 Hz of -33.1 / -33.7 / -32.5 / -32.5 / -30.9 dB. XM1 is 600 um wide,
-and its drain overlap couples OTA0's folding node, which follows vdd, onto
-its gate. Before the pole the gate sat on the 1 nF sensor. Now it sits
-behind the 2 MOhm of XRP, so the same charge moves the gate about 20 dB
-more at 1 kHz. The same run read the input noise at 18.07 uVrms at
-ff_hot_rhigh, under the 2 uVrms margin that the pole was to keep. The pole
-must become a lower resistance with a larger capacitor, move behind a
-cascode on XM1's drain, or go. No attempt has been made yet, and psrr_1k
-stands in signoff/pending.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
 
-
-The rows hold out/vdd at 100 Hz and 1 kHz only, and above 1 kHz out/vdd
-rises towards the band limit's corner. The characteristics give it at 2, 5
-and 10 kHz and its highest value from 1 to 10 kHz at the five corners. Two
-paths carry the ripple, and both are left for the next revision of OTA0 and
-OTA4:
-
-* OTA3's and OTA4's supply reaches att, and att reaches OTA0's negative
-  input one to one, so the whole of that ripple is amplified by the gain of
-  40 dB. A cascode on the tails of OTA3 and OTA4, or a supply of their own
-  filtered from vdd, could cut it.
-* XM1's drain overlap couples OTA0's folding node, which follows vdd, onto
-  the gate, which sees the 1 nF sensor through the 2 MOhm of the input pole.
-  A cascode on XM1's drain could cut it.
+   * - Failure
+     - Cause
+     - Fix
+   * - The input pole broke the locked row psrr_1k. The CI run of commit
+       da70dc1 (schematic with the extracted gct_core) read out/vdd at
+       1 kHz of -14.8 / -15.0 / -14.9 / -17.2 / -12.9 dB at tt / ss_cold /
+       ff_hot / ss_cold_rlow / ff_hot_rhigh against at most -30 dB (-33.2 dB
+       at tt before the pole).
+     - OTA0's folding nodes follow vdd (0.0 dB at f1 at 1 kHz, tt). The
+       pair's output conductance carried that onto s1 (-45.6 dB) and XM1's
+       drain overlap onto g. Both reach g through XM1's 6 pF of gate, and g
+       now sits behind the 2 MOhm of XRP rather than on the 1 nF sensor: g
+       read -53.9 dB against -76.4 dB at inp. The same ripple on f2 meets
+       att, a low impedance, so the two sides no longer cancel.
+     - Drain cascodes XMK1 and XMK2 on the pair, their gates on vk, two
+       nfet diodes on vss. The folding nodes still follow vdd and keep
+       amp's upper swing; the drains x1 and x2 do not. With an ideal vk
+       psrr_1k read -43.8 dB at tt. XMK1 is w = 80 um, l = 0.5 um, so that
+       x1 stays 0.2 V or more above s1 at ff_hot_rhigh, while the diode
+       stack leaves XMPK 0.25 V at ss_cold_rlow.
+   * - With the cascodes psrr_100 at ss_cold_rlow fell from -32.5 to
+       -29.9 dB, with an ideal vk too.
+     - att carried -67.8 dB of vdd there against -75.5 dB at tt, and att
+       reaches OTA0's negative input one to one. A clean supply on OTA4
+       alone gave -44.5 dB. OTA4's pfet sources XMP1 and XMP2 (w = 90 um,
+       l = 20 um) ran with 1.2 V of vsg and 0.33 V of vsd at ss_cold_rlow,
+       in triode. Before the cascodes, part of this cancelled against the
+       ripple through XM1.
+     - OTA4's vbp pfets are twice as wide, so their vdsat is about 0.7
+       times as large. In strong inversion their flicker current does not
+       change at a fixed current and length. A lower vbc helped as much at
+       ss_cold_rlow, but left XMC2 in triode at ff_hot, where f2 came within
+       40 mV of att, and it lost 8 dB there. The ngspice sweep of both
+       changes read psrr_100 -42.8 / -36.4 / -41.0 / -32.4 / -44.9 dB and
+       psrr_1k -47.5 / -38.3 / -45.2 / -33.9 / -49.1 dB over the five
+       corners, and the highest out/vdd from 1 to 10 kHz -38.2 / -36.7 /
+       -38.3 / -33.0 / -39.0 dB. ``signoff sim`` psrr read -42.6 / -47.3 dB
+       at tt and -32.4 / -33.8 dB at ss_cold_rlow. noise_in read
+       15.8 uVrms at tt and 18.2 uVrms at ff_hot_rhigh (18.1 before), so
+       the 2 uVrms margin is missed by 0.2 uVrms there.
+   * - After the change to OTA4 the trim procedure picked code 3 at
+       ss_cold_rlow, outside the trim_code row's 4 to 26 (9.82 Hz at code
+       3, 10.20 Hz at code 4).
+     - With its pfet sources out of triode OTA4 loads the attenuator less at
+       ss_cold_rlow, so the untrimmed corner rose there, while ff_hot_rhigh
+       stayed at code 24 (about 23.9 unrounded).
+     - The integrating capacitor grows 3 %, to 31.9 pF. ``signoff sim``
+       trim then picks 14 / 24 / 5 / 4 / 25 over the five corners, about
+       4.3 and 25.4 unrounded at the two crossings.
 
 5.5 Model
 ~~~~~~~~~
