@@ -24,14 +24,19 @@ XMDL  vk1  vk1  vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=20  ad=1.16  as=1.16 
 * Input pole
 * -----------------------------------------------------------------------------
 * A tone near the sensor's resonance reaches amp above the band limit almost
-* unfiltered, so a pole near 5 kHz ahead of the gate cuts it first. XRP is as
-* large as the noise row allows, and XCP loses 1.6 % of the signal against
-* the 1 nF sensor.
-XRP   inp  g    vss       sky130_fd_pr__res_high_po w=0.35 l=2154                                    $ 2.0 MOhm, 0.18 uV/rtHz
-XCP1  g    vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=44                                   $ 4 pF tile of four, 15.8 pF with XRP put the pole at 5 kHz
+* unfiltered, so a pole near 5 kHz ahead of the gate cuts it first. XRP's
+* noise reaches out at the full gain up to the pole, so it is held to 1 MOhm
+* for the wide-band output noise row, and XCP loses 3.1 % of the signal
+* against the 1 nF sensor.
+XRP   inp  g    vss       sky130_fd_pr__res_high_po w=0.35 l=1077                                    $ 1.0 MOhm, 0.13 uV/rtHz
+XCP1  g    vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=44                                   $ 4 pF tile of eight, 31.6 pF with XRP put the pole at 5 kHz
 XCP2  g    vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=44                                   $ 4 pF tile
 XCP3  g    vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=44                                   $ 4 pF tile
 XCP4  g    vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=44                                   $ 4 pF tile
+XCP5  g    vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=44                                   $ 4 pF tile
+XCP6  g    vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=44                                   $ 4 pF tile
+XCP7  g    vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=44                                   $ 4 pF tile
+XCP8  g    vss            sky130_fd_pr__cap_mim_m3_1 w=45  l=44                                   $ 4 pF tile
 
 * -----------------------------------------------------------------------------
 * Input pair, split tail
@@ -41,7 +46,7 @@ XMT2  s2   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=80   l=20  ad=23.2  as=23.2 
 XM1   x1   g    s1   vss  sky130_fd_pr__nfet_01v8 w=600  l=1.2 ad=174   as=174   pd=1200.6 ps=1200.6 $ 5 nA per square, large gate against flicker
 XM2   x2   inn  s2   vss  sky130_fd_pr__nfet_01v8 w=600  l=1.2 ad=174   as=174   pd=1200.6 ps=1200.6 $ 5 nA per square, large gate against flicker
 * Drain cascodes: XM1's drain overlap would otherwise couple the folding node,
-* which follows vdd, onto g behind the 2 MOhm of XRP, and the pair's output
+* which follows vdd, onto g behind the 1 MOhm of XRP, and the pair's output
 * conductance would carry it onto s1 and through the 6 pF of XM1's gate.
 XMK1  f1   vk   x1   vss  sky130_fd_pr__nfet_01v8 w=80   l=0.5 ad=23.2  as=23.2  pd=160.58 ps=160.58 $ weak inversion, x1 0.2 V or more above s1 at every corner
 XMK2  f2   vk   x2   vss  sky130_fd_pr__nfet_01v8 w=80   l=0.5 ad=23.2  as=23.2  pd=160.58 ps=160.58 $ matches XMK1

@@ -87,9 +87,11 @@ to out.
 
 Above that corner amp still carries gm0 vin / (j w Ca), so a tone near the
 sensor's mounted resonance (20 to 30 kHz) swings amp far more than out. A
-2 MOhm res_high_po strip and 15.8 pF of cap_mim_m3_1 ahead of OTA0's gate
+1 MOhm res_high_po strip and 31.6 pF of cap_mim_m3_1 ahead of OTA0's gate
 (RC in the diagram) put a pole near 3 kHz that cuts such a tone before any
-stage.
+stage. The input pair's drains sit under nfet cascodes biased from vss, so
+the folding nodes, which follow vdd, do not reach the gate behind that
+resistor.
 
 The detector (circuits/detector.sp) compares amp with two thresholds, vdd -
 93 mV and vcm - 0.69 V at tt, each a resistor drop carried by a bias current.

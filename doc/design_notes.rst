@@ -731,6 +731,10 @@ GCT core extracted, at the corner named.
      - Two benches of one channel each, run for 250 ms, past the 200 ms
        limit, so a channel that never settles reads 250 ms and fails. At tt
        they took 268 s and 383 s.
+   * - The planted fault gm0_degeneration_long no longer applied in the CI
+       run of commit 1a84f05.
+     - Its patch named OTA0's former input-pair lines as context.
+     - The patch is made again from the current OTA0.
 
 5.4 Supply rejection across the band
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -788,6 +792,20 @@ GCT core extracted, at the corner named.
      - The integrating capacitor grows 3 %, to 31.9 pF. ``signoff sim``
        trim then picks 14 / 24 / 5 / 4 / 25 over the five corners, about
        4.3 and 25.4 unrounded at the two crossings.
+   * - The CI run on a clean clone of commit 1a84f05 (2026-12-25,
+       schematic with the extracted gct_core) read the wide-band output
+       noise at 3.018 mVrms at ff_hot against at most 3 mVrms.
+     - A breakdown of that ``.noise`` run at ff_hot put XRP's thermal noise
+       first (1.27 mVrms at out, as it reaches out at the full gain up to
+       the pole), then OTA4's XMP1 and XMP2 (0.93 mVrms each). Widening them
+       raised their thermal noise with their gm: 2.980 mVrms with the old
+       widths.
+     - XRP is 1 MOhm and XCP eight 4 pF tiles (31.6 pF), the same pole.
+       ``signoff sim`` read 2.885 mVrms at ff_hot, noise_in 17.8 uVrms at
+       ff_hot_rhigh (inside the 2 uVrms margin again), psrr_100 and
+       psrr_1k -32.4 and -33.6 dB at ss_cold_rlow, and trim codes 4 and 25
+       at the two crossings. XCP now loses 3.1 % of the signal against the
+       1 nF sensor: gain_1k reads 39.15 dB at ss_cold.
 
 5.5 Model
 ~~~~~~~~~

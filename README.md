@@ -20,7 +20,7 @@ CONSERV is an AC-coupled amplifier for a piezoelectric vibration sensor, built a
    iref -> bias -> every block's 250 nA, vcm, and vcmq for OTA3 and OTA4
 ```
 
-amp - vcm = (gm0/gm1) (inp - att), and att - vcm = (gm3/gm4) (int - vcm). OTA1 senses amp through two poly strips onto a small capacitor, and a larger capacitor sits on amp, so the load loop is a second-order low-pass (Q near 0.72, about 4.3 kHz at tt) whose output ampf carries the band-limited signal. A 20 kS/s sampler folds the whole output noise into its band, and the low-pass keeps that noise near 2 mVrms. A unity-gain folded-cascode buffer (ota_buf) copies ampf to out, because ampf has megaohms of source resistance and a sampled ADC input would load it. The GCT senses the buffered out, so the buffer's offset is inside the servo loop. The servo's corner is fc = G1 gm2 / (2 pi G2 C). The attenuator is referred to vcmq, a copy of vcm filtered below 1 Hz, because att reaches the input one to one. A pole near 4 kHz ahead of OTA0's gate (2 MOhm and 15.8 pF) cuts tones near the sensor's mounted resonance (20 to 30 kHz) before any stage, because amp carries them above the band limit almost unfiltered.
+amp - vcm = (gm0/gm1) (inp - att), and att - vcm = (gm3/gm4) (int - vcm). OTA1 senses amp through two poly strips onto a small capacitor, and a larger capacitor sits on amp, so the load loop is a second-order low-pass (Q near 0.72, about 4.3 kHz at tt) whose output ampf carries the band-limited signal. A 20 kS/s sampler folds the whole output noise into its band, and the low-pass keeps that noise near 2 mVrms. A unity-gain folded-cascode buffer (ota_buf) copies ampf to out, because ampf has megaohms of source resistance and a sampled ADC input would load it. The GCT senses the buffered out, so the buffer's offset is inside the servo loop. The servo's corner is fc = G1 gm2 / (2 pi G2 C). The attenuator is referred to vcmq, a copy of vcm filtered below 1 Hz, because att reaches the input one to one. A pole near 4 kHz ahead of OTA0's gate (1 MOhm and 31.6 pF) cuts tones near the sensor's mounted resonance (20 to 30 kHz) before any stage, because amp carries them above the band limit almost unfiltered.
 
 An overload detector watches amp, where overload first shows, with a window from vdd - 93 mV to vcm - 0.69 V at tt. Each trip holds the flag ovl high for about 3 ms, so the ADC's controller can discard those samples. With fr high, an overload that holds amp beyond one side of the window for about 100 us, as a shock or a power-up does, starts fast restore. A follower that runs only in the mode pulls inp to vcm, between trips the servo runs eleven times faster, and ovl and the mode last about 10 ms after the last trip. A 500 mV tone at 20 kHz also sets the mode at tt and ss_cold_rlow, and the 1 kHz gain then returns 6 ms later than with fr low (signoff/pending). A shock or a power-up then takes tens of milliseconds in place of about a second. A user holds fr low where the sensor's charge must not be disturbed, for example when the channel shares its sensor with another instrument or when a shock itself is the measurement.
 
