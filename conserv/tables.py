@@ -108,7 +108,9 @@ MODEL = [
 DECIMALS = {"dB": 2, "Hz": 2, "kHz": 2, "mV": 1, "mVrms": 2, "uVrms": 1, "uA": 1, "ms": 1, "%": 2, "deg": 1,
             "us": 1, "V": 3, "s": 2, "": 0, "um2": 0, "fF": 0, "kOhm": 0}
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+# A figure as print writes it, or as .meas writes a max or min, with the
+# position of the extreme after at=
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)(?:\s+at=\s*[-+0-9.eE]+)?\s*$")
 
 
 class TableError(Exception):

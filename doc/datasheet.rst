@@ -432,11 +432,11 @@ only, because the whole sign-off runs only the benches of rows and the
    * - Case
      - Back within 30 mV of vcm (50 mV for the wake)
    * - 50 mV step at the sensor's source
-     - 0.87 s
+     - 0.88 s
    * - 200 mV step at the sensor's source
-     - 2.28 s
+     - 2.31 s
    * - Power-up, sensor uncharged and returned to vss
-     - 3.31 s
+     - 3.37 s
 
 The detector's own figures come from its block bench, with the detector
 driven directly on amp and a 1 nF sensor on inp (``signoff sim
@@ -472,9 +472,9 @@ may still look in range, and the row tone_silent_loss counts the cases, of
 1 dB of 1 kHz gain with ovl low. The ADC's controller discards the samples
 taken while ovl is high. A tone that keeps tripping the detector raises
 ovl once and holds it (row tone_fr_cycles). A 500 mV tone at 20 kHz sets
-fast restore at tt and ss_cold_rlow, and the 1 kHz gain then comes back
-6 ms later than with fr low, so the row tone_release_lag is not met there
-yet. Hold fr low where such tones are expected and those 6 ms matter.
+fast restore at every corner but ff_hot_rhigh, and the 1 kHz gain then
+comes back about 6 ms later than with fr low, so the row tone_release_lag
+is not met there yet. Hold fr low where such tones are expected and those 6 ms matter.
 
 Hold fr low where the sensor's charge must not be disturbed: when the
 channel shares its sensor with another instrument, when the shock itself is

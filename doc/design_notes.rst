@@ -681,6 +681,8 @@ GCT core extracted, at the corner named.
        ss_cold_rlow / ff_hot_rhigh. The 500 mV tone still sets the mode at
        tt and ss_cold_rlow, and tone_release_lag stays at 6 ms there after
        four attempts: it stands in signoff/pending.
+       The CI run of commit 447a4c7 read tone_release_lag 6 / 5.75 / 6 /
+       6 / 0 ms at tt / ss_cold / ff_hot / ss_cold_rlow / ff_hot_rhigh.
 
 5.3 Benches
 ~~~~~~~~~~~
@@ -806,6 +808,16 @@ GCT core extracted, at the corner named.
        psrr_1k -32.4 and -33.6 dB at ss_cold_rlow, and trim codes 4 and 25
        at the two crossings. XCP now loses 3.1 % of the signal against the
        1 nF sensor: gain_1k reads 39.15 dB at ss_cold.
+
+The rows hold out/vdd at 100 Hz and 1 kHz only, and above 1 kHz out/vdd
+rises towards the band limit's corner. The characteristics give it at 2, 5
+and 10 kHz and its highest value from 1 to 10 kHz at the five corners. Of
+the two paths that carried the ripple, the drain cascodes close the one
+through XM1 onto g. The other, OTA4's supply onto att, which reaches OTA0's
+negative input one to one, still sets out/vdd at ss_cold_rlow, where OTA4's
+pfet sources have the least headroom. A cascode biased from att rather than
+from vss, or a supply of OTA3's and OTA4's own filtered from vdd, could cut
+it further, and is left for the next revision of OTA4.
 
 5.5 Model
 ~~~~~~~~~

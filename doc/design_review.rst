@@ -330,13 +330,11 @@ and a shock and a power-up with the sensor returned to vss. The cases below
 were found, together with F9 of the previous review, and each now has rows
 of the project's own configuration or a figure of the datasheet. Every
 figure in the last column comes from the sign-off run of .ci/run on a clean
-clone of commit da70dc1 (2026-12-25) at the five
+clone of commit 447a4c7 (2026-12-25) at the five
 corners tt / ss_cold / ff_hot / ss_cold_rlow / ff_hot_rhigh, with the GCT
 core simulated from its extracted layout and every other block from its
-schematic, unless the cell names another run. That run had not finished
-its wake and tone_hold benches when this table was written, and those
-figures come from the runs named. The failing cases were run on the channel
-before the repairs.
+schematic, unless the cell names another run. The failing cases were run on
+the channel before the repairs.
 
 .. list-table::
    :header-rows: 1
@@ -359,52 +357,58 @@ before the repairs.
        servo runs about eleven times faster between trips, and the mode
        and ovl last about 10 ms after the last trip. With fr low the
        channel is the plain servo amplifier.
-     - Row shock_50mv: 3.5 / 4.8 / 9.9 / 9.6 / 6.3 ms (limit 50 ms). Row
-       shock_200mv: 4.0 / 5.3 / 10.3 / 9.9 / 6.7 ms (limit 100 ms). Row
-       shock_after_burst: 4.6 / 5.7 / 10.3 / 9.5 / 3.5 ms. With fr low at
-       tt (``signoff sim`` restore_slow): 0.87 s and 2.28 s after the two
-       steps, wake 3.31 s. Rows wake_fr and wake_shock were not finished in
-       that run (the powerup bench of ``make plots`` read a wake of 0.08 s
-       at tt with fr high). Row gain_1k_fr_low was not finished either.
+     - Row shock_50mv: 3.6 / 5.0 / 9.7 / 9.3 / 6.4 ms (limit 50 ms). Row
+       shock_200mv: 4.1 / 5.5 / 10.1 / 9.6 / 6.9 ms (limit 100 ms). Row
+       shock_after_burst: 4.7 / 5.9 / 10.2 / 9.3 / 3.4 ms. Row wake_fr:
+       86.7 / 123.8 / 58.0 / 79.9 / 93.6 ms, and row wake_shock: 87.8 /
+       122.4 / 51.5 / 74.8 / 93.9 ms (limit 200 ms). Row gain_1k_fr_low:
+       39.54 / 39.15 / 39.92 / 39.56 / 39.48 dB. With fr low at tt
+       (``signoff sim`` restore_slow, same commit): 0.88 s and 2.31 s after
+       the two steps, wake 3.37 s.
    * - F12
      - With 1 mV at 1 kHz and a 40 mV tone at 20 kHz at the source, the
        1 kHz gain fell to 31.5 dB at tt with out between 0.72 and 1.15 V,
        inside its range, so the ADC could not tell the bad samples. 80 mV
        at 30 kHz gave 19.8 dB.
      - serious
-     - A pole ahead of OTA0 (2 MOhm res_high_po, 15.8 pF cap_mim_m3_1, near
-       3 kHz with the gate) cuts the tone before any stage, within the
-       noise row's margin. The detector raises ovl while amp leaves a
+     - A pole ahead of OTA0 (1 MOhm res_high_po, 31.6 pF cap_mim_m3_1,
+       near 3 kHz with the gate) cuts the tone before any stage, within the
+       noise rows' margins. The detector raises ovl while amp leaves a
        window from vdd - 93 mV to vcm - 0.69 V (tt), which lies outside
        every in-range signal, and holds it about 3 ms.
      - Row tone_silent_loss: 0 at every corner. The 1 kHz gain beside
-       20 / 40 / 80 mV at 20 kHz and 80 mV at 30 kHz reads 39.63 / 39.63 /
-       39.61 / 39.63 dB at tt (39.63 dB alone), and at ss_cold_rlow 80 mV at
-       20 kHz costs 5.4 dB with ovl high. Row ovl_in_range: 0 at every
-       corner, with 557 to 569 mV peak at 1 kHz and 587 to 603 mV at 10 Hz.
-       Row noise_in: 15.7 / 15.2 / 16.4 / 13.9 / 18.1 uVrms, so the 2 uVrms
-       margin is missed by 0.07 uVrms at ff_hot_rhigh. Row tone_fr_cycles
-       1 at tt, ss_cold_rlow and ff_hot_rhigh, and tone_release_lag 6 / 6 /
-       0 ms there (``signoff sim`` shock tone_hold at three corners); the
-       latter stands in signoff/pending.
+       20 / 40 / 80 mV at 20 kHz and 80 mV at 30 kHz reads 39.54 / 39.53 /
+       39.52 / 39.53 dB at tt (39.54 dB alone), and at ss_cold_rlow 80 mV at
+       20 kHz costs 6.1 dB with ovl high. Row ovl_in_range: 0 at every
+       corner, with 557 to 569 mV peak at 1 kHz and 587 to 602 mV at 10 Hz.
+       Row noise_in: 15.4 / 14.9 / 16.2 / 13.7 / 17.8 uVrms, inside the
+       2 uVrms margin. Row tone_fr_cycles: 1 at every corner. Row
+       tone_release_lag: 6 / 5.75 / 6 / 6 / 0 ms, which stands in
+       signoff/pending.
    * - F13
      - out/vdd was held at 100 Hz and 1 kHz only, while the band runs to
        3 to 6 kHz: -27.6 dB at 2 kHz at tt, and a peak of -21.9 dB near
        5 kHz at ss_cold_rlow.
      - minor
      - No row. The psrr bench reports out/vdd at 2, 5 and 10 kHz and its
-       highest value from 1 to 10 kHz, the datasheet gives them at the five
-       corners, and the design notes name the two paths for the next
-       revision.
-     - out/vdd at 2 / 5 / 10 kHz: -9.6 / -9.0 / -18.1 dB at tt, highest
-       -5.9 dB at ff_hot. The input pole made the locked row psrr_1k fail:
-       -14.8 / -15.0 / -14.9 / -17.2 / -12.9 dB against -30 dB, through
-       XM1's drain overlap onto the gate behind 2 MOhm. It stands in
-       signoff/pending and in the design notes, section 5.4.
+       highest value from 1 to 10 kHz, and the datasheet gives them at the
+       five corners. The input pole had made the locked row psrr_1k fail
+       (-14.8 / -15.0 / -14.9 / -17.2 / -12.9 dB in the run of commit
+       da70dc1), through XM1's drain overlap onto the gate behind the
+       pole's resistor. OTA0's input pair now has drain cascodes biased from
+       vss, and OTA4's pfet sources are wider so that they leave triode at
+       ss_cold_rlow (design notes, section 5.4).
+     - Rows psrr_100 and psrr_1k: -42.7 / -36.4 / -43.2 / -32.4 / -48.6 dB
+       and -45.8 / -37.4 / -46.6 / -33.6 / -50.0 dB. out/vdd at 2 / 5 /
+       10 kHz: -43.0 / -38.0 / -37.3 dB at tt. The highest value from 1 to
+       10 kHz: -37.3 / -35.2 / -37.0 / -31.9 / -38.6 dB.
    * - F14
      - The locked offset row named tt, ss_cold and ff_hot only. 30 seeds
        at the crossings read -23.1 to +15.6 mV, inside 50 mV, with no gate.
      - moderate
-     - The locked offset row runs at all five corners, 30 seeds each.
-     - Row offset at five corners, 30 seeds each, in the same run (not
-       finished when this was written).
+     - The locked offset row was to run at all five corners, 30 seeds
+       each. It names no corners, and the sign-off command runs a row with
+       samples at the typical corner only, so the gate holds tt alone.
+     - Row offset: -16.2 to +6.8 mV over 30 seeds at tt. The other four
+       corners were not run with mismatch in this run, and the five-corner
+       run stays open.

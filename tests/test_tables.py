@@ -147,6 +147,15 @@ def test_figure_row_keeps_every_value_in_order(project):
     assert table_row(project, "Supply detector trip")[3] == "not run"
 
 
+def test_figure_row_read_from_a_measure_with_its_position(project):
+    folder = project / "run" / "conserv" / "spec" / "psrr" / "ss_cold"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("out_vdd_peak_db     =  -3.190000e+01 at=  5.011872e+03\n"
+                                    "out_vdd_2k_db       =  -3.310000e+01\n")
+    assert run(project) == 0
+    assert table_row(project, "out/vdd, highest")[4] == "-31.90 dB"
+
+
 # -----------------------------------------------------------------------------
 # Missing or garbled input
 # -----------------------------------------------------------------------------
