@@ -27,6 +27,7 @@ LABELS = {
     "gain_1k":              ("Midband gain", "1 kHz, 1 mV peak input"),
     "hp_corner":            ("High-pass corner", "code picked at 27 C, at 0 / 27 / 70 C"),
     "offset":               ("Output offset", "untrimmed, {samples} mismatch seeds"),
+    "offset_corners":       ("Output offset", "untrimmed, {samples} mismatch seeds, corners other than tt"),
     "thd_300mv":            ("THD", "300 mV peak output, 1 kHz"),
     "noise_in":             ("Input noise", "10 Hz to 1 kHz, 1 nF sensor"),
     "supply_current":       ("Supply current", "reference and buffer included"),

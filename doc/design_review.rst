@@ -408,11 +408,12 @@ the channel before the repairs.
      - moderate
      - The locked offset row was to run at all five corners, 30 seeds
        each. It names no corners, and the sign-off command runs a row with
-       samples at the typical corner only, so the gate holds tt alone.
-     - Row offset: -16.2 to +6.8 mV over 30 seeds at tt. The other four
-       corners are not gated. Run outside CI on commit 6bdf961 with
-       ``signoff sim signoff/conserv.toml offset --samples 30`` at each
-       (reported as schematic), the same 30 seeds read -14.4 to +7.8 /
-       -18.2 to +5.8 / -13.5 to +7.7 / -19.8 to +5.3 mV at ss_cold /
-       ff_hot / ss_cold_rlow / ff_hot_rhigh. A project row that names the
-       five corners is still to be added.
+       samples at the typical corner only, so it holds tt alone. The own
+       row offset_corners runs the same 30 seeds at the other four
+       corners.
+     - Row offset: -16.2 to +6.8 mV over 30 seeds at tt. Row
+       offset_corners was added after that run. Run outside CI on commit
+       6bdf961 with ``signoff sim signoff/conserv.toml offset --samples
+       30`` at each (reported as schematic), the same 30 seeds read -14.4
+       to +7.8 / -18.2 to +5.8 / -13.5 to +7.7 / -19.8 to +5.3 mV at
+       ss_cold / ff_hot / ss_cold_rlow / ff_hot_rhigh.
