@@ -158,6 +158,16 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 25.0 / 81.0 us
      - schematic
      - met
+   * - Output offset
+     - untrimmed, 30 mismatch seeds, corners other than tt
+     - within 50 mV
+     - 
+     - -14.4 to 7.8 mV
+     - -18.2 to 5.8 mV
+     - -13.5 to 7.7 mV
+     - -19.8 to 5.3 mV
+     - extracted gct_core
+     - met
    * - Output offset with inp leakage
      - 20 pA out of / into inp, 70 C
      - within 50 mV

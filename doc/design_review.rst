@@ -412,8 +412,6 @@ the channel before the repairs.
        row offset_corners runs the same 30 seeds at the other four
        corners.
      - Row offset: -16.2 to +6.8 mV over 30 seeds at tt. Row
-       offset_corners was added after that run. Run outside CI on commit
-       6bdf961 with ``signoff sim signoff/conserv.toml offset --samples
-       30`` at each (reported as schematic), the same 30 seeds read -14.4
-       to +7.8 / -18.2 to +5.8 / -13.5 to +7.7 / -19.8 to +5.3 mV at
-       ss_cold / ff_hot / ss_cold_rlow / ff_hot_rhigh.
+       offset_corners, in the .ci/run on a clean clone of commit 989b8cd
+       (2026-12-25): -14.4 to +7.8 / -18.2 to +5.8 / -13.5 to +7.7 /
+       -19.8 to +5.3 mV at ss_cold / ff_hot / ss_cold_rlow / ff_hot_rhigh.

@@ -48,6 +48,7 @@ The tables below are written by `python3 -m conserv.tables` from the run of `sig
 | gm1 load loop phase margin | 2 pF load | at least 60 deg | 65.3 deg | 65.4 deg | 65.3 deg | 65.1 deg | 65.5 deg | extracted gct_core | met |
 | gm4 attenuator loop phase margin | real load | at least 60 deg | 66.8 deg | 64.1 deg | 68.4 deg | 62.0 deg | 70.5 deg | extracted gct_core | met |
 | Reference start-up | 10 us / 1 ms supply ramp | at most 200 us | 26.2 / 71.0 us | 26.1 / 44.5 us | 20.9 / 76.5 us | 21.8 / 19.5 us | 25.0 / 81.0 us | schematic | met |
+| Output offset | untrimmed, 30 mismatch seeds, corners other than tt | within 50 mV |  | -14.4 to 7.8 mV | -18.2 to 5.8 mV | -13.5 to 7.7 mV | -19.8 to 5.3 mV | extracted gct_core | met |
 | Output offset with inp leakage | 20 pA out of / into inp, 70 C | within 50 mV | -3.5 / 0.4 mV | -3.1 / 1.3 mV | -3.8 / -0.3 mV | -2.2 / 1.1 mV | -5.1 / -0.6 mV | extracted gct_core | met |
 | Midband gain, hot and low supply | 70 C, 1.7 V | 39 to 41 dB | 39.60 dB | 39.27 dB | 39.91 dB | 39.66 dB | 39.46 dB | extracted gct_core | met |
 | THD, hot and low supply | 300 mV peak output, 70 C, 1.7 V | at most -40 dB | -44.63 dB | -44.59 dB | -44.80 dB | -44.23 dB | -44.89 dB | extracted gct_core | met |
