@@ -32,13 +32,17 @@ build/model/conserv.osdi: model/conserv.va
 	mkdir -p build/model
 	$(OPENVAF) $< -o $@
 
-# Redrawn on every call because the GDS takes under a second
+# Redrawn on every call because each GDS takes under a second
+DRAWN      := gct_core ota_buf
+
 layout:
 	mkdir -p build/gds
-	$(PYTHON_EXE) layout/gct_core.py build/gds/gct_core.gds
+	for block in $(DRAWN); do $(PYTHON_EXE) layout/$$block.py build/gds/$$block.gds || exit 1; done
 
 layout-png: layout
-	$(KLAYOUT) -zz -rd gds=build/gds/gct_core.gds -rd png=doc/gct_core.png -r layout/gct_core_png.py
+	for block in $(DRAWN); do \
+	    $(KLAYOUT) -zz -rd gds=build/gds/$$block.gds -rd png=doc/$$block.png -r layout/png.py || exit 1; \
+	done
 
 # Every configuration, each run whole even when an earlier one fails
 signoff: layout model

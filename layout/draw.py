@@ -132,12 +132,12 @@ class Sheet:
         self.strip(gate, x1 + 0.29, centre - 0.15, centre + 0.15)
         return gate_y + l + sd
 
-    def array(self, right, y, w, l, pattern, devices, kind="n", gap=0.5):
-        """A row of fingers with a dummy at each end, mirrored finger by
-        finger; each letter of pattern is one finger of that device, and D
-        is a dummy. Returns the y above the row."""
+    def array(self, right, y, w, l, pattern, devices, kind="n", gap=0.5, ends=True):
+        """A row of fingers with a dummy at each end (unless ends is false),
+        mirrored finger by finger; each letter of pattern is one finger of
+        that device, and D is a dummy. Returns the y above the row."""
         start = y
-        for k, name in enumerate("D" + pattern + "D"):
+        for k, name in enumerate("D" + pattern + "D" if ends else pattern):
             nets = devices.get(name, DUMMY[kind])
             y = self.finger(right, y, w, l, nets, flip=k % 2 == 0) + gap
         implant = "nsdm" if kind == "n" else "psdm"
