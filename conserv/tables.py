@@ -13,7 +13,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 CHANNEL = "signoff/conserv.toml"
-CORE = "signoff/gct_core.toml"
 BUILD = "build/signoff"
 CHARACTERISTICS = "doc/characteristics.rst"
 README = "README.md"
@@ -58,6 +57,7 @@ LABELS = {
     "buf_sampled_shift":    ("Buffer shift into sampled 2 pF", "buffer alone, 1.35 V"),
     "out_noise_wide":       ("Output noise, wide band", "10 Hz to 10 MHz, 1 nF sensor"),
     "gct_offset_sigma":     ("GCT offset, sigma", "{samples} mismatch seeds"),
+    "buf_offset_sigma":     ("Output buffer offset, sigma", "unity gain at 1.0 V, {samples} mismatch seeds"),
     "tone_silent_loss":     ("Tone losses with ovl low", "1 mV at 1 kHz beside 20 / 40 / 80 mV at 20 kHz, 80 mV at 30 kHz"),
     "ovl_in_range":         ("ovl trips in range", "550 mV peak output, 1 kHz and 10 Hz"),
     "shock_50mv":           ("Shock recovery, fr high", "50 mV step, to 30 mV of vcm"),
@@ -400,16 +400,22 @@ def figure_rows(directory, benches, corners):
     return rows
 
 
-def core_rows(config, report, values):
+def drawn_configs(root):
+    """[(block, path)] of every drawn block's configuration in signoff/."""
+    paths = sorted((Path(root) / "signoff").glob("*.toml"))
+    return [(path.stem, f"signoff/{path.name}") for path in paths
+            if f"signoff/{path.name}" != CHANNEL and not path.name.endswith(".limits.toml")]
+
+
+def block_rows(block, config, report, values):
     rows = spec_rows(config, report, values, {})
     for row in rows:
-        row.netlist = "extracted gct_core"
+        row.netlist = f"extracted {block}"
     checks = report["checks"]
-    area = report.get("figures", {}).get("gct_core.area_um2")
-    wiring = report.get("figures", {}).get("gct_core.wiring_fF")
+    figures = report.get("figures", {})
     for name, parameter, check, value, unit in (
-            ("area", "GCT core area", "lvs", area, "um2"),
-            ("wiring", "GCT core wiring capacitance", "pex", wiring, "fF")):
+            ("area", f"{block} area", "lvs", figures.get(f"{block}.area_um2"), "um2"),
+            ("wiring", f"{block} wiring capacitance", "pex", figures.get(f"{block}.wiring_fF"), "fF")):
         status = checks.get(check, {}).get("status")
         rows.append(Row(name, parameter, "drawn layout", "", unit, "layout",
                         "figure" if status == "pass" and value is not None else "unmet",
@@ -417,10 +423,25 @@ def core_rows(config, report, values):
     for check, parameter in (("drc", "DRC, KLayout and Magic"), ("lvs", "LVS against the schematic")):
         item = checks.get(check, {})
         texts = "; ".join(entry.get("text", "") for entry in item.get("items", [])) or NOT_RUN
-        rows.append(Row(check, parameter, "drawn layout", "clean" if check == "drc" else "match", "",
-                        "layout", "met" if item.get("status") == "pass" else "unmet",
+        rows.append(Row(check, f"{block} {parameter}", "drawn layout", "clean" if check == "drc" else "match",
+                        "", "layout", "met" if item.get("status") == "pass" else "unmet",
                         {"tt": texts}))
     return rows
+
+
+def total_area(run):
+    """Sum of the drawn blocks' areas, or None when one lacks its figure."""
+    areas = [drawn["area"] for drawn in run["drawn"]]
+    return None if not areas or None in areas else sum(areas)
+
+
+def drawn_sentence(run, quote):
+    runs = ", ".join(f"{quote}signoff run {drawn['config']}{quote} on {drawn['date']} (SIGNOFF {drawn['verdict']})"
+                     for drawn in run["drawn"])
+    total = total_area(run)
+    area = f"The drawn blocks take {number(total, 'um2')} um2 in all." if total is not None else \
+        "The drawn blocks' total area is not known, because a run lacks an area."
+    return f"The drawn blocks' figures come from {runs}. {area}"
 
 
 def model_figures(directory):
@@ -458,18 +479,17 @@ def characteristics(run, corners, rows, core, model):
     rule = ".. " + "=" * 77
     lines = [rule, ".. characteristics.rst      Written by " + SCRIPT + ", not by hand", rule, "",
              f"The figures below come from the run of ``signoff run {CHANNEL}`` on {run['date']} "
-             f"(signoff {run['version']}), which ended in SIGNOFF {run['verdict']}, and from the run of "
-             f"``signoff run {CORE}`` on {run['core_date']}, which ended in SIGNOFF {run['core_verdict']}. "
+             f"(signoff {run['version']}), which ended in SIGNOFF {run['verdict']}. "
              "A row over mismatch seeds gives the least and greatest seed at each corner. "
              "The channel's electrical characteristics are listed in the table below.", ""]
     header = ["Parameter", "Conditions", "Limit", *corners, "Netlist", "Status"]
     body = [[row.parameter, row.conditions, row.limit, *corner_cells(row), row.netlist, row.status]
             for row in rows]
     lines += rst_table("Electrical characteristics", header, body, [16, 16, 10, *[9] * len(corners), 10, 6])
-    lines += ["The drawn GCT core has the figures in the table below.", ""]
+    lines += [drawn_sentence(run, "``") + " Each drawn block has the figures in the table below.", ""]
     body = [[row.parameter, row.conditions, row.limit, with_unit(row.values["tt"], row.unit), row.netlist,
              row.status] for row in core]
-    lines += rst_table("Drawn GCT core", ["Parameter", "Conditions", "Limit", "tt", "Netlist", "Status"],
+    lines += rst_table("Drawn blocks", ["Parameter", "Conditions", "Limit", "tt", "Netlist", "Status"],
                        body, [20, 16, 10, 24, 12, 8])
     lines += ["The Verilog-A model is compared with the transistors at tt in the table below.", ""]
     body = [[label, with_unit(model_value, unit), with_unit(transistor_value, unit)]
@@ -484,8 +504,8 @@ def readme_table(run, corners, rows, core, model):
 
     lines = [BEGIN, "",
              f"The tables below are written by `{SCRIPT}` from the run of `signoff run {CHANNEL}` on "
-             f"{run['date']} (signoff {run['version']}), which ended in SIGNOFF {run['verdict']}, and the run of "
-             f"`signoff run {CORE}` on {run['core_date']}, which ended in SIGNOFF {run['core_verdict']}.", "",
+             f"{run['date']} (signoff {run['version']}), which ended in SIGNOFF {run['verdict']}. "
+             + drawn_sentence(run, "`"), "",
              f"| row | conditions | limit | {' | '.join(corners)} | netlist | status |",
              "|---|---|---|" + "---|" * len(corners) + "---|---|"]
     for row in rows + core:
@@ -510,16 +530,23 @@ def replace_between_markers(text, table):
 # -----------------------------------------------------------------------------
 def build(root, build_dir):
     root, build_dir = Path(root), Path(build_dir)
-    channel_config, core_config = load_config(root, CHANNEL), load_config(root, CORE)
-    channel_dir, core_dir = build_dir / "conserv", build_dir / "gct_core"
-    report, core_report = load_report(channel_dir), load_report(core_dir)
+    channel_config = load_config(root, CHANNEL)
+    channel_dir = build_dir / "conserv"
+    report = load_report(channel_dir)
     run = {"date": run_date(channel_dir), "version": report.get("version", "unknown"),
-           "verdict": report.get("verdict", "unknown"), "core_date": run_date(core_dir), "core_verdict": core_report.get("verdict", "unknown")}
+           "verdict": report.get("verdict", "unknown"), "drawn": []}
+    core = []
+    for block, path in drawn_configs(root):
+        block_dir = build_dir / block
+        block_report = load_report(block_dir)
+        core += block_rows(block, load_config(root, path), block_report, load_values(block_dir))
+        run["drawn"].append({"config": path, "date": run_date(block_dir),
+                             "verdict": block_report.get("verdict", "unknown"),
+                             "area": block_report.get("figures", {}).get(f"{block}.area_um2")})
     benches = netlists(root, channel_config)
     corners = corner_names(channel_config)
     rows = (spec_rows(channel_config, report, load_values(channel_dir), benches)
             + figure_rows(channel_dir, benches, corners))
-    core = core_rows(core_config, core_report, load_values(core_dir))
     model = model_figures(channel_dir)
     return characteristics(run, corners, rows, core, model), readme_table(run, corners, rows, core, model)
 
@@ -527,7 +554,7 @@ def build(root, build_dir):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=SCRIPT, description="Datasheet and README tables of a sign-off run")
     parser.add_argument("--root", default=".")
-    parser.add_argument("--build", default=BUILD, help="folder that holds conserv/ and gct_core/")
+    parser.add_argument("--build", default=BUILD, help="folder that holds conserv/ and a folder for each drawn block")
     parser.add_argument("--check", action="store_true", help="print the tables and write nothing")
     arguments = parser.parse_args(argv)
     root = Path(arguments.root)

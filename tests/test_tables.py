@@ -18,7 +18,7 @@ STAMP = 1798113600  # 2026-12-24 12:00 UTC
 def project(tmp_path):
     root = tmp_path / "project"
     shutil.copytree(CASE, root)
-    for name in ("conserv", "gct_core"):
+    for name in ("conserv", "gct_core", "ota_buf"):
         os.utime(root / "run" / name / "report.json", (STAMP, STAMP))
     return root
 
@@ -78,6 +78,29 @@ def test_columns_follow_the_configured_corners(project):
     assert header == "| row | conditions | limit | tt | ss_cold | ff_hot | ss_cold_rlow | ff_hot_rhigh | netlist | status |"
     sheet = (project / "doc" / "characteristics.rst").read_text()
     assert "     - ss_cold_rlow\n     - ff_hot_rhigh\n     - Netlist" in sheet
+
+
+def test_every_drawn_block_and_their_total_area(project):
+    assert run(project) == 0
+    assert table_row(project, "ota_buf area")[3] == "10409 um2"
+    assert table_row(project, "gct_core area")[3] == "13892 um2"
+    assert table_row(project, "Output buffer offset, sigma")[3] == "0.9 mV"
+    assert table_row(project, "Output buffer offset, sigma")[8] == "extracted ota_buf"
+    text = (project / "README.md").read_text()
+    assert "`signoff run signoff/ota_buf.toml` on 2026-12-24 (SIGNOFF PASS)" in text
+    assert "take 24301 um2 in all" in text
+
+
+def test_drawn_block_without_area_leaves_the_total_unknown(project):
+    path = project / "run" / "ota_buf" / "report.json"
+    report = json.loads(path.read_text())
+    del report["figures"]["ota_buf.area_um2"]
+    path.write_text(json.dumps(report))
+    os.utime(path, (STAMP, STAMP))
+    assert run(project) == 0
+    assert table_row(project, "ota_buf area")[3] == "not run"
+    assert table_row(project, "ota_buf area")[9] == "unmet"
+    assert "total area is not known" in (project / "README.md").read_text()
 
 
 # -----------------------------------------------------------------------------
@@ -165,6 +188,11 @@ def test_missing_report_fails(project):
     assert run(project) == 1
     assert (project / "README.md").read_text() == before
     assert not (project / "doc" / "characteristics.rst").exists()
+
+
+def test_missing_drawn_block_report_fails(project):
+    (project / "run" / "ota_buf" / "report.json").unlink()
+    assert run(project) == 1
 
 
 def test_garbled_report_fails(project):
