@@ -11,8 +11,9 @@ import draw  # noqa: E402
 # Floorplan
 # -----------------------------------------------------------------------------
 # Three device columns, each with its own track bus on its right: A holds the
-# input core, C the nfet bias and mirror, B the pfets in one n-well. Nets
-# shared between columns cross on m3 in a channel above them.
+# input core, C the nfet bias and mirror, B the pfets in one n-well. A track
+# is keyed column:net, and the tracks of one net in several columns are tied
+# on m3 in a channel above the columns.
 TRACK_STEP = 0.8
 XRP_BODY   = 215.4                              # five strips, 1077 um
 XR1_BODY   = 163.125                            # four strips, 652.5 um
@@ -227,18 +228,18 @@ sheet.well(well_left, 0.0, RIGHT["b"], top_b, net="b:vdd")
 # -----------------------------------------------------------------------------
 # Pole capacitor
 # -----------------------------------------------------------------------------
-# Eight tiles in one column on a shared m3 bottom plate (vss), their m4 top
-# plates joined through the gaps.
+# Eight tiles in one column, the m3 bottom plates (vss) joined along the
+# left edge and the m4 top plates (g) through the middle of each gap.
 for k in range(8):
     sheet.mim(MIM_X, MIM_PITCH * k, MIM_W, MIM_L)
 mim_top = MIM_PITCH * 7 + MIM_L
-box("m3", MIM_X - 0.2, -0.2, MIM_X + MIM_W + 0.2, mim_top + 0.2)
 middle = MIM_X + MIM_W / 2
 for k in range(7):
+    box("m3", MIM_X - 0.2, MIM_PITCH * k + MIM_L, MIM_X + 2.0, MIM_PITCH * (k + 1))
     box("m4", middle - 1.0, MIM_PITCH * k + MIM_L - 0.5, middle + 1.0, MIM_PITCH * (k + 1) + 0.5)
-box("m3", middle - 1.0, RING_LOW - 0.25, middle + 1.0, 0.0)
-via2(middle, RING_LOW)
-via(middle, RING_LOW)
+box("m3", MIM_X - 0.2, RING_LOW - 0.25, MIM_X + 2.0, 0.0)
+via2(MIM_X + 0.9, RING_LOW)
+via(MIM_X + 0.9, RING_LOW)
 
 # -----------------------------------------------------------------------------
 # Channel between columns
