@@ -22,7 +22,7 @@ XR1_PITCH  = 4.0
 XR1_X0     = 10.0
 XR1_ORDER  = [0, 1, 3, 4, 2, 0]                 # 0 is a dummy strip
 
-BAR_X      = {"left": -3.0, "a": 33.0, "c": 85.5, "b": 108.0, "mim": 173.6}
+BAR_X      = {"left": -3.0, "a": 33.0, "c": 85.5, "b": 108.0}
 RIGHT      = {"a": 74.3, "c": 96.8, "b": 164.2}
 TRACKS     = {
     "a": ["s1", "s2", "vss", "ib", "g", "inn", "x1", "x2", "vk", "f1", "f2"],
@@ -30,7 +30,7 @@ TRACKS     = {
     "b": ["vdd", "vbp", "vbc", "vbn", "vk", "f1", "f2", "d1", "out"],
 }
 CHANNEL    = ["g", "ib", "vk", "f1", "f2", "vbp", "vbc", "vbn", "d1", "out"]
-MIM_X      = 176.0
+MIM_X      = 115.45
 MIM_W      = 45.0
 MIM_L      = 44.0
 MIM_PITCH  = 46.0
@@ -228,8 +228,9 @@ sheet.well(well_left, 0.0, RIGHT["b"], top_b, net="b:vdd")
 # -----------------------------------------------------------------------------
 # Pole capacitor
 # -----------------------------------------------------------------------------
-# Eight tiles in one column, the m3 bottom plates (vss) joined along the
-# left edge and the m4 top plates (g) through the middle of each gap.
+# Eight tiles in one column over the pfets, the m3 bottom plates (vss) joined
+# along the left edge and the m4 top plates (g) through the middle of each
+# gap. Nothing below runs on m3, and the vss plates screen the devices from g.
 for k in range(8):
     sheet.mim(MIM_X, MIM_PITCH * k, MIM_W, MIM_L)
 mim_top = MIM_PITCH * 7 + MIM_L
@@ -271,7 +272,7 @@ for net in ("a:s1", "a:s2"):
 # Substrate ring on vss
 # -----------------------------------------------------------------------------
 ring_high = channel_y[CHANNEL[-1]] + 2.0
-ring_right = MIM_X + MIM_W + 2.5
+ring_right = track_x["b:out"] + 1.8
 sheet.tap(BAR_X["left"], RING_LOW - 0.25, ring_right + 0.5, RING_LOW + 0.25)
 sheet.tap(BAR_X["left"], ring_high - 0.25, ring_right + 0.5, ring_high + 0.25)
 for x in list(BAR_X.values()) + [ring_right]:
