@@ -11,18 +11,20 @@ import draw  # noqa: E402
 # Floorplan
 # -----------------------------------------------------------------------------
 # Three device columns, each with its own track bus on its right: A holds the
-# input core, C the nfet bias and mirror, B the pfets in one n-well. A track
+# input core with both resistors above it, C the nfet bias and mirror, B the
+# pfets in one n-well under the pole capacitor. A track
 # is keyed column:net, and the tracks of one net in several columns are tied
 # on m3 in a channel above the columns.
 TRACK_STEP = 0.8
-XRP_BODY   = 215.4                              # five strips, 1077 um
+XRP_BODY   = 107.7                              # ten strips, 1077 um
+XRP_X0     = 35.0
 XR1_BODY   = 163.125                            # four strips, 652.5 um
 XR1_WIDTH  = 2.85
 XR1_PITCH  = 4.0
-XR1_X0     = 10.0
+XR1_X0     = 50.0
 XR1_ORDER  = [0, 1, 3, 4, 2, 0]                 # 0 is a dummy strip
 
-BAR_X      = {"left": -3.0, "a": 33.0, "c": 85.5, "b": 108.0}
+BAR_X      = {"a": 33.0, "c": 85.5, "b": 108.0}
 RIGHT      = {"a": 74.3, "c": 96.8, "b": 164.2}
 TRACKS     = {
     "a": ["s1", "s2", "vss", "ib", "g", "inn", "x1", "x2", "vk", "f1", "f2"],
@@ -101,58 +103,6 @@ def wide_resistor(x, body, w, top_net, bottom_net, y=0.0):
 
 
 # -----------------------------------------------------------------------------
-# Input pole resistor
-# -----------------------------------------------------------------------------
-# Strips joined end to end on m1 from inp at the bottom of slot 1 to g at the
-# top of slot 5, with a dummy strip on each side.
-row_y["rail_low"] = RING_LOW
-row_y["rail_xrp_high"] = XRP_BODY + 3.0
-row_y["rail_xrp_top"] = XRP_BODY + 2.4
-row_y["rail_xrp_bottom"] = -2.4
-for slot in range(7):
-    if slot in (0, 6):
-        sheet.resistor(float(slot), XRP_BODY, "rail_xrp_high", "rail_low")
-    else:
-        sheet.resistor(float(slot), XRP_BODY, "rail_xrp_top", "rail_xrp_bottom")
-sheet.resistor_implants(0.0, 6.0, 0.0, XRP_BODY)
-for slot in (1, 3):
-    box("m1", slot - 0.125, XRP_BODY + 2.15, slot + 1.125, XRP_BODY + 2.4)
-for slot in (2, 4):
-    box("m1", slot - 0.125, -2.4, slot + 1.125, -2.15)
-sheet.tap(BAR_X["left"] + 0.5, XRP_BODY + 2.75, 7.5, XRP_BODY + 3.25)
-
-g_x, g_y = 5.0, XRP_BODY + 2.25
-via(g_x, g_y)
-via2(g_x, g_y)
-
-# -----------------------------------------------------------------------------
-# Degeneration resistor
-# -----------------------------------------------------------------------------
-# Strips run s1 to s2 as segments 1 to 4. Segments 1 and 2 sit at slots 1
-# and 4 and segments 3 and 4 at slots 2 and 3, so the halves nearer s1 and
-# s2 share the array centroid.
-chain = ["a:s1", "r1", "r2", "r3", "a:s2"]
-for k, name in enumerate(["r1", "r3"]):
-    row_y[name] = XR1_BODY + 3.0 + TRACK_STEP * k
-row_y["rail_xr1_high"] = XR1_BODY + 5.0
-for k, name in enumerate(["a:s1", "r2", "a:s2"]):
-    row_y[name] = -3.0 - TRACK_STEP * k
-
-for slot, segment in enumerate(XR1_ORDER):
-    x = XR1_X0 + slot * XR1_PITCH
-    if segment == 0:
-        wide_resistor(x, XR1_BODY, XR1_WIDTH, "rail_xr1_high", "rail_low")
-        continue
-    first, second = chain[segment - 1], chain[segment]
-    nets = (second, first) if segment % 2 else (first, second)
-    wide_resistor(x, XR1_BODY, XR1_WIDTH, *nets)
-
-inset = XR1_WIDTH / 2 - 0.175
-edge = XR1_X0 + XR1_PITCH * (len(XR1_ORDER) - 1)
-sheet.resistor_implants(XR1_X0 - inset, edge + inset, 0.0, XR1_BODY)
-sheet.tap(XR1_X0 - 2.0, XR1_BODY + 4.75, BAR_X["a"], XR1_BODY + 5.25)
-
-# -----------------------------------------------------------------------------
 # Column A: split tails, input pair, drain cascodes
 # -----------------------------------------------------------------------------
 # Every gap of a long-channel row holds a tap bar, which keeps the wide
@@ -174,6 +124,64 @@ y = column_a(y, 37.5, 1.2, "ABBA" * 8,
 y = column_a(y, 40.0, 0.5, "ABBA",
              {"A": ("x1", "vk", "f1"), "B": ("x2", "vk", "f2")}, {3, 6})
 top_a = y
+
+# -----------------------------------------------------------------------------
+# Input pole resistor
+# -----------------------------------------------------------------------------
+# The resistors sit above column A, and the last tap bar of its rows is the
+# rail that takes their lower dummy ends. Strips are joined end to end on m1
+# from inp at the bottom of slot 1 to g at the bottom of slot 10.
+RES_Y0 = top_a + 5.0
+row_y["rail_low"] = top_a - 0.65
+row_y["rail_xrp_high"] = RES_Y0 + XRP_BODY + 3.0
+row_y["rail_xrp_top"] = RES_Y0 + XRP_BODY + 2.4
+row_y["rail_xrp_bottom"] = RES_Y0 - 2.4
+for slot in range(12):
+    x = XRP_X0 + slot
+    if slot in (0, 11):
+        sheet.resistor(x, XRP_BODY, "rail_xrp_high", "rail_low", y=RES_Y0)
+    else:
+        sheet.resistor(x, XRP_BODY, "rail_xrp_top", "rail_xrp_bottom", y=RES_Y0)
+    if slot in (1, 3, 5, 7, 9):
+        box("m1", x - 0.125, RES_Y0 + XRP_BODY + 2.15, x + 1.125, RES_Y0 + XRP_BODY + 2.4)
+    if slot in (2, 4, 6, 8):
+        box("m1", x - 0.125, RES_Y0 - 2.4, x + 1.125, RES_Y0 - 2.15)
+sheet.resistor_implants(XRP_X0, XRP_X0 + 11.0, RES_Y0, XRP_BODY)
+sheet.tap(BAR_X["a"] + 0.5, RES_Y0 + XRP_BODY + 2.75, XRP_X0 + 11.5, RES_Y0 + XRP_BODY + 3.25)
+
+inp_x, inp_y = XRP_X0 + 1.0, RES_Y0 - 2.3
+g_x, g_y = XRP_X0 + 10.0, RES_Y0 - 2.25
+via(g_x, g_y)
+via2(g_x, g_y)
+
+# -----------------------------------------------------------------------------
+# Degeneration resistor
+# -----------------------------------------------------------------------------
+# Strips run s1 to s2 as segments 1 to 4. Segments 1 and 2 sit at slots 1
+# and 4 and segments 3 and 4 at slots 2 and 3, so the halves nearer s1 and
+# s2 share the array centroid. The s2 row lies above the s1 row, so that it
+# crosses the s1 track beyond the track's upper end.
+chain = ["a:s1", "r1", "r2", "r3", "a:s2"]
+for k, name in enumerate(["r1", "r3"]):
+    row_y[name] = RES_Y0 + XR1_BODY + 3.0 + TRACK_STEP * k
+row_y["rail_xr1_high"] = RES_Y0 + XR1_BODY + 5.0
+for k, name in enumerate(["a:s2", "r2", "a:s1"]):
+    row_y[name] = RES_Y0 - 3.0 - TRACK_STEP * k
+
+for slot, segment in enumerate(XR1_ORDER):
+    x = XR1_X0 + slot * XR1_PITCH
+    if segment == 0:
+        wide_resistor(x, XR1_BODY, XR1_WIDTH, "rail_xr1_high", "rail_low", y=RES_Y0)
+        continue
+    first, second = chain[segment - 1], chain[segment]
+    nets = (second, first) if segment % 2 else (first, second)
+    wide_resistor(x, XR1_BODY, XR1_WIDTH, *nets, y=RES_Y0)
+
+inset = XR1_WIDTH / 2 - 0.175
+edge = XR1_X0 + XR1_PITCH * (len(XR1_ORDER) - 1)
+sheet.resistor_implants(XR1_X0 - inset, edge + inset, RES_Y0, XR1_BODY)
+sheet.tap(BAR_X["a"] + 0.5, row_y["rail_xr1_high"] - 0.25, RIGHT["a"], row_y["rail_xr1_high"] + 0.25)
+top_a = row_y["rail_xr1_high"] + 0.25
 
 # -----------------------------------------------------------------------------
 # Column C: bias from ib, cascode bias and the mirror
@@ -273,8 +281,8 @@ for net in ("a:s1", "a:s2"):
 # -----------------------------------------------------------------------------
 ring_high = channel_y[CHANNEL[-1]] + 2.0
 ring_right = track_x["b:out"] + 1.8
-sheet.tap(BAR_X["left"], RING_LOW - 0.25, ring_right + 0.5, RING_LOW + 0.25)
-sheet.tap(BAR_X["left"], ring_high - 0.25, ring_right + 0.5, ring_high + 0.25)
+sheet.tap(BAR_X["a"], RING_LOW - 0.25, ring_right + 0.5, RING_LOW + 0.25)
+sheet.tap(BAR_X["a"], ring_high - 0.25, ring_right + 0.5, ring_high + 0.25)
 for x in list(BAR_X.values()) + [ring_right]:
     sheet.tap(x, RING_LOW, x + 0.5, ring_high)
 for key in ("a:vss", "c:vss"):
@@ -288,7 +296,7 @@ sheet.wires()
 for key in ("b:vdd", "a:inn", "a:ib", "c:out"):
     ys = track_span[key]
     sheet.label(key.split(":")[1], "m2", track_x[key], (min(ys) + max(ys)) / 2)
-sheet.label("inp", "m1", 1.0, -2.3)
-sheet.label("vss", "m1", BAR_X["left"] + 0.25, RING_LOW)
+sheet.label("inp", "m1", inp_x, inp_y)
+sheet.label("vss", "m1", BAR_X["a"] + 0.25, RING_LOW)
 
 sheet.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota_gm0.gds")
