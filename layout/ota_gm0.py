@@ -12,9 +12,9 @@ import draw  # noqa: E402
 # -----------------------------------------------------------------------------
 # Three device columns, each with its own track bus on its right: A holds the
 # input core with both resistors above it, C the nfet bias and mirror, B the
-# pfets in one n-well under the pole capacitor. A track
-# is keyed column:net, and the tracks of one net in several columns are tied
-# on m3 in a channel above the columns.
+# pfets in one n-well under the pole capacitor. A track is keyed column:net,
+# and the tracks of one net in several columns are tied on m3 in a channel
+# above the columns.
 TRACK_STEP = 0.8
 XRP_BODY   = 107.7                              # ten strips, 1077 um
 XRP_X0     = 35.0
