@@ -36,6 +36,7 @@ build/model/conserv.osdi: model/conserv.va
 layout:
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/gct_core.py build/gds/gct_core.gds
+	$(PYTHON_EXE) layout/detector.py build/gds/detector.gds
 
 layout-png: layout
 	$(KLAYOUT) -zz -rd gds=build/gds/gct_core.gds -rd png=doc/gct_core.png -r layout/gct_core_png.py

@@ -20,12 +20,12 @@ XMPB  pb   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=8   ad=2.32  as=2.32 
 * follows 1/R across a resistor of the same poly, so both are PTAT and
 * tightest at 0 C, where the supply is lowest. XMLP puts back into vcm the
 * current that XRL takes out.
-XRH   vdd  vhi  vss       sky130_fd_pr__res_high_po w=0.35 l=1723                                    $ 1.6 MOhm, 62 nA set vhi 100 mV below vdd
+XRH   vdd  vhi  vss       sky130_fd_pr__res_high_po w=0.35 l=1723.2                                  $ 1.6 MOhm, 62 nA set vhi 100 mV below vdd
 XMH   vhi  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=20  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 62 nA threshold sink
 XMLP  vcm  pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=8   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 125 nA into vcm
-XRL1  vcm  vlo1 vss       sky130_fd_pr__res_high_po w=0.35 l=2047                                    $ 1.9 MOhm unit, three set vlo 0.69 V below vcm
-XRL2  vlo1 vlo2 vss       sky130_fd_pr__res_high_po w=0.35 l=2047                                    $ unit
-XRL3  vlo2 vlo  vss       sky130_fd_pr__res_high_po w=0.35 l=2047                                    $ unit
+XRL1  vcm  vlo1 vss       sky130_fd_pr__res_high_po w=0.35 l=2046.3                                  $ 1.9 MOhm unit, three set vlo 0.69 V below vcm
+XRL2  vlo1 vlo2 vss       sky130_fd_pr__res_high_po w=0.35 l=2046.3                                  $ unit
+XRL3  vlo2 vlo  vss       sky130_fd_pr__res_high_po w=0.35 l=2046.3                                  $ unit
 XML   vlo  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=20  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 125 nA out of vcm
 
 * -----------------------------------------------------------------------------
