@@ -31,8 +31,6 @@ Xgm4   vdd 0 vcmq atten att ib4 ota_gm4
 
 Xdet   vdd 0 amp vcm inp fr ibd ovl fast detector
 
-Cwamp  amp  0 40f
-Cwampf ampf 0 40f
 Cwout  out  0 80f
 Cwatt  att  0 40f
 Cwint  int  0 40f

@@ -39,9 +39,8 @@ Xdet vdd vss amp vcm inp fr ibd ovl fast detector
 * Wire load estimates
 * -----------------------------------------------------------------------------
 * The loops bench carries a copy of this netlist with its loop probes, so any
-* change here must be made there too.
-Cwamp  amp vss 40f
-Cwampf ampf vss 40f
+* change here must be made there too. amp and ampf join drawn blocks only,
+* whose extracted netlists carry their wiring, so they have no estimate.
 Cwout  out vss 80f
 Cwatt  att vss 40f
 Cwint  int vss 40f

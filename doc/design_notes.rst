@@ -837,3 +837,89 @@ it further, and is left for the next revision of OTA4.
        away. The model's amp therefore trips 1.85 ms longer.
      - Left as it is, because the ovl time is a figure and not a row. A
        rail taken from a block bench of amp's swing would fit it.
+
+6. Failures met in drawing the signal path
+------------------------------------------
+
+Each failure below was seen in `signoff run signoff/BLOCK.toml --only drawn`
+or in the block's own bench on its extracted netlist at tt, unless a channel
+run is named.
+
+6.1 Layout checks
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ota_gm0 failed DRC on licon and mcon width and spacing wherever a
+       horizontal tap bar met a vertical one.
+     - Both bars carried their own contact rows, which overlapped where the
+       bars crossed.
+     - The horizontal bars start at the vertical bar's edge and only abut it.
+   * - ota_gm0 failed LVS with s1 shorted to s2 after the resistors moved
+       above the input core.
+     - The s2 row on m2 crossed the s1 track, which now ran up to its own
+       row.
+     - The s2 row lies above the s1 row.
+   * - The planted faults of ota_buf and the detector first came out as
+       empty patches.
+     - git diff ignores a script that is not yet tracked.
+     - The script is staged before the fault's diff is taken, and each patch
+       was checked with git apply.
+   * - The planted fault of ota_buf failed to build instead of failing LVS.
+     - With the pair's gates both on inp, the inn track had no via, and the
+       label that was placed on its highest via had none to sit on.
+     - Every port track runs down to one row of pins above the ring, so a
+       port keeps its label whatever the fault leaves on it.
+
+6.2 Extracted blocks against their schematics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The extracted ota_buf drew 1.82 uA against 1.69 uA on its schematic
+       (block bench, 250 nA of bias included).
+     - XMP1 and XMP2 are drawn as six 8 um fingers each against a 10 um
+       diode, and in the kit's models a narrower finger carries more current
+       for its width. Splitting the schematic's sources into the same
+       fingers gave 1.82 uA too.
+     - XMPB and XMPB2 are one 8 um finger each, and XMB1 is 8 um (100 nA),
+       so the sources copy the diode's own finger six times at 600 nA.
+       The block draws 1.74 uA extracted and 1.61 uA on the schematic,
+       whose single 48 um device still carries less for its width.
+   * - The extracted ota_gm1 draws 0.829 uA against 0.787 uA.
+     - XMP1 and XMP2 are four 7.75 um fingers against a 10 um diode (33 nA)
+       and the tails two 6 um fingers against XMB0's 10 um fingers (8 nA).
+     - None. gm1 is 159.6 nS extracted against 160.0 nS, and the fingers
+       stay under 10 um for the latch-up reach of the n-tap ring.
+   * - amp coupled 15 fF to cu and 14 fF to cl in the first extracted
+       detector.
+     - The detector's horizontal m3 lines were in alphabetical order, which
+       put amp beside both comparator outputs along the whole block.
+     - Bias and slow nets alternate with switching ones in the lines and
+       tracks. amp's largest coupling to a signal net is now 4 fF (to cl).
+       tripl to tripu and satl to satu keep 14 fF each.
+   * - g carries 1.41 pF of wiring to vss in the extracted ota_gm0, 4.5 % of
+       the pole capacitor, so the input pole sits about 4 % low.
+     - Magic puts most of it around the edges of the eight MIM tiles. A
+       shared m3 bottom plate under all tiles changed it by 0.02 pF.
+     - None. The tiles have their own bottom plates joined along one edge.
+
+6.3 Area
+~~~~~~~~
+
+The first ota_buf put its compensation capacitor beside the device column
+and took 18,149 um2. Above the pfets it takes 10,409 um2. The first detector
+had its capacitors in a row below the devices (56,627 um2), and over the
+resistor strips it takes 45,468 um2. Magic extracted every res_high_po strip
+with the length of its poly_res marker (350 um in ota_gm1), which the
+schematic's lengths follow.

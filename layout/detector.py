@@ -7,8 +7,6 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
 # Strips of one unit body make up both dividers: 16 for XRH and 19 for each
 # of XRL1..XRL3, which the schematic gives as l = 1723.2 and 2046.3.
 BODY         = 107.7
@@ -29,24 +27,117 @@ box, via = sheet.box, sheet.via
 
 
 # -----------------------------------------------------------------------------
-# Device table from the schematic
+# Device table
 # -----------------------------------------------------------------------------
-# Nets and l come from the schematic, finger widths from the columns below,
-# so the widths of a device's fingers must add up to its w there.
-def read_devices(path):
-    devices = {}
-    for line in open(path):
-        words = line.split("$")[0].split()
-        if not words or not words[0].startswith("XM"):
-            continue
-        drain, gate, source = words[1:4]
-        size = dict(word.split("=") for word in words[6:])
-        kind = "p" if "pfet" in words[5] else "n"
-        devices[words[0]] = (kind, float(size["l"]), (source, gate, drain))
-    return devices
-
-
-DEVICES = read_devices(os.path.join(ROOT, "circuits", "detector.sp"))
+# Devices as drawn: kind, l and the nets of source, gate and drain. LVS
+# holds this table to circuits/detector.sp.
+DEVICES = {
+    "XMB0":   ("n", 20,   ("vss", "ib", "ib")),
+    "XMB1":   ("n", 20,   ("vss", "ib", "pb")),
+    "XMPB":   ("p", 8,    ("vdd", "pb", "pb")),
+    "XMH":    ("n", 20,   ("vss", "ib", "vhi")),
+    "XMLP":   ("p", 8,    ("vdd", "pb", "vcm")),
+    "XML":    ("n", 20,   ("vss", "ib", "vlo")),
+    "XMFA":   ("n", 2,    ("fa", "amp", "vdd")),
+    "XMFH":   ("n", 2,    ("fh", "vhi", "vdd")),
+    "XMSA":   ("n", 20,   ("vss", "ib", "fa")),
+    "XMSH":   ("n", 20,   ("vss", "ib", "fh")),
+    "XMTU":   ("n", 20,   ("vss", "ib", "tu")),
+    "XMU1":   ("n", 2,    ("tu", "fh", "du")),
+    "XMU2":   ("n", 2,    ("tu", "fa", "cu")),
+    "XMU3":   ("p", 2,    ("vdd", "du", "du")),
+    "XMU4":   ("p", 2,    ("vdd", "du", "cu")),
+    "XMU5":   ("p", 1,    ("vdd", "cu", "tripu")),
+    "XMU6":   ("n", 20,   ("vss", "ib", "tripu")),
+    "XMTL":   ("p", 8,    ("vdd", "pb", "tl")),
+    "XML1":   ("p", 2,    ("tl", "amp", "dl")),
+    "XML2":   ("p", 2,    ("tl", "vlo", "cl")),
+    "XML3":   ("n", 4,    ("vss", "dl", "dl")),
+    "XML4":   ("n", 4,    ("vss", "dl", "cl")),
+    "XML5":   ("n", 1,    ("vss", "cl", "tripl")),
+    "XML6":   ("p", 8,    ("vdd", "pb", "tripl")),
+    "XMK2":   ("n", 0.5,  ("vss", "tripl", "tn")),
+    "XMK3":   ("n", 0.5,  ("vss", "tripu", "tn")),
+    "XMK4":   ("p", 0.5,  ("kn", "tripl", "tn")),
+    "XMK5":   ("p", 0.5,  ("vdd", "tripu", "kn")),
+    "XMK6":   ("p", 0.5,  ("vdd", "tn", "hold")),
+    "XMQ0":   ("p", 8,    ("vdd", "pb", "qd")),
+    "XMD0":   ("n", 10,   ("vss", "qd", "qd")),
+    "XMD1":   ("n", 10,   ("vss", "qd", "qd")),
+    "XMD2":   ("n", 10,   ("vss", "qd", "qd")),
+    "XMD3":   ("n", 10,   ("vss", "qd", "qd")),
+    "XMD4":   ("n", 10,   ("vss", "qd", "qd")),
+    "XMD5":   ("n", 10,   ("vss", "qd", "qd")),
+    "XMD6":   ("n", 10,   ("vss", "qd", "qd")),
+    "XMD7":   ("n", 10,   ("vss", "qd", "qd")),
+    "XMD8":   ("n", 10,   ("vss", "qd", "qd")),
+    "XMD9":   ("n", 10,   ("vss", "qd", "qd")),
+    "XMR1":   ("n", 10,   ("r1", "qd", "hold")),
+    "XMR2":   ("n", 10,   ("r2", "qd", "r1")),
+    "XMR3":   ("n", 10,   ("r3", "qd", "r2")),
+    "XMR4":   ("n", 10,   ("r4", "qd", "r3")),
+    "XMR5":   ("n", 10,   ("r5", "qd", "r4")),
+    "XMRB":   ("n", 0.5,  ("vss", "swn", "r5")),
+    "XMR6":   ("n", 10,   ("r6", "qd", "r5")),
+    "XMR7":   ("n", 10,   ("r7", "qd", "r6")),
+    "XMR8":   ("n", 10,   ("r8", "qd", "r7")),
+    "XMR9":   ("n", 10,   ("r9", "qd", "r8")),
+    "XMR10":  ("n", 10,   ("r10", "qd", "r9")),
+    "XMR11":  ("n", 10,   ("r11", "qd", "r10")),
+    "XMR12":  ("n", 10,   ("r12", "qd", "r11")),
+    "XMR13":  ("n", 10,   ("r13", "qd", "r12")),
+    "XMR14":  ("n", 10,   ("r14", "qd", "r13")),
+    "XMR15":  ("n", 10,   ("vss", "qd", "r14")),
+    "XMI1":   ("p", 4,    ("vdd", "hold", "hn")),
+    "XMI2":   ("n", 4,    ("vss", "hold", "hn")),
+    "XMI3":   ("p", 0.15, ("vdd", "hn", "ovl")),
+    "XMI4":   ("n", 0.15, ("vss", "hn", "ovl")),
+    "XMSuI1": ("p", 0.5,  ("vdd", "tripu", "tun")),
+    "XMSuI2": ("n", 0.5,  ("vss", "tripu", "tun")),
+    "XMSu0":  ("p", 8,    ("vdd", "pb", "su1")),
+    "XMSu1":  ("p", 8,    ("su1", "pb", "su2")),
+    "XMSu2":  ("p", 8,    ("su2", "pb", "su3")),
+    "XMSu3":  ("p", 8,    ("su3", "pb", "suv")),
+    "XMSu4":  ("p", 0.5,  ("suv", "tun", "satu")),
+    "XMSu5":  ("n", 0.5,  ("vss", "tun", "satu")),
+    "XMSlI1": ("p", 0.5,  ("vdd", "tripl", "tln")),
+    "XMSlI2": ("n", 0.5,  ("vss", "tripl", "tln")),
+    "XMSl0":  ("p", 8,    ("vdd", "pb", "sl1")),
+    "XMSl1":  ("p", 8,    ("sl1", "pb", "sl2")),
+    "XMSl2":  ("p", 8,    ("sl2", "pb", "sl3")),
+    "XMSl3":  ("p", 8,    ("sl3", "pb", "slv")),
+    "XMSl4":  ("p", 0.5,  ("slv", "tln", "satl")),
+    "XMSl5":  ("n", 0.5,  ("vss", "tln", "satl")),
+    "XMN1":   ("n", 0.5,  ("vss", "satu", "sn")),
+    "XMN2":   ("n", 0.5,  ("vss", "satl", "sn")),
+    "XMN3":   ("p", 0.5,  ("vdd", "satu", "snp")),
+    "XMN4":   ("p", 0.5,  ("snp", "satl", "sn")),
+    "XMN5":   ("p", 0.5,  ("vdd", "sb", "q")),
+    "XMN7":   ("p", 0.5,  ("vdd", "sn", "sa")),
+    "XMN8":   ("n", 0.5,  ("vss", "sn", "sa")),
+    "XMN9":   ("p", 0.5,  ("vdd", "sa", "sb")),
+    "XMN10":  ("n", 0.5,  ("vss", "sa", "sb")),
+    "XMN6":   ("n", 0.5,  ("vss", "hn", "q")),
+    "XMA1":   ("p", 0.5,  ("vdd", "q", "swn")),
+    "XMA2":   ("p", 0.5,  ("vdd", "fr", "swn")),
+    "XMA3":   ("n", 0.5,  ("na", "q", "swn")),
+    "XMA4":   ("n", 0.5,  ("vss", "fr", "na")),
+    "XMA5":   ("p", 0.5,  ("vdd", "swn", "sw")),
+    "XMA6":   ("n", 0.5,  ("vss", "swn", "sw")),
+    "XMB2":   ("p", 0.5,  ("vdd", "sw", "fastn")),
+    "XMB3":   ("p", 0.5,  ("vdd", "tn", "fastn")),
+    "XMB4":   ("n", 0.5,  ("nb", "sw", "fastn")),
+    "XMB5":   ("n", 0.5,  ("vss", "tn", "nb")),
+    "XMB6":   ("p", 0.5,  ("vdd", "fastn", "fast")),
+    "XMB7":   ("n", 0.5,  ("vss", "fastn", "fast")),
+    "XMFT":   ("n", 20,   ("vss", "ib", "ft")),
+    "XMFE":   ("n", 0.5,  ("ft", "sw", "fs")),
+    "XMFP":   ("n", 4,    ("fs", "vcm", "fd")),
+    "XMFN":   ("n", 4,    ("fs", "inp", "inp")),
+    "XMFD":   ("p", 4,    ("vdd", "fd", "fd")),
+    "XMFO":   ("p", 4,    ("vdd", "fd", "inp")),
+    "XMFU":   ("p", 0.5,  ("vdd", "sw", "fd")),
+}
 
 
 def fingers(*names, w):
