@@ -230,11 +230,13 @@ transistors.
 
 The tables in this section are generated from one whole sign-off run by
 ``python3 -m conserv.tables``, which also writes the results table of the
-README. The netlist column gives what each figure was simulated on. The GCT
-core is extracted from its layout (wiring capacitance only) in every bench
-that contains it. The other blocks are simulated from their schematics with
-junction areas and estimated wire loads, and rows marked model come from the
-Verilog-A model. A row that is not met, or whose bench has not run, is
+README. The netlist column gives what each figure was simulated on. The
+drawn blocks (gct_core, ota_gm0, ota_gm1, ota_buf and the detector) are
+extracted from their layouts (wiring capacitance only) in every bench that
+contains them. The reference, the bias distribution, ota_gm3, ota_gm4,
+gct_output, trim_dac and the integrating capacitor are simulated from their
+schematics with junction areas and estimated wire loads, and rows marked
+model come from the Verilog-A model. A row that is not met, or whose bench has not run, is
 marked unmet with the figure that it has.
 
 .. include:: characteristics.rst
@@ -631,18 +633,61 @@ point, so overload waveforms are approximate.
 9. Layout
 ---------
 
-The Gilbert-cell core (gct_core) is the one drawn block. It is drawn by
-layout/gct_core.py with klayout.db, its input pair, load diodes and quad
-common-centroid with a dummy finger at each end, and its eight degeneration
-strips side by side between two dummy strips. The core measures 44.25 um by
-313.95 um (13,892 um2) in the run of ``signoff run signoff/gct_core.toml``
-given in section 6, which checks DRC with KLayout and Magic, LVS, and the
-extracted offset of the core. The other blocks are not drawn yet, so the
-area of the whole macro is not known.
+Five blocks are drawn with klayout.db, one script a block in layout/: the
+Gilbert-cell core and the signal path (ota_gm0 with the input pole, ota_gm1
+with the band limit's capacitors, ota_buf and the detector). Input pairs,
+mirrors and the comparator pairs are common-centroid with a dummy finger at
+each end. Each degeneration and threshold resistor is drawn in strips of one
+unit of the schematic's width between dummy strips, ota_gm0's at 2.85 um and
+the others at 0.35 um, and ota_gm1's capacitors are six units of one array
+with XCF at its centre. The sizes of the drawn blocks are given in the table
+below, and their areas, wiring capacitance, DRC and LVS results in section 6,
+from the runs of ``signoff run signoff/BLOCK.toml`` named there. The
+reference, the bias distribution and the servo's other blocks are not drawn
+yet, so the area of the whole macro is not known.
+
+.. list-table:: Drawn blocks
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Block
+     - Size
+     - Row of the block alone
+   * - gct_core
+     - 44.25 um x 313.95 um
+     - GCT offset, sigma of 30 seeds
+   * - ota_gm0
+     - 141.35 um x 417.14 um
+     - gm0 at 1 Hz, 12 to 21 uS
+   * - ota_gm1
+     - 137.05 um x 392.89 um
+     - gm1, 110 to 235 nS
+   * - ota_buf
+     - 30.25 um x 344.11 um
+     - offset in unity gain, sigma of 30 seeds
+   * - detector
+     - 210.55 um x 215.95 um
+     - upper threshold below vdd, 60 to 135 mV
 
 .. figure:: gct_core.png
 
    Drawn GCT core, turned by 90 degrees (``make layout-png``).
+
+.. figure:: ota_gm0.png
+
+   Drawn ota_gm0 with the input pole, turned by 90 degrees.
+
+.. figure:: ota_gm1.png
+
+   Drawn ota_gm1 with the band limit's capacitors, turned by 90 degrees.
+
+.. figure:: ota_buf.png
+
+   Drawn output buffer, turned by 90 degrees.
+
+.. figure:: detector.png
+
+   Drawn overload detector, turned by 90 degrees.
 
 The macro has no logic, because the trim word is a set of static pins. It
 therefore has no logic testbench and goes through no OpenROAD flow.

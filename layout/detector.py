@@ -359,11 +359,7 @@ for net, xs in band_x.items():
 # Substrate ring and tap bars on vss
 # -----------------------------------------------------------------------------
 # The dummy strips run into the tap bars on each side of the resistor row.
-for x1, y1, x2, y2 in ((left - 0.25, -0.25, right_edge + 0.25, 0.25),
-                       (left - 0.25, top_y - 0.25, right_edge + 0.25, top_y + 0.25),
-                       (left - 0.25, 0.0, left + 0.25, top_y),
-                       (right_edge - 0.25, 0.0, right_edge + 0.25, top_y)):
-    sheet.tap(x1, y1, x2, y2)
+sheet.ring(left, 0.0, right_edge, top_y)
 for x in tap_bars[1:]:
     sheet.tap(x, band_top + 1.5, x + 0.5, top_y)
 for y1, y2 in ((bottom_end, bottom_end + 0.5), (top_end - 0.5, top_end)):

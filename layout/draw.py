@@ -164,6 +164,15 @@ class Sheet:
                 self.box("licon", x, y1 + 0.6 + 0.5 * k, x + 0.17, y1 + 0.77 + 0.5 * k)
                 self.box("mcon", x, y1 + 0.6 + 0.5 * k, x + 0.17, y1 + 0.77 + 0.5 * k)
 
+    def ring(self, left, bottom, right, top, bars=()):
+        """A substrate tap ring on vss through the centres of its sides, with
+        vertical bars at the x of bars"""
+        sides = [(left - 0.25, bottom - 0.25, right + 0.25, bottom + 0.25),
+                 (left - 0.25, top - 0.25, right + 0.25, top + 0.25)]
+        sides += [(x - 0.25, bottom, x + 0.25, top) for x in (left, *bars, right)]
+        for x1, y1, x2, y2 in sides:
+            self.tap(x1, y1, x2, y2)
+
     def well(self, x1, y1, x2, y2, net="vdd"):
         """An n-well over x1..x2, y1..y2 (the devices' diffusion), with a tap
         bar on three sides that leaves the right side open for the strips;

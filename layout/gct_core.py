@@ -81,12 +81,7 @@ sheet.wires()
 # diffusion within the 15 um latch-up reach of a tap.
 left, right, middle = -4.0, track_x["ob"] + 2.0, DEV_RIGHT - 16.35
 bottom, top_y = row_y["rail_low"], row_y["rail_high"]
-for x1, y1, x2, y2 in ((left, bottom - 0.25, right, bottom + 0.25),
-                       (left, top_y - 0.25, right, top_y + 0.25),
-                       (left - 0.25, bottom, left + 0.25, top_y),
-                       (middle - 0.25, bottom, middle + 0.25, top_y),
-                       (right - 0.25, bottom, right + 0.25, top_y)):
-    sheet.tap(x1, y1, x2, y2)
+sheet.ring(left, bottom, right, top_y, bars=(middle,))
 box("m2", track_x["vss"] - 0.2, min(sheet.track_span["vss"]) - 0.16,
     track_x["vss"] + 0.2, top_y)
 via(track_x["vss"], top_y)

@@ -78,11 +78,7 @@ for net in PORTS:
 sheet.wires()
 left, right = RIGHT - 12.0, max(track_x["out"] + 2.0, mim_x + MIM_W + 1.5)
 bottom, top = -3.0, mim_y + MIM_L + 3.0
-for x1, y1, x2, y2 in ((left, bottom - 0.25, right, bottom + 0.25),
-                       (left, top - 0.25, right, top + 0.25),
-                       (left - 0.25, bottom, left + 0.25, top),
-                       (right - 0.25, bottom, right + 0.25, top)):
-    sheet.tap(x1, y1, x2, y2)
+sheet.ring(left, bottom, right, top)
 
 sheet.box("m3", mim_x - 0.2, mim_y + MIM_L, mim_x + 2.0, top)
 sheet.via2(mim_x + 0.5, top)

@@ -242,12 +242,7 @@ left = slot_x(3 * GROUPS) - 3.65
 right = P_FACE + 10.0 + 1.2 + 1.25
 middle = N_RIGHT - 11.35
 top_y = row_y["rail_high"]
-for x1, y1, x2, y2 in ((left, rail_low - 0.25, right, rail_low + 0.25),
-                       (left, top_y - 0.25, right, top_y + 0.25),
-                       (left - 0.25, rail_low, left + 0.25, top_y),
-                       (middle - 0.25, rail_low, middle + 0.25, top_y),
-                       (right - 0.25, rail_low, right + 0.25, top_y)):
-    sheet.tap(x1, y1, x2, y2)
+sheet.ring(left, rail_low, right, top_y, bars=(middle,))
 box("m2", track_x["vss"] - 0.2, min(sheet.track_span["vss"]) - 0.16,
     track_x["vss"] + 0.2, top_y)
 via(track_x["vss"], top_y)

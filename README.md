@@ -26,7 +26,7 @@ An overload detector watches amp, where overload first shows, with a window from
 
 ## 2. Results
 
-In every bench that contains the integrator, the GCT core is simulated from the netlist that Magic extracts from its layout, with wiring capacitance only (marked "extracted gct_core"). Every other block is simulated from its schematic with junction areas and estimated wire loads, so the sign-off tool reports these rows as met on the schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low), and two crossings of the passives against the transistors, ss_cold_rlow (ss, 1.7 V, 0 C, resistors and capacitors low) and ff_hot_rhigh (ff, 1.9 V, 70 C, resistors and capacitors high). Every bias current follows the poly resistors while the gate voltages follow the transistors, so the crossings bound the headroom, the vcm level and the trim range. The tables list the specification's rows first and then the project's own rows, and a row that is not met or has not run is marked unmet. `make tables` writes them again after a whole sign-off run, together with the characteristics of the datasheet (doc/datasheet.rst).
+The drawn blocks (gct_core, ota_gm0, ota_gm1, ota_buf and the detector) are simulated in every bench that contains them from the netlist that Magic extracts from their layout, with wiring capacitance only (marked "extracted" with their names). The reference, the bias distribution and the servo's other blocks (ota_gm3, ota_gm4, gct_output, trim_dac and the integrating capacitor) are still simulated from their schematics with junction areas and estimated wire loads, so the sign-off tool reports the channel's rows as met on the schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low), and two crossings of the passives against the transistors, ss_cold_rlow (ss, 1.7 V, 0 C, resistors and capacitors low) and ff_hot_rhigh (ff, 1.9 V, 70 C, resistors and capacitors high). Every bias current follows the poly resistors while the gate voltages follow the transistors, so the crossings bound the headroom, the vcm level and the trim range. The tables list the specification's rows first and then the project's own rows, and a row that is not met or has not run is marked unmet. `make tables` writes them again after a whole sign-off run, together with the characteristics of the datasheet (doc/datasheet.rst).
 
 <!-- results: begin -->
 
@@ -154,15 +154,19 @@ make sim
 make test
 ```
 
-`make sim` simulates the whole channel at tt and prints its gain, corner, offset and supply current. `make test` runs the project's own tests. Both install the Python packages of requirements.txt first. `make layout` draws the GCT core into build/gds/gct_core.gds, which every sign-off of the channel needs. `make model` compiles the Verilog-A model (model/conserv.va) into build/model/conserv.osdi, which the model bench and the sweeps load. `make signoff` draws it and runs the sign-off of every configuration, and `make review` and `make trim-codes` print the design-review figures. `make plots` runs the benches of the typical curves one at a time at tt (about 15 minutes beside a sign-off run, most of it the 5.1 s power-up and the 1.5 s shock transients) and draws them into doc/, and `make tables` writes the results tables from the last whole sign-off run. `make thd-sweep` (about 1 minute) and `make trim-yield` (about 3 minutes) run the model sweeps and rewrite their results in doc/. CI (`.ci/run`) installs the packages, runs `make test`, `make model` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
+`make sim` simulates the whole channel at tt and prints its gain, corner, offset and supply current. `make test` runs the project's own tests. Both install the Python packages of requirements.txt first. `make layout` draws the five drawn blocks into build/gds/BLOCK.gds, which every sign-off of the channel needs, and `make layout-png` redraws their pictures in doc/. `make model` compiles the Verilog-A model (model/conserv.va) into build/model/conserv.osdi, which the model bench and the sweeps load. `make signoff` draws it and runs the sign-off of every configuration, and `make review` and `make trim-codes` print the design-review figures. `make plots` runs the benches of the typical curves one at a time at tt (about 15 minutes beside a sign-off run, most of it the 5.1 s power-up and the 1.5 s shock transients) and draws them into doc/, and `make tables` writes the results tables from the last whole sign-off run. `make thd-sweep` (about 1 minute) and `make trim-yield` (about 3 minutes) run the model sweeps and rewrite their results in doc/. CI (`.ci/run`) installs the packages, runs `make test`, `make model` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
 
-The sign-off plants three faults, each a patch applied to a copy of the project, and each must turn a passing item into a failing one. They are listed below.
+The sign-off plants seven faults, each a patch applied to a copy of the project, and each must turn a passing item into a failing one. They are listed below.
 
 | fault | slip | caught by |
 |---|---|---|
 | gct_inputs_swapped | the GCT core's two inputs exchanged, so the servo feeds back positively | midband gain row (channel) |
-| gm0_degeneration_long | OTA0's degeneration resistor at twice its length, which nearly halves gm0; the model's gm0 comes from OTA0's block bench, so the model moves with it | midband gain row (channel) |
+| gm0_degeneration_long | OTA0's degeneration resistor specified and drawn at twice its length, which nearly halves gm0; the model's gm0 comes from OTA0's block bench, so the model moves with it | midband gain row (channel) |
 | quad_gate_on_da | both quad gates of the drawn core tied to da | LVS (gct_core) |
+| ota_gm0_cascodes_crossed | OTA0's drain cascodes drawn with their drains crossed | LVS (ota_gm0) |
+| ota_gm1_pair_gate_on_inn | OTA1's XM2 drawn with its gate on inn instead of flt | LVS (ota_gm1) |
+| buf_pair_gates_on_inp | both halves of the buffer's input pair drawn on inp | LVS (ota_buf) |
+| detector_pair_finger_swapped | one finger of the detector's XMU1 drawn as XMU2 | LVS (detector) |
 
 ## 5. Files
 
@@ -173,29 +177,43 @@ The sign-off plants three faults, each a patch applied to a copy of the project,
 | conserv/ | the trim procedure, the bench measurements, the model bench and sweeps, and the datasheet's tables and plots |
 | model/ | the Verilog-A model of the channel |
 | tests/ | tests of the trim procedure, the measurements, the model's extraction, runs and sweeps, the tables and plots, and the loops bench, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations of the channel and of the drawn GCT core, their locked limits and the list of open items |
-| layout/ | the klayout.db script that draws gct_core and the generator of its picture |
-| doc/ | the datasheet with its tables and curves, the design review, the design notes and the picture of the drawn GCT core |
+| signoff/ | the sign-off configurations of the channel and of each drawn block, their locked limits and the list of open items |
+| layout/ | one klayout.db script a drawn block, the drawing primitives that they share (draw.py) and the generator of their pictures (png.py) |
+| doc/ | the datasheet with its tables and curves, the design review, the design notes and the pictures of the drawn blocks |
 
-## 6. Drawn GCT core
+## 6. Drawn blocks
 
-The Gilbert-cell core (gct_core) is the one drawn block. The other blocks are simulated from their schematics, and gct_core from the netlist that Magic extracts from its layout, with wiring capacitance only. Its configuration, signoff/gct_core.toml, checks the layout and holds the GCT offset row on the extracted core. A planted fault (tests/faults/quad_gate_on_da.patch) ties both quad gates to da and must be caught by LVS.
+Five blocks are drawn: the Gilbert-cell core (gct_core) and the signal path, ota_gm0 with the input pole, ota_gm1 with the band limit's capacitors, ota_buf and the detector. Each is drawn by one klayout.db script in layout/ through the primitives of layout/draw.py, which place rows of fingers with a dummy at each end, res_high_po strips, MIM tiles, tap bars and rings, and one vertical m2 track a net. Its configuration, signoff/BLOCK.toml, includes the locked signoff/drawn.limits.toml, checks DRC (KLayout and Magic), LVS and extraction at the five corners, holds one row of the block alone from a short block bench, and plants one layout fault that LVS must catch. The channel simulates every drawn block from its extracted netlist. The results tables of section 2 give each block's row, area, wiring capacitance, DRC and LVS, and the blocks' total area.
 
-The input pair XMIA/XMIB is four fingers a side in the order ABBABAAB, the load diodes XMDA/XMDB and the quad XMQA/XMQB two fingers a side in the order ABBA, and every array has a dummy finger at each end. The eight Rsd strips lie side by side between two dummy strips, with XR1 to XR4 and XR5 to XR8 on one centroid. A substrate tap ring on vss surrounds the core, and every port is labelled on metal in the top cell.
+The matching that each block needs is drawn as follows.
+
+| block | matching |
+|---|---|
+| gct_core | input pair four fingers a side in the order ABBABAAB, load diodes and quad ABBA; eight Rsd strips between two dummies, XR1 to XR4 and XR5 to XR8 on one centroid |
+| ota_gm0 | input pair 8 fingers a side (37.5 um) ABBA, tails, drain cascodes, folding sources and mirror ABBA; XR1 as four 2.85 um strips in the order 1, 3, 4, 2 between dummies; XRP as ten 0.35 um strips; the eight 4 pF pole tiles over the folding sources |
+| ota_gm1 | input pair and sources ABBABAAB, tails, cascodes and mirror ABBA; XR1, XRF1 and XRF2 as 84 strips of one 350 um unit in groups ordered abc and cba by turns; the six capacitor units in a 3 x 3 array with XCF in the centre and three dummy units |
+| ota_buf | input pair ABBAABBA, sources ABBAABBAABBA and the diode in 8 um fingers, cascodes and mirror ABBA; compensation MIM above the pfets |
+| detector | comparator followers, pairs and mirrors and the restore follower's pair and mirror ABBA; XRH and XRL as 75 strips of one 107.7 um unit between dummies; MIM tiles over the strips |
+
+A substrate tap ring on vss surrounds each block, the pfets sit in n-wells with a tap ring on vdd, and every port is labelled on metal in the top cell. The pictures below are drawn from the GDS by `make layout-png` (layout/png.py), tall blocks turned by 90 degrees.
 
 ![gct_core](doc/gct_core.png)
 
-The picture is drawn from the GDS by `make layout-png` (layout/gct_core_png.py), turned by 90 degrees.
+![ota_gm0](doc/ota_gm0.png)
 
-The table below gives the figures of the run of `signoff run signoff/gct_core.toml` on 2026-12-25 (signoff 1.6c), which ends in SIGNOFF PASS. Its corners set no resistor spread, so the offset row runs on typical resistors.
+![ota_gm1](doc/ota_gm1.png)
 
-| figure | value | limit |
-|---|---|---|
-| core size | 44.25 um x 313.95 um (13,892 um2) | |
-| DRC errors, KLayout (one thread) and Magic | 0 and 0 | 0 |
-| LVS | 14 devices and 12 ports match | match |
-| wiring capacitance, extracted | 182 fF | |
-| GCT offset, sigma of 30 seeds at tt, extracted core | 5.53 mV | at most 11 mV |
-| planted fault quad_gate_on_da | caught by LVS | caught |
+![ota_buf](doc/ota_buf.png)
 
-Density and antenna rules are not run by the sign-off tool. On the channel before the output buffer was added, `signoff sim` at tt gave a midband gain of 39.97 dB with the extracted core and with the schematic core alike, and a corner at code 13 and 27 C of 10.02 Hz extracted against 9.99 Hz schematic. A schematic run of the GCT offset over 30 seeds at tt gave a sigma of 6.38 mV. It is a different draw from the extracted one, because each finger of the extracted pair takes its own mismatch.
+![detector](doc/detector.png)
+
+Density and antenna rules are not run by the sign-off tool. `signoff sim` at tt on 2026-12-26, with each block in turn simulated from its schematic and the others drawn as they were then, gave the channel figures below against the same channel with that block extracted.
+
+| block | netlist | midband gain | corner, code 14 | input noise | THD, 300 mV |
+|---|---|---|---|---|---|
+| ota_buf | schematic / extracted | 39.540 / 39.541 dB | 10.006 / 10.006 Hz | 15.43 / 15.43 uVrms | -45.19 / -45.17 dB |
+| ota_gm1 | schematic / extracted | 39.541 / 39.571 dB | 10.006 / 10.035 Hz | 15.43 / 15.44 uVrms | -45.17 / -45.07 dB |
+| ota_gm0 | schematic / extracted | 39.562 / 39.487 dB | 10.023 / 9.976 Hz | 15.44 / 15.52 uVrms | -45.11 / -45.17 dB |
+| detector | schematic / extracted | 39.491 / 39.487 dB | 9.988 / 9.976 Hz | 15.52 / 15.52 uVrms | -45.14 / -45.17 dB |
+
+The first two lines were run while ota_gm0 and the detector were still schematics and amp and ampf carried their wire estimates, and the last two with all five blocks drawn. A block bench on the extracted ota_buf draws 1.74 uA against 1.61 uA on its schematic, and ota_gm1 0.829 uA against 0.787 uA, because their sources are drawn in fingers narrower than one schematic device (design notes, section 6.2).
