@@ -41,6 +41,8 @@ let peak_1k_mv = 1e3 * peak_1k
 let trip_1k = flag_1k gt half[0]
 set peak_1k_mv = "$&peak_1k_mv"
 set trip_1k = "$&trip_1k"
+* The 1 kHz channel rests during the long run, where it would only set the step
+alter @vk[sin] = [ 0 0 1k 1m ]
 tran 250u 251m 0 250u
 let half = 0.5 * v(vdd)
 let awayl = abs(v(outl) - v(vcml))
