@@ -551,8 +551,8 @@ the channel is band-limited by the second-order low-pass of section 3,
 flat within 0.03 dB to 1 kHz. Its corner follows the product of the poly
 resistors and the MIM capacitors, and the output noise from 10 Hz to 10 MHz
 is a row of section 6 (``out_noise_wide``). The table below gives both from
-the noise_wide bench of the sign-off run of 2026-12-25 (schematic with the
-extracted gct_core).
+the noise_wide bench of the sign-off run of commit 008326f on 2026-12-26
+(the five drawn blocks extracted, the others on their schematics).
 
 .. list-table:: Output bandwidth and wide-band noise
    :header-rows: 1
@@ -565,19 +565,19 @@ extracted gct_core).
      - ss_cold_rlow
      - ff_hot_rhigh
    * - Upper -3 dB corner
-     - 4.30 kHz
-     - 3.51 kHz
-     - 5.41 kHz
-     - 5.96 kHz
-     - 3.19 kHz
+     - 3.17 kHz
+     - 2.66 kHz
+     - 3.89 kHz
+     - 4.27 kHz
+     - 2.44 kHz
    * - Output noise, 10 Hz to 10 MHz
-     - 2.30 mVrms
-     - 2.00 mVrms
-     - 2.71 mVrms
-     - 2.22 mVrms
-     - 2.46 mVrms
+     - 2.40 mVrms
+     - 2.10 mVrms
+     - 2.81 mVrms
+     - 2.32 mVrms
+     - 2.56 mVrms
 
-At 20 kS/s the samples therefore carry at most 2.7 mVrms of noise, against
+At 20 kS/s the samples therefore carry at most 2.8 mVrms of noise, against
 about 300 mV peak of signal. A converter sampling faster than 20 kS/s sees
 the same noise, and one sampling slower folds it into a narrower band.
 

@@ -913,8 +913,40 @@ run is named.
      - Magic puts most of it around the edges of the eight MIM tiles. A
        shared m3 bottom plate under all tiles changed it by 0.02 pF.
      - None. The tiles have their own bottom plates joined along one edge.
+   * - In the sign-off run of commit 008326f, out/vdd at 1 kHz read
+       -36.7 dB at tt and -35.4 dB at ff_hot_rhigh, against -45.8 and
+       -50.0 dB with the signal path on its schematics, and the highest
+       out/vdd from 1 to 10 kHz reached -29.5 dB at ff_hot. The rows hold
+       (-32.7 dB at ss_cold_rlow is the least margin).
+     - The extracted ota_gm0 couples g to vdd through 13 fF of wiring. Behind
+       the 1 MOhm of XRP that reaches out at the full gain, about -42 dB at
+       1 kHz at tt by hand, which adds to the path through OTA4.
+     - None in this revision. The g wiring can be kept off the n-well and
+       the vdd tracks, or run under an m3 plate on vss, when ota_gm0 is next
+       drawn.
 
-6.3 Area
+6.3 Channel benches
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The in-range bench ran for over 23 minutes at ss_cold_rlow and
+       ff_hot_rhigh with the five blocks extracted, near the 30 minute
+       time-out. Midband and THD runs took 2.3 times as long as with the
+       signal path on its schematics.
+     - The extracted netlists hold about 560 devices and 1,600 wiring
+       capacitors against about 200 devices. The in-range bench also kept
+       its 1 kHz channel running through the 251 ms run at 10 Hz, whose
+       step it then set.
+     - The 1 kHz channel rests during the 10 Hz run, and the channel's
+       configuration triples every time-out (patience = 3).
+
+6.4 Area
 ~~~~~~~~
 
 The first ota_buf put its compensation capacitor beside the device column
