@@ -945,6 +945,14 @@ run is named.
        step it then set.
      - The 1 kHz channel rests during the 10 Hz run, and the channel's
        configuration triples every time-out (patience = 3).
+   * - The model bench's transistor recovery after a 50 mV shock with fr
+       high read 12.1 ms at tt in the sign-off run of commit 008326f, against
+       3.9 ms in the shock row. Its own deck, rerun by hand, read 2.34 ms.
+     - At code 16, out still sits 28.6 mV from vcm 11.7 ms after the step,
+       just inside the 30 mV window, so small numerical differences move the
+       last crossing by 10 ms. The shock row runs at the trimmed code.
+     - None. The figure is not a row. A tighter window would read the same
+       tail every time.
 
 6.4 Area
 ~~~~~~~~
