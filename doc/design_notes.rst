@@ -951,8 +951,7 @@ run is named.
      - At code 16, out still sits 28.6 mV from vcm 11.7 ms after the step,
        just inside the 30 mV window, so small numerical differences move the
        last crossing by 10 ms. The shock row runs at the trimmed code.
-     - None. The figure is not a row. A tighter window would read the same
-       tail every time.
+     - None. The figure is not a row, and the bench is left as it is.
 
 6.4 Area
 ~~~~~~~~
