@@ -189,19 +189,24 @@ class Sheet:
     # Passives
     # -------------------------------------------------------------------------
     def resistor(self, x, body, top_net, bottom_net, w=0.35, y=0.0):
-        """One vertical res_high_po strip from y to y + body, with 2 um slot
-        contacts at both ends and an m1 stub to each end's row. The marker
-        is drawn exactly at the schematic's l, which Magic extracts."""
+        """One vertical res_high_po strip of width w from y to y + body, with
+        a row of 0.19 um by 2 um slot contacts at 0.71 um pitch at both ends,
+        as the kit's PCell draws them, and an m1 stub to each end's row. The
+        marker is drawn exactly at the schematic's l, which Magic extracts."""
         h = w / 2
+        slots = int((w - 0.16 - 0.19) / 0.71) + 1
+        first = x - (0.19 + 0.71 * (slots - 1)) / 2
         self.box("poly", x - h, y - 2.1, x + h, y + body + 2.1)
         self.box("poly_res", x - h, y, x + h, y + body)
         for net, edge, sign in ((top_net, y + body, 1), (bottom_net, y, -1)):
-            self.box("licon", x - h + 0.08, edge + sign * 0.02, x + h - 0.08, edge + sign * 2.02)
+            for slot in range(slots):
+                left = first + 0.71 * slot
+                self.box("licon", left, edge + sign * 0.02, left + 0.19, edge + sign * 2.02)
+                for k in range(6):
+                    near = edge + sign * (0.035 + 0.36 * k)
+                    self.box("mcon", left + 0.01, near, left + 0.18, near + sign * 0.17)
             self.box("li", x - h, edge - sign * 0.06, x + h, edge + sign * 2.1)
-            for k in range(6):
-                near = edge + sign * (0.035 + 0.36 * k)
-                self.box("mcon", x - 0.085, near, x + 0.085, near + sign * 0.17)
-            self.box("m1", x - 0.125, edge - sign * 0.035, x + 0.125, edge + sign * 2.07)
+            self.box("m1", x - h + 0.05, edge - sign * 0.035, x + h - 0.05, edge + sign * 2.07)
             self.stub(net, x, edge + sign * 2.0)
 
     def resistor_implants(self, x1, x2, y, body):
@@ -212,7 +217,7 @@ class Sheet:
 
     def mim(self, x, y, w, l):
         """One cap_mim_m3_1 tile of w by l um at (x, y): capm on an m3 bottom
-        plate and an m4 top plate with a row of via3 near the tile's top.
+        plate and an m4 top plate with a row of via3 near each of its ends.
         The caller wires the m4 and the m3 on."""
         self.box("capm", x, y, x + w, y + l)
         self.box("m3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)

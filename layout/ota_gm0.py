@@ -80,29 +80,6 @@ def matched(w, pattern, devices, dummy):
 
 
 # -----------------------------------------------------------------------------
-# Wide res_high_po strip
-# -----------------------------------------------------------------------------
-def wide_resistor(x, body, w, top_net, bottom_net, y=0.0):
-    """A vertical res_high_po strip of width w with a row of 0.19 um slot
-    contacts at each end, as the kit's PCell draws them for w > 0.35"""
-    h = w / 2
-    slots = int((w - 0.16 - 0.19) / 0.71) + 1
-    first = x - (0.19 + 0.71 * (slots - 1)) / 2
-    box("poly", x - h, y - 2.1, x + h, y + body + 2.1)
-    box("poly_res", x - h, y, x + h, y + body)
-    for net, edge, sign in ((top_net, y + body, 1), (bottom_net, y, -1)):
-        for s in range(slots):
-            left = first + 0.71 * s
-            box("licon", left, edge + sign * 0.02, left + 0.19, edge + sign * 2.02)
-            for k in range(6):
-                near = edge + sign * (0.035 + 0.36 * k)
-                box("mcon", left + 0.01, near, left + 0.18, near + sign * 0.17)
-        box("li", x - h, edge - sign * 0.06, x + h, edge + sign * 2.1)
-        box("m1", x - h + 0.05, edge - sign * 0.035, x + h - 0.05, edge + sign * 2.07)
-        sheet.stub(net, x, edge + sign * 2.0)
-
-
-# -----------------------------------------------------------------------------
 # Column A: split tails, input pair, drain cascodes
 # -----------------------------------------------------------------------------
 # Every gap of a long-channel row holds a tap bar, which keeps the wide
@@ -171,11 +148,11 @@ for k, name in enumerate(["a:s2", "r2", "a:s1"]):
 for slot, segment in enumerate(XR1_ORDER):
     x = XR1_X0 + slot * XR1_PITCH
     if segment == 0:
-        wide_resistor(x, XR1_BODY, XR1_WIDTH, "rail_xr1_high", "rail_low", y=RES_Y0)
+        sheet.resistor(x, XR1_BODY, "rail_xr1_high", "rail_low", w=XR1_WIDTH, y=RES_Y0)
         continue
     first, second = chain[segment - 1], chain[segment]
     nets = (second, first) if segment % 2 else (first, second)
-    wide_resistor(x, XR1_BODY, XR1_WIDTH, *nets, y=RES_Y0)
+    sheet.resistor(x, XR1_BODY, *nets, w=XR1_WIDTH, y=RES_Y0)
 
 inset = XR1_WIDTH / 2 - 0.175
 edge = XR1_X0 + XR1_PITCH * (len(XR1_ORDER) - 1)
