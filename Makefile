@@ -33,7 +33,7 @@ build/model/conserv.osdi: model/conserv.va
 	$(OPENVAF) $< -o $@
 
 # Redrawn on every call because each GDS takes under a second
-DRAWN      := gct_core ota_gm0 ota_gm1 ota_buf detector
+DRAWN      := gct_core ota_gm0 ota_gm1 ota_buf detector cint
 
 layout:
 	mkdir -p build/gds
@@ -71,7 +71,7 @@ thd-sweep: packages model
 
 trim-yield: packages model
 	rm -rf build/sweeps/yield
-	$(SIGNOFF) sim $(CONFIG) yield_corners --corner tt,ss_cold,ff_hot --out build/sweeps/yield/corners
+	$(SIGNOFF) sim $(CONFIG) yield_corners --corner tt,ss_cold,ff_hot,ss_cold_rlow,ff_hot_rhigh --out build/sweeps/yield/corners
 	$(SIGNOFF) sim $(CONFIG) yield_mismatch --corner tt --samples 30 --out build/sweeps/yield/mismatch
 	$(PYTHON) -m conserv.sweeps trim-yield --corners build/sweeps/yield/corners \
 	    --mismatch build/sweeps/yield/mismatch --dies 1000 \

@@ -12,6 +12,7 @@
 .include ../circuits/gct_core.sp
 .include ../circuits/gct_output.sp
 .include ../circuits/trim_dac.sp
+.include ../circuits/cint.sp
 .include ../circuits/integrator.sp
 .include ../circuits/conserv.sp
 .include fixture.sp

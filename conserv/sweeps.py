@@ -5,12 +5,18 @@
 
 Both sweeps run the Verilog-A model with parameters extracted from the block
 benches by signoff sim, so that they follow the netlists that ship. The
-yield draws each die's process as one Gaussian variable z with the slow and
-fast corners at z = -3 and +3 (every parameter moved together, in log, along
-its own tt-to-corner line), and its mismatch from the covariance of the
-parameters over the mismatch samples. The trim procedure of conserv.trim
-then picks each die's code at 27 C, and the corner is read at 0, 27 and
-70 C with that code.
+yield draws three independent Gaussian process variables for each die: the
+transistors, the poly resistors and the MIM capacitors, each at 3 sigma at
+its corner. The four crossed corners separate them. The transistor lines
+run from tt to the mean of ss_cold and ss_cold_rlow (slow) and of ff_hot and
+ff_hot_rhigh (fast), where the passives cancel, and the passive line is half
+the step from low to high passives at fixed transistors, averaged over the
+slow and fast pair. cint is the only varied parameter that a capacitor sets,
+so the passive line's cint part is the capacitor axis and the rest the
+resistor axis. Every parameter moves in log along these lines. Mismatch
+comes from the covariance of the parameters over the mismatch samples. The
+trim procedure of conserv.trim then picks each die's code at 27 C, and the
+corner is read at 0, 27 and 70 C with that code.
 """
 
 import argparse
@@ -38,6 +44,8 @@ YIELD_SEED = 20261225
 YIELD_VDD = 1.8
 PROCESS_SIGMAS = 3.0
 CORNER_LOW, CORNER_HIGH = 8.0, 12.0
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_rlow", "ff_hot_rhigh")
+PROCESS = ("transistors", "resistors", "capacitors")
 VARIED = ("vcm0", "gm0", "gm1", "gm2lo", "gm2hi", "gm3", "gm4", "r2", "cint", "go0", "go1", "go3", "go4")
 
 
@@ -77,7 +85,7 @@ def read_parameters(path):
 def find_runs(folder, corner):
     """parameters.json files of one corner's runs below folder, in sample order."""
     runs = sorted(Path(folder).rglob(PARAMETERS_FILE))
-    chosen = [path for path in runs if path.parent.name == corner or path.parent.name.startswith(f"{corner}_")]
+    chosen = [path for path in runs if path.parent.name == corner or path.parent.name.startswith(f"{corner}_sample_")]
     if not chosen:
         raise SweepError(f"no {PARAMETERS_FILE} of corner {corner} below {folder}")
     return chosen
@@ -177,27 +185,35 @@ def log_parameters(table):
 
 
 def spreads(corners, samples):
-    """(tt nominal by temperature, log slope towards ss, log slope towards ff, mismatch covariance in log)."""
+    """(tt nominal by temperature, {axis: log step at 3 sigma}, mismatch covariance in log).
+
+    The axes are slow and fast for the transistors, and resistor and capacitor
+    for the passives, each at its high end."""
     nominal = corners["tt"]
-    for corner in ("ss_cold", "ff_hot"):
+    for corner in CORNERS:
         if 27.0 not in corners[corner]:
             raise SweepError(f"corner {corner} has no 27 C extraction")
-    centre = log_parameters(nominal[27.0])
-    slow = log_parameters(corners["ss_cold"][27.0]) - centre
-    fast = log_parameters(corners["ff_hot"][27.0]) - centre
+    at = {corner: log_parameters(corners[corner][27.0]) for corner in CORNERS}
+    passive = ((at["ss_cold"] - at["ss_cold_rlow"]) + (at["ff_hot_rhigh"] - at["ff_hot"])) / 4
+    capacitor = np.array([step if name == "cint" else 0.0 for name, step in zip(VARIED, passive)])
+    axes = {"slow": (at["ss_cold"] + at["ss_cold_rlow"]) / 2 - at["tt"],
+            "fast": (at["ff_hot"] + at["ff_hot_rhigh"]) / 2 - at["tt"],
+            "resistor": passive - capacitor, "capacitor": capacitor}
     if len(samples) < 10:
         raise SweepError(f"the mismatch spread needs at least 10 samples, got {len(samples)}")
     logs = np.array([log_parameters(sample) for sample in samples])
-    return nominal, slow, fast, np.cov(logs, rowvar=False)
+    return nominal, axes, np.cov(logs, rowvar=False)
 
 
-def draw_dies(nominal, slow, fast, covariance, count, seed=YIELD_SEED):
-    """count dies as (z, {temperature: parameters}); the same seed draws the same dies."""
+def draw_dies(nominal, axes, covariance, count, seed=YIELD_SEED):
+    """count dies as ({variable: z}, {temperature: parameters}); the same seed draws the same dies."""
     generator = np.random.default_rng(seed)
     dies = []
     for _ in range(count):
-        z = generator.normal(0.0, 1.0)
-        shift = (fast if z > 0 else slow) * abs(z) / PROCESS_SIGMAS
+        z = dict(zip(PROCESS, generator.normal(0.0, 1.0, len(PROCESS))))
+        shift = (axes["fast"] if z["transistors"] > 0 else axes["slow"]) * abs(z["transistors"])
+        shift = shift + axes["resistor"] * z["resistors"] + axes["capacitor"] * z["capacitors"]
+        shift = shift / PROCESS_SIGMAS
         shift = shift + generator.multivariate_normal(np.zeros(len(VARIED)), covariance, method="eigh")
         die = {}
         for temp, values in nominal.items():
@@ -212,7 +228,7 @@ def trim_die(index, z, die, folder):
     """One die through the trim procedure: its code and corners at 0, 27 and 70 C, or the procedure's error."""
     parameters = model.with_temperature_laws(die)
     measure = model.model_measure(parameters, Path(folder) / f"die{index:04d}", YIELD_VDD)
-    result = {"die": index, "z": z, "code": "", "error": ""}
+    result = {"die": index, **{f"z_{name}": value for name, value in z.items()}, "code": "", "error": ""}
     try:
         code, _, found = trim.search(measure)
         result["code"] = code
@@ -240,13 +256,13 @@ def worst(results):
 
 
 def trim_yield(corners_folder, mismatch_folder, count, doc, label, workers):
-    corners = {corner: read_parameters(find_runs(corners_folder, corner)[0]) for corner in ("tt", "ss_cold", "ff_hot")}
+    corners = {corner: read_parameters(find_runs(corners_folder, corner)[0]) for corner in CORNERS}
     for temp in model.TEMPERATURES:
         if temp not in corners["tt"]:
             raise SweepError(f"the tt extraction has no {temp:g} C")
     samples = [read_parameters(path)[27.0] for path in find_runs(mismatch_folder, "tt")]
-    nominal, slow, fast, covariance = spreads(corners, samples)
-    dies = draw_dies(nominal, slow, fast, covariance, count)
+    nominal, axes, covariance = spreads(corners, samples)
+    dies = draw_dies(nominal, axes, covariance, count)
 
     folder = Path(corners_folder).parent / "dies"
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
@@ -254,7 +270,8 @@ def trim_yield(corners_folder, mismatch_folder, count, doc, label, workers):
         results = [job.result() for job in jobs]
 
     build = Path(corners_folder).parent
-    fields = ["die", "z", "code", "fc_untrimmed_hz", "fc_0c_hz", "fc_27c_hz", "fc_70c_hz", "pass", "error"]
+    fields = ["die", *(f"z_{name}" for name in PROCESS), "code", "fc_untrimmed_hz", "fc_0c_hz", "fc_27c_hz",
+              "fc_70c_hz", "pass", "error"]
     with open(build / "trim_yield_dies.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fields, extrasaction="ignore")
         writer.writeheader()
@@ -263,22 +280,36 @@ def trim_yield(corners_folder, mismatch_folder, count, doc, label, workers):
     return results
 
 
+def die_line(die):
+    """One die's number, process variables, code and corners."""
+    z = ", ".join(f"{name} {die[f'z_{name}']:+.2f}" for name in PROCESS)
+    corners = "/".join(f"{die.get(f'fc_{temp:g}c_hz', math.nan):.3f}" for temp in model.TEMPERATURES)
+    return f"die {die['die']} (z: {z}), code {die['code']}, fc at 0/27/70 C = {corners} Hz"
+
+
 def write_yield_report(results, sample_count, doc, label):
     passed = sum(result["pass"] for result in results)
     bad = worst(results)
     codes = [result["code"] for result in results if result["code"] != ""]
+    if not codes:
+        raise SweepError("the trim procedure gave no die a code")
     histogram = {code: codes.count(code) for code in trim.CODES}
     failures = [result for result in results if result["error"]]
     with open(doc / "trim_yield.csv", "w", newline="") as handle:
         handle.write(f"# Generated by python3 -m conserv.sweeps trim-yield from {label}\n")
-        handle.write(f"# Verilog-A model dies: {len(results)}, seed {YIELD_SEED}, process z ~ N(0, 1) with ss_cold and "
-                     f"ff_hot at 3 sigma, mismatch from {sample_count} samples at tt\n")
+        handle.write(f"# Verilog-A model dies: {len(results)}, seed {YIELD_SEED}; transistors, resistors and "
+                     f"capacitors each N(0, 1) and independent, with their corners at 3 sigma; mismatch from "
+                     f"{sample_count} samples at tt\n")
         handle.write(f"# yield within {CORNER_LOW:g} to {CORNER_HIGH:g} Hz at 0, 27 and 70 C: {passed} of "
                      f"{len(results)} ({100 * passed / len(results):.1f}%); the trim procedure failed on "
                      f"{len(failures)}\n")
-        corners = ", ".join(f"{bad.get(f'fc_{temp:g}c_hz', math.nan):.3f}" for temp in model.TEMPERATURES)
-        handle.write(f"# worst die {bad['die']}: z = {bad['z']:.2f}, code {bad['code']}, fc at 0/27/70 C = "
-                     f"{corners} Hz {bad['error']}\n")
+        low, high = min(codes), max(codes)
+        handle.write(f"# codes picked from {low} to {high}; dies at code {trim.CODES[0]}: "
+                     f"{histogram[trim.CODES[0]]}, at code {trim.CODES[-1]}: {histogram[trim.CODES[-1]]}\n")
+        for name, end in (("lowest", low), ("highest", high)):
+            ends = [result for result in results if result["code"] == end]
+            handle.write(f"# {name} code {end}: {len(ends)} dies, first {die_line(ends[0])}\n")
+        handle.write(f"# worst {die_line(bad)} {bad['error']}\n")
         writer = csv.writer(handle)
         writer.writerow(["code", "dies"])
         for code, dies in histogram.items():

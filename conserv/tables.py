@@ -61,6 +61,7 @@ LABELS = {
     "det_upper_threshold":  ("Detector upper threshold below vdd", "block alone, ib 250 nA, amp swept"),
     "gm1":                  ("OTA1 transconductance", "block alone, ib 250 nA, inputs at 1.0 V"),
     "buf_offset_sigma":     ("Output buffer offset, sigma", "unity gain at 1.0 V, {samples} mismatch seeds"),
+    "cint_value":           ("Integrating capacitor", "block alone, int to vss at 10 Hz"),
     "tone_silent_loss":     ("Tone losses with ovl low", "1 mV at 1 kHz beside 20 / 40 / 80 mV at 20 kHz, 80 mV at 30 kHz"),
     "ovl_in_range":         ("ovl trips in range", "550 mV peak output, 1 kHz and 10 Hz"),
     "shock_50mv":           ("Shock recovery, fr high", "50 mV step, to 30 mV of vcm"),

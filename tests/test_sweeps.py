@@ -52,41 +52,78 @@ def test_missing_or_garbled_parameters_fail(tmp_path):
 # -----------------------------------------------------------------------------
 # Die draws
 # -----------------------------------------------------------------------------
-def spread_inputs(slow_scale=0.8, fast_scale=1.25):
-    corners = {"tt": parameter_table(), "ss_cold": parameter_table(slow_scale), "ff_hot": parameter_table(fast_scale)}
+def corner_tables(slow=0.8, fast=1.25, passive=1.1):
+    """Corners whose transistors scale every parameter and whose passives scale gm0 and cint apart."""
+    def table(transistors, passives):
+        values = parameter_table(transistors)
+        for temp in values:
+            values[temp]["gm0"] *= passives
+            values[temp]["cint"] *= passives ** 2
+        return values
+
+    return {"tt": table(1.0, 1.0), "ss_cold": table(slow, passive), "ss_cold_rlow": table(slow, 1 / passive),
+            "ff_hot": table(fast, 1 / passive), "ff_hot_rhigh": table(fast, passive)}
+
+
+def spread_inputs(**scales):
     samples = [parameter_table(1 + 0.01 * math.sin(index))[27.0] for index in range(12)]
-    return sweeps.spreads(corners, samples)
+    return sweeps.spreads(corner_tables(**scales), samples)
 
 
-def test_process_slopes_point_to_their_corners():
-    nominal, slow, fast, covariance = spread_inputs()
-    assert np.allclose(slow, math.log(0.8))
-    assert np.allclose(fast, math.log(1.25))
+def test_crossed_corners_separate_transistors_resistors_and_capacitors():
+    nominal, axes, covariance = spread_inputs()
+    assert np.allclose(axes["slow"], math.log(0.8))
+    assert np.allclose(axes["fast"], math.log(1.25))
+    steps = dict(zip(sweeps.VARIED, axes["resistor"]))
+    assert steps["gm0"] == pytest.approx(math.log(1.1))
+    assert steps["cint"] == 0.0 and steps["gm1"] == pytest.approx(0.0, abs=1e-12)
+    steps = dict(zip(sweeps.VARIED, axes["capacitor"]))
+    assert steps["cint"] == pytest.approx(2 * math.log(1.1))
+    assert steps["gm0"] == 0.0
     assert covariance.shape == (len(sweeps.VARIED), len(sweeps.VARIED))
 
 
-def test_dies_repeat_with_the_seed_and_follow_z():
-    nominal, slow, fast, covariance = spread_inputs()
-    first = sweeps.draw_dies(nominal, slow, fast, covariance * 0, 200)
-    again = sweeps.draw_dies(nominal, slow, fast, covariance * 0, 200)
+def test_passive_axis_keeps_its_sign_with_the_corners_swapped():
+    _, axes, _ = spread_inputs(passive=1 / 1.1)
+    assert dict(zip(sweeps.VARIED, axes["resistor"]))["gm0"] == pytest.approx(-math.log(1.1))
+
+
+def test_dies_repeat_with_the_seed_and_follow_each_variable():
+    nominal, axes, covariance = spread_inputs()
+    first = sweeps.draw_dies(nominal, axes, covariance * 0, 200)
+    again = sweeps.draw_dies(nominal, axes, covariance * 0, 200)
     assert [z for z, _ in first] == [z for z, _ in again]
     for z, die in first:
-        expected = 0.8 ** (-z / 3) if z < 0 else 1.25 ** (z / 3)
-        assert die[27.0]["gm0"] / PLAIN["gm0"] == pytest.approx(expected, rel=1e-9)
+        t, r, c = z["transistors"], z["resistors"], z["capacitors"]
+        process = 0.8 ** (-t / 3) if t < 0 else 1.25 ** (t / 3)
+        assert die[27.0]["gm1"] / PLAIN["gm1"] == pytest.approx(process, rel=1e-9)
+        assert die[27.0]["gm0"] / PLAIN["gm0"] == pytest.approx(process * 1.1 ** (r / 3), rel=1e-9)
+        assert die[27.0]["cint"] / PLAIN["cint"] == pytest.approx(process * 1.1 ** (2 * c / 3), rel=1e-9)
         assert die[27.0]["vl1"] == PLAIN["vl1"]
+    spread = np.array([[z[name] for name in sweeps.PROCESS] for z, _ in first])
+    assert abs(np.corrcoef(spread, rowvar=False)[0, 1]) < 0.2
+
+
+def test_a_missing_crossed_corner_fails(tmp_path):
+    for corner, table in corner_tables().items():
+        if corner != "ff_hot_rhigh":
+            write_run(tmp_path, corner, table)
+    with pytest.raises(sweeps.SweepError):
+        sweeps.find_runs(tmp_path, "ff_hot_rhigh")
+    assert sweeps.find_runs(tmp_path, "ss_cold") == [tmp_path / "ss_cold" / sweeps.PARAMETERS_FILE]
 
 
 def test_too_few_mismatch_samples_fail():
-    corners = {"tt": parameter_table(), "ss_cold": parameter_table(0.8), "ff_hot": parameter_table(1.25)}
     with pytest.raises(sweeps.SweepError):
-        sweeps.spreads(corners, [parameter_table()[27.0]] * 3)
+        sweeps.spreads(corner_tables(), [parameter_table()[27.0]] * 3)
 
 
 # -----------------------------------------------------------------------------
 # Worst die
 # -----------------------------------------------------------------------------
 def result(die, fcs, error=""):
-    entry = {"die": die, "z": 0.0, "code": 16, "error": error}
+    entry = {"die": die, "z_transistors": 0.0, "z_resistors": 0.0, "z_capacitors": 0.0, "code": 16, "error": error,
+             "pass": int(not error)}
     entry.update({f"fc_{temp:g}c_hz": fc for temp, fc in zip(model.TEMPERATURES, fcs)})
     return entry
 
@@ -116,7 +153,7 @@ def test_garbled_thd_sweep_fails(tmp_path):
 def test_trim_die_picks_the_code_of_its_corner(compiled, tmp_path, monkeypatch):  # noqa: F811
     monkeypatch.setattr(model, "OSDI", compiled)
     die = parameter_table()
-    outcome = sweeps.trim_die(7, 0.0, die, tmp_path)
+    outcome = sweeps.trim_die(7, dict.fromkeys(sweeps.PROCESS, 0.0), die, tmp_path)
     gm2 = lambda code: PLAIN["gm2lo"] + (PLAIN["gm2hi"] - PLAIN["gm2lo"]) * code / 31
     scale = (PLAIN["gm0"] / PLAIN["gm1"]) / (2 * math.pi * (PLAIN["gm4"] / PLAIN["gm3"]) * PLAIN["cint"])
     expected = min(trim.CODES, key=lambda code: abs(scale * gm2(code) - trim.TARGET_HZ))
@@ -124,3 +161,17 @@ def test_trim_die_picks_the_code_of_its_corner(compiled, tmp_path, monkeypatch):
     assert abs(outcome["code"] - expected) <= 1
     assert outcome["pass"] == 1
     assert outcome["fc_27c_hz"] == pytest.approx(10.0, rel=0.05)
+
+
+def test_report_names_the_codes_at_the_ends_of_the_word(tmp_path):
+    dies = [result(1, (9.8, 10.0, 10.2)), result(2, (9.9, 10.1, 10.3)), result(3, (9.7, 9.9, 10.1))]
+    dies[0]["code"], dies[1]["code"], dies[2]["code"] = 31, 4, 31
+    sweeps.write_yield_report(dies, 30, tmp_path, "test")
+    text = (tmp_path / "trim_yield.csv").read_text()
+    assert "codes picked from 4 to 31; dies at code 0: 0, at code 31: 2" in text
+    assert "# lowest code 4: 1 dies, first die 2 " in text
+    assert "# highest code 31: 2 dies, first die 1 " in text
+    for entry in dies:
+        entry["code"], entry["error"] = "", "out of range"
+    with pytest.raises(sweeps.SweepError):
+        sweeps.write_yield_report(dies, 30, tmp_path, "test")

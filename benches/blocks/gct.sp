@@ -4,6 +4,7 @@
 
 .include ../../circuits/gct_output.sp
 .include ../../circuits/trim_dac.sp
+.include ../../circuits/cint.sp
 .include ../../circuits/integrator.sp
 
 .param code = 16
