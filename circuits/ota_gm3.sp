@@ -19,7 +19,7 @@ XMT1  s1   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=24   l=8   ad=6.96  as=6.96 
 XMT2  s2   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=24   l=8   ad=6.96  as=6.96  pd=48.58  ps=48.58  $ 150 nA half tail in weak inversion
 XM1   f1   inp  s1   vss  sky130_fd_pr__nfet_01v8 w=80   l=2   ad=23.2  as=23.2  pd=160.58 ps=160.58 $ 4 nA per square, vgs near 0.5 V
 XM2   f2   inn  s2   vss  sky130_fd_pr__nfet_01v8 w=80   l=2   ad=23.2  as=23.2  pd=160.58 ps=160.58 $ 4 nA per square, vgs near 0.5 V
-XR1   s1   s2   vss       sky130_fd_pr__res_high_po w=0.35 l=3820                                    $ about 3.6 MOhm, Itail R near 1.1 V for linearity
+XR1   s1   s2   vss       sky130_fd_pr__res_high_po w=0.35 l=3838.25                                 $ about 3.6 MOhm, Itail R near 1.1 V for linearity; 65 strips of gm4's unit
 
 * -----------------------------------------------------------------------------
 * Folded cascode
