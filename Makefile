@@ -33,7 +33,7 @@ build/model/conserv.osdi: model/conserv.va
 	$(OPENVAF) $< -o $@
 
 # Redrawn on every call because each GDS takes under a second
-DRAWN      := gct_core ota_gm0 ota_gm1 ota_buf detector ota_gm3
+DRAWN      := gct_core ota_gm0 ota_gm1 ota_buf detector ota_gm3 ota_gm4
 
 layout:
 	mkdir -p build/gds

@@ -10,9 +10,9 @@
 * the ratios hold. The resistors cut the flicker noise of the half tails, which
 * otherwise dominates because gm4 is small against their gm.
 XMB0  ib   ib   nb0  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ ib diode, 250 nA, unit for the tail
-XRB0  nb0  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=849                                     $ 400 kOhm, 0.1 V, degenerates the unit
+XRB0  nb0  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=848.25                                  $ 400 kOhm, 0.1 V, degenerates the unit; 29 strips of 29.25 um
 XMB1  vbp  ib   nb1  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 250 nA into the pfet diode
-XRB1  nb1  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=849                                     $ matches XRB0
+XRB1  nb1  vss  vss       sky130_fd_pr__res_high_po w=0.69 l=848.25                                  $ matches XRB0
 XMPB  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=20   l=20  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ pfet source diode, wide for a true ratio
 XMPB2 vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=10   l=20  ad=2.9   as=2.9   pd=20.58  ps=20.58  $ about 150 nA, sets vbn only
 XMNC  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=20  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ narrow diode, 0.17 V on the mirror
