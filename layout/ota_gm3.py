@@ -69,7 +69,7 @@ y = narray(y + 3.0, 5.0, 1.0, "ABBA",
            {"A": ("m1", "vbn", "d1"), "B": ("m2", "vbn", "out")})
 y = narray(y + 3.0, 3.5, 20.0, "ABBA",
            {"A": ("vss", "d1", "m1"), "B": ("vss", "d1", "m2")})
-n_top = narray(y + 3.0, 0.5, 20.0, "A", {"A": ("vss", "vbn", "vbn")})
+n_top = sheet.array(N_RIGHT, y + 3.0, 0.5, 20.0, "A", {"A": ("vss", "vbn", "vbn")}, ends=False)
 
 # -----------------------------------------------------------------------------
 # Pfet column
@@ -95,8 +95,17 @@ mirror_into(sheet, psheet, P_FACE)
 # -----------------------------------------------------------------------------
 # Bus jumpers on m3
 # -----------------------------------------------------------------------------
-for k, net in enumerate(SHARED):
-    y = 120.0 + 2.0 * k
+# Each jumper sits where its two tracks overlap, or midway across the gap
+# between them, so that neither track grows; jumpers 1 um apart at least.
+def jumper_y(net):
+    ys, ps = sheet.track_span[net], sheet.track_span[net + "_p"]
+    return round((max(min(ys), min(ps)) + min(max(ys), max(ps))) * 10) / 20
+
+
+placed = []
+for net in sorted(SHARED, key=jumper_y):
+    y = max([jumper_y(net)] + [previous + 1.0 for previous in placed])
+    placed.append(y)
     for name in (net, net + "_p"):
         sheet.via2(track_x[name], y)
         sheet.track_span.setdefault(name, []).append(y)

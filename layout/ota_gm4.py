@@ -13,7 +13,7 @@ import draw  # noqa: E402
 # Three device columns, each with its own track bus on its right: A holds the
 # split tails and the input pair, C the nfet bias and mirror, B the pfets.
 # Tracks are keyed column:net and tied on m3 in a channel above A and C. The
-# resistors lie below the columns, XCC above column A.
+# tail resistors lie below the columns, XCC and XR1 above column A.
 STEP       = 0.8
 BAR_A      = 0.0
 RIGHT_A    = 41.3
@@ -189,13 +189,13 @@ via(BAR_A + 0.25, strap_y)
 mim_top = mim_y + MIM_SIDE
 
 # -----------------------------------------------------------------------------
-# Resistor strips
+# Tail resistors
 # -----------------------------------------------------------------------------
-# The tail array holds XRB0 (a) and XRB1 (b) in abba groups on either side
-# of XRT1 (t) and XRT2 (u) in the middle, the right side the left one
-# mirrored with a and b exchanged. XRB0 and XRB1 start at the right end,
-# next to column C, and end on vss at the bottom; XRT1 and XRT2 end on vss
-# at the top. XR1 sits right of it, its s1 half in the outer slots.
+# The tail array lies below the columns. It holds XRB0 (a) and XRB1 (b) in
+# abba groups on either side of XRT1 (t) and XRT2 (u) in the middle, the
+# right side the left one mirrored with a and b exchanged. XRB0 and XRB1
+# start at the right end, next to column C, and end on vss at the bottom;
+# XRT1 and XRT2 end on vss at the top.
 def chain_strips(slots, start, end, prefix):
     """The nets (top, bottom) of each strip of a chain of strips from start
     to end, alternating top and bottom joints"""
@@ -215,27 +215,18 @@ def tail_x(slot):
     return BAR_A + 3.9 + TAIL_PITCH * (slot + 1)
 
 
-xr1_x0 = tail_x(len(pattern)) + 4.0
-
-
-def xr1_x(slot):
-    return xr1_x0 + XR1_PITCH * (slot + 1)
-
-
 tail = {}
 tail.update(chain_strips(tail_slots["a"][::-1], "c:nb0", "rail_low", "ra"))
 tail.update(chain_strips(tail_slots["b"][::-1], "c:nb1", "rail_low", "rb"))
 tail.update(chain_strips(tail_slots["t"][::-1], "a:nt1", "rail_high", "rt"))
 tail.update(chain_strips(tail_slots["u"][::-1], "a:nt2", "rail_high", "ru"))
-xr1 = chain_strips([0, 3, 2, 1], "a:s1", "a:s2", "r")
 
 # inner rows packed into as few levels as their spans allow
-TERMINALS = ["a:nt1", "a:nt2", "a:s1", "a:s2", "c:nb1", "c:nb0"]
+TERMINALS = ["a:nt1", "a:nt2", "c:nb1", "c:nb0"]
 spans = {}
-for strips, place in ((tail, tail_x), (xr1, xr1_x)):
-    for slot, (top_net, bottom_net) in strips.items():
-        spans.setdefault((top_net, "top"), []).append(place(slot))
-        spans.setdefault((bottom_net, "bottom"), []).append(place(slot))
+for slot, (top_net, bottom_net) in tail.items():
+    spans.setdefault((top_net, "top"), []).append(tail_x(slot))
+    spans.setdefault((bottom_net, "bottom"), []).append(tail_x(slot))
 
 
 def pack(side):
@@ -260,20 +251,17 @@ bottom_levels, bottom_count = pack("bottom")
 row_y["rail_high"] = RAIL_HIGH
 for k, net in enumerate(TERMINALS[::-1]):
     row_y[net] = RAIL_HIGH - 2.0 - STEP * k
-res_top = row_y[TERMINALS[0]] - 3.0 - STEP * top_count
+tail_top = row_y[TERMINALS[0]] - 3.0 - STEP * top_count
+tail_y = tail_top - TAIL_UNIT
 for net, k in top_levels.items():
-    row_y[net] = res_top + 3.0 + STEP * k
+    row_y[net] = tail_top + 3.0 + STEP * k
+for net, k in bottom_levels.items():
+    row_y[net] = tail_y - 3.0 - STEP * k
+row_y["rail_low"] = tail_y - 3.0 - STEP * bottom_count
 for k, net in enumerate(TERMINALS):
     xs = spans[(net, "top")] + [track_x[net]]
     for lower in TERMINALS[:k]:
         assert not min(xs) - 0.6 < track_x[lower] < max(xs) + 0.6, (net, lower)
-
-tail_y = res_top - TAIL_UNIT
-xr1_y = res_top - XR1_UNIT
-for net, k in bottom_levels.items():
-    base = xr1_y if net[1:].isdigit() else tail_y
-    row_y[net] = base - 3.0 - STEP * k
-row_y["rail_low"] = xr1_y - 3.0 - STEP * (bottom_count + 1)
 
 for slot, nets in tail.items():
     sheet.resistor(tail_x(slot), TAIL_UNIT, *nets, w=TAIL_WIDTH, y=tail_y)
@@ -281,15 +269,42 @@ for slot in (-1, len(pattern)):
     sheet.resistor(tail_x(slot), TAIL_UNIT, "rail_high", "rail_low", w=TAIL_WIDTH, y=tail_y)
 inset = TAIL_WIDTH / 2 - 0.175
 sheet.resistor_implants(tail_x(-1) - inset, tail_x(len(pattern)) + inset, tail_y, TAIL_UNIT)
-
-for slot, nets in xr1.items():
-    sheet.resistor(xr1_x(slot), XR1_UNIT, *nets, y=xr1_y)
-for slot in (-1, 4):
-    sheet.resistor(xr1_x(slot), XR1_UNIT, "rail_high", "rail_low", y=xr1_y)
-sheet.resistor_implants(xr1_x(-1), xr1_x(4), xr1_y, XR1_UNIT)
-
 for net in TERMINALS:
     sheet.join(net, track_x[net])
+
+# -----------------------------------------------------------------------------
+# Degeneration resistor
+# -----------------------------------------------------------------------------
+# XR1 stands above column A beside XCC, its ends facing down to the s1 and
+# s2 tracks. Strips 1 and 2 take the outer slots and strips 3 and 4 the
+# inner ones, so the halves nearer s1 and s2 share the centroid. The s1 row
+# lies below the s2 row, so that it ends short of the s2 track.
+xr1_x0 = mim_x + MIM_SIDE + 5.0
+xr1_bar = channel_y[CHANNEL[-1]] + 2.0
+row_y["a:s1"] = xr1_bar + 1.0
+row_y["a:s2"] = xr1_bar + 1.8
+row_y["r2"] = xr1_bar + 2.6
+xr1_y = xr1_bar + 5.6
+row_y["r1"] = xr1_y + XR1_UNIT + 3.0
+row_y["r3"] = xr1_y + XR1_UNIT + 3.8
+row_y["rail_xr1_high"] = xr1_y + XR1_UNIT + 4.6
+row_y["rail_xr1_low"] = xr1_bar
+
+
+def xr1_x(slot):
+    return xr1_x0 + XR1_PITCH * (slot + 1)
+
+
+for slot, (top_net, bottom_net) in chain_strips([0, 3, 2, 1], "a:s1", "a:s2", "r").items():
+    sheet.resistor(xr1_x(slot), XR1_UNIT, bottom_net, top_net, y=xr1_y)
+for slot in (-1, 4):
+    sheet.resistor(xr1_x(slot), XR1_UNIT, "rail_xr1_high", "rail_xr1_low", y=xr1_y)
+sheet.resistor_implants(xr1_x(-1), xr1_x(4), xr1_y, XR1_UNIT)
+for net in ("a:s1", "a:s2"):
+    sheet.join(net, track_x[net])
+for y in (row_y["rail_xr1_low"], row_y["rail_xr1_high"]):
+    sheet.tap(BAR_A + 0.5, y - 0.25, xr1_x(4) + 1.5, y + 0.25)
+xr1_top = row_y["rail_xr1_high"] + 0.25
 
 # -----------------------------------------------------------------------------
 # Substrate ring on vss
@@ -297,8 +312,8 @@ for net in TERMINALS:
 # A bar across the block between the strips and the columns takes the upper
 # ends of the dummy strips and of XRT1 and XRT2, and the vss tracks.
 ring_left = BAR_A + 0.25
-ring_right = max(track_x["b:out"] + 1.8, xr1_x(4) + 3.65)
-ring_high = max(top_b + 2.5, mim_top + 3.0)
+ring_right = track_x["b:out"] + 1.8
+ring_high = max(top_b + 2.5, mim_top + 3.0, xr1_top + 2.0)
 rail_low = row_y["rail_low"]
 sheet.ring(ring_left, rail_low, ring_right, ring_high)
 sheet.tap(ring_left + 0.25, RAIL_HIGH - 0.25, ring_right - 0.25, RAIL_HIGH + 0.25)
