@@ -95,8 +95,10 @@ mirror_into(sheet, psheet, P_FACE)
 # -----------------------------------------------------------------------------
 # Bus jumpers on m3
 # -----------------------------------------------------------------------------
-# Each jumper sits where its two tracks overlap, or midway across the gap
-# between them, so that neither track grows; jumpers 1 um apart at least.
+# Each jumper sits midway along the overlap of its two tracks, or midway
+# across the gap between them, so that the tracks grow no more than they
+# must. Its y is rounded to 0.05 um to keep the via2 cuts on the grid, and
+# jumpers stay 1 um apart.
 def jumper_y(net):
     ys, ps = sheet.track_span[net], sheet.track_span[net + "_p"]
     return round((max(min(ys), min(ps)) + min(max(ys), max(ps))) * 10) / 20
