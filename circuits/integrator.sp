@@ -13,7 +13,7 @@ Xoutput vdd vss ibg sa sb fa fb da db oa ob int                  gct_output
 Xtrim   vdd vss ibt trim4 trim3 trim2 trim1 trim0 fast qt        trim_dac
 
 * -----------------------------------------------------------------------------
-* Integrating capacitor, 31.9 pF, bottom plate on vss
+* Integrating capacitor, 30.2 pF, bottom plate on vss
 * -----------------------------------------------------------------------------
 Xcint   int vss                                                  cint
 

@@ -33,8 +33,8 @@ XR1   s1   s2   vss       sky130_fd_pr__res_high_po w=0.35 l=236.2              
 * -----------------------------------------------------------------------------
 * Folded cascode
 * -----------------------------------------------------------------------------
-XMP1  f1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=180  l=20  ad=52.2  as=52.2  pd=360.58 ps=360.58 $ 2.0 uA, long for flicker; wide for a small vdsat, so it stays out of triode at ss_cold_rlow
-XMP2  f2   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=180  l=20  ad=52.2  as=52.2  pd=360.58 ps=360.58 $ 2.0 uA, long for flicker; wide for a small vdsat, so it stays out of triode at ss_cold_rlow
+XMP1  f1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=200  l=20  ad=58    as=58    pd=400.58 ps=400.58 $ 2.2 uA, 0.45 uA over the half tail; long for flicker, wide to stay out of triode at ss_cold_rlow
+XMP2  f2   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=200  l=20  ad=58    as=58    pd=400.58 ps=400.58 $ 2.2 uA, 0.45 uA over the half tail; long for flicker, wide to stay out of triode at ss_cold_rlow
 * The cascode gates sit on vbc, a diode on vss, and each well on its own
 * source, so f1 and f2 follow vss rather than vdd. A cascode biased from vdd
 * carries the supply onto f1, and the 0.1 pF overlap of XM1 then couples it
@@ -43,8 +43,8 @@ XMC1  d1   vbc  f1   f1   sky130_fd_pr__pfet_01v8 w=40   l=1   ad=11.6  as=11.6 
 XMC2  out  vbc  f2   f2   sky130_fd_pr__pfet_01v8 w=40   l=1   ad=11.6  as=11.6  pd=80.58  ps=80.58  $ weak inversion cascode, short for 65 deg at ss_cold
 XMN3  d1   vbn  m1   vss  sky130_fd_pr__nfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ weak inversion cascode, small vdsat
 XMN4  out  vbn  m2   vss  sky130_fd_pr__nfet_01v8 w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ weak inversion cascode, small vdsat
-XMN1  m1   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ mirror at 0.2 uA, long for flicker
-XMN2  m2   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ mirror at 0.2 uA, long for flicker
+XMN1  m1   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ mirror at 0.45 uA, long for flicker; its pole sits above the self-loop crossing
+XMN2  m2   d1   vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=20  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ mirror at 0.45 uA, long for flicker; its pole sits above the self-loop crossing
 
 * -----------------------------------------------------------------------------
 * Compensation

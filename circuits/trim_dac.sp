@@ -26,7 +26,7 @@ XMS3   s2   ibt   s3   vss sky130_fd_pr__nfet_01v8 w=2     l=10   ad=0.58   as=0
 XMS4   s3   ibt   s4   vss sky130_fd_pr__nfet_01v8 w=2     l=10   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ series sink unit
 XMS5   s4   ibt   vss  vss sky130_fd_pr__nfet_01v8 w=2     l=10   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ series sink unit
 
-* Fourteen diode units, not sixteen, raise the servo current 14 %. The 32 pF
+* Fourteen diode units, not sixteen, raise the servo current 14 %. The 30 pF
 * integrating capacitor then centres the word over the five corners.
 XMD1   vbd  vbd   vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ leg diode, fourteen units set the unit leg
 XMD2   vbd  vbd   vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58   $ leg diode unit

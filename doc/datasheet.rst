@@ -18,7 +18,7 @@ The input is taken as a voltage at the gain OTA and the servo correction
 returns as a current into the same node, so the channel needs no subtractor.
 
 The gain is the ratio gm0/gm1 of two source-degenerated folded-cascode OTAs.
-A Gilbert-cell transconductor (GCT) integrates the output onto 32 pF of MIM
+A Gilbert-cell transconductor (GCT) integrates the output onto 30 pF of MIM
 capacitance, and an OTA attenuator (gm3/gm4 = 1/15) scales the result back
 into the negative input of the gain OTA. A second-order low-pass inside the
 load OTA's loop limits the band near 4 kHz, ahead of a 20 kS/s sampler, and
@@ -66,7 +66,7 @@ The signal path and the servo loop are shown below.
              | att   +---------+    int    +---------+                |
              +-------| OTA4 gm4|<--+-------| GCT gm2 |<---------------+
              |  +----|  load   |   |       +---------+
-             |  |    +---------+   32 pF        ^ trim4..0
+             |  |    +---------+   30 pF        ^ trim4..0
              +--+----| OTA3 gm3|<--+
                      +---------+
       amp -> detector -> ovl; with fr high, fast: inp to vcm, GCT current x11
@@ -614,7 +614,7 @@ model/conserv.va is a Verilog-A model of the macro with the same pins, for
 OpenVAF (``make model`` compiles it for ngspice's OSDI loader). It holds the
 five transconductors, each gm (u + a2 u^2) with u = vl tanh(v / vl), their
 output conductances and capacitances, the load OTA's low-pass (rf1 from amp
-to a node flt with cf1, the buffer taking flt), the output buffer, the 32 pF
+to a node flt with cf1, the buffer taking flt), the output buffer, the 30 pF
 and R2 on int, the trim factor 0.6 + 0.8 code / 31 read from the trim pins, the vcm
 level with its output resistance, white and flicker noise at each block,
 and the overload detector (its window, the hold of ovl, the saturation timer

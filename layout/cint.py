@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
 
-TILE_W, TILE_L = 30.0, 52.9
+TILE_W, TILE_L = 30.0, 49.9
 GAP     = 3.0
 COLUMNS = 2
 ROWS    = 5

@@ -23,7 +23,7 @@ TRACKS     = {
     "b": ["vdd", "vbp", "vbn", "vbc", "f1", "f2", "d1", "out"],
 }
 CHANNEL    = ["ib", "f1", "f2", "vbp", "vbn", "vbc", "d1", "out"]
-P_WIDTH    = 45.0
+P_WIDTH    = 50.0
 COLUMN_Y   = 2.5
 RAIL_HIGH  = -1.5
 WELL_GAP   = 6.5

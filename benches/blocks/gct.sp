@@ -68,7 +68,7 @@ let vos_mv = 1e3*$iint_a/gm16
 print vos_mv
 
 * R2 at mid-span and at both ends
-* The admittance is read at 1 mHz, where the 32 pF on int is 5 TOhm and its
+* The admittance is read at 1 mHz, where the 30 pF on int is 5 TOhm and its
 * imaginary part does not mask the real part. Note that the default gmin of
 * 1e-12 S across each junction on int bounds the figure near 480 GOhm, while
 * the circuit itself gives 9 to 13 TOhm with gmin at 1e-15 S.

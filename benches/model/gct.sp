@@ -70,7 +70,7 @@ print gm_fast
 alter rfastl = 1k
 alter rfasth = 1e12
 
-* r2 is read at 1 mHz, where the 32 pF is 5 TOhm and leaves the real part clear
+* r2 is read at 1 mHz, where the 30 pF is 5 TOhm and leaves the real part clear
 alter @vd[acmag] = 0
 alter @vo[acmag] = 1
 ac lin 1 1m 1m

@@ -1,6 +1,6 @@
 # CONSERV
 
-CONSERV is an AC-coupled amplifier for a piezoelectric vibration sensor, built as a hard macro on SKY130 that sits between the sensor and an ADC. It gives 40 dB of gain above a 10 Hz high-pass corner and runs from 1.7 to 1.9 V over 0 to 70 C. The corner is made by a hybrid-mode DC servo after *Research on Offset Reduction Technique Using Hybrid Mode Servo Method for Amplifiers* (Miyata, Tanno, Tamura and Toyama, 2016), sections 3.1 and 3.2. The input is handled as a voltage at the gain OTA, and the servo's correction returns as a current into the same node, so the channel needs no subtractor. The gain is the ratio gm0/gm1 of two source-degenerated folded-cascode OTAs. A Gilbert-cell transconductor (GCT) integrates the output onto 32 pF of MIM capacitance, and an OTA attenuator (gm3/gm4 = 1/15) scales the result into the input OTA's negative input. A 5-bit trim word scales only the servo current, over plus or minus 40 % in 32 steps.
+CONSERV is an AC-coupled amplifier for a piezoelectric vibration sensor, built as a hard macro on SKY130 that sits between the sensor and an ADC. It gives 40 dB of gain above a 10 Hz high-pass corner and runs from 1.7 to 1.9 V over 0 to 70 C. The corner is made by a hybrid-mode DC servo after *Research on Offset Reduction Technique Using Hybrid Mode Servo Method for Amplifiers* (Miyata, Tanno, Tamura and Toyama, 2016), sections 3.1 and 3.2. The input is handled as a voltage at the gain OTA, and the servo's correction returns as a current into the same node, so the channel needs no subtractor. The gain is the ratio gm0/gm1 of two source-degenerated folded-cascode OTAs. A Gilbert-cell transconductor (GCT) integrates the output onto 30 pF of MIM capacitance, and an OTA attenuator (gm3/gm4 = 1/15) scales the result into the input OTA's negative input. A 5-bit trim word scales only the servo current, over plus or minus 40 % in 32 steps.
 
 ## 1. Block diagram
 
@@ -13,7 +13,7 @@ CONSERV is an AC-coupled amplifier for a piezoelectric vibration sensor, built a
           | att   +---------+    int    +---------+                |
           +-------| OTA4 gm4|<--+-------| GCT gm2 |<---------------+
           |  +----|  load   |   |       +---------+
-          |  |    +---------+   32 pF        ^ trim4..0
+          |  |    +---------+   30 pF        ^ trim4..0
           +--+----| OTA3 gm3|<--+
                   +---------+
    amp -> detector -> ovl; with fr high, fast: inp to vcm, GCT current x11
