@@ -13,6 +13,12 @@ import draw  # noqa: E402
 # Two device columns, each with its own track bus on its right: N holds the
 # nfets, P the pfets in one n-well. A track is keyed column:net, and the six
 # nets that both columns use are tied on m3 in a channel above them.
+#
+# Supply ripple reaches int two ways, so int runs between quiet nets, and
+# pg, the output mirror's gate, between the pfet biases, which follow vdd as
+# pg does. Capacitance from int to pg couples ripple straight in, and every
+# capacitive current of pg to a quiet net is mirrored into int. 20 fF from
+# int to pg and 14 fF from pg to vss let 45 pA/V of 100 Hz ripple into int.
 TRACK_STEP = 0.8
 FINGER_GAP = 0.5
 ROW_GAP    = 1.0
@@ -22,11 +28,11 @@ MIDDLE_BAR = 23.6
 RING_LOW   = -4.5
 TRACKS     = {
     "n": ["vss", "ibg", "sa", "sb", "ta", "tb", "b0", "b1", "b2", "b3",
-          "vbp", "vbpc", "vbpo", "vbnc", "nm", "oa", "ob", "pg", "int"],
-    "p": ["vdd", "vbp", "vbpc", "vbpo", "vbnc", "p1", "p2", "fa", "fb",
-          "da", "db", "xa", "xb", "pg", "int"],
+          "vbp", "vbpc", "pg", "vbpo", "nm", "vbnc", "oa", "int", "ob"],
+    "p": ["vdd", "vbp", "pg", "vbpc", "vbpo", "xb", "xa", "p1", "p2", "fa",
+          "fb", "vbnc", "da", "int", "db"],
 }
-CHANNEL    = ["vbp", "vbpc", "vbpo", "vbnc", "pg", "int"]
+CHANNEL    = ["vbp", "pg", "vbpc", "vbpo", "vbnc", "int"]
 PORTS      = {"n": ["ibg", "sa", "sb", "oa", "ob"],
               "p": ["vdd", "fa", "fb", "da", "db", "int"]}
 DUMMY      = {"n": ("vss", "vss", "vss"), "p": ("vdd", "vdd", "vdd")}
