@@ -75,7 +75,7 @@ trim-yield: packages model
 	$(SIGNOFF) sim $(CONFIG) yield_mismatch --corner tt --samples 30 --out build/sweeps/yield/mismatch
 	$(PYTHON) -m conserv.sweeps trim-yield --corners build/sweeps/yield/corners \
 	    --mismatch build/sweeps/yield/mismatch --dies 1000 \
-	    --label "make trim-yield (signoff sim yield_corners and yield_mismatch, 30 samples), $(RUN_DATE)"
+	    --label "make trim-yield (signoff sim yield_corners at five corners, yield_mismatch with 30 samples at tt), $(RUN_DATE)"
 
 # -----------------------------------------------------------------------------
 # Datasheet

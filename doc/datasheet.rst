@@ -633,18 +633,21 @@ point, so overload waveforms are approximate.
 9. Layout
 ---------
 
-Five blocks are drawn with klayout.db, one script a block in layout/: the
-Gilbert-cell core and the signal path (ota_gm0 with the input pole, ota_gm1
-with the band limit's capacitors, ota_buf and the detector). Input pairs,
-mirrors and the comparator pairs are common-centroid with a dummy finger at
-each end. Each degeneration and threshold resistor is drawn in strips of one
-unit of the schematic's width between dummy strips, ota_gm0's at 2.85 um and
-the others at 0.35 um, and ota_gm1's capacitors are six units of one array
-with XCF at its centre. The sizes of the drawn blocks are given in the table
-below, and their areas, wiring capacitance, DRC and LVS results in section 6,
-from the runs of ``signoff run signoff/BLOCK.toml`` named there. The
-reference, the bias distribution and the servo's other blocks are not drawn
-yet, so the area of the whole macro is not known.
+Ten blocks are drawn with klayout.db, one script a block in layout/: the
+signal path (ota_gm0 with the input pole, ota_gm1 with the band limit's
+capacitors, ota_buf and the detector) and the servo (gct_core, gct_output,
+trim_dac, cint, ota_gm3 and ota_gm4). Input pairs, mirrors and the
+comparator pairs are common-centroid with a dummy finger at each end. Each
+degeneration and threshold resistor is drawn in strips of one unit of the
+schematic's width between dummy strips, ota_gm0's at 2.85 um and the others
+at 0.35 um, and ota_gm3 and ota_gm4 share one 59.05 um unit, so that gm3/gm4
+is a ratio of identical strips. ota_gm1's capacitors are six units of one
+array with XCF at its centre. The trim DAC's unit legs form one grid in
+which every bit shares the centroid. The sizes of the drawn blocks are given
+in the table below, and their areas, wiring capacitance, DRC and LVS results
+in section 6, from the runs of ``signoff run signoff/BLOCK.toml`` named
+there. The reference and the bias distribution are not drawn yet, so the
+area of the whole macro is not known.
 
 .. list-table:: Drawn blocks
    :header-rows: 1
@@ -668,6 +671,21 @@ yet, so the area of the whole macro is not known.
    * - detector
      - 210.55 um x 215.95 um
      - upper threshold below vdd, 60 to 135 mV
+   * - gct_output
+     - 53.75 um x 672.29 um
+     - offset current into int, sigma of 30 seeds
+   * - trim_dac
+     - 117.75 um x 389.11 um
+     - tail at code 16 over code 0, 1.63 to 1.75
+   * - cint
+     - 69.75 um x 272.25 um
+     - capacitance, 25 to 35 pF
+   * - ota_gm3
+     - 74.05 um x 460.44 um
+     - gm3, 250 to 620 nS
+   * - ota_gm4
+     - 137.00 um x 438.44 um
+     - gm4, 3.8 to 9.4 uS
 
 .. figure:: gct_core.png
 
@@ -688,6 +706,26 @@ yet, so the area of the whole macro is not known.
 .. figure:: detector.png
 
    Drawn overload detector, turned by 90 degrees.
+
+.. figure:: gct_output.png
+
+   Drawn GCT output stage, turned by 90 degrees.
+
+.. figure:: trim_dac.png
+
+   Drawn trim DAC, turned by 90 degrees.
+
+.. figure:: cint.png
+
+   Drawn integrating capacitor, turned by 90 degrees.
+
+.. figure:: ota_gm3.png
+
+   Drawn ota_gm3, turned by 90 degrees.
+
+.. figure:: ota_gm4.png
+
+   Drawn ota_gm4, turned by 90 degrees.
 
 The macro has no logic, because the trim word is a set of static pins. It
 therefore has no logic testbench and goes through no OpenROAD flow.

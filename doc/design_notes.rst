@@ -910,9 +910,11 @@ run is named.
        tripl to tripu and satl to satu keep 14 fF each.
    * - g carries 1.41 pF of wiring to vss in the extracted ota_gm0, 4.5 % of
        the pole capacitor, so the input pole sits about 4 % low.
-     - Magic puts most of it around the edges of the eight MIM tiles. A
+     - Magic counts the m4 top plates over the eight MIM tiles as m4-to-m3
+       area capacitance, although capm lies between them (section 7.2). A
        shared m3 bottom plate under all tiles changed it by 0.02 pF.
-     - None. The tiles have their own bottom plates joined along one edge.
+     - Every MIM tile's m4 is a 1 um ring round its edge over the via3
+       rows (section 7.2). g now carries 0.31 pF.
    * - In the sign-off run of commit 008326f, out/vdd at 1 kHz read
        -36.7 dB at tt and -35.4 dB at ff_hot_rhigh, against -45.8 and
        -50.0 dB with the signal path on its schematics, and the highest
@@ -962,3 +964,127 @@ had its capacitors in a row below the devices (56,627 um2), and over the
 resistor strips it takes 45,468 um2. Magic extracted every res_high_po strip
 with the length of its poly_res marker (350 um in ota_gm1), which the
 schematic's lengths follow.
+
+7. Failures met in drawing the servo
+------------------------------------
+
+Each failure below was seen in `signoff run signoff/BLOCK.toml --only drawn`,
+in the block's own bench on its extracted netlist at tt, or in a named
+``signoff sim`` run of the channel with every drawn block extracted.
+
+7.1 Layout checks
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ota_gm3 failed DRC on licon and mcon spacing at the corners of its
+       substrate ring.
+     - The tap bar across the block overlapped the ring's side bars, so
+       their contact rows came too close.
+     - The bar runs between the ring's sides and only abuts them.
+   * - ota_gm3 failed DRC on the 5 nm grid (x.1b) at via2 and m3.
+     - The y of each m3 jumper between two tracks was computed as the
+       middle of their overlap and fell off the grid.
+     - The jumper's y is rounded to 0.05 um.
+   * - ota_gm4 failed DRC on capm.2b_a and capm.11.
+     - The via3 landing of XCC's top plate sat 1.5 um from the MIM. It must
+       keep 1.34 um from capm and 1.2 um from the bottom plate's m3.
+     - The landing moved to 2.5 um from the tile.
+   * - ota_gm4 failed LVS with s1 shorted to s2 (XR1 missing) once XR1
+       moved above the input pair.
+     - The s2 row on m1 crossed the s1 track, which now came up from
+       below. Rows above a column nest the other way round from rows below
+       it.
+     - The s1 row lies below the s2 row.
+   * - The ota_gm3 fault build failed instead of failing LVS.
+     - The Makefile listed ota_gm4 in DRAWN before its script existed, so
+       ``make layout`` stopped.
+     - A block enters DRAWN in the commit that adds its script.
+
+7.2 Extracted blocks against their schematics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first cint extracted 1.45 pF of wiring on int, and the block
+       bench read 37.29 pF at ss_cold against 35.84 pF on the schematic.
+     - Magic counts an m4 top plate over a MIM tile as m4-to-m3 area
+       capacitance (0.084 fF/um2 against the tile's 2 fF/um2), although
+       capm lies between the two and carries the plate's own net. Drawing
+       the m4 only along the via3 rows left 0.14 pF. The 1.41 pF on g in
+       the extracted ota_gm0 (6.2) had the same cause: with strip plates g
+       carried 0.17 pF.
+     - The shared MIM primitive draws a 1 um m4 ring round each tile over
+       its via3 rows in place of a whole plate, so that the blocks' own
+       straps still land on it. int carries 0.36 pF of wiring, g in
+       ota_gm0 0.31 pF, and the wiring of ota_gm1, ota_buf and the
+       detector fell by 0.21, 0.05 and 0.29 pF.
+   * - The first gct_output delivered 186 nA into da against 240 nA on its
+       schematic.
+     - Mirrors were drawn with other finger widths than their references
+       (XMP0 in 3 um fingers against 6 um units, XMB1 in one 4 um finger
+       against XMB0's 2 um fingers), and the kit's models are binned by
+       width.
+     - Every mirror is drawn in its reference's finger width. da then
+       carries 247 nA.
+   * - gct_output's offset current into int has a sigma of 1.95 pA over 30
+       seeds extracted against 1.47 pA on its schematic at tt.
+     - A copy of the schematic split into the drawn fingers gives 1.82 pA,
+       so most of the rise comes with the narrower fingers in the kit's
+       mismatch model.
+     - None. The channel's offset is compared in section 7.3.
+   * - ota_gm3 and ota_gm4 extract 1.6 % below their schematics' gm.
+     - In gm3 the four 12.25 um fingers of XMP1 carry 299 nA against 279 nA
+       for the schematic's single 49 um device, and each folded branch
+       carries 150 nA against 128 nA. gm4 was not traced.
+     - None. gm3/gm4 is 1/15.08 extracted against 1/15.09.
+   * - With the drawn ota_gm4, atten_loop_pm fell from 67.6 to 61.0 deg at
+       tt and to 55.0 deg at ss_cold_rlow (``signoff sim loops``, all other
+       drawn blocks extracted).
+     - The mirror branch carries the 2.0 uA of XMP1 less the 1.8 uA half
+       tail. Drawn as four 45 um fingers, XMP1 left it 237 nA against
+       303 nA on the schematic, and the mirror pole fell with it: gm4's
+       phase at 200 kHz read -25.3 deg against -17.3 deg.
+     - XMP1 and XMP2 are 200 um (four 50 um fingers), which leaves the
+       branch 457 nA extracted. atten_loop_pm is 69.1 / 67.4 / 70.2 / 65.4
+       / 72.2 deg over the five corners. noise_in rose to 16.4 uVrms at tt
+       and 18.9 uVrms at ff_hot_rhigh (``signoff sim noise``).
+   * - With gct_output, trim_dac and cint extracted, the trim procedure
+       picked 15 / 26 / 6 / 5 / 27 over the five corners, and with the new
+       ota_gm4 16 / 26 / 6 / 6 / 28. The trim_code row allows 4 to 26.
+     - The extracted gct_output lowers the corner at code 16 by 3 %
+       (10.504 to 10.193 Hz at tt), the extracted cint by 0.4 %, and the
+       wider XMP1 raises gm4 1.5 %, which lowers gm3/gm4.
+     - The integrating capacitor is 30.2 pF (ten 30 x 49.9 um tiles), and
+       the cint_value row's limits follow it to 25 to 35 pF.
+       ``signoff sim trim`` then picks 14 / 24 / 5 / 4 / 25, with 9.98 Hz
+       at code 4 at ss_cold_rlow, as before the servo was drawn.
+   * - psrr_100 read -28.76 dB at ss_cold_rlow against at most -30 dB
+       (``signoff sim psrr``, every drawn block extracted). With gct_output
+       on its schematic it read -34.22 dB.
+     - A block bench with 1 V of 100 Hz on vdd and int held at 1.0 V put
+       45 pA into int extracted against 2.3 pA on the schematic. int ran on
+       the m2 track and m3 line beside pg, the output mirror's gate, which
+       follows vdd (20 fF), and pg ran beside quiet nets (14 fF to vss). Any
+       capacitive current out of pg is carried by XMOD and mirrored into
+       int by XMOO.
+     - int runs between quiet nets and pg between the pfet biases, which
+       follow vdd too. int then takes 12 pA and psrr_100 reads -32.62 dB
+       at ss_cold_rlow, -38.66 dB at ss_cold and -45.17 dB at tt.
+
+7.3 Area
+~~~~~~~~
+
+The servo blocks add 194,000 um2 or so to the drawn area, most of it in the
+long devices of ota_gm4 and trim_dac, which the 20 um lengths and the
+flicker noise need, and in the 30 pF capacitor.

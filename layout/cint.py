@@ -20,27 +20,18 @@ span_y = ROWS * TILE_L + (ROWS - 1) * GAP
 # -----------------------------------------------------------------------------
 # Tiles
 # -----------------------------------------------------------------------------
-# The bottom plates are one m3 sheet on vss. Each top plate is reached by m4
-# only along its two via3 rows. Magic counts a whole m4 plate over a tile as
-# m4-to-m3 area capacitance although capm sits between the two, which put
-# 1.45 pF of wiring on int where the strips leave 0.14 pF.
-def tile(x, y):
-    sheet.box("capm", x, y, x + TILE_W, y + TILE_L)
-    for row in (0.4, TILE_L - 0.6):
-        sheet.squares("via3", x + 0.4, x + TILE_W - 0.4, y + row, 0.2, 0.8)
-        box("m4", x + 0.2, y + row - 0.3, x + TILE_W - 0.2, y + row + 0.5)
-
-
 def origin(column, row):
     return column * (TILE_W + GAP), row * (TILE_L + GAP)
 
 
+# The bottom plates are one m3 sheet on vss, and the top plates' m4 rings
+# join across the gaps.
 for column in range(COLUMNS):
     for row in range(ROWS):
-        tile(*origin(column, row))
+        sheet.mim(*origin(column, row), TILE_W, TILE_L)
 box("m3", -0.2, -0.2, span_x + 0.2, span_y + 0.2)
 
-# top strips of one tile to the bottom strips of the next, and across
+# each ring to the next, up the columns and across the rows
 for column in range(COLUMNS):
     x = origin(column, 0)[0] + TILE_W / 2
     for row in range(ROWS - 1):

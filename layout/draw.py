@@ -217,11 +217,17 @@ class Sheet:
 
     def mim(self, x, y, w, l):
         """One cap_mim_m3_1 tile of w by l um at (x, y): capm on an m3 bottom
-        plate and an m4 top plate with a row of via3 near each of its ends.
-        The caller wires the m4 and the m3 on."""
+        plate, with a row of via3 near each of its ends under a 1 um m4 ring
+        round its edge. The caller wires the ring and the m3 on.
+
+        Magic counts m4 over the tile as m4-to-m3 area capacitance although
+        capm lies between the two, so a whole m4 plate would add 0.084 fF/um2
+        to the extracted 2 fF/um2."""
         self.box("capm", x, y, x + w, y + l)
         self.box("m3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
-        self.box("m4", x, y, x + w, y + l)
+        for x1, y1, x2, y2 in ((x, y, x + w, y + 1.0), (x, y + l - 1.0, x + w, y + l),
+                               (x, y, x + 1.0, y + l), (x + w - 1.0, y, x + w, y + l)):
+            self.box("m4", x1, y1, x2, y2)
         for row in (0.4, l - 0.6):
             self.squares("via3", x + 0.4, x + w - 0.4, y + row, 0.2, 0.8)
 

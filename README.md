@@ -174,7 +174,7 @@ make sim
 make test
 ```
 
-`make sim` simulates the whole channel at tt and prints its gain, corner, offset and supply current. `make test` runs the project's own tests. Both install the Python packages of requirements.txt first. `make layout` draws the five drawn blocks into build/gds/BLOCK.gds, which every sign-off of the channel needs, and `make layout-png` redraws their pictures in doc/. `make model` compiles the Verilog-A model (model/conserv.va) into build/model/conserv.osdi, which the model bench and the sweeps load. `make signoff` draws it and runs the sign-off of every configuration, and `make review` and `make trim-codes` print the design-review figures. `make plots` runs the benches of the typical curves one at a time at tt (about 15 minutes beside a sign-off run, most of it the 5.1 s power-up and the 1.5 s shock transients) and draws them into doc/, and `make tables` writes the results tables from the last whole sign-off run. `make thd-sweep` (about 1 minute) and `make trim-yield` (about 3 minutes) run the model sweeps and rewrite their results in doc/. CI (`.ci/run`) installs the packages, runs `make test`, `make model` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
+`make sim` simulates the whole channel at tt and prints its gain, corner, offset and supply current. `make test` runs the project's own tests. Both install the Python packages of requirements.txt first. `make layout` draws the ten drawn blocks into build/gds/BLOCK.gds, which every sign-off of the channel needs, and `make layout-png` redraws their pictures in doc/. `make model` compiles the Verilog-A model (model/conserv.va) into build/model/conserv.osdi, which the model bench and the sweeps load. `make signoff` draws it and runs the sign-off of every configuration, and `make review` and `make trim-codes` print the design-review figures. `make plots` runs the benches of the typical curves one at a time at tt (about 15 minutes beside a sign-off run, most of it the 5.1 s power-up and the 1.5 s shock transients) and draws them into doc/, and `make tables` writes the results tables from the last whole sign-off run. `make thd-sweep` (about 1 minute) and `make trim-yield` (about 3 minutes) run the model sweeps and rewrite their results in doc/. CI (`.ci/run`) installs the packages, runs `make test`, `make model` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
 
 The sign-off plants seven faults, each a patch applied to a copy of the project, and each must turn a passing item into a failing one. They are listed below.
 
@@ -203,7 +203,7 @@ The sign-off plants seven faults, each a patch applied to a copy of the project,
 
 ## 6. Drawn blocks
 
-Five blocks are drawn: the Gilbert-cell core (gct_core) and the signal path, ota_gm0 with the input pole, ota_gm1 with the band limit's capacitors, ota_buf and the detector. Each is drawn by one klayout.db script in layout/ through the primitives of layout/draw.py, which place rows of fingers with a dummy at each end, res_high_po strips, MIM tiles, tap bars and rings, and one vertical m2 track a net. Its configuration, signoff/BLOCK.toml, includes the locked signoff/drawn.limits.toml, checks DRC (KLayout and Magic), LVS and extraction at the five corners, holds one row of the block alone from a short block bench, and plants one layout fault that LVS must catch. The channel simulates every drawn block from its extracted netlist. The results tables of section 2 give each block's row, area, wiring capacitance, DRC and LVS, and the blocks' total area.
+Ten blocks are drawn: the signal path (ota_gm0 with the input pole, ota_gm1 with the band limit's capacitors, ota_buf and the detector) and the servo (the Gilbert-cell core gct_core, its output stage gct_output, the trim DAC trim_dac, the 30.2 pF integrating capacitor cint, and the attenuator OTAs ota_gm3 and ota_gm4). The reference and bias distribution (iref, bias) are still schematics. Each is drawn by one klayout.db script in layout/ through the primitives of layout/draw.py, which place rows of fingers with a dummy at each end, res_high_po strips, MIM tiles, tap bars and rings, and one vertical m2 track a net. Its configuration, signoff/BLOCK.toml, includes the locked signoff/drawn.limits.toml, checks DRC (KLayout and Magic), LVS and extraction at the five corners, holds one row of the block alone from a short block bench, and plants one layout fault that LVS must catch. The channel simulates every drawn block from its extracted netlist. The results tables of section 2 give each block's row, area, wiring capacitance, DRC and LVS, and the blocks' total area.
 
 The matching that each block needs is drawn as follows.
 
@@ -214,6 +214,11 @@ The matching that each block needs is drawn as follows.
 | ota_gm1 | input pair and sources ABBABAAB, tails, cascodes and mirror ABBA; XR1, XRF1 and XRF2 as 84 strips of one 350 um unit in groups ordered abc and cba by turns; the six capacitor units in a 3 x 3 array with XCF in the centre and three dummy units |
 | ota_buf | input pair ABBAABBA, sources ABBAABBAABBA and the diode in 8 um fingers, cascodes and mirror ABBA; compensation MIM above the pfets |
 | detector | comparator followers, pairs and mirrors and the restore follower's pair and mirror ABBA; XRH and XRL as 75 strips of one 107.7 um unit between dummies; MIM tiles over the strips |
+| gct_output | split tails and their replica in one row aAbBrRRrBbAa, each series part beside its partner; folding sources ABBAPPABBA about their replica; cascodes, output mirror, its cascodes and the quad's drain cascodes ABBA; every mirror in its reference's finger width |
+| trim_dac | the 68 unit pfets (diode, fixed leg and the five binary legs) in one grid of 5 x 15 with the single unit of bit 0 at the centre and every other group in pairs mirrored through it, so that each bit shares the grid's centroid, and a dummy at both ends of every column; nfet units in interleaved columns, series units side by side |
+| cint | ten 30 x 49.9 um tiles in a 2 x 5 array on one m3 bottom plate on vss; top plates joined by m4 strips over their via3 rows |
+| ota_gm3 | input pair 8 fingers a side ABBA, tails, bias pair and mirror common-centroid; cascodes each in its own n-well on its source; XR1 as 65 strips of one 59.05 um unit, its halves on one centroid, between dummies |
+| ota_gm4 | input pair 10 fingers a side ABBA, tails and sources (four 50 um fingers a side) common-centroid; cascodes each in its own n-well; XR1 as 4 strips of the same 59.05 um unit as ota_gm3, so gm3/gm4 is a ratio of identical strips; tail resistors as 66 strips of one 29.25 um unit; XCC over the pair |
 
 A substrate tap ring on vss surrounds each block, the pfets sit in n-wells with a tap ring on vdd, and every port is labelled on metal in the top cell. The pictures below are drawn from the GDS by `make layout-png` (layout/png.py), tall blocks turned by 90 degrees.
 
@@ -226,6 +231,16 @@ A substrate tap ring on vss surrounds each block, the pfets sit in n-wells with 
 ![ota_buf](doc/ota_buf.png)
 
 ![detector](doc/detector.png)
+
+![gct_output](doc/gct_output.png)
+
+![trim_dac](doc/trim_dac.png)
+
+![cint](doc/cint.png)
+
+![ota_gm3](doc/ota_gm3.png)
+
+![ota_gm4](doc/ota_gm4.png)
 
 Density and antenna rules are not run by the sign-off tool. `signoff sim` at tt on 2026-12-26, with each block in turn simulated from its schematic and the others drawn as they were then, gave the channel figures below against the same channel with that block extracted.
 
