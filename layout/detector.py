@@ -230,19 +230,11 @@ RES_ENDS = {"vdd": (1, "bottom"), "vhi": (RH_STRIPS, "bottom"),
 # Nets that leave their region take a line of the band
 regions = [set(column_nets(groups)) for groups in COLUMNS]
 regions += [set(RES_ENDS), MIM_NETS]
-band = interleave({net for region in regions for net in region
-                   if sum(net in other for other in regions) > 1 or net in PORTS} - {"vss"})
+band_nets = interleave({net for region in regions for net in region
+                       if sum(net in other for other in regions) > 1 or net in PORTS} - {"vss"})
 left = 0.0
-band_y = {net: 3.0 + BAND_STEP * k for k, net in enumerate(band)}
-band_top = max(band_y.values())
-band_x = {net: [] for net in band}
-
-
-def drop(net, x):
-    """Via2 from an m2 line at x onto the net's band line"""
-    sheet.via2(x, band_y[net])
-    band_x[net].append(x)
-
+band = draw.Band(sheet, band_nets, 3.0, BAND_STEP)
+band_y, band_x, band_top = band.y, band.x, band.top
 
 # -----------------------------------------------------------------------------
 # Threshold resistors
@@ -270,7 +262,7 @@ for net, (k, end) in RES_ENDS.items():
     y = res_y + BODY + 1.0 if end == "top" else res_y - 1.0
     via(strip_x[k], y)
     box("m2", strip_x[k] - 0.2, band_y[net] - 0.16, strip_x[k] + 0.2, y + 0.16)
-    drop(net, strip_x[k])
+    band.drop(net, strip_x[k])
 
 # -----------------------------------------------------------------------------
 # Device columns
@@ -296,16 +288,7 @@ for groups in COLUMNS:
 top_y = max(tops) + 3.0
 right_edge = x + 1.0
 
-for track_x, track_span in columns:
-    for net in track_span:
-        if net in band_y:
-            track_span[net].append(band_y[net])
-            drop(net, track_x[net])
-    if "vss" in track_span:
-        track_span["vss"].append(top_y)
-        via(track_x["vss"], top_y)
-    sheet.track_x, sheet.track_span = track_x, track_span
-    sheet.wires()
+band.wire(columns, top_y)
 
 # -----------------------------------------------------------------------------
 # MIM capacitors
@@ -351,9 +334,7 @@ plate_to_ring(mim_x, hold_y + HOLD_CAP / 2)
 # -----------------------------------------------------------------------------
 # Band lines
 # -----------------------------------------------------------------------------
-for net, xs in band_x.items():
-    y = band_y[net]
-    box("m3", min(xs) - 0.25, y - 0.2, max(xs) + 0.25, y + 0.2)
+band.lines()
 
 # -----------------------------------------------------------------------------
 # Substrate ring and tap bars on vss

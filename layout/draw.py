@@ -147,6 +147,26 @@ class Sheet:
     # -------------------------------------------------------------------------
     # Wells and taps
     # -------------------------------------------------------------------------
+    def tapped_row(self, right, y, l, fingers, kind, taps, tap_left):
+        """A row of fingers (width, nets) right-aligned at right, mirrored finger
+        by finger, with a tap bar from tap_left to right in every gap listed in
+        taps (0 is below the first finger), abutting a vertical bar at tap_left.
+        The implant is drawn per finger so that the bars can take the other one.
+        Returns the y above the row."""
+        implant = "nsdm" if kind == "n" else "psdm"
+        tap_kind = "p" if kind == "n" else "n"
+        for k in range(len(fingers) + 1):
+            if k in taps:
+                self.tap(tap_left + 0.5, y, right, y + 0.5, kind=tap_kind)
+                y += 0.9
+            if k == len(fingers):
+                break
+            w, nets = fingers[k]
+            top = self.finger(right, y, w, l, nets, flip=k % 2 == 0)
+            self.box(implant, right - w - 0.25, y - 0.25, right + 0.13, top + 0.25)
+            y = top + (0.4 if k + 1 in taps else 0.5)
+        return y
+
     def tap(self, x1, y1, x2, y2, kind="p"):
         """A tap bar on li and m1: p (substrate, psdm) or n (n-well, nsdm)"""
         self.box("tap", x1, y1, x2, y2)
@@ -232,6 +252,18 @@ class Sheet:
             self.squares("via3", x + 0.4, x + w - 0.4, y + row, 0.2, 0.8)
 
     # -------------------------------------------------------------------------
+    # Mirrored columns
+    # -------------------------------------------------------------------------
+    def paste_mirrored(self, source, axis):
+        """Copies every shape of the sheet source, mirrored about x = axis, and
+        takes over its track vias as tracks of the same name with suffix _p"""
+        trans = db.Trans(db.Trans.M90, round(2 * axis / self.layout.dbu), 0)
+        for key, index in source.index.items():
+            self.top.shapes(self.index[key]).insert(source.top.shapes(index), trans)
+        for net, ys in source.track_span.items():
+            self.track_span.setdefault(net + "_p", []).extend(ys)
+
+    # -------------------------------------------------------------------------
     # Labels and output
     # -------------------------------------------------------------------------
     def label(self, net, layer, x, y):
@@ -241,3 +273,56 @@ class Sheet:
 
     def write(self, path):
         self.layout.write(path)
+
+
+def pack(spans, gap=0.9):
+    """Levels for horizontal lines [(low, high, net)]: each line takes the
+    lowest level whose last line ends more than gap before it starts.
+    Returns ({net: level}, number of levels)."""
+    ends, levels = [], {}
+    for low, high, net in sorted(spans):
+        for k, end in enumerate(ends):
+            if end < low - gap:
+                ends[k], levels[net] = high, k
+                break
+        else:
+            levels[net] = len(ends)
+            ends.append(high)
+    return levels, len(ends)
+
+
+class Band:
+    """Horizontal m3 lines, one a net, below a block's device columns, which
+    tie the columns' m2 tracks of the same net together"""
+
+    def __init__(self, sheet, nets, y0, step):
+        self.sheet = sheet
+        self.y = {net: y0 + step * k for k, net in enumerate(nets)}
+        self.x = {net: [] for net in nets}
+        self.top = max(self.y.values())
+
+    def drop(self, net, x):
+        """Via2 from an m2 line at x onto the net's line"""
+        self.sheet.via2(x, self.y[net])
+        self.x[net].append(x)
+
+    def wire(self, columns, top_y):
+        """Each column's track bus, given as (track_x, track_span): tracks
+        down to their band lines, vss up to the ring at top_y, then its
+        rows and tracks"""
+        sheet = self.sheet
+        for track_x, track_span in columns:
+            for net in track_span:
+                if net in self.y:
+                    track_span[net].append(self.y[net])
+                    self.drop(net, track_x[net])
+            if "vss" in track_span:
+                track_span["vss"].append(top_y)
+                sheet.via(track_x["vss"], top_y)
+            sheet.track_x, sheet.track_span = track_x, track_span
+            sheet.wires()
+
+    def lines(self):
+        for net, xs in self.x.items():
+            y = self.y[net]
+            self.sheet.box("m3", min(xs) - 0.25, y - 0.2, max(xs) + 0.25, y + 0.2)

@@ -51,30 +51,6 @@ def named(column, nets):
     return tuple(column + ":" + net for net in nets)
 
 
-# -----------------------------------------------------------------------------
-# Device rows with tap bars between fingers
-# -----------------------------------------------------------------------------
-def tapped_row(right, y, l, fingers, kind, taps, tap_left):
-    """A row of fingers (width, nets) right-aligned at right, mirrored finger
-    by finger, with a tap bar from tap_left to right in every gap listed in
-    taps (0 is below the first finger), abutting a vertical bar at tap_left.
-    The implant is drawn per finger so that the bars can take the other one.
-    Returns the y above the row."""
-    implant = "nsdm" if kind == "n" else "psdm"
-    tap_kind = "p" if kind == "n" else "n"
-    for k in range(len(fingers) + 1):
-        if k in taps:
-            sheet.tap(tap_left + 0.5, y, right, y + 0.5, kind=tap_kind)
-            y += 0.9
-        if k == len(fingers):
-            break
-        w, nets = fingers[k]
-        top = sheet.finger(right, y, w, l, nets, flip=k % 2 == 0)
-        box(implant, right - w - 0.25, y - 0.25, right + 0.13, top + 0.25)
-        y = top + (0.4 if k + 1 in taps else 0.5)
-    return y
-
-
 def matched(w, pattern, devices, dummy):
     return [(w, devices.get(name, dummy)) for name in "D" + pattern + "D"]
 
@@ -91,7 +67,7 @@ dummy_p = ("vdd", "vdd", "vdd")
 def column_a(y, w, l, pattern, devices, taps):
     fingers = [(fw, named("a", nets))
                for fw, nets in matched(w, pattern, devices, dummy_n)]
-    return tapped_row(RIGHT["a"], y, l, fingers, "n", taps, BAR_X["a"])
+    return sheet.tapped_row(RIGHT["a"], y, l, fingers, "n", taps, BAR_X["a"])
 
 
 y = column_a(0.0, 40.0, 20.0, "ABBA",
@@ -176,11 +152,11 @@ bias_n = [(8.0, ("vss", "vss", "vss")),
           (4.0, ("vss", "d1", "m1")),
           (4.0, ("vss", "vss", "vss"))]
 fingers = [(w, named("c", nets)) for w, nets in bias_n]
-y = tapped_row(RIGHT["c"], 0.0, 20.0, fingers, "n", set(range(13)), BAR_X["c"])
+y = sheet.tapped_row(RIGHT["c"], 0.0, 20.0, fingers, "n", set(range(13)), BAR_X["c"])
 fingers = [(w, named("c", nets)) for w, nets in
            matched(5.0, "ABBA", {"A": ("m1", "vbn", "d1"), "B": ("m2", "vbn", "out")},
                    dummy_n)]
-y = tapped_row(RIGHT["c"], y, 1.0, fingers, "n", set(range(1, 7)), BAR_X["c"])
+y = sheet.tapped_row(RIGHT["c"], y, 1.0, fingers, "n", set(range(1, 7)), BAR_X["c"])
 top_c = y
 
 # -----------------------------------------------------------------------------
@@ -192,7 +168,7 @@ well_left = RIGHT["b"] - 52.5
 def column_b(y, w, l, pattern, devices, taps):
     fingers = [(fw, named("b", nets))
                for fw, nets in matched(w, pattern, devices, dummy_p)]
-    return tapped_row(RIGHT["b"], y, l, fingers, "p", taps, well_left - 1.0)
+    return sheet.tapped_row(RIGHT["b"], y, l, fingers, "p", taps, well_left - 1.0)
 
 
 y = column_b(0.0, 52.5, 20.0, "ABBAABBA",
@@ -206,7 +182,7 @@ bias_p = [(15.0, ("vdd", "vdd", "vdd")),
           (0.9, ("vdd", "vbc", "vbc")),         # XMPC
           (0.9, ("vdd", "vdd", "vdd"))]
 fingers = [(w, named("b", nets)) for w, nets in bias_p]
-y = tapped_row(RIGHT["b"], y, 20.0, fingers, "p", set(range(1, 6)), well_left - 1.0)
+y = sheet.tapped_row(RIGHT["b"], y, 20.0, fingers, "p", set(range(1, 6)), well_left - 1.0)
 top_b = y - 0.5
 sheet.well(well_left, 0.0, RIGHT["b"], top_b, net="b:vdd")
 

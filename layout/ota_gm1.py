@@ -37,17 +37,6 @@ psheet = draw.Sheet("ota_gm1_p", [], 0.0)
 psheet.track_x = {net: 2 * P_FACE - track_x[net + "_p"] for net in P_TRACKS}
 
 
-def mirror_into(target, source, axis):
-    """Copies every shape of source into target, mirrored about x = axis,
-    and hands source's track vias to target's tracks of the same name
-    with suffix _p"""
-    trans = draw.db.Trans(draw.db.Trans.M90, round(2 * axis / target.layout.dbu), 0)
-    for key, index in source.index.items():
-        target.top.shapes(target.index[key]).insert(source.top.shapes(index), trans)
-    for net, ys in source.track_span.items():
-        target.track_span.setdefault(net + "_p", []).extend(ys)
-
-
 def narray(y, w, l, pattern, devices):
     return sheet.array(N_RIGHT, y, w, l, pattern, devices)
 
@@ -86,7 +75,7 @@ y = parray(y + 3.0, 10.0, 20.0, "AB",
 y = parray(y + 3.0, 2.0, 20.0, "A", {"A": ("vdd", "vbc", "vbc")})
 psheet.well(P_FACE - 10.0, 0.0, P_FACE, y - 0.5)
 p_top = y + 1.4
-mirror_into(sheet, psheet, P_FACE)
+sheet.paste_mirrored(psheet, P_FACE)
 
 # -----------------------------------------------------------------------------
 # Bus jumpers on m3
@@ -138,18 +127,8 @@ for slot, (top_net, bottom_net) in strips.items():
 
 
 def pack(side):
-    ends, levels = [], {}
-    inner = [(min(xs), max(xs), net) for (net, where), xs in spans.items()
-             if where == side and net not in TERMINALS]
-    for low, high, net in sorted(inner):
-        for k, end in enumerate(ends):
-            if end < low - 0.9:
-                ends[k], levels[net] = high, k
-                break
-        else:
-            levels[net] = len(ends)
-            ends.append(high)
-    return levels, len(ends)
+    return draw.pack([(min(xs), max(xs), net) for (net, where), xs in spans.items()
+                      if where == side and net not in TERMINALS])
 
 
 top_levels, top_count = pack("top")

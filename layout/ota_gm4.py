@@ -58,29 +58,6 @@ def named(column, nets):
     return tuple(column + ":" + net for net in nets)
 
 
-# -----------------------------------------------------------------------------
-# Device rows with tap bars between fingers
-# -----------------------------------------------------------------------------
-def tapped_row(right, y, l, fingers, kind, taps, tap_left):
-    """A row of fingers (width, nets) right-aligned at right, mirrored finger
-    by finger, with a tap bar from tap_left to right in every gap listed in
-    taps (0 is below the first finger), abutting a vertical bar at tap_left.
-    Returns the y above the row."""
-    implant = "nsdm" if kind == "n" else "psdm"
-    tap_kind = "p" if kind == "n" else "n"
-    for k in range(len(fingers) + 1):
-        if k in taps:
-            sheet.tap(tap_left + 0.5, y, right, y + 0.5, kind=tap_kind)
-            y += 0.9
-        if k == len(fingers):
-            break
-        w, nets = fingers[k]
-        top = sheet.finger(right, y, w, l, nets, flip=k % 2 == 0)
-        box(implant, right - w - 0.25, y - 0.25, right + 0.13, top + 0.25)
-        y = top + (0.4 if k + 1 in taps else 0.5)
-    return y
-
-
 def matched(column, w, pattern, devices, dummy):
     return [(w, named(column, devices.get(name, dummy))) for name in "D" + pattern + "D"]
 
@@ -96,10 +73,10 @@ dummy_p = ("vdd", "vdd", "vdd")
 # within the 15 um latch-up reach.
 fingers = matched("a", 29.0, "ABBA",
                   {"A": ("nt1", "ib", "s1"), "B": ("nt2", "ib", "s2")}, dummy_n)
-y = tapped_row(RIGHT_A, COLUMN_Y, 20.0, fingers, "n", set(range(7)), BAR_A)
+y = sheet.tapped_row(RIGHT_A, COLUMN_Y, 20.0, fingers, "n", set(range(7)), BAR_A)
 fingers = matched("a", 40.0, "ABBA" * 5,
                   {"A": ("s1", "inp", "f1"), "B": ("s2", "inn", "f2")}, dummy_n)
-top_a = tapped_row(RIGHT_A, y, 1.0, fingers, "n", {6, 11, 16, 22}, BAR_A)
+top_a = sheet.tapped_row(RIGHT_A, y, 1.0, fingers, "n", {6, 11, 16, 22}, BAR_A)
 
 # -----------------------------------------------------------------------------
 # Column C: bias from ib, the mirror and its cascodes
@@ -114,7 +91,7 @@ bias_n = [(8.0, ("vss", "vss", "vss")),
           (4.0, ("vss", "d1", "m1")),
           (4.0, ("vss", "vss", "vss"))]
 fingers = [(w, named("c", nets)) for w, nets in bias_n]
-y = tapped_row(RIGHT_C, COLUMN_Y, 20.0, fingers, "n", set(range(10)), BAR_C)
+y = sheet.tapped_row(RIGHT_C, COLUMN_Y, 20.0, fingers, "n", set(range(10)), BAR_C)
 short_n = [(5.0, ("vss", "vss", "vss")),
            (5.0, ("m1", "vbn", "d1")),          # XMN3
            (5.0, ("m2", "vbn", "out")),         # XMN4
@@ -124,7 +101,7 @@ short_n = [(5.0, ("vss", "vss", "vss")),
            (10.0, ("vss", "vbc", "vbc")),
            (10.0, ("vss", "vss", "vss"))]
 fingers = [(w, named("c", nets)) for w, nets in short_n]
-top_c = tapped_row(RIGHT_C, y, 1.0, fingers, "n", set(range(1, 9)), BAR_C)
+top_c = sheet.tapped_row(RIGHT_C, y, 1.0, fingers, "n", set(range(1, 9)), BAR_C)
 
 # -----------------------------------------------------------------------------
 # Column B: cascodes in their own wells, then the pfets on vdd
@@ -142,7 +119,7 @@ for net, drain in (("f1", "d1"), ("f2", "out")):
 bottom_b = y
 fingers = matched("b", P_WIDTH, "ABBABAAB",
                   {"A": ("vdd", "vbp", "f1"), "B": ("vdd", "vbp", "f2")}, dummy_p)
-y = tapped_row(RIGHT_B, y, 20.0, fingers, "p", set(range(1, 11)), WELL_LEFT - 1.0)
+y = sheet.tapped_row(RIGHT_B, y, 20.0, fingers, "p", set(range(1, 11)), WELL_LEFT - 1.0)
 bias_p = [(10.0, ("vdd", "vdd", "vdd")),
           (10.0, ("vdd", "vbp", "vbp")),        # XMPB
           (10.0, ("vdd", "vbp", "vbp")),
@@ -150,7 +127,7 @@ bias_p = [(10.0, ("vdd", "vdd", "vdd")),
           (2.0, ("vdd", "vbp", "vbc")),         # XMB2
           (2.0, ("vdd", "vdd", "vdd"))]
 fingers = [(w, named("b", nets)) for w, nets in bias_p]
-y = tapped_row(RIGHT_B, y, 20.0, fingers, "p", set(range(1, 6)), WELL_LEFT - 1.0)
+y = sheet.tapped_row(RIGHT_B, y, 20.0, fingers, "p", set(range(1, 6)), WELL_LEFT - 1.0)
 top_b = y - 0.5
 sheet.well(WELL_LEFT, bottom_b, RIGHT_B, top_b, net="b:vdd")
 
@@ -230,18 +207,8 @@ for slot, (top_net, bottom_net) in tail.items():
 
 
 def pack(side):
-    ends, levels = [], {}
-    inner = [(min(xs), max(xs), net) for (net, where), xs in spans.items()
-             if where == side and net not in TERMINALS and not net.startswith("rail")]
-    for low, high, net in sorted(inner):
-        for k, end in enumerate(ends):
-            if end < low - 0.9:
-                ends[k], levels[net] = high, k
-                break
-        else:
-            levels[net] = len(ends)
-            ends.append(high)
-    return levels, len(ends)
+    return draw.pack([(min(xs), max(xs), net) for (net, where), xs in spans.items()
+                      if where == side and net not in TERMINALS and not net.startswith("rail")])
 
 
 # Terminal rows stack above the inner rows, each higher row clear of the

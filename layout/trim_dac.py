@@ -19,7 +19,7 @@ PORTS      = ["vdd", "vss", "ibt", "trim4", "trim3", "trim2", "trim1", "trim0",
               "fast", "tail"]
 
 sheet = draw.Sheet("trim_dac", [], 0.0, TRACK_STEP)
-box, via = sheet.box, sheet.via
+box = sheet.box
 
 # -----------------------------------------------------------------------------
 # Unit pfet array
@@ -157,21 +157,13 @@ LEG_TRACKS = ["vdd", "vbd", "sum", "l0", "l1", "l2", "l3", "l4"]
 # Nets that leave their column, and the ports, take a line of an m3 band
 # below the columns.
 regions = [set(column_nets(groups)) for groups in COLUMNS]
-band = [net for net in ["vdd", "vbd", "sum", "l0", "l1", "l2", "l3", "l4", "ibt",
-                        "trim0", "trim1", "trim2", "trim3", "trim4", "fast", "tail",
-                        "tf", "t5"]
+band_nets = [net for net in ["vdd", "vbd", "sum", "l0", "l1", "l2", "l3", "l4", "ibt",
+                             "trim0", "trim1", "trim2", "trim3", "trim4", "fast", "tail",
+                             "tf", "t5"]
         if sum(net in region for region in regions) > 1 or net in PORTS]
 left = 0.0
-band_y = {net: 3.0 + BAND_STEP * k for k, net in enumerate(band)}
-band_top = max(band_y.values())
-band_x = {net: [] for net in band}
-
-
-def drop(net, x):
-    """Via2 from an m2 line at x onto the net's band line"""
-    sheet.via2(x, band_y[net])
-    band_x[net].append(x)
-
+band = draw.Band(sheet, band_nets, 3.0, BAND_STEP)
+band_y, band_x, band_top = band.y, band.x, band.top
 
 # -----------------------------------------------------------------------------
 # Device columns
@@ -200,20 +192,9 @@ for groups in COLUMNS:
 top_y = max(tops) + 3.0
 right_edge = x + 1.0
 
-for track_x, track_span in columns:
-    for net in track_span:
-        if net in band_y:
-            track_span[net].append(band_y[net])
-            drop(net, track_x[net])
-    if "vss" in track_span:
-        track_span["vss"].append(top_y)
-        via(track_x["vss"], top_y)
-    sheet.track_x, sheet.track_span = track_x, track_span
-    sheet.wires()
+band.wire(columns, top_y)
 
-for net, xs in band_x.items():
-    y = band_y[net]
-    box("m3", min(xs) - 0.25, y - 0.2, max(xs) + 0.25, y + 0.2)
+band.lines()
 
 # -----------------------------------------------------------------------------
 # Substrate ring and tap bars on vss
