@@ -62,6 +62,7 @@ trim-codes:
 
 # Model sweeps, outside CI; each writes its result file and plot under doc/
 RUN_DATE   := $(shell date -u +%Y-%m-%d)
+SIMFLAGS   ?=
 
 thd-sweep: packages model
 	rm -rf build/sweeps/thd
@@ -71,8 +72,8 @@ thd-sweep: packages model
 
 trim-yield: packages model
 	rm -rf build/sweeps/yield
-	$(SIGNOFF) sim $(CONFIG) yield_corners --corner tt,ss_cold,ff_hot,ss_cold_rlow,ff_hot_rhigh --out build/sweeps/yield/corners
-	$(SIGNOFF) sim $(CONFIG) yield_mismatch --corner tt --samples 30 --out build/sweeps/yield/mismatch
+	$(SIGNOFF) sim $(SIMFLAGS) $(CONFIG) yield_corners --corner tt,ss_cold,ff_hot,ss_cold_rlow,ff_hot_rhigh --out build/sweeps/yield/corners
+	$(SIGNOFF) sim $(SIMFLAGS) $(CONFIG) yield_mismatch --corner tt --samples 30 --out build/sweeps/yield/mismatch
 	$(PYTHON) -m conserv.sweeps trim-yield --corners build/sweeps/yield/corners \
 	    --mismatch build/sweeps/yield/mismatch --dies 1000 \
 	    --label "make trim-yield (signoff sim yield_corners at five corners, yield_mismatch with 30 samples at tt), $(RUN_DATE)"

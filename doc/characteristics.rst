@@ -2,7 +2,7 @@
 .. characteristics.rst      Written by python3 -m conserv.tables, not by hand
 .. =============================================================================
 
-The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2026-12-26 (signoff 1.6c), which ended in SIGNOFF OPEN. A row over mismatch seeds gives the least and greatest seed at each corner. The channel's electrical characteristics are listed in the table below.
+The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2026-12-26 (signoff 1.6c), which ended in SIGNOFF FAIL. A row over mismatch seeds gives the least and greatest seed at each corner. The channel's electrical characteristics are listed in the table below.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -21,67 +21,67 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
    * - Midband gain
      - 1 kHz, 1 mV peak input
      - 39 to 41 dB
-     - 39.49 dB
-     - 39.09 dB
-     - 39.86 dB
-     - 39.52 dB
-     - 39.40 dB
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 39.51 dB
+     - 39.12 dB
+     - 39.88 dB
+     - 39.54 dB
+     - 39.43 dB
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - High-pass corner
      - code picked at 27 C, at 0 / 27 / 70 C
      - 8 to 12 Hz
-     - 10.03 / 9.98 / 10.16 Hz
-     - 10.07 / 10.01 / 10.15 Hz
-     - 9.99 / 9.94 / 10.17 Hz
-     - 9.96 / 9.87 / 10.05 Hz
-     - 9.93 / 9.90 / 10.09 Hz
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 10.00 / 10.02 / 10.29 Hz
+     - 10.02 / 10.03 / 10.27 Hz
+     - 9.98 / 9.99 / 10.31 Hz
+     - 9.93 / 9.91 / 10.18 Hz
+     - 9.90 / 9.94 / 10.21 Hz
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Output offset
      - untrimmed, 30 mismatch seeds
      - within 50 mV
-     - -19.1 to 10.4 mV
+     - -18.5 to 10.5 mV
      - 
      - 
      - 
      - 
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - THD
      - 300 mV peak output, 1 kHz
      - at most -40 dB
-     - -45.17 dB
-     - -44.16 dB
-     - -46.43 dB
-     - -44.56 dB
-     - -46.13 dB
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - -45.08 dB
+     - -44.09 dB
+     - -46.33 dB
+     - -44.49 dB
+     - -46.00 dB
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Input noise
      - 10 Hz to 1 kHz, 1 nF sensor
      - at most 20 uVrms
-     - 15.5 uVrms
-     - 15.0 uVrms
-     - 16.3 uVrms
-     - 13.8 uVrms
-     - 17.9 uVrms
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 16.4 uVrms
+     - 15.9 uVrms
+     - 17.1 uVrms
+     - 14.6 uVrms
+     - 18.9 uVrms
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Supply current
      - reference and buffer included
      - at most 25 uA
-     - 23.2 uA
+     - 23.6 uA
      - 
      - 
      - 
      - 
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Model corner against transistors
      - code 16 (model)
      - at most 10 %
-     - 3.05 %
+     - 3.56 %
      - 
      - 
      - 
@@ -91,7 +91,7 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
    * - Dynamic range (stretch)
      - 1% THD input over noise (model)
      - at least 45 dB
-     - 49.65 dB
+     - 49.14 dB
      - 
      - 
      - 
@@ -101,52 +101,52 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
    * - Gain after power-up
      - uncharged sensor, code 16
      - 39 to 41 dB
-     - 39.49 dB
+     - 39.51 dB
      - 
      - 
      - 
      - 
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Servo settling
      - 2 mV input step, to 10% of the jump
      - at most 100 ms
-     - 32.8 ms
+     - 32.7 ms
+     - 41.1 ms
+     - 24.7 ms
+     - 24.2 ms
      - 40.8 ms
-     - 24.9 ms
-     - 24.1 ms
-     - 41.0 ms
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Servo undershoot
      - 2 mV input step
      - at most 10 %
-     - 1.26 %
-     - 1.55 %
-     - 0.98 %
-     - 0.90 %
-     - 1.69 %
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 1.15 %
+     - 1.44 %
+     - 0.88 %
+     - 0.81 %
+     - 1.50 %
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - gm1 load loop phase margin
      - 2 pF load
      - at least 60 deg
+     - 65.1 deg
+     - 65.1 deg
      - 65.2 deg
-     - 65.2 deg
-     - 65.3 deg
      - 65.1 deg
      - 65.3 deg
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - gm4 attenuator loop phase margin
      - real load
      - at least 60 deg
-     - 67.2 deg
-     - 64.5 deg
-     - 68.8 deg
-     - 62.4 deg
-     - 70.9 deg
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 69.0 deg
+     - 67.3 deg
+     - 70.0 deg
+     - 65.3 deg
+     - 72.0 deg
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Reference start-up
      - 10 us / 1 ms supply ramp
@@ -162,41 +162,41 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - untrimmed, 30 mismatch seeds, corners other than tt
      - within 50 mV
      - 
-     - -18.2 to 11.6 mV
-     - -20.1 to 9.2 mV
-     - -16.8 to 10.9 mV
-     - -22.2 to 9.2 mV
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - -15.7 to 12.5 mV
+     - -21.4 to 8.6 mV
+     - -14.8 to 12.2 mV
+     - -23.7 to 7.2 mV
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Output offset with inp leakage
      - 20 pA out of / into inp, 70 C
      - within 50 mV
-     - -3.5 / 0.4 mV
-     - -3.1 / 1.2 mV
-     - -3.8 / -0.3 mV
-     - -2.3 / 1.0 mV
-     - -5.1 / -0.6 mV
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - -7.2 / 0.7 mV
+     - -6.4 / 2.3 mV
+     - -7.6 / -0.7 mV
+     - -4.6 / 2.1 mV
+     - -10.3 / -1.3 mV
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Midband gain, hot and low supply
      - 70 C, 1.7 V
      - 39 to 41 dB
-     - 39.53 dB
-     - 39.19 dB
-     - 39.85 dB
-     - 39.61 dB
-     - 39.38 dB
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 39.56 dB
+     - 39.22 dB
+     - 39.87 dB
+     - 39.63 dB
+     - 39.42 dB
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - THD, hot and low supply
      - 300 mV peak output, 70 C, 1.7 V
      - at most -40 dB
-     - -44.60 dB
-     - -44.59 dB
-     - -44.75 dB
-     - -44.10 dB
-     - -44.97 dB
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - -44.54 dB
+     - -44.52 dB
+     - -44.69 dB
+     - -44.06 dB
+     - -44.89 dB
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - vcm level
      - 0 / 27 / 70 C
@@ -216,57 +216,57 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 5
      - 4
      - 25
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - out/vdd
      - 100 Hz ripple
      - at most -30 dB
-     - -45.37 dB
-     - -36.32 dB
-     - -43.76 dB
-     - -31.77 dB
-     - -47.30 dB
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - -45.64 dB
+     - -38.46 dB
+     - -43.90 dB
+     - -32.49 dB
+     - -43.81 dB
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - out/vdd
      - 1 kHz ripple
      - at most -30 dB
-     - -36.67 dB
-     - -36.12 dB
-     - -36.95 dB
-     - -32.73 dB
-     - -35.38 dB
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - -38.03 dB
+     - -40.60 dB
+     - -37.75 dB
+     - -35.85 dB
+     - -35.78 dB
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Brown-out recovery
      - 1 ms at 0.6 V, sensor charged
      - at most 200 ms
-     - 54.9 ms
-     - 60.8 ms
-     - 75.3 ms
-     - 39.4 ms
-     - 57.8 ms
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 109.2 ms
+     - 63.2 ms
+     - 94.2 ms
+     - 41.0 ms
+     - 133.4 ms
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Brown-out recovery
      - 1 ms at 1.2 V, sensor charged
      - at most 200 ms
      - 0.2 ms
-     - 5.3 ms
+     - 4.2 ms
      - 0.1 ms
-     - 7.4 ms
+     - 7.5 ms
      - 0.2 ms
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Brown-out recovery
      - 10 us at 0.6 V, sensor charged
      - at most 200 ms
-     - 3.4 ms
+     - 1.3 ms
+     - 0.3 ms
+     - 5.7 ms
+     - 1.3 ms
      - 0.4 ms
-     - 7.3 ms
-     - 2.3 ms
-     - 1.4 ms
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - vcmq settling after ramp
      - 10 ms supply ramp
@@ -276,7 +276,7 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 0 ms
      - 0 ms
      - 0 ms
-     - schematic
+     - extracted ota_gm3, ota_gm4
      - met
    * - vcmq settling after ramp
      - 100 ms supply ramp
@@ -286,7 +286,7 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 0 ms
      - 0 ms
      - 0 ms
-     - schematic
+     - extracted ota_gm3, ota_gm4
      - met
    * - vcmq settling after ramp
      - 300 ms supply ramp
@@ -296,7 +296,7 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 0 ms
      - 0 ms
      - 0 ms
-     - schematic
+     - extracted ota_gm3, ota_gm4
      - met
    * - vcmq settling after ramp
      - 1 s supply ramp
@@ -306,58 +306,58 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 0 ms
      - 0 ms
      - 0 ms
-     - schematic
+     - extracted ota_gm3, ota_gm4
      - met
    * - Gain on held samples
      - 2 pF at 20 kS/s, reset to vss
      - 39 to 41 dB
-     - 39.49 dB
-     - 39.09 dB
-     - 39.86 dB
-     - 39.52 dB
-     - 39.40 dB
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 39.51 dB
+     - 39.13 dB
+     - 39.88 dB
+     - 39.54 dB
+     - 39.43 dB
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Output buffer loop phase margin
      - 2 pF load
      - at least 60 deg
-     - 75.7 deg
-     - 75.1 deg
-     - 76.3 deg
-     - 73.6 deg
-     - 77.7 deg
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 75.5 deg
+     - 74.9 deg
+     - 76.2 deg
+     - 73.5 deg
+     - 77.6 deg
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Buffer shift into sampled 2 pF
      - buffer alone, 1.35 V
      - within 15 mV
-     - -8.8 mV
-     - -12.0 mV
-     - -6.3 mV
-     - -12.9 mV
-     - -5.7 mV
+     - -8.9 mV
+     - -12.1 mV
+     - -6.4 mV
+     - -13.0 mV
+     - -5.8 mV
      - extracted ota_buf
      - met
    * - Output noise, wide band
      - 10 Hz to 10 MHz, 1 nF sensor
      - at most 3 mVrms
-     - 2.40 mVrms
-     - 2.10 mVrms
-     - 2.81 mVrms
-     - 2.32 mVrms
-     - 2.56 mVrms
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 2.54 mVrms
+     - 2.23 mVrms
+     - 2.96 mVrms
+     - 2.46 mVrms
+     - 2.70 mVrms
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Tone losses with ovl low
      - 1 mV at 1 kHz beside 20 / 40 / 80 mV at 20 kHz, 80 mV at 30 kHz
      - at most 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
-     - met
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
+     - unmet
    * - ovl trips in range
      - 550 mV peak output, 1 kHz and 10 Hz
      - at most 0
@@ -366,67 +366,67 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 0
      - 0
      - 0
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Shock recovery, fr high
      - 50 mV step, to 30 mV of vcm
      - at most 50 ms
-     - 3.9 ms
-     - 3.9 ms
-     - 10.8 ms
-     - 10.5 ms
-     - 6.9 ms
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
-     - met
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
+     - unmet
    * - Shock recovery, fr high
      - 200 mV step, to 30 mV of vcm
      - at most 100 ms
-     - 4.4 ms
-     - 4.5 ms
-     - 11.2 ms
-     - 10.8 ms
-     - 7.4 ms
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
-     - met
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
+     - unmet
    * - Shock recovery, fr high
      - 50 mV step ending a 10 mV burst
      - at most 50 ms
-     - 4.5 ms
-     - 5.6 ms
-     - 10.9 ms
-     - 10.3 ms
-     - 4.9 ms
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
-     - met
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
+     - unmet
    * - Wake-up, fr high
      - uncharged sensor, to 50 mV of vcm
      - at most 200 ms
-     - 82.0 ms
-     - 117.8 ms
-     - 54.8 ms
-     - 77.3 ms
-     - 146.1 ms
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 104.1 ms
+     - 118.8 ms
+     - 67.9 ms
+     - 76.5 ms
+     - 88.1 ms
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Wake-up, fr high
      - 50 mV step 50 ms into power-up
      - at most 200 ms
-     - 82.2 ms
-     - 118.1 ms
-     - 51.3 ms
-     - 58.2 ms
-     - 127.0 ms
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 86.3 ms
+     - 118.8 ms
+     - 50.7 ms
+     - 54.0 ms
+     - 128.5 ms
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Midband gain, fr low
      - 1 kHz, 1 mV peak input
      - 39 to 41 dB
-     - 39.49 dB
-     - 39.09 dB
-     - 39.86 dB
-     - 39.52 dB
-     - 39.40 dB
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 39.51 dB
+     - 39.12 dB
+     - 39.88 dB
+     - 39.54 dB
+     - 39.43 dB
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - ovl rises during a tone, fr high
      - 3 ms of 500 mV at 20 kHz
@@ -436,7 +436,7 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 1
      - 1
      - 1
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Gain release after a tone
      - fr high less fr low
@@ -446,17 +446,17 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 6.0 ms
      - 6.0 ms
      - 0 ms
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - unmet
    * - Wake-up after power-up
      - uncharged sensor, code 16
      - 
-     - 0.12 s
+     - 0.08 s
      - 
      - 
      - 
      - 
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - vcm start-up
      - 10 us / 1 ms ramp, from 90%
@@ -472,151 +472,151 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 1 s supply ramp
      - 
      - 1.477 V
-     - 1.557 V
+     - 1.556 V
      - 1.347 V
      - 1.591 V
      - 1.308 V
-     - schematic
+     - extracted ota_gm3, ota_gm4
      - figure
    * - vcmq switch hold after trip
      - 1 s supply ramp
      - 
-     - 66.2 ms
-     - 92.7 ms
-     - 46.4 ms
-     - 54.5 ms
-     - 83.8 ms
-     - schematic
+     - 66.5 ms
+     - 92.4 ms
+     - 46.0 ms
+     - 53.3 ms
+     - 84.6 ms
+     - extracted ota_gm3, ota_gm4
      - figure
    * - Upper -3 dB corner
      - against the 1 kHz gain
      - 
-     - 3.17 kHz
-     - 2.66 kHz
-     - 3.89 kHz
-     - 4.27 kHz
-     - 2.44 kHz
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 3.25 kHz
+     - 2.71 kHz
+     - 4.00 kHz
+     - 4.40 kHz
+     - 2.49 kHz
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - out/vdd
      - 2 kHz ripple
      - 
-     - -32.10 dB
-     - -34.95 dB
-     - -31.76 dB
-     - -32.45 dB
-     - -31.75 dB
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - -33.58 dB
+     - -38.35 dB
+     - -33.27 dB
+     - -36.15 dB
+     - -32.50 dB
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - out/vdd
      - 5 kHz ripple
      - 
-     - -35.67 dB
-     - -53.03 dB
-     - -30.80 dB
-     - -36.05 dB
-     - -45.35 dB
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - -36.50 dB
+     - -42.53 dB
+     - -32.06 dB
+     - -40.50 dB
+     - -42.57 dB
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - out/vdd
      - 10 kHz ripple
      - 
-     - -44.28 dB
-     - -39.81 dB
-     - -51.13 dB
-     - -44.42 dB
-     - -40.15 dB
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - -41.74 dB
+     - -38.36 dB
+     - -43.25 dB
+     - -35.87 dB
+     - -39.60 dB
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - out/vdd, highest
      - 1 to 10 kHz ripple
      - 
-     - -31.12 dB
-     - -34.94 dB
-     - -29.48 dB
-     - -32.45 dB
-     - -31.75 dB
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - -32.52 dB
+     - -38.35 dB
+     - -30.90 dB
+     - -35.78 dB
+     - -32.50 dB
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Gain at 1 kHz beside a tone
      - 20 mV at 20 kHz
      - 
-     - 39.48 dB
-     - 39.09 dB
-     - 39.86 dB
-     - 39.52 dB
-     - 39.39 dB
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 39.51 dB
+     - 39.12 dB
+     - 39.88 dB
+     - not run
+     - not run
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Gain at 1 kHz beside a tone
      - 40 mV at 20 kHz
      - 
-     - 39.48 dB
-     - 39.09 dB
-     - 39.84 dB
      - 39.50 dB
-     - 39.39 dB
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 39.12 dB
+     - 39.87 dB
+     - not run
+     - not run
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Gain at 1 kHz beside a tone
      - 80 mV at 20 kHz
      - 
-     - 39.47 dB
-     - 39.08 dB
-     - 39.80 dB
-     - 36.27 dB
-     - 39.39 dB
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 39.49 dB
+     - 39.11 dB
+     - 39.81 dB
+     - not run
+     - not run
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Gain at 1 kHz beside a tone
      - 80 mV at 30 kHz
      - 
-     - 39.48 dB
-     - 39.09 dB
-     - 39.84 dB
-     - 39.51 dB
-     - 39.39 dB
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - 39.50 dB
+     - 39.12 dB
+     - 39.87 dB
+     - not run
+     - not run
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Shift of out's mean
      - 20 mV at 20 kHz
      - 
-     - -0.8 mV
+     - -0.7 mV
      - -0.6 mV
      - -0.7 mV
-     - -1.1 mV
-     - -0.5 mV
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - not run
+     - not run
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Shift of out's mean
      - 40 mV at 20 kHz
      - 
      - -1.3 mV
      - -1.3 mV
-     - -1.1 mV
-     - -1.6 mV
      - -1.0 mV
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - not run
+     - not run
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Shift of out's mean
      - 80 mV at 20 kHz
      - 
-     - -1.6 mV
-     - -2.0 mV
-     - -0.031 mV
-     - -21.2 mV
+     - -1.4 mV
      - -1.8 mV
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - -0.6 mV
+     - not run
+     - not run
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Shift of out's mean
      - 80 mV at 30 kHz
      - 
-     - -1.7 mV
-     - -1.7 mV
-     - -0.9 mV
      - -1.6 mV
-     - -1.4 mV
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - -1.7 mV
+     - -1.0 mV
+     - not run
+     - not run
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - ovl raised
      - 80 mV at 20 kHz
@@ -624,9 +624,9 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 0
      - 0
      - 1
-     - 1
-     - 0
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - not run
+     - not run
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Gain release after a tone
      - fr high
@@ -636,7 +636,7 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 6.2 ms
      - 6.2 ms
      - 0.5 ms
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Gain release after a tone
      - fr low
@@ -646,10 +646,10 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 0.2 ms
      - 0.2 ms
      - 0.5 ms
-     - extracted detector, gct_core, ota_buf, ota_gm0, ota_gm1
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
 
-The drawn blocks' figures come from ``signoff run signoff/detector.toml`` on 2026-12-26 (SIGNOFF PASS), ``signoff run signoff/gct_core.toml`` on 2026-12-26 (SIGNOFF PASS), ``signoff run signoff/ota_buf.toml`` on 2026-12-26 (SIGNOFF PASS), ``signoff run signoff/ota_gm0.toml`` on 2026-12-26 (SIGNOFF PASS), ``signoff run signoff/ota_gm1.toml`` on 2026-12-26 (SIGNOFF PASS). The drawn blocks take 182579 um2 in all. Each drawn block has the figures in the table below.
+The drawn blocks' figures come from ``signoff run signoff/cint.toml`` on 2026-12-26 (SIGNOFF PASS), ``signoff run signoff/detector.toml`` on 2026-12-26 (SIGNOFF PASS), ``signoff run signoff/gct_core.toml`` on 2026-12-26 (SIGNOFF PASS), ``signoff run signoff/gct_output.toml`` on 2026-12-26 (SIGNOFF PASS), ``signoff run signoff/ota_buf.toml`` on 2026-12-26 (SIGNOFF PASS), ``signoff run signoff/ota_gm0.toml`` on 2026-12-26 (SIGNOFF PASS), ``signoff run signoff/ota_gm1.toml`` on 2026-12-26 (SIGNOFF PASS), ``signoff run signoff/ota_gm3.toml`` on 2026-12-26 (SIGNOFF PASS), ``signoff run signoff/ota_gm4.toml`` on 2026-12-26 (SIGNOFF PASS), ``signoff run signoff/trim_dac.toml`` on 2026-12-26 (SIGNOFF PASS). The drawn blocks take 377683 um2 in all. Each drawn block has the figures in the table below.
 
 .. list-table:: Drawn blocks
    :header-rows: 1
@@ -661,6 +661,36 @@ The drawn blocks' figures come from ``signoff run signoff/detector.toml`` on 202
      - tt
      - Netlist
      - Status
+   * - Integrating capacitor
+     - block alone, int to vss at 10 Hz
+     - 25 to 35 pF
+     - 30.536 pF
+     - extracted cint
+     - met
+   * - cint area
+     - drawn layout
+     - 
+     - 18989 um2
+     - layout
+     - figure
+   * - cint wiring capacitance
+     - drawn layout
+     - 
+     - 356 fF
+     - layout
+     - figure
+   * - cint DRC, KLayout and Magic
+     - drawn layout
+     - clean
+     - no violation
+     - layout
+     - met
+   * - cint LVS against the schematic
+     - drawn layout
+     - match
+     - 10 devices and 2 ports match
+     - layout
+     - met
    * - Detector upper threshold below vdd
      - block alone, ib 250 nA, amp swept
      - 60 to 135 mV
@@ -676,7 +706,7 @@ The drawn blocks' figures come from ``signoff run signoff/detector.toml`` on 202
    * - detector wiring capacitance
      - drawn layout
      - 
-     - 2230 fF
+     - 1941 fF
      - layout
      - figure
    * - detector DRC, KLayout and Magic
@@ -721,6 +751,36 @@ The drawn blocks' figures come from ``signoff run signoff/detector.toml`` on 202
      - 14 devices and 12 ports match
      - layout
      - met
+   * - GCT output stage offset current, sigma
+     - block alone, int at 1.0 V, 30 mismatch seeds
+     - 1.1 to 2.6 pA
+     - 1.950 pA
+     - extracted gct_output
+     - met
+   * - gct_output area
+     - drawn layout
+     - 
+     - 36136 um2
+     - layout
+     - figure
+   * - gct_output wiring capacitance
+     - drawn layout
+     - 
+     - 1992 fF
+     - layout
+     - figure
+   * - gct_output DRC, KLayout and Magic
+     - drawn layout
+     - clean
+     - no violation
+     - layout
+     - met
+   * - gct_output LVS against the schematic
+     - drawn layout
+     - match
+     - 32 devices and 12 ports match
+     - layout
+     - met
    * - Output buffer offset, sigma
      - unity gain at 1.0 V, 30 mismatch seeds
      - at most 1.5 mV
@@ -736,7 +796,7 @@ The drawn blocks' figures come from ``signoff run signoff/detector.toml`` on 202
    * - ota_buf wiring capacitance
      - drawn layout
      - 
-     - 636 fF
+     - 590 fF
      - layout
      - figure
    * - ota_buf DRC, KLayout and Magic
@@ -766,7 +826,7 @@ The drawn blocks' figures come from ``signoff run signoff/detector.toml`` on 202
    * - ota_gm0 wiring capacitance
      - drawn layout
      - 
-     - 5702 fF
+     - 4594 fF
      - layout
      - figure
    * - ota_gm0 DRC, KLayout and Magic
@@ -796,7 +856,7 @@ The drawn blocks' figures come from ``signoff run signoff/detector.toml`` on 202
    * - ota_gm1 wiring capacitance
      - drawn layout
      - 
-     - 1606 fF
+     - 1394 fF
      - layout
      - figure
    * - ota_gm1 DRC, KLayout and Magic
@@ -811,6 +871,96 @@ The drawn blocks' figures come from ``signoff run signoff/detector.toml`` on 202
      - 28 devices and 7 ports match
      - layout
      - met
+   * - OTA3 transconductance
+     - block alone, ib 250 nA, inputs at 1.0 V
+     - 250 to 620 nS
+     - 392.102 nS
+     - extracted ota_gm3
+     - met
+   * - ota_gm3 area
+     - drawn layout
+     - 
+     - 34096 um2
+     - layout
+     - figure
+   * - ota_gm3 wiring capacitance
+     - drawn layout
+     - 
+     - 1238 fF
+     - layout
+     - figure
+   * - ota_gm3 DRC, KLayout and Magic
+     - drawn layout
+     - clean
+     - no violation
+     - layout
+     - met
+   * - ota_gm3 LVS against the schematic
+     - drawn layout
+     - match
+     - 18 devices and 6 ports match
+     - layout
+     - met
+   * - OTA4 transconductance
+     - block alone, ib 250 nA, inputs at 1.0 V
+     - 3.8 to 9.4 uS
+     - 6.000 uS
+     - extracted ota_gm4
+     - met
+   * - ota_gm4 area
+     - drawn layout
+     - 
+     - 60066 um2
+     - layout
+     - figure
+   * - ota_gm4 wiring capacitance
+     - drawn layout
+     - 
+     - 3397 fF
+     - layout
+     - figure
+   * - ota_gm4 DRC, KLayout and Magic
+     - drawn layout
+     - clean
+     - no violation
+     - layout
+     - met
+   * - ota_gm4 LVS against the schematic
+     - drawn layout
+     - match
+     - 25 devices and 6 ports match
+     - layout
+     - met
+   * - Trim DAC top bit
+     - block alone, tail at code 16 over code 0
+     - 1.63 to 1.75
+     - 2
+     - extracted trim_dac
+     - met
+   * - trim_dac area
+     - drawn layout
+     - 
+     - 45818 um2
+     - layout
+     - figure
+   * - trim_dac wiring capacitance
+     - drawn layout
+     - 
+     - 2710 fF
+     - layout
+     - figure
+   * - trim_dac DRC, KLayout and Magic
+     - drawn layout
+     - clean
+     - no violation
+     - layout
+     - met
+   * - trim_dac LVS against the schematic
+     - drawn layout
+     - match
+     - 110 devices and 10 ports match
+     - layout
+     - met
 
 The Verilog-A model is compared with the transistors at tt in the table below.
 
@@ -822,27 +972,27 @@ The Verilog-A model is compared with the transistors at tt in the table below.
      - Model
      - Transistors
    * - High-pass corner, code 16
-     - 10.20 Hz
-     - 10.52 Hz
+     - 10.19 Hz
+     - 10.56 Hz
    * - Midband gain
-     - 39.67 dB
-     - 39.83 dB
+     - 39.68 dB
+     - 39.84 dB
    * - Input noise, 10 Hz to 1 kHz
-     - 14.6 uVrms
-     - 15.5 uVrms
+     - 15.3 uVrms
+     - 16.4 uVrms
    * - Recovery from a 50 mV shock, fr high
      - 3.5 ms
-     - 12.1 ms
+     - 2.0 ms
    * - ovl high after that shock
-     - 10.6 ms
-     - 10.4 ms
+     - 10.3 ms
+     - 10.1 ms
    * - Corner error, model against transistors
-     - 3.05 %
+     - 3.56 %
      - 
    * - Input at 1% THD, 1 kHz, peak
-     - 6.3 mV
+     - 6.2 mV
      - 
    * - Dynamic range, input rms over noise
-     - 49.65 dB
+     - 49.14 dB
      - 
 

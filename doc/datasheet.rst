@@ -285,7 +285,8 @@ of the Verilog-A model.
 
 .. figure:: trim_yield.png
 
-   Corner after trim over many model dies (model).
+   Corner after trim over many model dies (model, run of 2026-12-25 on
+   the schematic blocks with the extracted GCT core).
 
 8. Application information
 --------------------------
@@ -551,8 +552,8 @@ the channel is band-limited by the second-order low-pass of section 3,
 flat within 0.03 dB to 1 kHz. Its corner follows the product of the poly
 resistors and the MIM capacitors, and the output noise from 10 Hz to 10 MHz
 is a row of section 6 (``out_noise_wide``). The table below gives both from
-the noise_wide bench of the sign-off run of commit 008326f on 2026-12-26
-(the five drawn blocks extracted, the others on their schematics).
+the noise_wide bench of the sign-off run of commit 186eda9 on 2026-12-26
+(the ten drawn blocks extracted, iref and bias on their schematics).
 
 .. list-table:: Output bandwidth and wide-band noise
    :header-rows: 1
@@ -565,19 +566,19 @@ the noise_wide bench of the sign-off run of commit 008326f on 2026-12-26
      - ss_cold_rlow
      - ff_hot_rhigh
    * - Upper -3 dB corner
-     - 3.17 kHz
-     - 2.66 kHz
-     - 3.89 kHz
-     - 4.27 kHz
-     - 2.44 kHz
+     - 3.25 kHz
+     - 2.71 kHz
+     - 4.00 kHz
+     - 4.40 kHz
+     - 2.49 kHz
    * - Output noise, 10 Hz to 10 MHz
-     - 2.40 mVrms
-     - 2.10 mVrms
-     - 2.81 mVrms
-     - 2.32 mVrms
-     - 2.56 mVrms
+     - 2.54 mVrms
+     - 2.23 mVrms
+     - 2.96 mVrms
+     - 2.46 mVrms
+     - 2.70 mVrms
 
-At 20 kS/s the samples therefore carry at most 2.8 mVrms of noise, against
+At 20 kS/s the samples therefore carry at most 3.0 mVrms of noise, against
 about 300 mV peak of signal. A converter sampling faster than 20 kS/s sees
 the same noise, and one sampling slower folds it into a narrower band.
 

@@ -1082,9 +1082,39 @@ in the block's own bench on its extracted netlist at tt, or in a named
        follow vdd too. int then takes 12 pA and psrr_100 reads -32.62 dB
        at ss_cold_rlow, -38.66 dB at ss_cold and -45.17 dB at tt.
 
-7.3 Area
+7.3 Sign-off runs
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - In the CI run on a clean clone of commit 186eda9 (2026-12-26), three
+       of the five shock runs (tt among them) and two of the five tone runs
+       (ss_cold_rlow among them) ended with ngspice killed, so
+       shock_50mv, shock_200mv, shock_after_burst and tone_silent_loss had
+       no value and the channel's sign-off failed.
+     - The kernel's out-of-memory killer ended them. Each of those benches
+       holds five channels, and with every servo block extracted one run
+       takes about 3.5 GB. The run used all eight cores, and other
+       simulations started beside it took memory too, against 23 GB.
+     - .ci/run caps the runs in parallel at one for each 4 GB of memory
+       (five here) as well as one a core.
+   * - ``make trim-yield`` on the drawn blocks did not finish. Run beside
+       CI, its yield_corners bench hit its 90 minute time-out at all five
+       corners, and a second run alone was stopped after 30 minutes.
+     - Each corner extracts every block's model parameters at 0, 27 and
+       70 C, and the detector's bench alone took about 25 CPU minutes at
+       ss_cold and ff_hot with the extracted detector.
+     - None yet. The sweep needs only the parameters it varies, so its
+       extraction can leave the detector out. doc/trim_yield.csv and
+       doc/trim_yield.png are still those of 2026-12-25.
+
+7.4 Area
 ~~~~~~~~
 
-The servo blocks add 194,000 um2 or so to the drawn area, most of it in the
-long devices of ota_gm4 and trim_dac, which the 20 um lengths and the
-flicker noise need, and in the 30 pF capacitor.
+The five servo blocks take 195,105 um2 by their bounding boxes, which
+brings the ten drawn blocks to 377,684 um2. Most of it lies in the 20 um
+long devices of ota_gm4, trim_dac and gct_output, which flicker noise and
+matching need, and in the 30 pF capacitor (18,989 um2). ota_gm4 grew from
+57,874 to 60,066 um2 with its wider sources.
