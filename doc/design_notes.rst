@@ -1056,9 +1056,10 @@ in the block's own bench on its extracted netlist at tt, or in a named
        303 nA on the schematic, and the mirror pole fell with it: gm4's
        phase at 200 kHz read -25.3 deg against -17.3 deg.
      - XMP1 and XMP2 are 200 um (four 50 um fingers), which leaves the
-       branch 457 nA extracted. atten_loop_pm is 69.1 / 67.4 / 70.2 / 65.4
-       / 72.2 deg over the five corners. noise_in rose to 16.4 uVrms at tt
-       and 18.9 uVrms at ff_hot_rhigh (``signoff sim noise``).
+       branch 457 nA extracted. In the CI run of commit 186eda9
+       atten_loop_pm reads 69.0 / 67.3 / 70.0 / 65.3 / 72.0 deg over the five
+       corners, and noise_in 16.4 uVrms at tt and 18.9 uVrms at
+       ff_hot_rhigh, where it read 15.5 and 17.9 before.
    * - With gct_output, trim_dac and cint extracted, the trim procedure
        picked 15 / 26 / 6 / 5 / 27 over the five corners, and with the new
        ota_gm4 16 / 26 / 6 / 6 / 28. The trim_code row allows 4 to 26.
@@ -1067,8 +1068,8 @@ in the block's own bench on its extracted netlist at tt, or in a named
        wider XMP1 raises gm4 1.5 %, which lowers gm3/gm4.
      - The integrating capacitor is 30.2 pF (ten 30 x 49.9 um tiles), and
        the cint_value row's limits follow it to 25 to 35 pF.
-       ``signoff sim trim`` then picks 14 / 24 / 5 / 4 / 25, with 9.98 Hz
-       at code 4 at ss_cold_rlow, as before the servo was drawn.
+       The CI run of commit 186eda9 picks 14 / 24 / 5 / 4 / 25, as before
+       the servo was drawn, with 9.91 Hz at code 4 at ss_cold_rlow.
    * - psrr_100 read -28.76 dB at ss_cold_rlow against at most -30 dB
        (``signoff sim psrr``, every drawn block extracted). With gct_output
        on its schematic it read -34.22 dB.
