@@ -163,7 +163,7 @@ The model's figures stand beside the transistors' below, both at tt.
 
 <!-- results: end -->
 
-Every drawn block's own configuration ends in SIGNOFF PASS (section 6). The channel's run ended in SIGNOFF FAIL for want of memory, not on a figure: the kernel's out-of-memory killer ended three of the five shock runs and two of the five tone runs, each about 3.5 GB with all ten blocks extracted, so the three shock rows and the tone-loss row have no value from that run (design notes, section 7.3). .ci/run now caps the runs in parallel at one for each 4 GB of memory. Items that are not built yet are listed in signoff/pending, which CI prints.
+Every drawn block's own configuration ends in SIGNOFF PASS (section 6). The channel's run ended in SIGNOFF FAIL for want of memory, not on a figure: the kernel's out-of-memory killer ended three of the five shock runs and two of the five tone runs, each about 3.5 GB with all ten blocks extracted, so the three shock rows and the tone-loss row have no value from that run (design notes, section 7.3). .ci/run now caps the runs in parallel at one for each 4 GB of memory. Rerun by hand after that run (`signoff sim` tone and shock, 2026-12-26, the ten blocks extracted), tone_silent_loss read 0 at all five corners, and the shock rows read 3.91 / 4.36 / 4.51 ms at tt and 3.63 / 4.28 / 5.48 ms at ss_cold (50 mV, 200 mV, after a burst); the shock runs at the other three corners did not finish in this revision. Items that are not built yet are listed in signoff/pending, which CI prints.
 
 The two sweeps of the Verilog-A model are make targets outside CI, and their results are committed in doc/ with the run that made them. `make thd-sweep` (2026-12-25, tt, code 16) gives the model's THD against output amplitude at 20 Hz, 100 Hz and 1 kHz in doc/thd_sweep.csv and doc/thd_sweep.png, beside the transistor channel near 300 mV (schematic with the extracted gct_core). `make trim-yield` trims 1000 model dies with the procedure of conserv.trim, and doc/trim_yield.csv gives the yield within 8 to 12 Hz at 0, 27 and 70 C, the worst die, the lowest and highest codes picked and the histogram of codes. The dies now draw the transistors, the resistors and the capacitors as three independent variables, each at 3 sigma at its corner, separated by the two crossed corners, and their mismatch from 30 samples at tt. The files in doc/ are still those of the run of 2026-12-25 (schematic blocks with the extracted gct_core, process along the ss_cold to ff_hot line only), because the rerun on the drawn blocks did not finish (design notes, section 7.3).
 
