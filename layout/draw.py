@@ -144,9 +144,6 @@ class Sheet:
         self.box(implant, right - w - 0.25, start - 0.25, right + 0.13, y - gap + 0.25)
         return y
 
-    # -------------------------------------------------------------------------
-    # Wells and taps
-    # -------------------------------------------------------------------------
     def tapped_row(self, right, y, l, fingers, kind, taps, tap_left):
         """A row of fingers (width, nets) right-aligned at right, mirrored finger
         by finger, with a tap bar from tap_left to right in every gap listed in
@@ -167,6 +164,9 @@ class Sheet:
             y = top + (0.4 if k + 1 in taps else 0.5)
         return y
 
+    # -------------------------------------------------------------------------
+    # Wells and taps
+    # -------------------------------------------------------------------------
     def tap(self, x1, y1, x2, y2, kind="p"):
         """A tap bar on li and m1: p (substrate, psdm) or n (n-well, nsdm)"""
         self.box("tap", x1, y1, x2, y2)
