@@ -13,7 +13,7 @@ OPENVAF    ?= openvaf
 
 comma      := ,
 
-.PHONY: sim test packages model layout layout-png signoff review trim-codes thd-sweep trim-yield plots tables clean
+.PHONY: sim test packages model gds layout layout-png signoff review trim-codes thd-sweep trim-yield yield-nominal yield-corners yield-mismatch plots tables clean
 
 # Gain, corner, offset and supply current of the channel at tt
 sim: packages layout
@@ -35,11 +35,26 @@ build/model/conserv.osdi: model/conserv.va
 # Redrawn on every call because each GDS takes under a second
 DRAWN      := gct_core ota_gm0 ota_gm1 ota_buf detector cint trim_dac gct_output ota_gm3 ota_gm4
 
-layout:
+gds:
 	mkdir -p build/gds
 	for block in $(DRAWN); do $(PYTHON_EXE) layout/$$block.py build/gds/$$block.gds || exit 1; done
 
-layout-png: layout
+# The channel simulates each drawn block from Magic's extraction (signoff
+# extract, a few seconds a block) with its parallel fingers folded into one
+# instance (conserv/fingers.py). A block whose layout does not match its
+# schematic gets no folded netlist, so the channel cannot run on it; its own
+# configuration's lvs check reports the mismatch.
+layout: gds
+	rm -rf build/folded
+	for block in $(DRAWN); do \
+	    if $(SIGNOFF) extract signoff/$$block.toml $$block --to build/extracted; then \
+	        $(PYTHON) -m conserv.fingers build/extracted/$$block.spice build/folded/$$block.spice || exit 1; \
+	    else \
+	        echo "layout: $$block does not match its schematic; build/folded/$$block.spice is not written"; \
+	    fi; \
+	done
+
+layout-png: gds
 	for block in $(DRAWN); do \
 	    $(KLAYOUT) -zz -rd gds=build/gds/$$block.gds -rd png=doc/$$block.png -r layout/png.py || exit 1; \
 	done
@@ -70,13 +85,25 @@ thd-sweep: packages model
 	$(PYTHON) -m conserv.sweeps thd-report --run build/sweeps/thd \
 	    --label "make thd-sweep (signoff sim thd_sweep --corner tt), $(RUN_DATE)"
 
-trim-yield: packages model
-	rm -rf build/sweeps/yield
-	$(SIGNOFF) sim $(SIMFLAGS) $(CONFIG) yield_corners --corner tt,ss_cold,ff_hot,ss_cold_rlow,ff_hot_rhigh --out build/sweeps/yield/corners
-	$(SIGNOFF) sim $(SIMFLAGS) $(CONFIG) yield_mismatch --corner tt --samples 30 --out build/sweeps/yield/mismatch
-	$(PYTHON) -m conserv.sweeps trim-yield --corners build/sweeps/yield/corners \
-	    --mismatch build/sweeps/yield/mismatch --dies 1000 \
-	    --label "make trim-yield (signoff sim yield_corners at five corners, yield_mismatch with 30 samples at tt), $(RUN_DATE)"
+# The three extractions are independent: make -j 3 trim-yield runs them side by side
+YIELD      := build/sweeps/yield
+
+trim-yield: yield-nominal yield-corners yield-mismatch
+	$(PYTHON) -m conserv.sweeps trim-yield --nominal $(YIELD)/nominal --corners $(YIELD)/corners \
+	    --mismatch $(YIELD)/mismatch --dies 1000 \
+	    --label "make trim-yield (signoff sim yield_nominal at tt, yield_corners at five corners, yield_mismatch with 30 samples at tt), $(RUN_DATE)"
+
+yield-nominal: packages model
+	rm -rf $(YIELD)/nominal
+	$(SIGNOFF) sim $(SIMFLAGS) $(CONFIG) yield_nominal --corner tt --out $(YIELD)/nominal
+
+yield-corners: packages model
+	rm -rf $(YIELD)/corners
+	$(SIGNOFF) sim $(SIMFLAGS) $(CONFIG) yield_corners --corner tt,ss_cold,ff_hot,ss_cold_rlow,ff_hot_rhigh --out $(YIELD)/corners
+
+yield-mismatch: packages model
+	rm -rf $(YIELD)/mismatch
+	$(SIGNOFF) sim $(SIMFLAGS) $(CONFIG) yield_mismatch --corner tt --samples 30 --out $(YIELD)/mismatch
 
 # -----------------------------------------------------------------------------
 # Datasheet

@@ -442,24 +442,38 @@ def run_deck(name, header, netlist, folder):
     return figures, data
 
 
-def extract(header, netlist, folder, temp):
-    """{parameter: value in SI} of the model at temp, from the blocks in netlist under the models of header."""
+# The parameters that each deck's results give
+FITS = {
+    "vcm": lambda result, temp: vcm_parameters(*result),
+    "ota_gm0": lambda result, temp: ota0_parameters(*result, temp),
+    "ota_gm1": lambda result, temp: ota_parameters(1, *result, tied=True),
+    "ota_gm3": lambda result, temp: ota_parameters(3, *result, tied=False),
+    "ota_gm4": lambda result, temp: ota_parameters(4, *result, tied=True),
+    "gct": lambda result, temp: gct_parameters(*result),
+    "ota_buf": lambda result, temp: buffer_parameters(*result),
+    "detector": lambda result, temp: detector_parameters(result[0]),
+}
+
+
+def extract(header, netlist, folder, temp, decks=tuple(FIGURES)):
+    """{parameter: value in SI} of the model at temp, from the blocks in netlist under the models of header.
+
+    All decks give the whole model; a part of them gives only their own parameters."""
+    if unknown := [name for name in decks if name not in FIGURES]:
+        raise ExtractError(f"no deck is named {', '.join(unknown)}")
     try:
         header = logs.with_temperature(header, temp)
     except logs.LogError as error:
         raise ExtractError(str(error)) from None
     folder = Path(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        jobs = {name: pool.submit(run_deck, name, header, netlist, folder) for name in FIGURES}
+        jobs = {name: pool.submit(run_deck, name, header, netlist, folder) for name in decks}
         results = {name: job.result() for name, job in jobs.items()}
     parameters = {}
-    parameters.update(vcm_parameters(*results["vcm"]))
-    parameters.update(ota0_parameters(*results["ota_gm0"], temp))
-    for index in (1, 3, 4):
-        parameters.update(ota_parameters(index, *results[f"ota_gm{index}"], tied=index in (1, 4)))
-    parameters.update(gct_parameters(*results["gct"]))
-    parameters.update(buffer_parameters(*results["ota_buf"]))
-    parameters.update(detector_parameters(results["detector"][0]))
+    for name in decks:
+        parameters.update(FITS[name](results[name], temp))
+    if sorted(decks) != sorted(FIGURES):
+        return {name: parameters[name] for name in PARAMETERS if name in parameters}
     if sorted(parameters) != sorted(PARAMETERS):
         raise ExtractError(f"the parameters {sorted(set(parameters) ^ set(PARAMETERS))} are missing or extra")
     return {name: parameters[name] for name in PARAMETERS}

@@ -5,7 +5,9 @@
 
 Both sweeps run the Verilog-A model with parameters extracted from the block
 benches by signoff sim, so that they follow the netlists that ship. The
-yield draws three independent Gaussian process variables for each die: the
+yield's nominal die is the whole model extracted at tt at 0, 27 and 70 C; the
+five corners and the mismatch samples are extracted at 27 C from the decks of
+the varied parameters alone. The yield draws three independent Gaussian process variables for each die: the
 transistors, the poly resistors and the MIM capacitors, each at 3 sigma at
 its corner. The four crossed corners separate them. The transistor lines
 run from tt to the mean of ss_cold and ss_cold_rlow (slow) and of ff_hot and
@@ -47,6 +49,8 @@ CORNER_LOW, CORNER_HIGH = 8.0, 12.0
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_rlow", "ff_hot_rhigh")
 PROCESS = ("transistors", "resistors", "capacitors")
 VARIED = ("vcm0", "gm0", "gm1", "gm2lo", "gm2hi", "gm3", "gm4", "r2", "cint", "go0", "go1", "go3", "go4")
+# The block decks that give the varied parameters: the buffer and detector decks are needed only for the nominal model
+VARIED_DECKS = ("vcm", "ota_gm0", "ota_gm1", "ota_gm3", "ota_gm4", "gct")
 
 
 class SweepError(Exception):
@@ -56,12 +60,13 @@ class SweepError(Exception):
 # -----------------------------------------------------------------------------
 # Block parameters, a command bench under signoff sim
 # -----------------------------------------------------------------------------
-def blocks(temperatures):
-    """Extract the model's parameters at each temperature into parameters.json of this run."""
+def blocks(temperatures, varied=False):
+    """Extract the model's parameters (or only the varied ones) at each temperature into parameters.json of this run."""
     header, netlist_path, folder, _, _ = logs.bench_inputs()
+    decks = VARIED_DECKS if varied else tuple(extract.FIGURES)
     found = {}
     for temp in temperatures:
-        found[f"{temp:g}"] = extract.extract(header, netlist_path, folder / f"blocks_t{temp:g}", temp)
+        found[f"{temp:g}"] = extract.extract(header, netlist_path, folder / f"blocks_t{temp:g}", temp, decks)
     (folder / PARAMETERS_FILE).write_text(json.dumps(found, indent=1, sort_keys=True))
     for temp, parameters in found.items():
         print(f"gain_t{temp}_db = {20 * math.log10(parameters['gm0'] / parameters['gm1']):.6g}")
@@ -255,13 +260,23 @@ def worst(results):
     return min(results, key=lambda result: (margin(result), result["die"]))
 
 
-def trim_yield(corners_folder, mismatch_folder, count, doc, label, workers):
-    corners = {corner: read_parameters(find_runs(corners_folder, corner)[0]) for corner in CORNERS}
+def read_nominal(folder):
+    """{temperature: whole model} of the nominal extraction at tt, at every temperature the corner is read at."""
+    path = find_runs(folder, "tt")[0]
+    nominal = read_parameters(path)
     for temp in model.TEMPERATURES:
-        if temp not in corners["tt"]:
-            raise SweepError(f"the tt extraction has no {temp:g} C")
+        if temp not in nominal:
+            raise SweepError(f"the nominal extraction {path} has no {temp:g} C")
+        if missing := [name for name in extract.PARAMETERS if name not in nominal[temp]]:
+            raise SweepError(f"the nominal extraction {path} at {temp:g} C has no {', '.join(missing)}")
+    return nominal
+
+
+def trim_yield(nominal_folder, corners_folder, mismatch_folder, count, doc, label, workers):
+    nominal = read_nominal(nominal_folder)
+    corners = {corner: read_parameters(find_runs(corners_folder, corner)[0]) for corner in CORNERS}
     samples = [read_parameters(path)[27.0] for path in find_runs(mismatch_folder, "tt")]
-    nominal, axes, covariance = spreads(corners, samples)
+    _, axes, covariance = spreads(corners, samples)
     dies = draw_dies(nominal, axes, covariance, count)
 
     folder = Path(corners_folder).parent / "dies"
@@ -346,10 +361,12 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     blocks_parser = commands.add_parser("blocks", help="bench: extract parameters at these temperatures")
     blocks_parser.add_argument("--temps", type=float, nargs="+", default=list(model.TEMPERATURES))
+    blocks_parser.add_argument("--varied", action="store_true", help="only the decks of the parameters that the yield varies")
     commands.add_parser("thd", help="bench: THD sweep on the model, transistor points at 300 mV")
     report = commands.add_parser("thd-report", help="write doc/thd_sweep.csv and its plot")
     report.add_argument("--run", required=True)
     yields = commands.add_parser("trim-yield", help="trim many model dies")
+    yields.add_argument("--nominal", required=True)
     yields.add_argument("--corners", required=True)
     yields.add_argument("--mismatch", required=True)
     yields.add_argument("--dies", type=int, default=1000)
@@ -360,13 +377,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "blocks":
-            blocks(args.temps)
+            blocks(args.temps, args.varied)
         elif args.command == "thd":
             thd_bench()
         elif args.command == "thd-report":
             thd_report(args.run, args.doc, args.label)
         else:
-            results = trim_yield(args.corners, args.mismatch, args.dies, args.doc, args.label, args.workers)
+            results = trim_yield(args.nominal, args.corners, args.mismatch, args.dies, args.doc, args.label, args.workers)
             print(f"yield = {sum(result['pass'] for result in results)} of {len(results)}")
     except (SweepError, logs.LogError, extract.ExtractError, model.ModelError, trim.TrimError,
             model.measure.MeasureError) as error:

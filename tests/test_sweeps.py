@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from conserv import model, sweeps, trim
+from conserv import extract, model, sweeps, trim
 from tests.test_model import PLAIN, compiled  # noqa: F401  (shared fixture)
 
 
@@ -47,6 +47,26 @@ def test_missing_or_garbled_parameters_fail(tmp_path):
         sweeps.read_parameters(short)
     with pytest.raises(sweeps.SweepError):
         sweeps.find_runs(tmp_path, "ff_hot")
+
+
+def test_nominal_needs_the_whole_model_at_every_temperature(tmp_path):
+    whole = {temp: {name: values.get(name, 1.0 + temp / 100) for name in extract.PARAMETERS}
+             for temp, values in parameter_table().items()}
+    write_run(tmp_path / "whole", "tt", whole)
+    assert sweeps.read_nominal(tmp_path / "whole")[70.0]["thold"] == whole[70.0]["thold"]
+    varied = {temp: {name: values[name] for name in sweeps.VARIED} for temp, values in whole.items()}
+    write_run(tmp_path / "varied", "tt", varied)
+    with pytest.raises(sweeps.SweepError, match="has no rvcm, swvcm"):
+        sweeps.read_nominal(tmp_path / "varied")
+    write_run(tmp_path / "one", "tt", {27.0: whole[27.0]})
+    with pytest.raises(sweeps.SweepError, match="has no 0 C"):
+        sweeps.read_nominal(tmp_path / "one")
+
+
+def test_the_varied_decks_give_every_varied_parameter():
+    assert set(sweeps.VARIED_DECKS) < set(extract.FIGURES)
+    with pytest.raises(extract.ExtractError, match="no deck is named"):
+        extract.extract("", "", ".", 27.0, ("vcm", "nokit"))
 
 
 # -----------------------------------------------------------------------------

@@ -26,7 +26,7 @@ An overload detector watches amp, where overload first shows, with a window from
 
 ## 2. Results
 
-The drawn blocks (gct_core, ota_gm0, ota_gm1, ota_buf and the detector) are simulated in every bench that contains them from the netlist that Magic extracts from their layout, with wiring capacitance only (marked "extracted" with their names). The reference, the bias distribution and the servo's other blocks (ota_gm3, ota_gm4, gct_output, trim_dac and the integrating capacitor) are still simulated from their schematics with junction areas and estimated wire loads, so the sign-off tool reports the channel's rows as met on the schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low), and two crossings of the passives against the transistors, ss_cold_rlow (ss, 1.7 V, 0 C, resistors and capacitors low) and ff_hot_rhigh (ff, 1.9 V, 70 C, resistors and capacitors high). Every bias current follows the poly resistors while the gate voltages follow the transistors, so the crossings bound the headroom, the vcm level and the trim range. The tables list the specification's rows first and then the project's own rows, and a row that is not met or has not run is marked unmet. `make tables` writes them again after a whole sign-off run, together with the characteristics of the datasheet (doc/datasheet.rst).
+The ten drawn blocks (gct_core, ota_gm0, ota_gm1, ota_buf, the detector, ota_gm3, ota_gm4, gct_output, trim_dac and the integrating capacitor cint) are simulated in every bench that contains them from the netlist that Magic extracts from their layout, with wiring capacitance only (marked "extracted" with their names). `make layout` takes that netlist from `signoff extract` and folds each set of parallel fingers into one instance of m fingers, leaving out the dummies whose four terminals share one net (conserv/fingers.py); the sign-off checks that each folded netlist matches its schematic and holds Magic's wiring capacitance. The reference and the bias distribution are still simulated from their schematics with junction areas and estimated wire loads, so the sign-off tool reports the channel's rows as met on the schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low), and two crossings of the passives against the transistors, ss_cold_rlow (ss, 1.7 V, 0 C, resistors and capacitors low) and ff_hot_rhigh (ff, 1.9 V, 70 C, resistors and capacitors high). Every bias current follows the poly resistors while the gate voltages follow the transistors, so the crossings bound the headroom, the vcm level and the trim range. The tables list the specification's rows first and then the project's own rows, and a row that is not met or has not run is marked unmet. `make tables` writes them again after a whole sign-off run, together with the characteristics of the datasheet (doc/datasheet.rst).
 
 <!-- results: begin -->
 
@@ -199,9 +199,9 @@ make sim
 make test
 ```
 
-`make sim` simulates the whole channel at tt and prints its gain, corner, offset and supply current. `make test` runs the project's own tests. Both install the Python packages of requirements.txt first. `make layout` draws the ten drawn blocks into build/gds/BLOCK.gds, which every sign-off of the channel needs, and `make layout-png` redraws their pictures in doc/. `make model` compiles the Verilog-A model (model/conserv.va) into build/model/conserv.osdi, which the model bench and the sweeps load. `make signoff` draws it and runs the sign-off of every configuration, and `make review` and `make trim-codes` print the design-review figures. `make plots` runs the benches of the typical curves one at a time at tt (about 15 minutes beside a sign-off run, most of it the 5.1 s power-up and the 1.5 s shock transients) and draws them into doc/, and `make tables` writes the results tables from the last whole sign-off run. `make thd-sweep` (about 1 minute) and `make trim-yield` (about 3 minutes) run the model sweeps and rewrite their results in doc/. CI (`.ci/run`) installs the packages, runs `make test`, `make model` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
+`make sim` simulates the whole channel at tt and prints its gain, corner, offset and supply current. `make test` runs the project's own tests. Both install the Python packages of requirements.txt first. `make gds` draws the ten drawn blocks into build/gds/BLOCK.gds, and `make layout` also extracts each of them with `signoff extract` and folds its parallel fingers into build/folded/BLOCK.spice, the netlists that the channel's sign-off simulates; `make layout-png` redraws their pictures in doc/. `make model` compiles the Verilog-A model (model/conserv.va) into build/model/conserv.osdi, which the model bench and the sweeps load. `make signoff` draws it and runs the sign-off of every configuration, and `make review` and `make trim-codes` print the design-review figures. `make plots` runs the benches of the typical curves one at a time at tt (about 15 minutes beside a sign-off run, most of it the 5.1 s power-up and the 1.5 s shock transients) and draws them into doc/, and `make tables` writes the results tables from the last whole sign-off run. `make thd-sweep` (about 1 minute) and `make trim-yield` (about 3 minutes) run the model sweeps and rewrite their results in doc/. CI (`.ci/run`) installs the packages, runs `make test`, `make model` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
 
-The sign-off plants seven faults, each a patch applied to a copy of the project, and each must turn a passing item into a failing one. They are listed below.
+The sign-off plants twelve faults, each a patch applied to a copy of the project, and each must turn a passing item into a failing one. They are listed below.
 
 | fault | slip | caught by |
 |---|---|---|
@@ -212,6 +212,11 @@ The sign-off plants seven faults, each a patch applied to a copy of the project,
 | ota_gm1_pair_gate_on_inn | OTA1's XM2 drawn with its gate on inn instead of flt | LVS (ota_gm1) |
 | buf_pair_gates_on_inp | both halves of the buffer's input pair drawn on inp | LVS (ota_buf) |
 | detector_pair_finger_swapped | one finger of the detector's XMU1 drawn as XMU2 | LVS (detector) |
+| cint_exit_on_bottom_plate | the via pair that takes int from the top plates down to its pin drawn on the vss bottom-plate sheet, shorting int to vss | LVS (cint) |
+| trim_dac_switch_gates_reversed | the leg switches' gates taken in reverse bit order | LVS (trim_dac) |
+| gct_output_fold_finger_on_fb | the last folding finger of XMFA1/2 wired to fb, so fa gets three fingers and fb five | LVS (gct_output) |
+| ota_gm3_cascode_wells_on_vdd | the n-wells of OTA3's cascodes XMC1 and XMC2 tied to vdd instead of their sources | LVS (ota_gm3) |
+| ota_gm4_cap_on_d1 | XCC's top plate taken to the mirror's gate node d1 instead of out | LVS (ota_gm4) |
 
 ## 5. Files
 
