@@ -27,6 +27,7 @@ import csv
 import json
 import math
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -174,7 +175,7 @@ def thd_report(run, doc, label):
     axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("output amplitude (mV peak)")
     axes.set_ylabel("THD (dB)")
-    axes.set_title(f"THD against output amplitude, tt, code 16\n{label}", fontsize=8)
+    axes.set_title(f"THD against output amplitude, tt, code 16\n{textwrap.fill(label, 90)}", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -348,7 +349,7 @@ def write_yield_report(results, sample_count, doc, label):
     right.set_xlabel("corner (Hz)")
     right.set_yscale("log")
     right.legend(fontsize=7)
-    figure.suptitle(f"Trim yield, {len(results)} model dies: {passed} pass\n{label}", fontsize=8)
+    figure.suptitle(f"Trim yield, {len(results)} model dies: {passed} pass\n{textwrap.fill(label, 100)}", fontsize=8)
     figure.tight_layout()
     figure.savefig(doc / "trim_yield.png")
 

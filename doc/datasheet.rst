@@ -285,8 +285,9 @@ of the Verilog-A model.
 
 .. figure:: trim_yield.png
 
-   Corner after trim over many model dies (model, run of 2026-12-25 on
-   the schematic blocks with the extracted GCT core).
+   Corner after trim over 1000 model dies (model, make trim-yield run of
+   2026-12-26 on the ten drawn blocks extracted, iref and bias from their
+   schematics): all within 8 to 12 Hz, codes 8 to 24.
 
 8. Application information
 --------------------------

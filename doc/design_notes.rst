@@ -1107,9 +1107,42 @@ in the block's own bench on its extracted netlist at tt, or in a named
      - Each corner extracts every block's model parameters at 0, 27 and
        70 C, and the detector's bench alone took about 25 CPU minutes at
        ss_cold and ff_hot with the extracted detector.
-     - None yet. The sweep needs only the parameters it varies, so its
-       extraction can leave the detector out. doc/trim_yield.csv and
-       doc/trim_yield.png are still those of 2026-12-25.
+     - The sweep's extraction is split. yield_nominal extracts the whole
+       model at tt at 0, 27 and 70 C, the only die that needs the buffer and
+       detector parameters; yield_corners (five corners) and yield_mismatch
+       (30 samples at tt) extract at 27 C only the decks of the parameters
+       that the yield varies (vcm, OTA0, OTA1, OTA3, OTA4 and the GCT). The
+       three run side by side under ``make -j 3 trim-yield``, on the folded
+       netlists of the next row. The run of 2026-12-26 took about 90 minutes
+       beside a CI run, most of it the detector's deck (about 25 minutes at
+       each of the three temperatures), and trimmed all 1000 dies to within
+       8 to 12 Hz with codes 8 to 24.
+   * - The CI run on a clean clone of the commits up to 1a69b87 did not
+       finish within CI's 7200 s.
+     - The kit's transistor subcircuits hold their model cards, so ngspice
+       builds a set of cards for every instance, and Magic's netlists hold
+       every finger and every dummy as an instance: 745 transistors in the
+       ten blocks, where their schematics have 351. A shock run of five
+       channels took 3.57 GB and 2,078 s of CPU at tt, and the
+       memory cap left five runs in parallel.
+     - ``make layout`` folds each set of parallel fingers of Magic's
+       netlist (same model, gate, body, width and length, the same two nets
+       at drain and source in either order) into one instance with m and
+       mult set to the number of fingers, sums the junction areas at each
+       net, and leaves out the 158 dummies whose four terminals share one
+       net (conserv/fingers.py): 261 transistors remain. The kit scales its
+       mismatch with 1/sqrt(w l mult), so a folded instance keeps the spread
+       of its independent fingers (60 seeds of a w=2 l=1 nfet: 1.85 % of
+       drain current for four fingers, 1.93 % folded). The channel's
+       configuration names the folded netlists as its blocks' extraction,
+       and the sign-off checks each against its schematic and Magic's wiring
+       capacitance. At tt, ``signoff sim`` midband read the same gain (39.5112
+       and 39.5568 dB) and THD (-55.188 and -55.148 / -55.147 dB) on both
+       netlists in 74 s in place of 146 s. shock took 1.63 GB and 1,151 s and
+       read 3.896 / 4.346 / 4.446 ms for shock_50mv, shock_200mv and
+       shock_after_burst, against 3.910 / 4.360 / 4.510 ms on Magic's
+       netlist, a difference of up to 64 us, about one of the bench's 50 us
+       time steps. .ci/run now allows one run for each 2.5 GB.
 
 7.4 Area
 ~~~~~~~~

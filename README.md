@@ -165,7 +165,7 @@ The model's figures stand beside the transistors' below, both at tt.
 
 Every drawn block's own configuration ends in SIGNOFF PASS (section 6). The channel's run ended in SIGNOFF FAIL for want of memory, not on a figure: the kernel's out-of-memory killer ended three of the five shock runs and two of the five tone runs, each about 3.5 GB with all ten blocks extracted, so the three shock rows and the tone-loss row have no value from that run (design notes, section 7.3). .ci/run now caps the runs in parallel at one for each 4 GB of memory. Rerun by hand after that run (`signoff sim` tone and shock, 2026-12-26, the ten blocks extracted), tone_silent_loss read 0 at all five corners, and the shock rows read 3.91 / 4.36 / 4.51 ms at tt and 3.63 / 4.28 / 5.48 ms at ss_cold (50 mV, 200 mV, after a burst); the shock runs at the other three corners did not finish in this revision. Items that are not built yet are listed in signoff/pending, which CI prints.
 
-The two sweeps of the Verilog-A model are make targets outside CI, and their results are committed in doc/ with the run that made them. `make thd-sweep` (2026-12-25, tt, code 16) gives the model's THD against output amplitude at 20 Hz, 100 Hz and 1 kHz in doc/thd_sweep.csv and doc/thd_sweep.png, beside the transistor channel near 300 mV (schematic with the extracted gct_core). `make trim-yield` trims 1000 model dies with the procedure of conserv.trim, and doc/trim_yield.csv gives the yield within 8 to 12 Hz at 0, 27 and 70 C, the worst die, the lowest and highest codes picked and the histogram of codes. The dies now draw the transistors, the resistors and the capacitors as three independent variables, each at 3 sigma at its corner, separated by the two crossed corners, and their mismatch from 30 samples at tt. The files in doc/ are still those of the run of 2026-12-25 (schematic blocks with the extracted gct_core, process along the ss_cold to ff_hot line only), because the rerun on the drawn blocks did not finish (design notes, section 7.3).
+The two sweeps of the Verilog-A model are make targets outside CI, and their results are committed in doc/ with the run that made them. `make thd-sweep` (2026-12-25, tt, code 16) gives the model's THD against output amplitude at 20 Hz, 100 Hz and 1 kHz in doc/thd_sweep.csv and doc/thd_sweep.png, beside the transistor channel near 300 mV (schematic with the extracted gct_core). `make trim-yield` trims 1000 model dies with the procedure of conserv.trim, and doc/trim_yield.csv gives the yield within 8 to 12 Hz at 0, 27 and 70 C, the worst die, the lowest and highest codes picked and the histogram of codes. The dies now draw the transistors, the resistors and the capacitors as three independent variables, each at 3 sigma at its corner, separated by the two crossed corners, and their mismatch from 30 samples at tt. The files in doc/ come from the run of 2026-12-26 on the ten drawn blocks extracted (folded netlists) with iref and bias from their schematics: all 1000 dies trim to within 8 to 12 Hz at 0, 27 and 70 C, the codes picked run from 8 to 24 and no die needs code 0 or 31; the worst die (transistors -1.78, resistors +0.32, capacitors -2.59 sigma) picks code 12 and reads 10.13 / 10.14 / 10.42 Hz. The sign-off's crossed corners, which put all three variables at 3 sigma at once, pick codes 4 and 25.
 
 The macro holds no synthesised logic. The trim word is a set of static pins, and the detector's hold timer and its four gates are transistors of its analog leaf, simulated with the channel in every bench. It therefore has no logic testbench and goes through no OpenROAD flow.
 
@@ -199,7 +199,7 @@ make sim
 make test
 ```
 
-`make sim` simulates the whole channel at tt and prints its gain, corner, offset and supply current. `make test` runs the project's own tests. Both install the Python packages of requirements.txt first. `make gds` draws the ten drawn blocks into build/gds/BLOCK.gds, and `make layout` also extracts each of them with `signoff extract` and folds its parallel fingers into build/folded/BLOCK.spice, the netlists that the channel's sign-off simulates; `make layout-png` redraws their pictures in doc/. `make model` compiles the Verilog-A model (model/conserv.va) into build/model/conserv.osdi, which the model bench and the sweeps load. `make signoff` draws it and runs the sign-off of every configuration, and `make review` and `make trim-codes` print the design-review figures. `make plots` runs the benches of the typical curves one at a time at tt (about 15 minutes beside a sign-off run, most of it the 5.1 s power-up and the 1.5 s shock transients) and draws them into doc/, and `make tables` writes the results tables from the last whole sign-off run. `make thd-sweep` (about 1 minute) and `make trim-yield` (about 3 minutes) run the model sweeps and rewrite their results in doc/. CI (`.ci/run`) installs the packages, runs `make test`, `make model` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
+`make sim` simulates the whole channel at tt and prints its gain, corner, offset and supply current. `make test` runs the project's own tests. Both install the Python packages of requirements.txt first. `make gds` draws the ten drawn blocks into build/gds/BLOCK.gds, and `make layout` also extracts each of them with `signoff extract` and folds its parallel fingers into build/folded/BLOCK.spice, the netlists that the channel's sign-off simulates; `make layout-png` redraws their pictures in doc/. `make model` compiles the Verilog-A model (model/conserv.va) into build/model/conserv.osdi, which the model bench and the sweeps load. `make signoff` draws it and runs the sign-off of every configuration, and `make review` and `make trim-codes` print the design-review figures. `make plots` runs the benches of the typical curves one at a time at tt (about 15 minutes beside a sign-off run, most of it the 5.1 s power-up and the 1.5 s shock transients) and draws them into doc/, and `make tables` writes the results tables from the last whole sign-off run. `make thd-sweep` (about 1 minute on the schematic blocks, not timed on the drawn ones) and `make -j 3 trim-yield` (about 90 minutes beside a CI run, most of it the detector's deck in the nominal extraction at three temperatures) run the model sweeps and rewrite their results in doc/. CI (`.ci/run`) installs the packages, runs `make test`, `make model` and `make layout`, signs off every configuration in signoff/ and prints signoff/pending.
 
 The sign-off plants twelve faults, each a patch applied to a copy of the project, and each must turn a passing item into a failing one. They are listed below.
 
