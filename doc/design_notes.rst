@@ -1100,7 +1100,8 @@ in the block's own bench on its extracted netlist at tt, or in a named
        takes about 3.5 GB. The run used all eight cores, and other
        simulations started beside it took memory too, against 23 GB.
      - .ci/run caps the runs in parallel at one for each 4 GB of memory
-       (five here) as well as one a core.
+       (five here) as well as one a core; with the folded netlists below,
+       one for each 2.5 GB.
    * - ``make trim-yield`` on the drawn blocks did not finish. Run beside
        CI, its yield_corners bench hit its 90 minute time-out at all five
        corners, and a second run alone was stopped after 30 minutes.
@@ -1142,7 +1143,25 @@ in the block's own bench on its extracted netlist at tt, or in a named
        read 3.896 / 4.346 / 4.446 ms for shock_50mv, shock_200mv and
        shock_after_burst, against 3.910 / 4.360 / 4.510 ms on Magic's
        netlist, a difference of up to 64 us, about one of the bench's 50 us
-       time steps. .ci/run now allows one run for each 2.5 GB.
+       time steps. .ci/run now allows one run for each 2.5 GB. The
+       offset rows read other values seed by seed (-14.4 to 13.2 mV at tt,
+       against -18.5 to 10.5 mV on Magic's netlist), because a folded
+       instance draws one mismatch value for its fingers where each finger
+       drew its own; the kit's spread for the same area is kept.
+   * - With the folded netlists, the CI run on a clean clone of commit
+       afc8f1f (2026-12-26) passed in 5,320 s, of which the channel's spec
+       check took 4,930 s, beside a trim-yield run and two timing runs of
+       the shock bench.
+     - The sign-off starts the runs of the locked rows first and then
+       those of the project's rows in the configuration's order, and the
+       rows of the longest benches, tone_hold and shock (about 1,100 to
+       1,500 s a run), came near the end of it, so tone_hold at two corners
+       started after 57 minutes and ran alone on a nearly idle machine. The
+       runs of the spec check add up to about 32,300 s, under 4,100 s on
+       eight cores.
+     - The rows and benches of tone_hold, shock, adc, tone and dip come
+       first in the channel's configuration, and so first in the results
+       tables after the locked rows. CI_RUN_2
 
 7.4 Area
 ~~~~~~~~
