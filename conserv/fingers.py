@@ -13,8 +13,11 @@ Fingers in parallel (one model, gate, body, width and length, the same two
 nets at drain and source in either order) become one instance with m = k. The
 kit scales its mismatch by 1/sqrt(w l mult), so the folded instance also gets
 mult = k and keeps the spread of k independent fingers. The diffusion areas
-and perimeters are summed at each net and shared evenly, so the junctions keep
-their totals. A transistor with all four terminals on one net conducts
+are summed at each net and shared evenly. The kit's BSIM4 cards (permod = 1)
+take the gate edge w off each instance's perimeter, and no less than zero, so
+the perimeters beyond the gate edge are summed and shared, each instance's
+perimeter being w more: the junctions keep the sidewall that Magic's fingers
+give. A transistor with all four terminals on one net conducts
 nothing and is left out. Every other line (wiring capacitors, resistors, MIM
 capacitors) is copied as it stands.
 
@@ -74,6 +77,11 @@ def transistor(line):
     return words[0], words[1:5], words[5], values
 
 
+def perimeter(beyond, count, width):
+    """Perimeter of each of count instances whose parts beyond the gate edge add up to beyond."""
+    return width + beyond / count if beyond > 0 else 0.0
+
+
 def fold(text):
     """The netlist with parallel fingers folded and all-shorted dummies left out; (text, before, after)."""
     lines = logical_lines(text)
@@ -106,11 +114,13 @@ def fold(text):
             raise FingersError(f"{name} has m = {copies:g}")
         group["count"] += int(copies)
         # Areas and perimeters follow the net, whichever way round the finger lies.
+        # The perimeters are kept as the part beyond the gate edge (BSIM4's
+        # permod = 1 takes w off each instance's perimeter, and no less than 0).
         near, far = ("at_drain", "at_source") if drain == group["drain"] else ("at_source", "at_drain")
         group[near][0] += values.get("ad", 0.0) * copies
-        group[near][1] += values.get("pd", 0.0) * copies
+        group[near][1] += max(values.get("pd", 0.0) - values["w"], 0.0) * copies
         group[far][0] += values.get("as", 0.0) * copies
-        group[far][1] += values.get("ps", 0.0) * copies
+        group[far][1] += max(values.get("ps", 0.0) - values["w"], 0.0) * copies
     text_lines = []
     for item in out:
         if isinstance(item, str):
@@ -120,8 +130,9 @@ def fold(text):
         count = group["count"]
         words = [group["name"], group["drain"], group["gate"], group["source"], group["body"], group["model"]]
         words += [f"{key}={value:.6g}" for key, value in group["sizes"]]
-        words += [f"ad={group['at_drain'][0] / count:.6g}", f"pd={group['at_drain'][1] / count:.6g}",
-                  f"as={group['at_source'][0] / count:.6g}", f"ps={group['at_source'][1] / count:.6g}"]
+        width = dict(group["sizes"])["w"]
+        words += [f"ad={group['at_drain'][0] / count:.6g}", f"pd={perimeter(group['at_drain'][1], count, width):.6g}",
+                  f"as={group['at_source'][0] / count:.6g}", f"ps={perimeter(group['at_source'][1], count, width):.6g}"]
         if count > 1:
             words += [f"mult={count}", f"m={count}"]
         text_lines.append(" ".join(words))

@@ -38,9 +38,20 @@ def test_junctions_follow_their_net_when_a_finger_lies_reversed():
     # d1 holds 0.58 + 0.58 (X2's source) + 0.58; s holds 1.16 + 0.3 (X2's drain) + 0.
     found = values(folded()[0]["X1"])
     assert found["ad"] == pytest.approx(1.74 / 3)
-    assert found["pd"] == pytest.approx(3 * 4.58 / 3)
     assert found["as"] == pytest.approx(1.46 / 3)
-    assert found["ps"] == pytest.approx((9.16 + 3.0) / 3)
+
+
+def test_perimeters_keep_their_part_beyond_each_gate_edge():
+    # Beyond the 2 um gate edge: d1 2.58 three times; s 7.16 + 1.0 (X2's drain) + 0 (X3's 0 is not -2).
+    found = values(folded()[0]["X1"])
+    assert found["pd"] - 2 == pytest.approx(3 * 2.58 / 3)
+    assert found["ps"] - 2 == pytest.approx((7.16 + 1.0) / 3)
+    assert values(folded()[0]["X9"])["ps"] == pytest.approx(1400)
+
+
+def test_a_perimeter_inside_the_gate_edge_stays_inside_it():
+    assert fingers.perimeter(0.0, 4, 2.0) == 0.0
+    assert fingers.perimeter(8.0, 4, 2.0) == pytest.approx(4.0)
 
 
 def test_an_instance_that_already_has_m_adds_its_fingers():
