@@ -2,7 +2,7 @@
 .. characteristics.rst      Written by python3 -m conserv.tables, not by hand
 .. =============================================================================
 
-The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2026-12-26 (signoff 1.6c), which ended in SIGNOFF FAIL. A row over mismatch seeds gives the least and greatest seed at each corner. The channel's electrical characteristics are listed in the table below.
+The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2026-12-26 (signoff 1.6c), which ended in SIGNOFF OPEN. A row over mismatch seeds gives the least and greatest seed at each corner. The channel's electrical characteristics are listed in the table below.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -41,7 +41,7 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
    * - Output offset
      - untrimmed, 30 mismatch seeds
      - within 50 mV
-     - -18.5 to 10.5 mV
+     - -14.4 to 13.2 mV
      - 
      - 
      - 
@@ -115,7 +115,7 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 41.1 ms
      - 24.7 ms
      - 24.2 ms
-     - 40.8 ms
+     - 40.7 ms
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Servo undershoot
@@ -125,7 +125,7 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 1.44 %
      - 0.88 %
      - 0.81 %
-     - 1.50 %
+     - 1.55 %
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - gm1 load loop phase margin
@@ -158,14 +158,114 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 25.0 / 81.0 us
      - schematic
      - met
+   * - ovl rises during a tone, fr high
+     - 3 ms of 500 mV at 20 kHz
+     - at most 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
+     - met
+   * - Gain release after a tone
+     - fr high less fr low
+     - at most 0 ms
+     - 6.0 ms
+     - 5.8 ms
+     - 6.0 ms
+     - 6.0 ms
+     - 0 ms
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
+     - unmet
+   * - Shock recovery, fr high
+     - 50 mV step, to 30 mV of vcm
+     - at most 50 ms
+     - 3.9 ms
+     - 3.7 ms
+     - 10.5 ms
+     - 10.0 ms
+     - 6.9 ms
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
+     - met
+   * - Shock recovery, fr high
+     - 200 mV step, to 30 mV of vcm
+     - at most 100 ms
+     - 4.3 ms
+     - 4.3 ms
+     - 10.9 ms
+     - 10.4 ms
+     - 7.3 ms
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
+     - met
+   * - Shock recovery, fr high
+     - 50 mV step ending a 10 mV burst
+     - at most 50 ms
+     - 4.4 ms
+     - 5.7 ms
+     - 10.7 ms
+     - 9.8 ms
+     - 5.0 ms
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
+     - met
+   * - Gain on held samples
+     - 2 pF at 20 kS/s, reset to vss
+     - 39 to 41 dB
+     - 39.51 dB
+     - 39.13 dB
+     - 39.88 dB
+     - 39.54 dB
+     - 39.43 dB
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
+     - met
+   * - Tone losses with ovl low
+     - 1 mV at 1 kHz beside 20 / 40 / 80 mV at 20 kHz, 80 mV at 30 kHz
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
+     - met
+   * - Brown-out recovery
+     - 1 ms at 0.6 V, sensor charged
+     - at most 200 ms
+     - 83.3 ms
+     - 63.0 ms
+     - 94.9 ms
+     - 67.7 ms
+     - 116.3 ms
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
+     - met
+   * - Brown-out recovery
+     - 1 ms at 1.2 V, sensor charged
+     - at most 200 ms
+     - 0.2 ms
+     - 4.0 ms
+     - 0.1 ms
+     - 7.2 ms
+     - 0.2 ms
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
+     - met
+   * - Brown-out recovery
+     - 10 us at 0.6 V, sensor charged
+     - at most 200 ms
+     - 1.4 ms
+     - 0.4 ms
+     - 5.8 ms
+     - 1.3 ms
+     - 0.4 ms
+     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
+     - met
    * - Output offset
      - untrimmed, 30 mismatch seeds, corners other than tt
      - within 50 mV
      - 
-     - -15.7 to 12.5 mV
-     - -21.4 to 8.6 mV
-     - -14.8 to 12.2 mV
-     - -23.7 to 7.2 mV
+     - -11.7 to 15.0 mV
+     - -17.1 to 11.3 mV
+     - -10.6 to 14.5 mV
+     - -19.7 to 10.5 mV
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Output offset with inp leakage
@@ -175,7 +275,7 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - -6.4 / 2.3 mV
      - -7.6 / -0.7 mV
      - -4.6 / 2.1 mV
-     - -10.3 / -1.3 mV
+     - -10.4 / -1.3 mV
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Midband gain, hot and low supply
@@ -221,51 +321,21 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
    * - out/vdd
      - 100 Hz ripple
      - at most -30 dB
-     - -45.64 dB
+     - -45.62 dB
      - -38.46 dB
      - -43.90 dB
      - -32.49 dB
-     - -43.81 dB
+     - -43.84 dB
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - out/vdd
      - 1 kHz ripple
      - at most -30 dB
-     - -38.03 dB
+     - -37.95 dB
      - -40.60 dB
      - -37.75 dB
      - -35.85 dB
-     - -35.78 dB
-     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
-     - met
-   * - Brown-out recovery
-     - 1 ms at 0.6 V, sensor charged
-     - at most 200 ms
-     - 109.2 ms
-     - 63.2 ms
-     - 94.2 ms
-     - 41.0 ms
-     - 133.4 ms
-     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
-     - met
-   * - Brown-out recovery
-     - 1 ms at 1.2 V, sensor charged
-     - at most 200 ms
-     - 0.2 ms
-     - 4.2 ms
-     - 0.1 ms
-     - 7.5 ms
-     - 0.2 ms
-     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
-     - met
-   * - Brown-out recovery
-     - 10 us at 0.6 V, sensor charged
-     - at most 200 ms
-     - 1.3 ms
-     - 0.3 ms
-     - 5.7 ms
-     - 1.3 ms
-     - 0.4 ms
+     - -35.70 dB
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - vcmq settling after ramp
@@ -308,16 +378,6 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 0 ms
      - extracted ota_gm3, ota_gm4
      - met
-   * - Gain on held samples
-     - 2 pF at 20 kS/s, reset to vss
-     - 39 to 41 dB
-     - 39.51 dB
-     - 39.13 dB
-     - 39.88 dB
-     - 39.54 dB
-     - 39.43 dB
-     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
-     - met
    * - Output buffer loop phase margin
      - 2 pF load
      - at least 60 deg
@@ -348,16 +408,6 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 2.70 mVrms
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
-   * - Tone losses with ovl low
-     - 1 mV at 1 kHz beside 20 / 40 / 80 mV at 20 kHz, 80 mV at 30 kHz
-     - at most 0
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
-     - unmet
    * - ovl trips in range
      - 550 mV peak output, 1 kHz and 10 Hz
      - at most 0
@@ -368,54 +418,24 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 0
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
-   * - Shock recovery, fr high
-     - 50 mV step, to 30 mV of vcm
-     - at most 50 ms
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
-     - unmet
-   * - Shock recovery, fr high
-     - 200 mV step, to 30 mV of vcm
-     - at most 100 ms
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
-     - unmet
-   * - Shock recovery, fr high
-     - 50 mV step ending a 10 mV burst
-     - at most 50 ms
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
-     - unmet
    * - Wake-up, fr high
      - uncharged sensor, to 50 mV of vcm
      - at most 200 ms
-     - 104.1 ms
-     - 118.8 ms
-     - 67.9 ms
-     - 76.5 ms
+     - 110.1 ms
+     - 119.0 ms
+     - 55.6 ms
+     - 76.6 ms
      - 88.1 ms
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Wake-up, fr high
      - 50 mV step 50 ms into power-up
      - at most 200 ms
-     - 86.3 ms
-     - 118.8 ms
-     - 50.7 ms
-     - 54.0 ms
-     - 128.5 ms
+     - 84.7 ms
+     - 118.7 ms
+     - 50.8 ms
+     - 53.9 ms
+     - 116.4 ms
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
    * - Midband gain, fr low
@@ -428,30 +448,10 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 39.43 dB
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - met
-   * - ovl rises during a tone, fr high
-     - 3 ms of 500 mV at 20 kHz
-     - at most 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
-     - met
-   * - Gain release after a tone
-     - fr high less fr low
-     - at most 0 ms
-     - 6.0 ms
-     - 5.8 ms
-     - 6.0 ms
-     - 6.0 ms
-     - 0 ms
-     - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
-     - unmet
    * - Wake-up after power-up
      - uncharged sensor, code 16
      - 
-     - 0.08 s
+     - 0.10 s
      - 
      - 
      - 
@@ -472,7 +472,7 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 1 s supply ramp
      - 
      - 1.477 V
-     - 1.556 V
+     - 1.557 V
      - 1.347 V
      - 1.591 V
      - 1.308 V
@@ -482,10 +482,10 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 1 s supply ramp
      - 
      - 66.5 ms
-     - 92.4 ms
+     - 94.3 ms
      - 46.0 ms
-     - 53.3 ms
-     - 84.6 ms
+     - 54.7 ms
+     - 84.0 ms
      - extracted ota_gm3, ota_gm4
      - figure
    * - Upper -3 dB corner
@@ -501,17 +501,17 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
    * - out/vdd
      - 2 kHz ripple
      - 
-     - -33.58 dB
+     - -33.67 dB
      - -38.35 dB
      - -33.27 dB
      - -36.15 dB
-     - -32.50 dB
+     - -32.52 dB
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - out/vdd
      - 5 kHz ripple
      - 
-     - -36.50 dB
+     - -36.62 dB
      - -42.53 dB
      - -32.06 dB
      - -40.50 dB
@@ -531,11 +531,11 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
    * - out/vdd, highest
      - 1 to 10 kHz ripple
      - 
-     - -32.52 dB
+     - -32.62 dB
      - -38.35 dB
      - -30.90 dB
      - -35.78 dB
-     - -32.50 dB
+     - -32.52 dB
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Gain at 1 kHz beside a tone
@@ -544,8 +544,8 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 39.51 dB
      - 39.12 dB
      - 39.88 dB
-     - not run
-     - not run
+     - 39.44 dB
+     - 39.43 dB
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Gain at 1 kHz beside a tone
@@ -553,9 +553,9 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 
      - 39.50 dB
      - 39.12 dB
-     - 39.87 dB
-     - not run
-     - not run
+     - 39.86 dB
+     - 39.33 dB
+     - 39.43 dB
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Gain at 1 kHz beside a tone
@@ -564,8 +564,8 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 39.49 dB
      - 39.11 dB
      - 39.81 dB
-     - not run
-     - not run
+     - 34.79 dB
+     - 39.42 dB
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Gain at 1 kHz beside a tone
@@ -574,8 +574,8 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 39.50 dB
      - 39.12 dB
      - 39.87 dB
-     - not run
-     - not run
+     - 39.49 dB
+     - 39.43 dB
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Shift of out's mean
@@ -583,9 +583,9 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 
      - -0.7 mV
      - -0.6 mV
-     - -0.7 mV
-     - not run
-     - not run
+     - -0.8 mV
+     - -0.6 mV
+     - -0.5 mV
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Shift of out's mean
@@ -593,9 +593,9 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 
      - -1.3 mV
      - -1.3 mV
-     - -1.0 mV
-     - not run
-     - not run
+     - -0.9 mV
+     - -0.6 mV
+     - -0.9 mV
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Shift of out's mean
@@ -603,19 +603,19 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 
      - -1.4 mV
      - -1.8 mV
-     - -0.6 mV
-     - not run
-     - not run
+     - -0.2 mV
+     - -28.8 mV
+     - -1.5 mV
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Shift of out's mean
      - 80 mV at 30 kHz
      - 
-     - -1.6 mV
      - -1.7 mV
-     - -1.0 mV
-     - not run
-     - not run
+     - -1.7 mV
+     - -0.7 mV
+     - -1.4 mV
+     - -1.3 mV
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - ovl raised
@@ -624,8 +624,8 @@ The figures below come from the run of ``signoff run signoff/conserv.toml`` on 2
      - 0
      - 0
      - 1
-     - not run
-     - not run
+     - 1
+     - 0
      - extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac
      - figure
    * - Gain release after a tone
@@ -982,7 +982,7 @@ The Verilog-A model is compared with the transistors at tt in the table below.
      - 16.4 uVrms
    * - Recovery from a 50 mV shock, fr high
      - 3.5 ms
-     - 2.0 ms
+     - 2.1 ms
    * - ovl high after that shock
      - 10.3 ms
      - 10.1 ms

@@ -553,8 +553,9 @@ the channel is band-limited by the second-order low-pass of section 3,
 flat within 0.03 dB to 1 kHz. Its corner follows the product of the poly
 resistors and the MIM capacitors, and the output noise from 10 Hz to 10 MHz
 is a row of section 6 (``out_noise_wide``). The table below gives both from
-the noise_wide bench of the sign-off run of commit 186eda9 on 2026-12-26
-(the ten drawn blocks extracted, iref and bias on their schematics).
+the noise_wide bench of the CI sign-off run of commit bf2cd98 on 2026-12-26
+(the ten drawn blocks extracted and folded, iref and bias on their
+schematics).
 
 .. list-table:: Output bandwidth and wide-band noise
    :header-rows: 1

@@ -1130,8 +1130,10 @@ in the block's own bench on its extracted netlist at tt, or in a named
        netlist (same model, gate, body, width and length, the same two nets
        at drain and source in either order) into one instance with m and
        mult set to the number of fingers, sums the junction areas at each
-       net, and leaves out the 158 dummies whose four terminals share one
-       net (conserv/fingers.py): 261 transistors remain. The kit scales its
+       net and the perimeters beyond each gate edge (the kit's BSIM4 cards
+       take w off each instance's perimeter), and leaves out the 158 dummies
+       whose four terminals share one net (conserv/fingers.py): 261
+       transistors remain. The kit scales its
        mismatch with 1/sqrt(w l mult), so a folded instance keeps the spread
        of its independent fingers (60 seeds of a w=2 l=1 nfet: 1.85 % of
        drain current for four fingers, 1.93 % folded). The channel's
@@ -1143,8 +1145,19 @@ in the block's own bench on its extracted netlist at tt, or in a named
        read 3.896 / 4.346 / 4.446 ms for shock_50mv, shock_200mv and
        shock_after_burst, against 3.910 / 4.360 / 4.510 ms on Magic's
        netlist, a difference of up to 64 us, about one of the bench's 50 us
-       time steps. .ci/run now allows one run for each 2.5 GB. The
-       offset rows read other values seed by seed (-14.4 to 13.2 mV at tt,
+       time steps. psrr at tt read -45.623 / -37.947 dB at 100 Hz / 1 kHz
+       on the folded netlists and -45.638 / -38.030 dB on Magic's; the
+       small-signal figures move by up to 0.1 dB. The large-signal recovery
+       rows moved more between the CI run of 186eda9 on Magic's netlists and
+       the CI runs on the folded ones: brown-out recovery after 1 ms at
+       0.6 V read 83.3 / 63.0 / 94.9 / 67.7 / 116.3 ms over the five corners
+       against 109.2 / 63.2 / 94.2 / 41.0 / 133.4 ms, and wake_shock at
+       ff_hot_rhigh 116.4 against 128.5 ms, all under their 200 ms limit.
+       These times end when out stays within 30 mV of vcm for good, after a
+       slow tail near that edge, so a small change in the tail moves them by
+       tens of milliseconds; they were not rerun on Magic's netlists to tell
+       the folding's share from the time step's. .ci/run now allows one run
+       for each 2.5 GB. The offset rows read other values seed by seed (-14.4 to 13.2 mV at tt,
        against -18.5 to 10.5 mV on Magic's netlist), because a folded
        instance draws one mismatch value for its fingers where each finger
        drew its own; the kit's spread for the same area is kept.
@@ -1161,7 +1174,12 @@ in the block's own bench on its extracted netlist at tt, or in a named
        eight cores.
      - The rows and benches of tone_hold, shock, adc, tone and dip come
        first in the channel's configuration, and so first in the results
-       tables after the locked rows. CI_RUN_2
+       tables after the locked rows. The CI run on a clean clone of commit
+       8791f07 then passed in 4,057 s, its spec check in 3,583 s, with
+       nothing else running, and that of commit bf2cd98 (perimeters beyond
+       the gate edge kept in the folding) in 5,164 s, its spec check in
+       4,690 s, with the same figures; the machine ran the same runs more
+       slowly that time.
 
 7.4 Area
 ~~~~~~~~

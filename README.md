@@ -30,71 +30,71 @@ The ten drawn blocks (gct_core, ota_gm0, ota_gm1, ota_buf, the detector, ota_gm3
 
 <!-- results: begin -->
 
-The tables below are written by `python3 -m conserv.tables` from the run of `signoff run signoff/conserv.toml` on 2026-12-26 (signoff 1.6c), which ended in SIGNOFF FAIL. The drawn blocks' figures come from `signoff run signoff/cint.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/detector.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/gct_core.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/gct_output.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/ota_buf.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/ota_gm0.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/ota_gm1.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/ota_gm3.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/ota_gm4.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/trim_dac.toml` on 2026-12-26 (SIGNOFF PASS). The drawn blocks take 377683 um2 in all.
+The tables below are written by `python3 -m conserv.tables` from the run of `signoff run signoff/conserv.toml` on 2026-12-26 (signoff 1.6c), which ended in SIGNOFF OPEN. The drawn blocks' figures come from `signoff run signoff/cint.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/detector.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/gct_core.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/gct_output.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/ota_buf.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/ota_gm0.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/ota_gm1.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/ota_gm3.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/ota_gm4.toml` on 2026-12-26 (SIGNOFF PASS), `signoff run signoff/trim_dac.toml` on 2026-12-26 (SIGNOFF PASS). The drawn blocks take 377683 um2 in all.
 
 | row | conditions | limit | tt | ss_cold | ff_hot | ss_cold_rlow | ff_hot_rhigh | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|
 | Midband gain | 1 kHz, 1 mV peak input | 39 to 41 dB | 39.51 dB | 39.12 dB | 39.88 dB | 39.54 dB | 39.43 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
 | High-pass corner | code picked at 27 C, at 0 / 27 / 70 C | 8 to 12 Hz | 10.00 / 10.02 / 10.29 Hz | 10.02 / 10.03 / 10.27 Hz | 9.98 / 9.99 / 10.31 Hz | 9.93 / 9.91 / 10.18 Hz | 9.90 / 9.94 / 10.21 Hz | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
-| Output offset | untrimmed, 30 mismatch seeds | within 50 mV | -18.5 to 10.5 mV |  |  |  |  | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| Output offset | untrimmed, 30 mismatch seeds | within 50 mV | -14.4 to 13.2 mV |  |  |  |  | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
 | THD | 300 mV peak output, 1 kHz | at most -40 dB | -45.08 dB | -44.09 dB | -46.33 dB | -44.49 dB | -46.00 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
 | Input noise | 10 Hz to 1 kHz, 1 nF sensor | at most 20 uVrms | 16.4 uVrms | 15.9 uVrms | 17.1 uVrms | 14.6 uVrms | 18.9 uVrms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
 | Supply current | reference and buffer included | at most 25 uA | 23.6 uA |  |  |  |  | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
 | Model corner against transistors | code 16 (model) | at most 10 % | 3.56 % |  |  |  |  | model | met |
 | Dynamic range (stretch) | 1% THD input over noise (model) | at least 45 dB | 49.14 dB |  |  |  |  | model | stretch, met |
 | Gain after power-up | uncharged sensor, code 16 | 39 to 41 dB | 39.51 dB |  |  |  |  | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
-| Servo settling | 2 mV input step, to 10% of the jump | at most 100 ms | 32.7 ms | 41.1 ms | 24.7 ms | 24.2 ms | 40.8 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
-| Servo undershoot | 2 mV input step | at most 10 % | 1.15 % | 1.44 % | 0.88 % | 0.81 % | 1.50 % | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| Servo settling | 2 mV input step, to 10% of the jump | at most 100 ms | 32.7 ms | 41.1 ms | 24.7 ms | 24.2 ms | 40.7 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| Servo undershoot | 2 mV input step | at most 10 % | 1.15 % | 1.44 % | 0.88 % | 0.81 % | 1.55 % | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
 | gm1 load loop phase margin | 2 pF load | at least 60 deg | 65.1 deg | 65.1 deg | 65.2 deg | 65.1 deg | 65.3 deg | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
 | gm4 attenuator loop phase margin | real load | at least 60 deg | 69.0 deg | 67.3 deg | 70.0 deg | 65.3 deg | 72.0 deg | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
 | Reference start-up | 10 us / 1 ms supply ramp | at most 200 us | 26.2 / 71.0 us | 26.1 / 44.5 us | 20.9 / 76.5 us | 21.8 / 19.5 us | 25.0 / 81.0 us | schematic | met |
-| Output offset | untrimmed, 30 mismatch seeds, corners other than tt | within 50 mV |  | -15.7 to 12.5 mV | -21.4 to 8.6 mV | -14.8 to 12.2 mV | -23.7 to 7.2 mV | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
-| Output offset with inp leakage | 20 pA out of / into inp, 70 C | within 50 mV | -7.2 / 0.7 mV | -6.4 / 2.3 mV | -7.6 / -0.7 mV | -4.6 / 2.1 mV | -10.3 / -1.3 mV | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| ovl rises during a tone, fr high | 3 ms of 500 mV at 20 kHz | at most 1 | 1 | 1 | 1 | 1 | 1 | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| Gain release after a tone | fr high less fr low | at most 0 ms | 6.0 ms | 5.8 ms | 6.0 ms | 6.0 ms | 0 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | unmet |
+| Shock recovery, fr high | 50 mV step, to 30 mV of vcm | at most 50 ms | 3.9 ms | 3.7 ms | 10.5 ms | 10.0 ms | 6.9 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| Shock recovery, fr high | 200 mV step, to 30 mV of vcm | at most 100 ms | 4.3 ms | 4.3 ms | 10.9 ms | 10.4 ms | 7.3 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| Shock recovery, fr high | 50 mV step ending a 10 mV burst | at most 50 ms | 4.4 ms | 5.7 ms | 10.7 ms | 9.8 ms | 5.0 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| Gain on held samples | 2 pF at 20 kS/s, reset to vss | 39 to 41 dB | 39.51 dB | 39.13 dB | 39.88 dB | 39.54 dB | 39.43 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| Tone losses with ovl low | 1 mV at 1 kHz beside 20 / 40 / 80 mV at 20 kHz, 80 mV at 30 kHz | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| Brown-out recovery | 1 ms at 0.6 V, sensor charged | at most 200 ms | 83.3 ms | 63.0 ms | 94.9 ms | 67.7 ms | 116.3 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| Brown-out recovery | 1 ms at 1.2 V, sensor charged | at most 200 ms | 0.2 ms | 4.0 ms | 0.1 ms | 7.2 ms | 0.2 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| Brown-out recovery | 10 us at 0.6 V, sensor charged | at most 200 ms | 1.4 ms | 0.4 ms | 5.8 ms | 1.3 ms | 0.4 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| Output offset | untrimmed, 30 mismatch seeds, corners other than tt | within 50 mV |  | -11.7 to 15.0 mV | -17.1 to 11.3 mV | -10.6 to 14.5 mV | -19.7 to 10.5 mV | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| Output offset with inp leakage | 20 pA out of / into inp, 70 C | within 50 mV | -7.2 / 0.7 mV | -6.4 / 2.3 mV | -7.6 / -0.7 mV | -4.6 / 2.1 mV | -10.4 / -1.3 mV | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
 | Midband gain, hot and low supply | 70 C, 1.7 V | 39 to 41 dB | 39.56 dB | 39.22 dB | 39.87 dB | 39.63 dB | 39.42 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
 | THD, hot and low supply | 300 mV peak output, 70 C, 1.7 V | at most -40 dB | -44.54 dB | -44.52 dB | -44.69 dB | -44.06 dB | -44.89 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
 | vcm level | 0 / 27 / 70 C | 0.97 to 1.03 V | 0.999 / 0.998 / 0.998 V | 1.000 / 0.999 / 0.999 V | 0.999 / 0.999 / 1.000 V | 1.016 / 1.017 / 1.018 V | 0.983 / 0.982 / 0.981 V | schematic | met |
 | Trim code picked | 27 C | 4 to 26 | 14 | 24 | 5 | 4 | 25 | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
-| out/vdd | 100 Hz ripple | at most -30 dB | -45.64 dB | -38.46 dB | -43.90 dB | -32.49 dB | -43.81 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
-| out/vdd | 1 kHz ripple | at most -30 dB | -38.03 dB | -40.60 dB | -37.75 dB | -35.85 dB | -35.78 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
-| Brown-out recovery | 1 ms at 0.6 V, sensor charged | at most 200 ms | 109.2 ms | 63.2 ms | 94.2 ms | 41.0 ms | 133.4 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
-| Brown-out recovery | 1 ms at 1.2 V, sensor charged | at most 200 ms | 0.2 ms | 4.2 ms | 0.1 ms | 7.5 ms | 0.2 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
-| Brown-out recovery | 10 us at 0.6 V, sensor charged | at most 200 ms | 1.3 ms | 0.3 ms | 5.7 ms | 1.3 ms | 0.4 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| out/vdd | 100 Hz ripple | at most -30 dB | -45.62 dB | -38.46 dB | -43.90 dB | -32.49 dB | -43.84 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| out/vdd | 1 kHz ripple | at most -30 dB | -37.95 dB | -40.60 dB | -37.75 dB | -35.85 dB | -35.70 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
 | vcmq settling after ramp | 10 ms supply ramp | at most 50 ms | 0 ms | 0 ms | 0 ms | 0 ms | 0 ms | extracted ota_gm3, ota_gm4 | met |
 | vcmq settling after ramp | 100 ms supply ramp | at most 50 ms | 0 ms | 0 ms | 0 ms | 0 ms | 0 ms | extracted ota_gm3, ota_gm4 | met |
 | vcmq settling after ramp | 300 ms supply ramp | at most 50 ms | 0 ms | 0 ms | 0 ms | 0 ms | 0 ms | extracted ota_gm3, ota_gm4 | met |
 | vcmq settling after ramp | 1 s supply ramp | at most 50 ms | 0 ms | 0 ms | 0 ms | 0 ms | 0 ms | extracted ota_gm3, ota_gm4 | met |
-| Gain on held samples | 2 pF at 20 kS/s, reset to vss | 39 to 41 dB | 39.51 dB | 39.13 dB | 39.88 dB | 39.54 dB | 39.43 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
 | Output buffer loop phase margin | 2 pF load | at least 60 deg | 75.5 deg | 74.9 deg | 76.2 deg | 73.5 deg | 77.6 deg | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
 | Buffer shift into sampled 2 pF | buffer alone, 1.35 V | within 15 mV | -8.9 mV | -12.1 mV | -6.4 mV | -13.0 mV | -5.8 mV | extracted ota_buf | met |
 | Output noise, wide band | 10 Hz to 10 MHz, 1 nF sensor | at most 3 mVrms | 2.54 mVrms | 2.23 mVrms | 2.96 mVrms | 2.46 mVrms | 2.70 mVrms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
-| Tone losses with ovl low | 1 mV at 1 kHz beside 20 / 40 / 80 mV at 20 kHz, 80 mV at 30 kHz | at most 0 | not run | not run | not run | not run | not run | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | unmet |
 | ovl trips in range | 550 mV peak output, 1 kHz and 10 Hz | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
-| Shock recovery, fr high | 50 mV step, to 30 mV of vcm | at most 50 ms | not run | not run | not run | not run | not run | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | unmet |
-| Shock recovery, fr high | 200 mV step, to 30 mV of vcm | at most 100 ms | not run | not run | not run | not run | not run | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | unmet |
-| Shock recovery, fr high | 50 mV step ending a 10 mV burst | at most 50 ms | not run | not run | not run | not run | not run | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | unmet |
-| Wake-up, fr high | uncharged sensor, to 50 mV of vcm | at most 200 ms | 104.1 ms | 118.8 ms | 67.9 ms | 76.5 ms | 88.1 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
-| Wake-up, fr high | 50 mV step 50 ms into power-up | at most 200 ms | 86.3 ms | 118.8 ms | 50.7 ms | 54.0 ms | 128.5 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| Wake-up, fr high | uncharged sensor, to 50 mV of vcm | at most 200 ms | 110.1 ms | 119.0 ms | 55.6 ms | 76.6 ms | 88.1 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
+| Wake-up, fr high | 50 mV step 50 ms into power-up | at most 200 ms | 84.7 ms | 118.7 ms | 50.8 ms | 53.9 ms | 116.4 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
 | Midband gain, fr low | 1 kHz, 1 mV peak input | 39 to 41 dB | 39.51 dB | 39.12 dB | 39.88 dB | 39.54 dB | 39.43 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
-| ovl rises during a tone, fr high | 3 ms of 500 mV at 20 kHz | at most 1 | 1 | 1 | 1 | 1 | 1 | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | met |
-| Gain release after a tone | fr high less fr low | at most 0 ms | 6.0 ms | 5.8 ms | 6.0 ms | 6.0 ms | 0 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | unmet |
-| Wake-up after power-up | uncharged sensor, code 16 |  | 0.08 s |  |  |  |  | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
+| Wake-up after power-up | uncharged sensor, code 16 |  | 0.10 s |  |  |  |  | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
 | vcm start-up | 10 us / 1 ms ramp, from 90% |  | 66.7 / 0 us | 96.1 / 90.5 us | 21.4 / 0 us | 26.3 / 75.0 us | 102.0 / 0 us | schematic | figure |
-| Supply detector trip | 1 s supply ramp |  | 1.477 V | 1.556 V | 1.347 V | 1.591 V | 1.308 V | extracted ota_gm3, ota_gm4 | figure |
-| vcmq switch hold after trip | 1 s supply ramp |  | 66.5 ms | 92.4 ms | 46.0 ms | 53.3 ms | 84.6 ms | extracted ota_gm3, ota_gm4 | figure |
+| Supply detector trip | 1 s supply ramp |  | 1.477 V | 1.557 V | 1.347 V | 1.591 V | 1.308 V | extracted ota_gm3, ota_gm4 | figure |
+| vcmq switch hold after trip | 1 s supply ramp |  | 66.5 ms | 94.3 ms | 46.0 ms | 54.7 ms | 84.0 ms | extracted ota_gm3, ota_gm4 | figure |
 | Upper -3 dB corner | against the 1 kHz gain |  | 3.25 kHz | 2.71 kHz | 4.00 kHz | 4.40 kHz | 2.49 kHz | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
-| out/vdd | 2 kHz ripple |  | -33.58 dB | -38.35 dB | -33.27 dB | -36.15 dB | -32.50 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
-| out/vdd | 5 kHz ripple |  | -36.50 dB | -42.53 dB | -32.06 dB | -40.50 dB | -42.57 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
+| out/vdd | 2 kHz ripple |  | -33.67 dB | -38.35 dB | -33.27 dB | -36.15 dB | -32.52 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
+| out/vdd | 5 kHz ripple |  | -36.62 dB | -42.53 dB | -32.06 dB | -40.50 dB | -42.57 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
 | out/vdd | 10 kHz ripple |  | -41.74 dB | -38.36 dB | -43.25 dB | -35.87 dB | -39.60 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
-| out/vdd, highest | 1 to 10 kHz ripple |  | -32.52 dB | -38.35 dB | -30.90 dB | -35.78 dB | -32.50 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
-| Gain at 1 kHz beside a tone | 20 mV at 20 kHz |  | 39.51 dB | 39.12 dB | 39.88 dB | not run | not run | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
-| Gain at 1 kHz beside a tone | 40 mV at 20 kHz |  | 39.50 dB | 39.12 dB | 39.87 dB | not run | not run | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
-| Gain at 1 kHz beside a tone | 80 mV at 20 kHz |  | 39.49 dB | 39.11 dB | 39.81 dB | not run | not run | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
-| Gain at 1 kHz beside a tone | 80 mV at 30 kHz |  | 39.50 dB | 39.12 dB | 39.87 dB | not run | not run | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
-| Shift of out's mean | 20 mV at 20 kHz |  | -0.7 mV | -0.6 mV | -0.7 mV | not run | not run | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
-| Shift of out's mean | 40 mV at 20 kHz |  | -1.3 mV | -1.3 mV | -1.0 mV | not run | not run | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
-| Shift of out's mean | 80 mV at 20 kHz |  | -1.4 mV | -1.8 mV | -0.6 mV | not run | not run | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
-| Shift of out's mean | 80 mV at 30 kHz |  | -1.6 mV | -1.7 mV | -1.0 mV | not run | not run | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
-| ovl raised | 80 mV at 20 kHz |  | 0 | 0 | 1 | not run | not run | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
+| out/vdd, highest | 1 to 10 kHz ripple |  | -32.62 dB | -38.35 dB | -30.90 dB | -35.78 dB | -32.52 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
+| Gain at 1 kHz beside a tone | 20 mV at 20 kHz |  | 39.51 dB | 39.12 dB | 39.88 dB | 39.44 dB | 39.43 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
+| Gain at 1 kHz beside a tone | 40 mV at 20 kHz |  | 39.50 dB | 39.12 dB | 39.86 dB | 39.33 dB | 39.43 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
+| Gain at 1 kHz beside a tone | 80 mV at 20 kHz |  | 39.49 dB | 39.11 dB | 39.81 dB | 34.79 dB | 39.42 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
+| Gain at 1 kHz beside a tone | 80 mV at 30 kHz |  | 39.50 dB | 39.12 dB | 39.87 dB | 39.49 dB | 39.43 dB | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
+| Shift of out's mean | 20 mV at 20 kHz |  | -0.7 mV | -0.6 mV | -0.8 mV | -0.6 mV | -0.5 mV | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
+| Shift of out's mean | 40 mV at 20 kHz |  | -1.3 mV | -1.3 mV | -0.9 mV | -0.6 mV | -0.9 mV | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
+| Shift of out's mean | 80 mV at 20 kHz |  | -1.4 mV | -1.8 mV | -0.2 mV | -28.8 mV | -1.5 mV | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
+| Shift of out's mean | 80 mV at 30 kHz |  | -1.7 mV | -1.7 mV | -0.7 mV | -1.4 mV | -1.3 mV | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
+| ovl raised | 80 mV at 20 kHz |  | 0 | 0 | 1 | 1 | 0 | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
 | Gain release after a tone | fr high |  | 6.2 ms | 6.2 ms | 6.2 ms | 6.2 ms | 0.5 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
 | Gain release after a tone | fr low |  | 0.2 ms | 0.5 ms | 0.2 ms | 0.2 ms | 0.5 ms | extracted cint, detector, gct_core, gct_output, ota_buf, ota_gm0, ota_gm1, ota_gm3, ota_gm4, trim_dac | figure |
 | Integrating capacitor | block alone, int to vss at 10 Hz | 25 to 35 pF | 30.536 pF | 34.177 pF | 27.081 pF | 27.081 pF | 34.177 pF | extracted cint | met |
@@ -155,7 +155,7 @@ The model's figures stand beside the transistors' below, both at tt.
 | High-pass corner, code 16 | 10.19 Hz | 10.56 Hz |
 | Midband gain | 39.68 dB | 39.84 dB |
 | Input noise, 10 Hz to 1 kHz | 15.3 uVrms | 16.4 uVrms |
-| Recovery from a 50 mV shock, fr high | 3.5 ms | 2.0 ms |
+| Recovery from a 50 mV shock, fr high | 3.5 ms | 2.1 ms |
 | ovl high after that shock | 10.3 ms | 10.1 ms |
 | Corner error, model against transistors | 3.56 % |  |
 | Input at 1% THD, 1 kHz, peak | 6.2 mV |  |
@@ -163,7 +163,7 @@ The model's figures stand beside the transistors' below, both at tt.
 
 <!-- results: end -->
 
-Every drawn block's own configuration ends in SIGNOFF PASS (section 6). The channel's run ended in SIGNOFF FAIL for want of memory, not on a figure: the kernel's out-of-memory killer ended three of the five shock runs and two of the five tone runs, each about 3.5 GB with all ten blocks extracted, so the three shock rows and the tone-loss row have no value from that run (design notes, section 7.3). .ci/run now caps the runs in parallel at one for each 4 GB of memory. Rerun by hand after that run (`signoff sim` tone and shock, 2026-12-26, the ten blocks extracted), tone_silent_loss read 0 at all five corners, and the shock rows read 3.91 / 4.36 / 4.51 ms at tt and 3.63 / 4.28 / 5.48 ms at ss_cold (50 mV, 200 mV, after a burst); the shock runs at the other three corners did not finish in this revision. Items that are not built yet are listed in signoff/pending, which CI prints.
+Every drawn block's own configuration ends in SIGNOFF PASS (section 6). The channel's run ends in SIGNOFF OPEN: every row is met at every corner but tone_release_lag, which stays in signoff/pending with its best figures. Those are the runs of the CI run on a clean clone of commit bf2cd98 (2026-12-26, 5,164 s in all), which simulates the drawn blocks from their folded netlists (section 2). Items that are not built yet are listed in signoff/pending, which CI prints.
 
 The two sweeps of the Verilog-A model are make targets outside CI, and their results are committed in doc/ with the run that made them. `make thd-sweep` (2026-12-25, tt, code 16) gives the model's THD against output amplitude at 20 Hz, 100 Hz and 1 kHz in doc/thd_sweep.csv and doc/thd_sweep.png, beside the transistor channel near 300 mV (schematic with the extracted gct_core). `make trim-yield` trims 1000 model dies with the procedure of conserv.trim, and doc/trim_yield.csv gives the yield within 8 to 12 Hz at 0, 27 and 70 C, the worst die, the lowest and highest codes picked and the histogram of codes. The dies now draw the transistors, the resistors and the capacitors as three independent variables, each at 3 sigma at its corner, separated by the two crossed corners, and their mismatch from 30 samples at tt. The files in doc/ come from the run of 2026-12-26 on the ten drawn blocks extracted (folded netlists) with iref and bias from their schematics: all 1000 dies trim to within 8 to 12 Hz at 0, 27 and 70 C, the codes picked run from 8 to 24 and no die needs code 0 or 31; the worst die (transistors -1.78, resistors +0.32, capacitors -2.59 sigma) picks code 12 and reads 10.13 / 10.14 / 10.42 Hz. The sign-off's crossed corners, which put all three variables at 3 sigma at once, pick codes 4 and 25.
 
@@ -283,7 +283,7 @@ Density and antenna rules are not run by the sign-off tool. `signoff sim` at tt 
 
 The first two lines were run while ota_gm0 and the detector were still schematics and amp and ampf carried their wire estimates, and the last two with all five blocks drawn. A block bench on the extracted ota_buf draws 1.74 uA against 1.61 uA on its schematic, and ota_gm1 0.829 uA against 0.787 uA, because their sources are drawn in fingers narrower than one schematic device (design notes, section 6.2).
 
-The servo blocks were compared in the same way once all ten were drawn: `signoff sim` midband, trim, loops and offset (30 seeds) at tt on 2026-12-26, with each block in turn on its schematic and the other nine extracted. The extracted figures are those of the sign-off run of commit 186eda9, with all ten extracted. The corner is read at 27 C at the code that the trim procedure picks.
+The servo blocks were compared in the same way once all ten were drawn: `signoff sim` midband, trim, loops and offset (30 seeds) at tt on 2026-12-26, with each block in turn on its schematic and the other nine extracted. The extracted figures are those of the sign-off run of commit 186eda9, with all ten extracted from Magic's netlists. The corner is read at 27 C at the code that the trim procedure picks. The sign-off now simulates the folded netlists (section 2); its CI run of commit bf2cd98 reads at tt 39.511 dB, 10.016 Hz at code 14 and -14.4 to 13.2 mV over the same 30 seeds, another draw of the same spread because a folded instance draws one mismatch value for its fingers (design notes, section 7.3), and 69.0 deg.
 
 | block | netlist | midband gain | corner, code | offset, 30 seeds | atten_loop_pm |
 |---|---|---|---|---|---|
